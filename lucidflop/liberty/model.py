@@ -1,0 +1,118 @@
+"""The written library's data model: every number in library units (time_unit, capacitive_load_unit).
+
+    Table(index_1, index_2, values): values[i][j] at (index_1[i], index_2[j]); a 1-D table has
+    index_2 None and values[i] at index_1[i].
+    Timing.variables names the axes as Liberty's lu_table_template does, e.g.
+    ("input_net_transition", "total_output_net_capacitance") for cell_rise,
+    ("related_pin_transition", "constrained_pin_transition") for setup_rising rise_constraint,
+    ("related_pin_transition",) for min_pulse_width.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from lucidflop.liberty.header import Header
+
+
+@dataclass
+class Table:
+    index_1: list[float]
+    index_2: list[float] | None
+    values: list[list[float]] | list[float]
+
+    @property
+    def shape(self) -> tuple[int, ...]:
+        if self.index_2 is None:
+            return (len(self.index_1),)
+        return (len(self.index_1), len(self.index_2))
+
+
+@dataclass
+class Timing:
+    related_pin: str
+    timing_type: str
+    timing_sense: str | None
+    tables: dict[str, Table]
+    variables: tuple[str, ...]
+    when: str | None = None
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    capacitance: float | None = None
+    rise_capacitance: float | None = None
+    fall_capacitance: float | None = None
+    clock: bool = False
+    function: str | None = None
+    related_power_pin: str = "VPWR"
+    related_ground_pin: str = "VGND"
+    max_transition: float | None = None
+    timings: list[Timing] = field(default_factory=list)
+    # further simple attributes written as they are, e.g. ("clock_gate_enable_pin", "true"),
+    # ("state_function", "CLK&IQ"), ("internal_node", "IQ")
+    extra_attrs: list[tuple[str, str | float]] = field(default_factory=list)
+
+
+@dataclass
+class PgPin:
+    name: str
+    pg_type: str
+    voltage_name: str
+    related_bias_pin: str | None = None
+    physical_connection: str | None = None
+
+
+@dataclass
+class FF:
+    iq: str
+    iqn: str
+    clocked_on: str
+    next_state: str
+    clear: str | None = None
+    preset: str | None = None
+    clear_preset_var1: str | None = None
+    clear_preset_var2: str | None = None
+
+
+@dataclass
+class Latch:
+    iq: str
+    iqn: str
+    enable: str
+    data_in: str
+    clear: str | None = None
+    preset: str | None = None
+
+
+@dataclass
+class Statetable:
+    """statetable ("input_nodes", "internal_nodes") { table : "row, row, ..." ; }"""
+
+    input_nodes: str  # e.g. "CLK GATE"
+    internal_nodes: str  # e.g. "IQ"
+    rows: list[str]  # e.g. ["L L : - : L", "L H : - : H", "H - : - : N"]
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float
+    pg_pins: list[PgPin]
+    pins: list[Pin]
+    ff: FF | None = None
+    latch: Latch | None = None
+    statetable: Statetable | None = None
+    # simple attributes written as they are, e.g. ("clock_gating_integrated_cell", "latch_posedge")
+    extra_attrs: list[tuple[str, str | float]] = field(default_factory=list)
+    comment: str | None = None
+
+
+@dataclass
+class Library:
+    name: str
+    header: Header
+    cells: list[Cell]
+    comments: list[str]

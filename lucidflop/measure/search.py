@@ -1,0 +1,147 @@
+"""Signed-offset bracket search and bisection of a pass/fail edge (architecture section 2, "Bisection";
+design review R1).
+
+The offset axis is signed: setup's delta = t50(CLK) - t50(D), hold's eta = t50(D) - t50(CLK). On both,
+larger offsets pass and a small enough, possibly negative, offset fails. The search returns the smallest
+passing offset found, with the failing offset that brackets it. Every limit is a count of probes or the
+offset range [floor, far]; no bracket within the range is an error, never a default.
+"""
+
+from dataclasses import dataclass, field
+from typing import Callable
+
+import numpy as np
+
+from lucidflop.measure import _checks
+from lucidflop.measure.errors import MeasureError
+
+
+@dataclass
+class Probe:
+    offset: float
+    passed: bool
+
+
+@dataclass
+class SearchResult:
+    value: float          # smallest passing offset found, s
+    fail_offset: float    # largest failing offset found, s (value - fail_offset <= resolution, up to the
+                          # float rounding of the midpoints: a few ulp of the offsets, 1e-26 s at 100 ps)
+    steps: int            # probes made
+    probes: list[Probe] = field(default_factory=list)
+
+
+class _Prober:
+    """Calls the probe, checks that it answered True or False, and records every call."""
+
+    def __init__(self, probe: Callable[[float], bool]):
+        if not callable(probe):
+            raise MeasureError(f"probe must be callable, got {probe!r}")
+        self._probe = probe
+        self.probes: list[Probe] = []
+
+    def __call__(self, offset: float) -> bool:
+        answer = self._probe(offset)
+        if not isinstance(answer, (bool, np.bool_)):
+            raise MeasureError(f"probe({offset!r}) returned {answer!r}, not True or False")
+        self.probes.append(Probe(offset=float(offset), passed=bool(answer)))
+        return bool(answer)
+
+
+def bisection_count(bracket: float, resolution: float, max_bisect: int) -> int:
+    """Probes that halve `bracket` to at most `resolution`: ceil(log2(bracket / resolution)).
+
+    Counted by exact halving (a division by 2 is exact in binary floating point), so a bracket of
+    resolution * 2**40 needs 40 and anything wider needs 41. More than max_bisect raises MeasureError.
+    """
+    n, width = 0, bracket
+    while width > resolution:
+        if n == max_bisect:
+            raise MeasureError(
+                f"bisection of a {bracket * 1e12:.6g} ps bracket to {resolution * 1e12:.6g} ps needs more "
+                f"than {max_bisect} probes"
+            )
+        width /= 2.0
+        n += 1
+    return n
+
+
+def _range_text(floor: float, far: float) -> str:
+    return f"[{floor * 1e12:.6g} ps, {far * 1e12:.6g} ps]"
+
+
+def _bisect(prober: _Prober, fail: float, passed: float, resolution: float, max_bisect: int) -> SearchResult:
+    n = bisection_count(passed - fail, resolution, max_bisect)
+    for _ in range(n):
+        mid = fail + (passed - fail) / 2.0
+        if prober(mid):
+            passed = mid
+        else:
+            fail = mid
+    return SearchResult(value=passed, fail_offset=fail, steps=len(prober.probes), probes=prober.probes)
+
+
+def find_edge(probe, *, far, floor, first_step=16e-12, resolution=0.1e-12, max_bisect=40,
+              warm=None, warm_half=8e-12) -> SearchResult:
+    """Smallest passing offset of `probe` (offset in s -> True when it passes), to `resolution`.
+
+    Cold start: `far` must pass; then probe far - s, far - 3s, far - 7s, ... (a doubling step, s =
+    first_step) until one fails, the last step clamped to `floor`; floor passing too is an error.
+    Warm start (`warm`, a solved neighbour's value, clamped into [floor, far]): probe warm + warm_half,
+    which must pass; if it fails it is the failing end and the passing end is sought above by doubling
+    the distance from warm up to `far`. Otherwise probe warm - warm_half, which must fail; if it passes,
+    the failing end is sought below by doubling down to `floor`. Then bisect the bracket to
+    `resolution` in ceil(log2(bracket / resolution)) probes, at most max_bisect.
+    """
+    far_s = _checks.number("far", far)
+    floor_s = _checks.number("floor", floor)
+    if not floor_s < far_s:
+        raise MeasureError(f"search range {_range_text(floor_s, far_s)} is empty: floor must lie below far")
+    step = _checks.positive("first_step", first_step)
+    res = _checks.positive("resolution", resolution)
+    nmax = _checks.count("max_bisect", max_bisect)
+    half = _checks.positive("warm_half", warm_half)
+    prober = _Prober(probe)
+
+    if warm is None:
+        if not prober(far_s):
+            raise MeasureError(f"the far offset {far_s * 1e12:.6g} ps fails: no passing end to start from")
+        passed, k = far_s, 1
+        while True:
+            x = max(far_s - (2.0 ** k - 1.0) * step, floor_s)
+            if not prober(x):
+                return _bisect(prober, x, passed, res, nmax)
+            if x == floor_s:
+                raise MeasureError(
+                    f"no failing offset in the search range {_range_text(floor_s, far_s)}: the floor "
+                    f"passes too"
+                )
+            passed, k = x, k + 1
+
+    w = min(max(_checks.number("warm", warm), floor_s), far_s)
+    up = min(w + half, far_s)
+    if not prober(up):
+        fail, k = up, 1
+        while True:
+            if up == far_s:
+                raise MeasureError(
+                    f"the far offset {far_s * 1e12:.6g} ps fails: no passing end in the search range "
+                    f"{_range_text(floor_s, far_s)}"
+                )
+            up = min(w + half * 2.0 ** k, far_s)
+            if prober(up):
+                return _bisect(prober, fail, up, res, nmax)
+            fail, k = up, k + 1
+
+    passed = up
+    down = max(w - half, floor_s)
+    k = 1
+    while prober(down):
+        if down == floor_s:
+            raise MeasureError(
+                f"no failing offset in the search range {_range_text(floor_s, far_s)}: the floor passes too"
+            )
+        passed = down
+        down = max(w - half * 2.0 ** k, floor_s)
+        k += 1
+    return _bisect(prober, down, passed, res, nmax)

@@ -1,0 +1,23 @@
+"""Runs: ngspice in pipe mode (one model load per sweep), the result cache and the process pool."""
+
+from .cache import Cache, CacheError, cached_step, sources_digest, step_text
+from .pool import JobError, run_jobs, worker_count
+from .session import NgspiceError, Session, ngspice_version, rss_kb
+from .wrdata import WrdataError, read_wrdata
+
+__all__ = [
+    "Cache",
+    "CacheError",
+    "JobError",
+    "NgspiceError",
+    "Session",
+    "WrdataError",
+    "cached_step",
+    "ngspice_version",
+    "read_wrdata",
+    "rss_kb",
+    "run_jobs",
+    "sources_digest",
+    "step_text",
+    "worker_count",
+]

@@ -1,0 +1,177 @@
+"""The result cache: one JSON file of measured numbers per ngspice step.
+
+Key: sha256 over named parts (architecture section 4, with the later review's fix that the deck text
+alone is not enough):
+    text      the deck text and the step's commands and vectors (an MC step holds its `setseed N`)
+    ngspice   ngspice_version(), e.g. 'ngspice-45'
+    kit       the model fingerprint (sha256 of every model file that the corner's section reads)
+    netlists  sha256 of every included cell netlist's content (a new extraction misses)
+    measure   sha256 of the measurement sources and thresholds (changed measurement code misses)
+Value: the step's measured numbers, never a waveform. Entries live in $LUCIDFLOP_CACHE, else
+build/cache, as KEY[:2]/KEY.json, written to a temporary name in the same folder and renamed.
+"""
+
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import os
+import re
+import tempfile
+from collections.abc import Callable, Sequence
+from pathlib import Path
+from typing import Any
+
+import numpy as np
+
+from ..errors import LucidflopError
+
+KEY_PARTS = ("text", "ngspice", "kit", "netlists", "measure")
+MAX_LIST_NUMBERS = 1000  # a list longer than this is a waveform, which the cache does not hold
+_KEY = re.compile(r"[0-9a-f]{64}")
+
+
+class CacheError(LucidflopError):
+    """A garbled cache entry, a key without its parts, or a value that is not measured numbers."""
+
+
+def sources_digest(paths: Sequence[Path]) -> str:
+    """sha256 over the contents of the files, in sorted path order (each content length-prefixed)."""
+    if not paths:
+        raise CacheError("sources_digest of no files")
+    h = hashlib.sha256()
+    for path in sorted((Path(p) for p in paths), key=str):
+        try:
+            data = path.read_bytes()
+        except OSError as exc:
+            raise CacheError(f"cannot read {path} for its digest: {exc}") from exc
+        h.update(len(data).to_bytes(8, "big"))
+        h.update(data)
+    return h.hexdigest()
+
+
+def _check_value(value: Any, where: str) -> None:
+    """A dict of str -> number, string or (nested) list of those; lists of at most 1000 numbers."""
+    if not isinstance(value, dict):
+        raise CacheError(f"{where}: a cache value is a dict of measured numbers, not {type(value).__name__}")
+    if not value:
+        raise CacheError(f"{where}: an empty dict holds no measured number")
+    for name, item in value.items():
+        if not isinstance(name, str):
+            raise CacheError(f"{where}: key {name!r} is not a string")
+        _check_item(item, f"{where}[{name!r}]")
+        if isinstance(item, list):
+            n = _count(item)
+            if n > MAX_LIST_NUMBERS:
+                raise CacheError(
+                    f"{where}[{name!r}]: {n} numbers, more than {MAX_LIST_NUMBERS}: waveforms are not cached"
+                )
+
+
+def _check_item(item: Any, where: str) -> None:
+    if isinstance(item, np.ndarray):
+        raise CacheError(f"{where}: a numpy array; store measured numbers as floats or short lists")
+    if isinstance(item, str | bool | int):
+        return
+    if isinstance(item, float):
+        if not math.isfinite(item):
+            raise CacheError(f"{where}: {item!r} is not a measured number")
+        return
+    if isinstance(item, list):
+        for i, sub in enumerate(item):
+            _check_item(sub, f"{where}[{i}]")
+        return
+    raise CacheError(f"{where}: {type(item).__name__} is not a float, int, string or list of those")
+
+
+def _count(item: Any) -> int:
+    return sum(_count(sub) for sub in item) if isinstance(item, list) else 1
+
+
+class Cache:
+    def __init__(self, root: Path | None = None):
+        if root is None:
+            env = os.environ.get("LUCIDFLOP_CACHE")
+            root = Path(env) if env else Path("build/cache")
+        self.root = Path(root)
+
+    @staticmethod
+    def key(**parts: str) -> str:
+        """sha256 over the sorted named parts; every one of KEY_PARTS must be given, non-empty."""
+        missing = [p for p in KEY_PARTS if p not in parts]
+        if missing:
+            raise CacheError(f"cache key without {missing}: it needs {list(KEY_PARTS)}")
+        for name, text in parts.items():
+            if not isinstance(text, str) or not text:
+                raise CacheError(f"cache key part {name!r} must be a non-empty string, not {text!r}")
+        blob = json.dumps(sorted(parts.items()), ensure_ascii=False, separators=(",", ":"))
+        return hashlib.sha256(blob.encode("utf-8")).hexdigest()
+
+    def path(self, key: str) -> Path:
+        if not _KEY.fullmatch(key):
+            raise CacheError(f"{key!r} is not a sha256 cache key")
+        return self.root / key[:2] / f"{key}.json"
+
+    def get(self, key: str) -> dict | None:
+        """The stored value, or None when there is no entry. A garbled entry raises naming its file."""
+        path = self.path(key)
+        if not path.is_file():
+            return None
+        try:
+            entry = json.loads(path.read_text(encoding="utf-8"))
+        except (UnicodeDecodeError, json.JSONDecodeError) as exc:
+            raise CacheError(f"garbled cache entry {path}: {exc}") from exc
+        if not isinstance(entry, dict) or set(entry) != {"key", "value"} or entry["key"] != key:
+            raise CacheError(f"garbled cache entry {path}: not {{'key': {key[:12]}..., 'value': ...}}")
+        _check_value(entry["value"], f"garbled cache entry {path}")
+        return entry["value"]
+
+    def put(self, key: str, value: dict) -> Path:
+        """Store measured numbers: write a temporary file in the entry's folder, then os.replace."""
+        path = self.path(key)
+        _check_value(value, f"cache value for {key[:12]}")
+        text = json.dumps({"key": key, "value": value}, allow_nan=False, indent=1, sort_keys=True)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        fd, tmp = tempfile.mkstemp(prefix=f".{key[:12]}.", suffix=".tmp", dir=path.parent)
+        try:
+            with os.fdopen(fd, "w", encoding="utf-8") as f:
+                f.write(text + "\n")
+                f.flush()
+                os.fsync(f.fileno())
+            os.replace(tmp, path)
+        finally:
+            if os.path.exists(tmp):
+                os.unlink(tmp)
+        return path
+
+
+def step_text(deck_text: str, commands: Sequence[str], vectors: Sequence[str]) -> str:
+    """The key's text part: the deck, the step's commands and the vectors written, unambiguously."""
+    return json.dumps([deck_text, list(commands), list(vectors)], ensure_ascii=False)
+
+
+def cached_step(
+    session: Any,
+    cache: Cache,
+    key_parts: dict[str, str],
+    commands: Sequence[str],
+    vectors: Sequence[str],
+    measure: Callable[[dict[str, np.ndarray]], dict],
+) -> dict:
+    """A step's measured numbers, from the cache or from one session.step + measure.
+
+    key_parts: ngspice, kit, netlists, measure (the text part is built here from the session's deck).
+    Hit: the stored value; ngspice is not started. Miss: session.step, then measure(waveforms); the
+    value is stored only when both returned. An ngspice or measure error raises and stores nothing.
+    """
+    if "text" in key_parts:
+        raise CacheError("key_parts must not hold 'text': cached_step builds it from the deck and commands")
+    key = Cache.key(text=step_text(session.deck_text, commands, vectors), **key_parts)
+    hit = cache.get(key)
+    if hit is not None:
+        return hit
+    waves = session.step(commands, vectors)
+    value = measure(waves)
+    cache.put(key, value)
+    return value

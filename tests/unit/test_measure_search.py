@@ -1,0 +1,186 @@
+"""Signed-offset bracket search and bisection (design review R1) on synthetic pass/fail edges."""
+
+import math
+
+import pytest
+
+from lucidflop.measure import MeasureError, bisection_count, find_edge
+
+PS = 1e-12
+RES = 0.1 * PS
+
+
+def edge_probe(edge):
+    """A probe that passes at and above `edge` (s) and fails below it."""
+    return lambda offset: offset >= edge
+
+
+def floor_of(related_slew, constrained_slew):
+    """-(related ramp + constrained ramp), each ramp 0-100% = 20-80% slew / 0.6."""
+    return -(related_slew / 0.6 + constrained_slew / 0.6)
+
+
+def rounding(res):
+    """Float rounding of the bisection's midpoints: a few ulp of the offsets (1e-26 s at 100 ps)."""
+    return 4 * math.ulp(max(abs(res.value), abs(res.fail_offset)))
+
+
+def check_result(res, edge, resolution=RES):
+    assert res.fail_offset < edge <= res.value
+    assert res.value - res.fail_offset <= resolution + rounding(res)
+    assert res.value - edge <= resolution + rounding(res)
+    assert res.steps == len(res.probes)
+    for p in res.probes:              # every probe agrees with the bracket it produced
+        assert p.passed == (p.offset >= edge)
+        assert (p.offset >= res.value) if p.passed else (p.offset <= res.fail_offset)
+
+
+# --- cold start -----------------------------------------------------------------------------------
+
+def test_cold_start_positive_edge_and_its_probe_count():
+    edge = 71.3 * PS
+    res = find_edge(edge_probe(edge), far=500 * PS, floor=floor_of(0.01e-9, 0.01e-9))
+    check_result(res, edge)
+    offsets = [p.offset for p in res.probes]
+    # far, then far - 16, - 48, - 112, - 240, - 496 ps: the last fails (4 ps < 71.3 ps)
+    assert offsets[:6] == pytest.approx([500 * PS, 484 * PS, 452 * PS, 388 * PS, 260 * PS, 4 * PS])
+    bisect = res.steps - 6
+    assert bisect == math.ceil(math.log2((260 - 4) / 0.1))
+
+
+@pytest.mark.parametrize("edge_ps, related, constrained", [
+    (-97.0, 1.5e-9, 0.01e-9),      # setup down to -97 ps
+    (-518.0, 0.01e-9, 1.5e-9),     # hold down to -518 ps
+    (-28.5, 0.01e-9, 0.01e-9),     # hold at the first grid point, floor -33.3 ps
+])
+def test_negative_edges_are_bracketed(edge_ps, related, constrained):
+    edge = edge_ps * PS
+    res = find_edge(edge_probe(edge), far=400 * PS, floor=floor_of(related, constrained))
+    check_result(res, edge)
+
+
+def test_edge_just_inside_and_just_past_the_floor():
+    floor = floor_of(0.01e-9, 1.5e-9)                     # -2516.7 ps
+    res = find_edge(edge_probe(floor + 0.05 * PS), far=400 * PS, floor=floor)
+    check_result(res, floor + 0.05 * PS)
+    assert res.fail_offset == floor                       # the last step was clamped to the floor
+    with pytest.raises(MeasureError, match=r"no failing offset in the search range \[-2516.67 ps, 400 ps\]"):
+        find_edge(edge_probe(floor - 0.05 * PS), far=400 * PS, floor=floor)
+    with pytest.raises(MeasureError, match="floor passes too"):
+        find_edge(edge_probe(floor), far=400 * PS, floor=floor)
+
+
+def test_far_offset_that_fails_is_an_error():
+    with pytest.raises(MeasureError, match="far offset 100 ps fails"):
+        find_edge(edge_probe(150 * PS), far=100 * PS, floor=-100 * PS)
+
+
+# --- the bisection count limit and the resolution ---------------------------------------------------
+
+def test_bisection_count_40_passes_41_fails():
+    assert bisection_count(RES * 2.0 ** 40, RES, 40) == 40
+    assert bisection_count(RES * 2.0 ** 39 * 1.5, RES, 40) == 40
+    with pytest.raises(MeasureError, match="more than 40 probes"):
+        bisection_count(RES * 2.0 ** 40 * (1 + 2.0 ** -30), RES, 40)
+    assert bisection_count(RES, RES, 40) == 0
+    assert bisection_count(RES * 1.0001, RES, 40) == 1
+
+
+def test_find_edge_with_a_bracket_of_40_and_of_41_probes():
+    # far = 0 passes, far - first_step fails: the first bracket is first_step wide
+    step40 = RES * 2.0 ** 40                    # about 0.11 s: 40 halvings reach 0.1 ps
+    edge = -0.3 * step40
+    res = find_edge(edge_probe(edge), far=0.0, floor=-2 * step40, first_step=step40)
+    assert res.steps == 2 + 40
+    # offsets near 0.03 s carry a rounding of a few 1e-18 s at each midpoint
+    assert res.value - res.fail_offset <= RES + rounding(res)
+    assert res.fail_offset < edge <= res.value
+    with pytest.raises(MeasureError, match="more than 40 probes"):
+        find_edge(edge_probe(edge), far=0.0, floor=-2 * step40, first_step=step40 * (1 + 2.0 ** -30))
+
+
+def test_count_limit_at_a_realistic_bracket():
+    # a 409.6 ps first bracket needs 12 probes to reach 0.1 ps
+    step12 = RES * 2.0 ** 12
+    edge = -123.4 * PS
+    res = find_edge(edge_probe(edge), far=0.0, floor=-1000 * PS, first_step=step12, max_bisect=12)
+    assert res.steps == 2 + 12
+    check_result(res, edge)
+    with pytest.raises(MeasureError, match="more than 12 probes"):
+        find_edge(edge_probe(edge), far=0.0, floor=-1000 * PS, first_step=step12 * (1 + 1e-9),
+                  max_bisect=12)
+
+
+def test_resolution_final_bracket_and_answer():
+    edge = 123.456789 * PS
+    res = find_edge(edge_probe(edge), far=600 * PS, floor=-200 * PS)
+    check_result(res, edge)
+    assert res.value - res.fail_offset <= RES      # an edge off the bisection grid: no rounding at stake
+    assert res.value - edge < RES
+    coarse = find_edge(edge_probe(edge), far=600 * PS, floor=-200 * PS, resolution=1 * PS)
+    check_result(coarse, edge, resolution=1 * PS)
+    assert coarse.steps < res.steps
+
+
+# --- warm start -----------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("edge_ps", [-518.0, -97.0, 64.8])
+def test_warm_start_finds_the_cold_edge_with_fewer_probes(edge_ps):
+    edge = edge_ps * PS
+    floor = floor_of(0.01e-9, 1.5e-9)
+    cold = find_edge(edge_probe(edge), far=400 * PS, floor=floor)
+    warm = find_edge(edge_probe(edge), far=400 * PS, floor=floor, warm=edge + 3 * PS)
+    check_result(cold, edge)
+    check_result(warm, edge)
+    assert abs(warm.value - cold.value) < RES
+    assert warm.steps <= 10 < cold.steps
+    assert [p.offset for p in warm.probes[:2]] == pytest.approx([edge + 11 * PS, edge - 5 * PS])
+
+
+@pytest.mark.parametrize("distance_ps", [100.0, -100.0, 700.0, -2000.0])
+def test_warm_start_from_a_neighbour_far_off_widens(distance_ps):
+    edge = -97.0 * PS
+    floor = floor_of(1.5e-9, 0.01e-9)
+    res = find_edge(edge_probe(edge), far=400 * PS, floor=floor, warm=edge + distance_ps * PS)
+    check_result(res, edge)
+
+
+def test_warm_start_widening_stops_at_the_range_ends():
+    floor = -300 * PS
+    with pytest.raises(MeasureError, match="floor passes too"):
+        find_edge(edge_probe(-301 * PS), far=100 * PS, floor=floor, warm=-250 * PS)
+    with pytest.raises(MeasureError, match="far offset 100 ps fails"):
+        find_edge(edge_probe(101 * PS), far=100 * PS, floor=floor, warm=50 * PS)
+
+
+# --- garbled probes and arguments ---------------------------------------------------------------------
+
+def test_probe_must_answer_true_or_false():
+    with pytest.raises(MeasureError, match="not True or False"):
+        find_edge(lambda x: 1, far=100 * PS, floor=-100 * PS)
+    with pytest.raises(MeasureError, match="not True or False"):
+        find_edge(lambda x: None, far=100 * PS, floor=-100 * PS)
+    with pytest.raises(MeasureError, match="callable"):
+        find_edge(None, far=100 * PS, floor=-100 * PS)
+
+
+def test_a_probe_error_propagates():
+    def probe(offset):
+        raise MeasureError("output unsettled")
+    with pytest.raises(MeasureError, match="unsettled"):
+        find_edge(probe, far=100 * PS, floor=-100 * PS)
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"far": 100 * PS, "floor": 100 * PS}, "empty"),
+    ({"far": -100 * PS, "floor": 100 * PS}, "empty"),
+    ({"far": float("nan"), "floor": -100 * PS}, "far must be finite"),
+    ({"far": 100 * PS, "floor": -100 * PS, "first_step": 0.0}, "first_step must be > 0"),
+    ({"far": 100 * PS, "floor": -100 * PS, "resolution": -RES}, "resolution must be > 0"),
+    ({"far": 100 * PS, "floor": -100 * PS, "max_bisect": 40.0}, "max_bisect must be an integer"),
+    ({"far": 100 * PS, "floor": -100 * PS, "warm": float("inf")}, "warm must be finite"),
+    ({"far": 100 * PS, "floor": -100 * PS, "warm_half": 0.0}, "warm_half must be > 0"),
+])
+def test_bad_arguments_fail(kwargs, message):
+    with pytest.raises(MeasureError, match=message):
+        find_edge(edge_probe(0.0), **kwargs)
