@@ -12,4 +12,5 @@ vvpwr vpwr 0 {vdd}
 {sources}
 xdut {ports} {cell}
 {loads}
+{saves}
 .end

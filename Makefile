@@ -1,0 +1,39 @@
+# Thin targets (architecture section 5). The README's two commands: `make lib` (the main job) and `make test`.
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+LF := $(VENV)/bin/lucidflop
+CELLS := sky130_fd_sc_hd__dfxtp_1
+
+.PHONY: venv extract lib rebuild test signoff ci
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+venv: $(VENV)/.installed
+
+extract:
+	signoff extract signoff/extracted.toml $(CELLS)
+
+# the main job: both libraries into lib/ (committed samples)
+lib: venv extract
+	$(LF) lib --netlist extracted --cells $(CELLS) --out lib/extracted
+	$(LF) lib --netlist plain --cells $(CELLS) --out lib/plain
+
+# the fixed sample that signoff's [[rebuilt]] compares with lib/
+rebuild: venv extract
+	$(LF) lib --netlist extracted --cells $(CELLS) --out build/lib/extracted
+	$(LF) lib --netlist plain --cells $(CELLS) --out build/lib/plain
+
+test: venv
+	$(PY) -m pytest -q tests
+
+signoff:
+	signoff run signoff/extracted.toml
+	signoff run signoff/plain.toml
+
+ci:
+	bash .ci/run

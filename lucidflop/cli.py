@@ -1,0 +1,221 @@
+"""lucidflop command line: one sub-command per verb (architecture section 1).
+
+    lucidflop setup sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise
+    lucidflop lib --netlist extracted --cells sky130_fd_sc_hd__dfxtp_1
+    lucidflop cells
+
+Bad input (an unknown cell, an arc the cell lacks, a slew off the grid, a missing $PDK_ROOT or tool)
+gives one line and exit code 2; a failed run or measurement gives its error and exit code 1.
+"""
+
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from . import cells, kit
+from .errors import LucidflopError
+
+_UNITS = {
+    "time": {"s": 1.0, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15},
+    "cap": {"f": 1.0, "pf": 1e-12, "ff": 1e-15},
+}
+
+
+class InputError(LucidflopError):
+    """Bad input on the command line."""
+
+
+def quantity(text: str, kind: str) -> float:
+    """'0.05ns' -> 5e-11; '2fF' -> 2e-15. A unit is required."""
+    m = re.fullmatch(r"\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([a-zA-Z]+)\s*", text)
+    if not m or m.group(2).lower() not in _UNITS[kind]:
+        units = ", ".join(_UNITS[kind])
+        raise InputError(f"{text!r} is no {kind} with a unit ({units})")
+    return float(m.group(1)) * _UNITS[kind][m.group(2).lower()]
+
+
+def _in_range(value: float, index: list[float], scale: float, what: str, unit: str) -> float:
+    lo, hi = index[0] * scale, index[-1] * scale
+    if not (lo * (1 - 1e-9) <= value <= hi * (1 + 1e-9)):
+        raise InputError(
+            f"{what} {value / scale:g} {unit} lies outside the grid's range {index[0]:g} to {index[-1]:g} {unit}"
+        )
+    return value
+
+
+# ------------------------------------------------------------------------------------------ setup
+
+def cmd_setup(a: argparse.Namespace) -> int:
+    from tqdm import tqdm
+
+    from .liberty import read_cell_grids
+    from .records import run_id, write_record
+    from .spice import Cache
+    from .sweep import flop
+    from .sweep.context import Context
+
+    cell = cells.get(a.cell)
+    related, constrained = cells.parse_arc(a.arc)
+    arc = cell.arc(related, constrained, "setup")
+    if cell.state_group != "ff":
+        raise InputError(f"{cell.name} is a {cell.state_group} cell: setup sweeps serve flops now (build step {cell.step})")
+    corner = kit.corner(a.corner)
+    grids = read_cell_grids(kit.shipped_liberty(corner.name), cell.name)
+    key = (arc.pin, arc.related_pin, arc.timing_type, f"{a.edge}_constraint")
+    if key not in grids:
+        raise InputError(f"the shipped library has no {key[3]} grid for {cell.name} {arc.name}")
+    rel_index, con_index = grids[key]
+    out = cell.outputs[0]
+    dkey = next((k for k in grids if k[0] == out and k[2] == "rising_edge" and k[3] == "cell_rise"), None)
+    if dkey is None:
+        raise InputError(f"the shipped library has no CLK->{out} delay grid for {cell.name}")
+    load_index = grids[dkey][1]
+    rs = _in_range(quantity(a.related_slew, "time") if a.related_slew else rel_index[0] * 1e-9,
+                   rel_index, 1e-9, "--related-slew", "ns")
+    cs = _in_range(quantity(a.constrained_slew, "time") if a.constrained_slew else con_index[0] * 1e-9,
+                   con_index, 1e-9, "--constrained-slew", "ns")
+    load = _in_range(quantity(a.load, "cap") if a.load else load_index[0] * 1e-12, load_index, 1e-12,
+                     "--load", "pF")
+
+    ctx = Context(cell, corner, a.netlist)
+    ctx.netlist  # a missing extraction is input trouble: one line before any run
+    th = ctx.th
+    spec = flop.ProbeSpec("setup", a.edge, a.edge == "fall", rs, cs, load, flop.reach_for(rs, cs, th, a.edge))
+    inputs = {"cell": cell.name, "arc": arc.name, "timing_type": arc.timing_type, "edge": a.edge,
+              "related_slew_s": rs, "constrained_slew_s": cs, "load_f": load, "netlist": a.netlist,
+              "corner": corner.name, **ctx.key_parts}
+    rid = run_id("setup", inputs)
+    bar = tqdm(desc=f"{cell.name} {arc.name} {a.edge}", unit="tran", file=sys.stderr, leave=False)
+    ctx.on_step = lambda: bar.update(1)
+    run_dir = Path("build/runs") / rid
+    with ctx.session(run_dir, "setup") as s:
+        cache = Cache()
+        b = flop.search(ctx, s, cache, spec)
+        b_runs = s.steps
+        ra = flop.rule_a_search(ctx, s, cache, spec, b.value_s)
+        a_runs = s.steps - b_runs
+    bar.close()
+
+    rows = {}
+    for r in b.rows + ra.rows:
+        rows[round(r.offset_s, 16)] = r
+    print(f"{cell.name} {arc.name} {arc.timing_type} {a.edge}_constraint, {a.netlist} netlist, {corner.name}: "
+          f"related slew {rs * 1e12:g} ps, constrained slew {cs * 1e12:g} ps, load {load * 1e15:g} fF")
+    print(f"{'offset_ps':>10} {'clk_q_ps':>10} {'d_q_ps':>10}   captured")
+    for off in sorted(rows, reverse=True):
+        r = rows[off]
+        cq = f"{r.clk_q_s * 1e12:10.2f}" if r.clk_q_s is not None else f"{'-':>10}"
+        dq = f"{r.d_q_s * 1e12:10.2f}" if r.d_q_s is not None else f"{'-':>10}"
+        print(f"{off * 1e12:10.2f} {cq} {dq}   {'yes' if r.outcome == 'captured' else 'no'}")
+    print(f"clk_q_ref_ps = {b.clk_q_ref_s * 1e12:.2f}  (two far offsets agree to 0.1 ps)")
+    print(f"setup by D-Q minimum (first paper's rule):   setup_ps = {ra.setup_s * 1e12:.1f}  "
+          f"clk_q_ps = {ra.clk_q_s * 1e12:.1f}  d_q_ps = {ra.d_q_s * 1e12:.1f}")
+    print(f"setup by {cell.degrade_pct:g}% clk-Q pushout:                  setup_ps = {b.value_s * 1e12:.1f}  "
+          f"clk_q_ps = {b.clk_q_s * 1e12:.1f}  d_q_ps = {(b.value_s + b.clk_q_s) * 1e12:.1f}")
+    figures = {
+        "clk_q_ref_ps": b.clk_q_ref_s * 1e12,
+        "rule_a_setup_ps": ra.setup_s * 1e12, "rule_a_clk_q_ps": ra.clk_q_s * 1e12,
+        "rule_a_d_q_ps": ra.d_q_s * 1e12, "rule_a_points": ra.points,
+        "rule_b_setup_ps": b.value_s * 1e12, "rule_b_clk_q_ps": b.clk_q_s * 1e12,
+        "rule_b_d_q_ps": (b.value_s + b.clk_q_s) * 1e12, "rule_b_probes": b.probes,
+        "rule_b_transients_run": b_runs, "rule_a_transients_run": a_runs,
+        "degrade_pct": cell.degrade_pct,
+    }
+    probes = [{"offset_ps": off * 1e12, "clk_q_ps": None if r.clk_q_s is None else r.clk_q_s * 1e12,
+               "d_q_ps": None if r.d_q_s is None else r.d_q_s * 1e12, "captured": r.outcome == "captured"}
+              for off, r in sorted(rows.items(), reverse=True)]
+    path = Path(a.record) if a.record else Path("build/records") / f"{rid}.json"
+    write_record(path, "setup", rid, inputs, figures, probes=probes)
+    print(f"transients run: rule B {b_runs}, rule A {a_runs} (steps found in the cache are not run)")
+    print(f"record: {path}  (run {rid})")
+    return 0
+
+
+# -------------------------------------------------------------------------------------------- lib
+
+def cmd_lib(a: argparse.Namespace) -> int:
+    from .build import build_library
+
+    names = a.cells
+    for n in names:
+        cells.get(n)
+    out = Path(a.out) if a.out else Path("lib") / a.netlist
+    path, report = build_library(a.netlist, names, a.corner, out, workers=a.workers)
+    print(f"wrote {path} (run {report['run_id']})")
+    for c in report["cells"]:
+        for t, r in c["tables"].items():
+            n1, n2 = len(r["index_1_ns"]), len(r["index_2_pf"])
+            print(f"  {c['cell']} {c['arc']} {t}: {n1}x{n2}, worst midpoint {r['worst_midpoint_pct']}% "
+                  f"from bilinear, {len(r['midpoints_over_limit'])} past 2%")
+        for p, cap in c["capacitance_f"].items():
+            print(f"  {c['cell']} {p}: rise_capacitance_ff = {cap['rise'] * 1e15:.4f}  "
+                  f"fall_capacitance_ff = {cap['fall'] * 1e15:.4f}")
+    return 0
+
+
+def cmd_pending(a: argparse.Namespace) -> int:
+    from . import pending
+
+    rows = pending.check(Path(a.path)) if a.check else pending.read(Path(a.path))
+    print(Path(a.path).read_text(), end="")
+    print(f"{len(rows)} rows; {'no accuracy gate among them' if a.check else 'not checked for gates'}")
+    return 0
+
+
+def cmd_cells(a: argparse.Namespace) -> int:
+    for name, c in cells.load().items():
+        arcs = ", ".join(f"{x.name} {x.timing_type}{'' if x.status == 'built' else ' (planned)'}" for x in c.arcs)
+        print(f"{name:28} {c.state_group:13} {c.status:8} {arcs}")
+    return 0
+
+
+def parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="lucidflop", description=__doc__.split("\n")[0])
+    sub = p.add_subparsers(dest="verb", required=True)
+    s = sub.add_parser("setup", help="setup by both rules at one point, with the offset sweep")
+    s.add_argument("cell")
+    s.add_argument("--arc", required=True, help="RELATED:CONSTRAINED, e.g. CLK:D")
+    s.add_argument("--edge", required=True, choices=["rise", "fall"], help="the constrained pin's transition")
+    s.add_argument("--related-slew", help="e.g. 0.05ns (default: the grid's first point)")
+    s.add_argument("--constrained-slew", help="e.g. 0.05ns (default: the grid's first point)")
+    s.add_argument("--load", help="output load, e.g. 2fF (default: the delay grid's first point)")
+    s.add_argument("--netlist", default="extracted", choices=list(kit.NETLISTS))
+    s.add_argument("--corner", default="tt_025C_1v80")
+    s.add_argument("--record", help="JSON record path (default build/records/RUN.json)")
+    s.set_defaults(fn=cmd_setup)
+    lb = sub.add_parser("lib", help="characterise cells and write Liberty")
+    lb.add_argument("--netlist", default="extracted", choices=list(kit.NETLISTS))
+    lb.add_argument("--corner", default="tt_025C_1v80")
+    lb.add_argument("--cells", nargs="+", default=["sky130_fd_sc_hd__dfxtp_1"])
+    lb.add_argument("--out", help="output folder (default lib/NETLIST)")
+    lb.add_argument("--workers", type=int, help="pool size (default: $LUCIDFLOP_WORKERS or the cores)")
+    lb.set_defaults(fn=cmd_lib)
+    pd = sub.add_parser("pending", help="print signoff/pending; --check fails on a row that names a gate")
+    pd.add_argument("--path", default="signoff/pending")
+    pd.add_argument("--check", action="store_true")
+    pd.set_defaults(fn=cmd_pending)
+    c = sub.add_parser("cells", help="list the catalogue")
+    c.set_defaults(fn=cmd_cells)
+    return p
+
+
+def main(argv: list[str] | None = None) -> int:
+    a = parser().parse_args(argv)
+    try:
+        return a.fn(a)
+    except (InputError, cells.CatalogueError, kit.KitError) as e:
+        print(f"lucidflop: {e}", file=sys.stderr)
+        return 2
+    except LucidflopError as e:
+        print(f"lucidflop: {e}", file=sys.stderr)
+        cause = e.__cause__
+        if cause is not None:
+            print(f"  caused by: {cause}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

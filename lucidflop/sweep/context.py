@@ -1,0 +1,112 @@
+"""What every sweep of one cell on one netlist at one corner shares: deck text, thresholds, cache key."""
+
+from __future__ import annotations
+
+import hashlib
+import json
+from collections.abc import Callable
+from dataclasses import dataclass, field
+from functools import cached_property
+from pathlib import Path
+
+from .. import cells, decks, kit
+from ..liberty import Header, read_header, thresholds
+from ..measure import Thresholds
+from ..spice import Cache, Session, cached_step, ngspice_version, sources_digest
+
+PACKAGE = Path(__file__).resolve().parents[1]
+
+# Transient options of every characterisation deck. reltol 1e-4 (ngspice's default 1e-3 gave the same
+# dfxtp_1 delays to 0.1 ps at two grid points; the tighter one costs little); the largest step is set
+# per step from the load (waves.tmax_s).
+OPTIONS = "reltol=1e-4"
+
+SUPPLIES = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
+
+
+def node(pin: str) -> str:
+    return SUPPLIES.get(pin, pin.lower())
+
+
+def saves(c: cells.Cell) -> str:
+    """Only the measured vectors are kept (design review R9): every pin's voltage and each input
+    source's current."""
+    v = " ".join(f"v({node(p)})" for p in list(c.inputs) + list(c.outputs))
+    i = " ".join(f"i(v{node(p)})" for p in c.inputs)
+    return f".save {v} {i}"
+
+
+def measurement_digest(th: Thresholds) -> str:
+    """sha256 of the measurement and sweep sources and the thresholds used (review case: the cache key
+    holds the measurement code, so a fix in measure/ or sweep/ misses the cache)."""
+    sources = sorted((PACKAGE / "measure").glob("*.py")) + sorted((PACKAGE / "sweep").glob("*.py"))
+    h = hashlib.sha256(sources_digest(sources).encode())
+    h.update(json.dumps(th.__dict__, sort_keys=True).encode())
+    return h.hexdigest()
+
+
+@dataclass
+class Context:
+    cell: cells.Cell
+    corner: kit.Corner
+    netlist_kind: str
+    root: Path = field(default_factory=Path.cwd)
+    on_step: Callable[[], None] | None = None  # progress hook, called after each step (hit or run)
+
+    @cached_property
+    def netlist(self) -> Path:
+        return kit.netlist(self.netlist_kind, self.cell.name, self.root)
+
+    @cached_property
+    def header(self) -> Header:
+        return read_header(kit.shipped_liberty(self.corner.name))
+
+    @cached_property
+    def th(self) -> Thresholds:
+        return Thresholds(vdd=self.corner.vdd, **thresholds(self.header))
+
+    @cached_property
+    def ports(self) -> list[str]:
+        return kit.subckt_ports(self.netlist, self.cell.name)
+
+    @cached_property
+    def key_parts(self) -> dict[str, str]:
+        return {
+            "ngspice": ngspice_version(),
+            "kit": kit.fingerprint(self.corner.section),
+            "netlists": kit.file_digest(self.netlist),
+            "measure": measurement_digest(self.th),
+        }
+
+    def tran_deck(self) -> str:
+        c = self.cell
+        sources = "\n".join(f"v{node(p)} {node(p)} 0 pwl(0 0 1 0)" for p in c.inputs)
+        loads = "\n".join(f"cload_{node(p)} {node(p)} 0 1f" for p in c.outputs)
+        return decks.render(
+            "cell_tran",
+            cell=c.name,
+            corner=self.corner.name,
+            netlist_kind=self.netlist_kind,
+            model_lib=kit.model_lib(),
+            section=self.corner.section,
+            netlist=self.netlist.resolve(),
+            temp_c=f"{self.corner.temp_c:g}",
+            options=OPTIONS,
+            vdd=f"{self.corner.vdd:g}",
+            sources=sources,
+            ports=" ".join(node(p) for p in self.ports),
+            loads=loads,
+            saves=saves(c),
+        )
+
+    def session(self, run_dir: Path, name: str) -> Session:
+        return Session(self.tran_deck(), run_dir, name=name)
+
+    def cache(self) -> Cache:
+        return Cache()
+
+    def run(self, session: Session, cache: Cache, commands: list[str], vectors: list[str], measure):
+        value = cached_step(session, cache, self.key_parts, commands, vectors, measure)
+        if self.on_step is not None:
+            self.on_step()
+        return value

@@ -1,0 +1,127 @@
+"""Index grids: the shipped points, with points added between where a measured midpoint misses.
+
+Architecture section 4 (Liberty): each cell's index grid holds its shipped points, with points added
+between them where a measured midpoint misses the interpolated value by more than 2% (delays, slews)
+or 1 ps (constraints), at most 9 points an axis. The table is measured on the dense grid (every
+shipped point and every midpoint, both axes); the added points are chosen greedily, worst miss first,
+and what still misses after an axis is full is reported, never hidden.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..liberty import Table, interp2
+from ..measure import MeasureError
+
+MAX_POINTS = 9
+
+
+def dense_axis(shipped: list[float]) -> list[float]:
+    """The shipped points with every arithmetic midpoint between them."""
+    if len(shipped) < 2 or any(b <= a for a, b in zip(shipped, shipped[1:])):
+        raise MeasureError(f"an index must hold at least two increasing points: {shipped}")
+    out = []
+    for a, b in zip(shipped, shipped[1:]):
+        out += [a, (a + b) / 2]
+    return out + [shipped[-1]]
+
+
+@dataclass
+class Miss:
+    x: float
+    y: float
+    measured: float
+    interpolated: float
+
+    @property
+    def pct(self) -> float:
+        return abs(self.interpolated - self.measured) / abs(self.measured) * 100.0
+
+    @property
+    def abs_diff(self) -> float:
+        return abs(self.interpolated - self.measured)
+
+
+@dataclass
+class Chosen:
+    table: Table
+    added_1: list[float]
+    added_2: list[float]
+    misses: list[Miss]  # midpoints still past the limit (none when the grid met it)
+    worst: Miss | None  # the largest remaining midpoint error, within the limit or not
+
+
+def _table(dense: np.ndarray, x: list[float], y: list[float], i_sel: list[int], j_sel: list[int]) -> Table:
+    return Table(index_1=[x[i] for i in i_sel], index_2=[y[j] for j in j_sel],
+                 values=[[float(dense[i, j]) for j in j_sel] for i in i_sel])
+
+
+def _misses(dense, x, y, i_sel, j_sel, limit_pct, limit_abs):
+    t = _table(dense, x, y, i_sel, j_sel)
+    out = []
+    for i in range(len(x)):
+        for j in range(len(y)):
+            if i in i_sel and j in j_sel:
+                continue
+            m = Miss(x[i], y[j], float(dense[i, j]), interp2(t, x[i], y[j]))
+            out.append((m, i, j))
+    def over(m: Miss) -> bool:
+        return (limit_pct is not None and m.pct > limit_pct) or (limit_abs is not None and m.abs_diff > limit_abs)
+    return t, out, over
+
+
+def choose(dense: np.ndarray, x: list[float], y: list[float], *, limit_pct: float | None = None,
+           limit_abs: float | None = None, max_points: int = MAX_POINTS) -> Chosen:
+    """Pick the table from dense values on the axes x (dense_axis of the shipped index 1) and y.
+
+    Starts from the shipped points (even positions); while a midpoint misses the bilinear value by more
+    than the limit, adds the worst one's index point on the axis whose addition removes the larger
+    error (both when it is a centre point and both axes have room), up to max_points an axis.
+    """
+    dense = np.asarray(dense, dtype=float)
+    if dense.shape != (len(x), len(y)) or not np.all(np.isfinite(dense)):
+        raise MeasureError(f"dense table shape {dense.shape} does not fit axes {len(x)}x{len(y)} or holds NaN")
+    if (limit_pct is None) == (limit_abs is None):
+        raise MeasureError("give one limit: limit_pct (delays, slews) or limit_abs (constraints)")
+    i_sel = list(range(0, len(x), 2))
+    j_sel = list(range(0, len(y), 2))
+    while True:
+        t, found, over = _misses(dense, x, y, i_sel, j_sel, limit_pct, limit_abs)
+        key = (lambda m: m.pct) if limit_pct is not None else (lambda m: m.abs_diff)
+        bad = sorted([f for f in found if over(f[0])], key=lambda f: -key(f[0]))
+        placed = False
+        for m, i, j in bad:
+            options = []
+            if i not in i_sel and len(i_sel) < max_points:
+                options.append(("x", i))
+            if j not in j_sel and len(j_sel) < max_points:
+                options.append(("y", j))
+            if not options:
+                continue
+            best = None
+            for axis, k in options:
+                ii = sorted(i_sel + [k]) if axis == "x" else i_sel
+                jj = sorted(j_sel + [k]) if axis == "y" else j_sel
+                tt = _table(dense, x, y, ii, jj)
+                err = abs(interp2(tt, m.x, m.y) - m.measured)
+                if best is None or err < best[0]:
+                    best = (err, axis, k)
+            _, axis, k = best
+            if axis == "x":
+                i_sel = sorted(i_sel + [k])
+            else:
+                j_sel = sorted(j_sel + [k])
+            placed = True
+            break
+        if not placed:
+            worst = max((f[0] for f in found), key=key, default=None)
+            return Chosen(
+                table=t,
+                added_1=[x[i] for i in i_sel if i % 2],
+                added_2=[y[j] for j in j_sel if j % 2],
+                misses=[f[0] for f in bad],
+                worst=worst,
+            )

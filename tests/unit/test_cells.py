@@ -1,0 +1,49 @@
+"""The catalogue: all 14 cells of architecture section 3 load, match the kit's ports, and bad input fails."""
+
+from pathlib import Path
+
+import pytest
+
+from lucidflop import cells, kit
+
+CASES = Path(__file__).parents[1] / "cases" / "cells"
+
+
+def test_catalogue_holds_the_fourteen_cells_and_every_state_group():
+    cs = cells.load()
+    assert len(cs) == 14
+    assert {c.state_group for c in cs.values()} == {"ff", "latch", "statetable", "combinational"}
+    assert [n for n, c in cs.items() if c.status == "built"] == ["sky130_fd_sc_hd__dfxtp_1"]
+
+
+def test_pins_equal_the_kit_netlist_ports():
+    for name, c in cells.load().items():
+        ports = kit.subckt_ports(kit.plain_netlist(), name)
+        assert sorted(p for p in ports if p not in ("VGND", "VNB", "VPB", "VPWR")) == sorted(c.pins), name
+
+
+def test_dfxtp_arcs_and_criteria():
+    c = cells.get("sky130_fd_sc_hd__dfxtp_1")
+    setup = c.arc("CLK", "D", "setup")
+    assert setup.timing_type == "setup_rising" and setup.criterion == "ff_pushout"
+    hold = c.arc("CLK", "D", "hold")
+    assert hold.timing_type == "hold_rising" and hold.also == "q_still"
+    assert [a.timing_type for a in c.delay_arcs()] == ["rising_edge"]
+
+
+def test_unknown_cell_and_missing_arc_fail():
+    with pytest.raises(cells.CatalogueError, match="unknown cell nokit_dff"):
+        cells.get("nokit_dff")
+    with pytest.raises(cells.CatalogueError, match="no setup arc CLK:Q"):
+        cells.get("sky130_fd_sc_hd__dfxtp_1").arc("CLK", "Q", "setup")
+    with pytest.raises(cells.CatalogueError, match="RELATED:CONSTRAINED"):
+        cells.parse_arc("CLKD")
+
+
+def test_garbled_missing_and_schema_breaking_catalogues_fail(tmp_path):
+    with pytest.raises(cells.CatalogueError, match="garbled"):
+        cells.load(CASES / "garbled.toml")
+    with pytest.raises(cells.CatalogueError, match="missing catalogue"):
+        cells.load(tmp_path / "none.toml")
+    with pytest.raises(cells.CatalogueError, match="role 'clk'"):
+        cells.load(CASES / "bad_role.toml")

@@ -1,0 +1,67 @@
+# lucidflop
+
+Reference timing data for sky130 flip-flops, latches and clock gates, for STA code: Liberty that OpenSTA
+and Yosys read, setup by two rules, and (in later build steps) metastability constants, mismatch Monte
+Carlo and OpenSTA paths replayed in ngspice. Every number comes from lucidflop's own ngspice runs on the
+kit under `$PDK_ROOT`; no table is copied from a shipped library.
+
+Built now (architecture build step 1, the spine): `sky130_fd_sc_hd__dfxtp_1` at `tt_025C_1v80` on two
+netlists, the kit's plain SPICE and the Magic extraction that `signoff extract` writes; CLK->Q
+`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`, pin capacitances, and `lucidflop setup`
+by both rules. Everything not built yet stands in `signoff/pending` with its reason.
+
+## Set up a fresh machine
+
+The machine needs `$PDK_ROOT` (holding `sky130A`), Python 3.11 or newer, ngspice, and `signoff` on PATH.
+
+    make lib     # the main job: venv, `signoff extract`, both libraries into lib/extracted and lib/plain
+    make test    # the tests: venv, then pytest (unit tests and the ngspice tests of tests/ngspice)
+
+CI runs `bash .ci/run`: install, `make test`, extract, rebuild the fixed sample, both signoff runs,
+`signoff/pending`, with each stage's CPU time.
+
+## Sign-off
+
+`signoff` is a tool this project needs: it judges the written Liberty against fresh ngspice runs (arcs,
+logic, liberty, the kit-table median, rebuilt views). Its last line decides: only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means all that failed stands in `signoff/pending`.
+
+    signoff extract signoff/extracted.toml sky130_fd_sc_hd__dfxtp_1   # build/extracted/CELL.spice
+    signoff run signoff/extracted.toml
+    signoff run signoff/plain.toml
+
+`signoff/*.limits.toml` and `spec/gates.toml` are the specification's locked files; the project keeps
+equal copies (`signoff lock` compares them).
+
+## Commands
+
+    lucidflop setup sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise [--related-slew 0.05ns]
+                    [--constrained-slew 0.05ns] [--load 2fF] [--netlist plain|extracted]
+    lucidflop lib --netlist extracted|plain --cells sky130_fd_sc_hd__dfxtp_1 [--out DIR] [--workers N]
+    lucidflop pending [--check]
+    lucidflop cells
+
+`setup` prints every probe (offset_ps, clk_q_ps, d_q_ps, captured), then setup by the D-Q minimum (the
+first paper's rule, "Statistical Design Framework of Submicron Flip-Flop Circuits Considering Process
+Variations", Section II.A) and by 10% clk-Q pushout (the shipped header's violation_delay_degrade_pct),
+and writes a JSON record to build/records/. Bad input (an unknown cell, an arc the cell lacks, a slew or
+load off the grid, a missing `$PDK_ROOT`) gives one line and exit code 2; a failed run exit code 1.
+
+## Method in brief
+
+- Thresholds, slew derate, units and index points from the shipped `tt_025C_1v80` header; driver a
+  straight ramp whose 20-80% time is the index slew; delays from CLK 50% to Q's last 50% crossing.
+- One ngspice process per worker in pipe mode, one model load per sweep, each step by `alter` + `tran`,
+  only the measured vectors saved, `destroy all` after each step; a local process pool, one run folder
+  per worker (`build/runs/wNN`).
+- Result cache (`build/cache` or `$LUCIDFLOP_CACHE`): key over the text sent to ngspice, the ngspice
+  version, the model fingerprint, the cell netlist's content and the measurement code with its
+  thresholds; measured numbers only; only passing runs stored.
+- Delay tables: measured on the dense grid (the shipped 7x7 points and every midpoint), one instance per
+  step; a point is added to an index where a midpoint misses bilinear interpolation by more than 2%, at
+  most 9 points an axis. A deck of 49 instances (one per grid point) was tried: ngspice took 50 s to
+  expand it and 283 s for one 24 ns transient, against about 1-2 s a point with one instance.
+- Constraints: signed offsets, a doubling step from the far offset through zero to -(both ramps), then
+  bisection to 0.1 ps (at most 40 steps); `clk_q_ref` where two far offsets agree to 0.1 ps.
+
+See docs/review.md for the design review's findings and the test or run that covers each.
