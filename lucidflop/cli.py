@@ -1,6 +1,7 @@
 """lucidflop command line: one sub-command per verb (architecture section 1).
 
     lucidflop setup sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise
+    lucidflop hold sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise
     lucidflop lib --netlist extracted --cells sky130_fd_sc_hd__dfxtp_1
     lucidflop cells
 
@@ -48,20 +49,15 @@ def _in_range(value: float, index: list[float], scale: float, what: str, unit: s
 
 # ------------------------------------------------------------------------------------------ setup
 
-def cmd_setup(a: argparse.Namespace) -> int:
-    from tqdm import tqdm
-
+def _constraint_point(a: argparse.Namespace, kind: str):
+    """Cell, arc, corner and the point (related slew, constrained slew, load), checked against the grid."""
     from .liberty import read_cell_grids
-    from .records import run_id, write_record
-    from .spice import Cache
-    from .sweep import flop
-    from .sweep.context import Context
 
     cell = cells.get(a.cell)
     related, constrained = cells.parse_arc(a.arc)
-    arc = cell.arc(related, constrained, "setup")
+    arc = cell.arc(related, constrained, kind)
     if cell.state_group != "ff":
-        raise InputError(f"{cell.name} is a {cell.state_group} cell: setup sweeps serve flops now (build step {cell.step})")
+        raise InputError(f"{cell.name} is a {cell.state_group} cell: {kind} sweeps serve flops now (build step {cell.step})")
     corner = kit.corner(a.corner)
     grids = read_cell_grids(kit.shipped_liberty(corner.name), cell.name)
     key = (arc.pin, arc.related_pin, arc.timing_type, f"{a.edge}_constraint")
@@ -79,7 +75,18 @@ def cmd_setup(a: argparse.Namespace) -> int:
                    con_index, 1e-9, "--constrained-slew", "ns")
     load = _in_range(quantity(a.load, "cap") if a.load else load_index[0] * 1e-12, load_index, 1e-12,
                      "--load", "pF")
+    return cell, arc, corner, rs, cs, load
 
+
+def cmd_setup(a: argparse.Namespace) -> int:
+    from tqdm import tqdm
+
+    from .records import run_id, write_record
+    from .spice import Cache
+    from .sweep import flop
+    from .sweep.context import Context
+
+    cell, arc, corner, rs, cs, load = _constraint_point(a, "setup")
     ctx = Context(cell, corner, a.netlist)
     ctx.netlist  # a missing extraction is input trouble: one line before any run
     th = ctx.th
@@ -134,6 +141,47 @@ def cmd_setup(a: argparse.Namespace) -> int:
     return 0
 
 
+def cmd_hold(a: argparse.Namespace) -> int:
+    from tqdm import tqdm
+
+    from .records import run_id, write_record
+    from .spice import Cache
+    from .sweep import flop
+    from .sweep.context import Context
+
+    cell, arc, corner, rs, cs, load = _constraint_point(a, "hold")
+    ctx = Context(cell, corner, a.netlist)
+    ctx.netlist
+    reach = flop.reach_for(rs, cs, ctx.th, a.edge)
+    inputs = {"cell": cell.name, "arc": arc.name, "timing_type": arc.timing_type, "edge": a.edge,
+              "related_slew_s": rs, "constrained_slew_s": cs, "load_f": load, "netlist": a.netlist,
+              "corner": corner.name, **ctx.key_parts}
+    rid = run_id("hold", inputs)
+    bar = tqdm(desc=f"{cell.name} {arc.name} hold {a.edge}", unit="tran", file=sys.stderr, leave=False)
+    ctx.on_step = lambda: bar.update(1)
+    results = []
+    with ctx.session(Path("build/runs") / rid, "hold") as s:
+        cache = Cache()
+        for start_q_high in flop.hold_states(a.edge):
+            results.append(flop.search(ctx, s, cache, flop.ProbeSpec("hold", a.edge, start_q_high, rs, cs, load, reach)))
+    bar.close()
+    worst = flop.worst_of(results)
+    print(f"{cell.name} {arc.name} {arc.timing_type} {a.edge}_constraint, {a.netlist} netlist, {corner.name}: "
+          f"related slew {rs * 1e12:g} ps, constrained slew {cs * 1e12:g} ps, load {load * 1e15:g} fF")
+    for r in results:
+        extra = (f"  clk_q_ref_ps = {r.clk_q_ref_s * 1e12:.2f}  clk_q_ps = {r.clk_q_s * 1e12:.1f}"
+                 if r.clk_q_ref_s is not None else "")
+        print(f"Q starts {'high' if r.start_q_high else 'low '} ({r.criterion:10}): hold_ps = {r.value_s * 1e12:.1f}"
+              f"  ({r.probes} probes){extra}")
+    print(f"hold, the larger over the starting states:   hold_ps = {worst.value_s * 1e12:.1f}  ({worst.criterion})")
+    figures = {"hold_ps": worst.value_s * 1e12, "criterion": worst.criterion,
+               **{f"hold_{r.criterion}_ps": r.value_s * 1e12 for r in results}}
+    path = Path(a.record) if a.record else Path("build/records") / f"{rid}.json"
+    write_record(path, "hold", rid, inputs, figures)
+    print(f"record: {path}  (run {rid})")
+    return 0
+
+
 # -------------------------------------------------------------------------------------------- lib
 
 def cmd_lib(a: argparse.Namespace) -> int:
@@ -175,17 +223,19 @@ def cmd_cells(a: argparse.Namespace) -> int:
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="lucidflop", description=__doc__.split("\n")[0])
     sub = p.add_subparsers(dest="verb", required=True)
-    s = sub.add_parser("setup", help="setup by both rules at one point, with the offset sweep")
-    s.add_argument("cell")
-    s.add_argument("--arc", required=True, help="RELATED:CONSTRAINED, e.g. CLK:D")
-    s.add_argument("--edge", required=True, choices=["rise", "fall"], help="the constrained pin's transition")
-    s.add_argument("--related-slew", help="e.g. 0.05ns (default: the grid's first point)")
-    s.add_argument("--constrained-slew", help="e.g. 0.05ns (default: the grid's first point)")
-    s.add_argument("--load", help="output load, e.g. 2fF (default: the delay grid's first point)")
-    s.add_argument("--netlist", default="extracted", choices=list(kit.NETLISTS))
-    s.add_argument("--corner", default="tt_025C_1v80")
-    s.add_argument("--record", help="JSON record path (default build/records/RUN.json)")
-    s.set_defaults(fn=cmd_setup)
+    for verb, fn, text in (("setup", cmd_setup, "setup by both rules at one point, with the offset sweep"),
+                           ("hold", cmd_hold, "hold at one point, over both starting states of Q")):
+        s = sub.add_parser(verb, help=text)
+        s.add_argument("cell")
+        s.add_argument("--arc", required=True, help="RELATED:CONSTRAINED, e.g. CLK:D")
+        s.add_argument("--edge", required=True, choices=["rise", "fall"], help="the constrained pin's transition")
+        s.add_argument("--related-slew", help="e.g. 0.05ns (default: the grid's first point)")
+        s.add_argument("--constrained-slew", help="e.g. 0.05ns (default: the grid's first point)")
+        s.add_argument("--load", help="output load, e.g. 2fF (default: the delay grid's first point)")
+        s.add_argument("--netlist", default="extracted", choices=list(kit.NETLISTS))
+        s.add_argument("--corner", default="tt_025C_1v80")
+        s.add_argument("--record", help="JSON record path (default build/records/RUN.json)")
+        s.set_defaults(fn=fn)
     lb = sub.add_parser("lib", help="characterise cells and write Liberty")
     lb.add_argument("--netlist", default="extracted", choices=list(kit.NETLISTS))
     lb.add_argument("--corner", default="tt_025C_1v80")

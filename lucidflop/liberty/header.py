@@ -84,7 +84,7 @@ _STRING_ATTRS = (
     "default_operating_conditions",
     "driver_model",
 )
-_NUMBER_ATTRS = (
+NUMBER_ATTRS = (
     "input_threshold_pct_rise",
     "input_threshold_pct_fall",
     "output_threshold_pct_rise",
@@ -167,7 +167,7 @@ def header_from_group(lib: Group) -> Header:
     if len(lib.args) != 1:
         raise LibertyError(f"{lib.where()}: library needs one name")
     s = {name: _required(lib, name) for name in _STRING_ATTRS}
-    n = {name: _num(lib, name) for name in _NUMBER_ATTRS}
+    n = {name: _num(lib, name) for name in NUMBER_ATTRS}
 
     clu = lib.complex("capacitive_load_unit")
     if clu is None:

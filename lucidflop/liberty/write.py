@@ -17,7 +17,7 @@ import os
 import re
 from pathlib import Path
 
-from lucidflop.liberty.header import Header, TIMING_TABLES
+from lucidflop.liberty.header import NUMBER_ATTRS, TIMING_TABLES, Header
 from lucidflop.liberty.model import Cell, Library, Pin, Table, Timing
 from lucidflop.liberty.parse import LibertyError
 
@@ -163,20 +163,7 @@ def _header_text(h: Header, name: str) -> list[str]:
         f"{i}capacitive_load_unit ({fmt(h.capacitive_load_unit[0], 'capacitive_load_unit')}, "
         f"{q(h.capacitive_load_unit[1], 'capacitive_load_unit')}) ;",
     ]
-    for attr in (
-        "input_threshold_pct_rise",
-        "input_threshold_pct_fall",
-        "output_threshold_pct_rise",
-        "output_threshold_pct_fall",
-        "slew_lower_threshold_pct_rise",
-        "slew_lower_threshold_pct_fall",
-        "slew_upper_threshold_pct_rise",
-        "slew_upper_threshold_pct_fall",
-        "slew_derate_from_library",
-        "nom_process",
-        "nom_temperature",
-        "nom_voltage",
-    ):
+    for attr in NUMBER_ATTRS:
         out.append(f"{i}{attr} : {fmt(getattr(h, attr), attr)} ;")
     oc = h.operating_conditions
     if oc.name != h.default_operating_conditions:

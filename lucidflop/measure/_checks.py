@@ -92,3 +92,15 @@ def rail(v_end: float, vdd: float, settle_frac: float) -> str:
     if abs(v_end) <= band:
         return "low"
     return "unsettled"
+
+
+def window(ta: np.ndarray, t_from, t_to) -> tuple[float, float]:
+    """A time window [t_from, t_to] that is not empty and lies within the waveform's time span."""
+    a, b = number("t_from", t_from), number("t_to", t_to)
+    if not a < b:
+        raise MeasureError(f"window [t_from, t_to] = [{a!r}, {b!r}] is empty")
+    if a < ta[0] or b > ta[-1]:
+        raise MeasureError(
+            f"window [{a:.6g}, {b:.6g}] s lies outside the waveform's [{ta[0]:.6g}, {ta[-1]:.6g}] s"
+        )
+    return a, b

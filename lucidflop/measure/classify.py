@@ -62,13 +62,7 @@ def still_pass(t, v, vdd, expect_high, t_from, t_to, settle_pct=10.0) -> bool:
     vdd_v = _checks.positive("vdd", vdd)
     want_high = _checks.flag("expect_high", expect_high)
     frac = _checks.settle_fraction(settle_pct)
-    a, b = _checks.number("t_from", t_from), _checks.number("t_to", t_to)
-    if not a < b:
-        raise MeasureError(f"window [t_from, t_to] = [{a!r}, {b!r}] is empty")
-    if a < ta[0] or b > ta[-1]:
-        raise MeasureError(
-            f"window [{a:.6g}, {b:.6g}] s lies outside the waveform's [{ta[0]:.6g}, {ta[-1]:.6g}] s"
-        )
+    a, b = _checks.window(ta, t_from, t_to)
     end_rail = _checks.rail(float(va[-1]), vdd_v, frac)
     if end_rail == "unsettled":
         raise MeasureError(
@@ -108,13 +102,7 @@ def full_swing_pulse(t, v, vdd, t_from, t_to, settle_pct=10.0) -> bool:
     ta, va = _checks.wave(t, v)
     vdd_v = _checks.positive("vdd", vdd)
     frac = _checks.settle_fraction(settle_pct)
-    a, b = _checks.number("t_from", t_from), _checks.number("t_to", t_to)
-    if not a < b:
-        raise MeasureError(f"window [t_from, t_to] = [{a!r}, {b!r}] is empty")
-    if a < ta[0] or b > ta[-1]:
-        raise MeasureError(
-            f"window [{a:.6g}, {b:.6g}] s lies outside the waveform's [{ta[0]:.6g}, {ta[-1]:.6g}] s"
-        )
+    a, b = _checks.window(ta, t_from, t_to)
     keep = (ta > a) & (ta < b)
     vw = np.concatenate([[np.interp(a, ta, va)], va[keep], [np.interp(b, ta, va)]])
     band = frac * vdd_v

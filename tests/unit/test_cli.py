@@ -23,6 +23,8 @@ def _run(*args, env=None):
     (["setup", DFX, "--arc", "CLK:D", "--edge", "rise", "--load", "0.2pF"], "outside the grid's range"),
     (["setup", DFX, "--arc", "CLK:D", "--edge", "rise", "--load", "2"], "with a unit"),
     (["setup", DFX, "--arc", "CLK:D", "--edge", "rise", "--corner", "ss_100C_1v60"], "unknown corner"),
+    (["hold", DFX, "--arc", "CLK:Q", "--edge", "fall"], "no hold arc CLK:Q"),
+    (["hold", "nokit_dff", "--arc", "CLK:D", "--edge", "fall"], "unknown cell nokit_dff"),
     (["lib", "--cells", "nokit_dff"], "unknown cell nokit_dff"),
 ])
 def test_bad_input_is_one_line_and_exit_2(args, msg):

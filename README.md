@@ -37,6 +37,7 @@ equal copies (`signoff lock` compares them).
 
     lucidflop setup sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise [--related-slew 0.05ns]
                     [--constrained-slew 0.05ns] [--load 2fF] [--netlist plain|extracted]
+    lucidflop hold  sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise [same options as setup]
     lucidflop lib --netlist extracted|plain --cells sky130_fd_sc_hd__dfxtp_1 [--out DIR] [--workers N]
     lucidflop pending [--check]
     lucidflop cells
@@ -44,7 +45,9 @@ equal copies (`signoff lock` compares them).
 `setup` prints every probe (offset_ps, clk_q_ps, d_q_ps, captured), then setup by the D-Q minimum (the
 first paper's rule, "Statistical Design Framework of Submicron Flip-Flop Circuits Considering Process
 Variations", Section II.A) and by 10% clk-Q pushout (the shipped header's violation_delay_degrade_pct),
-and writes a JSON record to build/records/. Bad input (an unknown cell, an arc the cell lacks, a slew or
+and writes a JSON record to build/records/. `hold` searches the signed eta axis for both starting
+states of Q (Q toggles to the old value: 10% pushout; Q stays at it: within 10% of its rail) and keeps the
+larger. `--netlist` defaults to extracted (run `make extract` first). Bad input (an unknown cell, an arc the cell lacks, a slew or
 load off the grid, a missing `$PDK_ROOT`) gives one line and exit code 2; a failed run exit code 1.
 
 ## Method in brief
@@ -59,8 +62,9 @@ load off the grid, a missing `$PDK_ROOT`) gives one line and exit code 2; a fail
   thresholds; measured numbers only; only passing runs stored.
 - Delay tables: measured on the dense grid (the shipped 7x7 points and every midpoint), one instance per
   step; a point is added to an index where a midpoint misses bilinear interpolation by more than 2%, at
-  most 9 points an axis. A deck of 49 instances (one per grid point) was tried: ngspice took 50 s to
-  expand it and 283 s for one 24 ns transient, against about 1-2 s a point with one instance.
+  most 9 points an axis. A deck of 49 instances (one per grid point) was tried once (ngspice-45 batch
+  run with `rusage all`, 2026-12-19, deck not kept): 50 s to expand it and 283 s for one 24 ns
+  transient, against about 1-2 s a point with one instance.
 - Constraints: signed offsets, a doubling step from the far offset through zero to -(both ramps), then
   bisection to 0.1 ps (at most 40 steps); `clk_q_ref` where two far offsets agree to 0.1 ps.
 
