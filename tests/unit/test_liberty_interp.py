@@ -1,11 +1,12 @@
-"""Table lookup as OpenSTA's table_lookup: hand-computed values on a table whose corners all differ.
+"""Table lookup as OpenSTA's table_lookup: literal expected values on a table whose corners all differ.
 
     index_1 = 0, 1, 3        index_2 = 0, 2, 4
     values  = [[1,  2,  4],
                [3,  5,  6],
                [7, 11, 10]]
 
-Expected values below are worked by hand from v = (1-a)(1-b) v00 + a (1-b) v10 + a b v11 + (1-a) b v01.
+Expected values below are literals that follow from v = (1-a)(1-b) v00 + a (1-b) v10 + a b v11 + (1-a) b v01,
+with the arithmetic beside each.
 The same lookup is checked against OpenSTA itself in the writer tests.
 """
 
