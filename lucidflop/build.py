@@ -16,10 +16,10 @@ import numpy as np
 
 from . import __version__, cells, kit
 from .errors import LucidflopError
-from .liberty import FF, Cell, Library, PgPin, Pin, Table, Timing, read_cell_grids, read_header, read_lef_size
+from .liberty import FF, Cell, Library, PgPin, Pin, Timing, read_cell_grids, read_header, read_lef_size
 from .liberty import write_library
 from .records import atomic_write, run_id
-from .spice import Cache, run_jobs, sources_digest, worker_count
+from .spice import Cache, ngspice_version, run_jobs, sources_digest, worker_count
 from .sweep import capacitance, flop, grid
 from .sweep.context import PACKAGE, Context
 
@@ -179,7 +179,7 @@ def build_library(netlist_kind: str, cell_names: list[str], corner_name: str, ou
         "kit_fingerprint": kit.fingerprint(corner.section),
         "netlists_sha256": {b.cell.name: b.report["netlist_sha256"] for b in builds},
         "code_sha256": code_digest(),
-        "ngspice": Context(cells.get(cell_names[0]), corner, netlist_kind, root).key_parts["ngspice"],
+        "ngspice": ngspice_version(),
     }
     rid = run_id("lib", inputs)
     name = library_name(netlist_kind, corner_name)

@@ -14,6 +14,7 @@ from __future__ import annotations
 import argparse
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells, kit
@@ -49,9 +50,44 @@ def _in_range(value: float, index: list[float], scale: float, what: str, unit: s
 
 # ------------------------------------------------------------------------------------------ setup
 
-def _constraint_point(a: argparse.Namespace, kind: str):
-    """Cell, arc, corner and the point (related slew, constrained slew, load), checked against the grid."""
+@dataclass
+class Point:
+    """One constraint point of a command: cell, arc, slews and load checked against the grid; its sweep
+    context, the record's inputs and run id."""
+
+    kind: str
+    edge: str
+    netlist: str
+    cell: cells.Cell
+    arc: cells.Arc
+    corner: kit.Corner
+    rs: float
+    cs: float
+    load: float
+    ctx: object
+    inputs: dict
+    rid: str
+
+    def title(self) -> str:
+        return (f"{self.cell.name} {self.arc.name} {self.arc.timing_type} {self.edge}_constraint, {self.netlist} "
+                f"netlist, {self.corner.name}: related slew {self.rs * 1e12:g} ps, constrained slew "
+                f"{self.cs * 1e12:g} ps, load {self.load * 1e15:g} fF")
+
+    def progress(self):
+        """A tqdm bar on stderr, advanced by the context after each step."""
+        from tqdm import tqdm
+
+        bar = tqdm(desc=f"{self.cell.name} {self.arc.name} {self.kind} {self.edge}", unit="tran",
+                   file=sys.stderr, leave=False)
+        self.ctx.on_step = lambda: bar.update(1)
+        return bar
+
+
+def _constraint_point(a: argparse.Namespace, kind: str) -> Point:
+    """Resolve and check the command line's point; a missing extraction fails here, before any run."""
     from .liberty import read_cell_grids
+    from .records import run_id
+    from .sweep.context import Context
 
     cell = cells.get(a.cell)
     related, constrained = cells.parse_arc(a.arc)
@@ -75,30 +111,25 @@ def _constraint_point(a: argparse.Namespace, kind: str):
                    con_index, 1e-9, "--constrained-slew", "ns")
     load = _in_range(quantity(a.load, "cap") if a.load else load_index[0] * 1e-12, load_index, 1e-12,
                      "--load", "pF")
-    return cell, arc, corner, rs, cs, load
-
-
-def cmd_setup(a: argparse.Namespace) -> int:
-    from tqdm import tqdm
-
-    from .records import run_id, write_record
-    from .spice import Cache
-    from .sweep import flop
-    from .sweep.context import Context
-
-    cell, arc, corner, rs, cs, load = _constraint_point(a, "setup")
     ctx = Context(cell, corner, a.netlist)
-    ctx.netlist  # a missing extraction is input trouble: one line before any run
-    th = ctx.th
-    spec = flop.ProbeSpec("setup", a.edge, a.edge == "fall", rs, cs, load, flop.reach_for(rs, cs, th, a.edge))
+    ctx.netlist
     inputs = {"cell": cell.name, "arc": arc.name, "timing_type": arc.timing_type, "edge": a.edge,
               "related_slew_s": rs, "constrained_slew_s": cs, "load_f": load, "netlist": a.netlist,
               "corner": corner.name, **ctx.key_parts}
-    rid = run_id("setup", inputs)
-    bar = tqdm(desc=f"{cell.name} {arc.name} {a.edge}", unit="tran", file=sys.stderr, leave=False)
-    ctx.on_step = lambda: bar.update(1)
-    run_dir = Path("build/runs") / rid
-    with ctx.session(run_dir, "setup") as s:
+    return Point(kind, a.edge, a.netlist, cell, arc, corner, rs, cs, load, ctx, inputs, run_id(kind, inputs))
+
+
+def cmd_setup(a: argparse.Namespace) -> int:
+    from .records import write_record
+    from .spice import Cache
+    from .sweep import flop
+
+    pt = _constraint_point(a, "setup")
+    cell, arc, ctx, rid = pt.cell, pt.arc, pt.ctx, pt.rid
+    spec = flop.ProbeSpec("setup", a.edge, a.edge == "fall", pt.rs, pt.cs, pt.load,
+                          flop.reach_for(pt.rs, pt.cs, ctx.th, a.edge))
+    bar = pt.progress()
+    with ctx.session(Path("build/runs") / rid, "setup") as s:
         cache = Cache()
         b = flop.search(ctx, s, cache, spec)
         b_runs = s.steps
@@ -109,8 +140,7 @@ def cmd_setup(a: argparse.Namespace) -> int:
     rows = {}
     for r in b.rows + ra.rows:
         rows[round(r.offset_s, 16)] = r
-    print(f"{cell.name} {arc.name} {arc.timing_type} {a.edge}_constraint, {a.netlist} netlist, {corner.name}: "
-          f"related slew {rs * 1e12:g} ps, constrained slew {cs * 1e12:g} ps, load {load * 1e15:g} fF")
+    print(pt.title())
     print(f"{'offset_ps':>10} {'clk_q_ps':>10} {'d_q_ps':>10}   captured")
     for off in sorted(rows, reverse=True):
         r = rows[off]
@@ -135,39 +165,30 @@ def cmd_setup(a: argparse.Namespace) -> int:
                "d_q_ps": None if r.d_q_s is None else r.d_q_s * 1e12, "captured": r.outcome == "captured"}
               for off, r in sorted(rows.items(), reverse=True)]
     path = Path(a.record) if a.record else Path("build/records") / f"{rid}.json"
-    write_record(path, "setup", rid, inputs, figures, probes=probes)
+    write_record(path, "setup", rid, pt.inputs, figures, probes=probes)
     print(f"transients run: rule B {b_runs}, rule A {a_runs} (steps found in the cache are not run)")
     print(f"record: {path}  (run {rid})")
     return 0
 
 
 def cmd_hold(a: argparse.Namespace) -> int:
-    from tqdm import tqdm
-
-    from .records import run_id, write_record
+    from .records import write_record
     from .spice import Cache
     from .sweep import flop
-    from .sweep.context import Context
 
-    cell, arc, corner, rs, cs, load = _constraint_point(a, "hold")
-    ctx = Context(cell, corner, a.netlist)
-    ctx.netlist
-    reach = flop.reach_for(rs, cs, ctx.th, a.edge)
-    inputs = {"cell": cell.name, "arc": arc.name, "timing_type": arc.timing_type, "edge": a.edge,
-              "related_slew_s": rs, "constrained_slew_s": cs, "load_f": load, "netlist": a.netlist,
-              "corner": corner.name, **ctx.key_parts}
-    rid = run_id("hold", inputs)
-    bar = tqdm(desc=f"{cell.name} {arc.name} hold {a.edge}", unit="tran", file=sys.stderr, leave=False)
-    ctx.on_step = lambda: bar.update(1)
+    pt = _constraint_point(a, "hold")
+    ctx, rid = pt.ctx, pt.rid
+    reach = flop.reach_for(pt.rs, pt.cs, ctx.th, a.edge)
+    bar = pt.progress()
     results = []
     with ctx.session(Path("build/runs") / rid, "hold") as s:
         cache = Cache()
         for start_q_high in flop.hold_states(a.edge):
-            results.append(flop.search(ctx, s, cache, flop.ProbeSpec("hold", a.edge, start_q_high, rs, cs, load, reach)))
+            spec = flop.ProbeSpec("hold", a.edge, start_q_high, pt.rs, pt.cs, pt.load, reach)
+            results.append(flop.search(ctx, s, cache, spec))
     bar.close()
     worst = flop.worst_of(results)
-    print(f"{cell.name} {arc.name} {arc.timing_type} {a.edge}_constraint, {a.netlist} netlist, {corner.name}: "
-          f"related slew {rs * 1e12:g} ps, constrained slew {cs * 1e12:g} ps, load {load * 1e15:g} fF")
+    print(pt.title())
     for r in results:
         extra = (f"  clk_q_ref_ps = {r.clk_q_ref_s * 1e12:.2f}  clk_q_ps = {r.clk_q_s * 1e12:.1f}"
                  if r.clk_q_ref_s is not None else "")
@@ -177,7 +198,7 @@ def cmd_hold(a: argparse.Namespace) -> int:
     figures = {"hold_ps": worst.value_s * 1e12, "criterion": worst.criterion,
                **{f"hold_{r.criterion}_ps": r.value_s * 1e12 for r in results}}
     path = Path(a.record) if a.record else Path("build/records") / f"{rid}.json"
-    write_record(path, "hold", rid, inputs, figures)
+    write_record(path, "hold", rid, pt.inputs, figures)
     print(f"record: {path}  (run {rid})")
     return 0
 

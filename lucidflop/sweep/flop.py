@@ -6,7 +6,6 @@ on one Session (one model load per sweep) and measures the waveforms with lucidf
 
 from __future__ import annotations
 
-from collections.abc import Callable
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -315,5 +314,3 @@ def hold_states(d_edge: str) -> list[bool]:
     old_high = d_edge == "fall"
     return [not old_high, old_high]
 
-
-SweepFn = Callable[..., ConstraintResult]
