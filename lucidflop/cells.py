@@ -42,7 +42,7 @@ class Arc:
     timing_type: str
     timing_sense: str | None = None
     criterion: str | None = None
-    also: str | None = None  # a second criterion whose larger constraint is written (issue 4, case 4)
+    also: str | None = None  # a second criterion whose larger constraint is written (design review S4)
     status: str = "planned"
     step: int | None = None
     side_states: str | None = None

@@ -4,6 +4,7 @@
     lucidflop hold sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise
     lucidflop lib --netlist extracted --cells sky130_fd_sc_hd__dfxtp_1
     lucidflop cells
+    lucidflop check mapping --lib lib/plain/lucidflop_plain_tt_025C_1v80.lib
 
 Bad input (an unknown cell, an arc the cell lacks, a slew off the grid, a missing $PDK_ROOT or tool)
 gives one line and exit code 2; a failed run or measurement gives its error and exit code 1.
@@ -241,6 +242,25 @@ def cmd_cells(a: argparse.Namespace) -> int:
     return 0
 
 
+def cmd_check_mapping(a: argparse.Namespace) -> int:
+    from .sta import mapping
+
+    for path, what in ((a.lib, "--lib"), (a.design, "--design")):
+        if not Path(path).is_file():
+            raise InputError(f"{what} {path}: no such file")
+    result = mapping.run(Path(a.lib), Path(a.design), a.top)
+    print(f"{a.top} ({a.design}) mapped by Yosys onto {a.lib}")
+    print(f"{'library cell':32} {'count':>5}")
+    for name, count in sorted(result.cells.items()):
+        print(f"{name:32} {count:5d}")
+    print(f"area {result.area} um^2 (Yosys stat with the Liberty's cell areas)")
+    print(f"{'register':32} library cell")
+    for bits, name in result.registers:
+        print(f"{bits:32} {name}")
+    print(f"no internal cell left; log {result.folder / 'yosys.log'}")
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="lucidflop", description=__doc__.split("\n")[0])
     sub = p.add_subparsers(dest="verb", required=True)
@@ -270,6 +290,13 @@ def parser() -> argparse.ArgumentParser:
     pd.set_defaults(fn=cmd_pending)
     c = sub.add_parser("cells", help="list the catalogue")
     c.set_defaults(fn=cmd_cells)
+    ck = sub.add_parser("check", help="gates that outside tools run on a written library")
+    checks = ck.add_subparsers(dest="check", required=True)
+    mp = checks.add_parser("mapping", help="Yosys maps a small design onto the library; no internal cell may stay")
+    mp.add_argument("--lib", required=True, help="the Liberty file")
+    mp.add_argument("--design", default="tests/cases/mapping/shift4.v")
+    mp.add_argument("--top", default="shift4")
+    mp.set_defaults(fn=cmd_check_mapping)
     return p
 
 

@@ -15,19 +15,19 @@ class DeckError(LucidflopError):
     """A template is missing, or a placeholder is left unfilled or filled with nothing it names."""
 
 
-def template(name: str) -> str:
-    path = HERE / f"{name}.sp"
+def fill(path: Path, values: dict[str, object], error: type[LucidflopError] = DeckError) -> str:
+    """Fill every {placeholder} of a template file; a missing file, or a missing or unused value, raises."""
     if not path.is_file():
-        raise DeckError(f"missing deck template {path}")
-    return path.read_text()
-
-
-def render(name: str, **values: object) -> str:
-    """Fill every {placeholder} of decks/NAME.sp; a missing or unused value is an error."""
-    text = template(name)
+        raise error(f"missing template {path}")
+    text = path.read_text()
     wanted = set(_PLACEHOLDER.findall(text))
     missing = wanted - set(values)
     unused = set(values) - wanted
     if missing or unused:
-        raise DeckError(f"deck {name}: missing {sorted(missing)}, unused {sorted(unused)}")
+        raise error(f"template {path.name}: missing {sorted(missing)}, unused {sorted(unused)}")
     return _PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text)
+
+
+def render(name: str, **values: object) -> str:
+    """Fill every {placeholder} of decks/NAME.sp; a missing or unused value is an error."""
+    return fill(HERE / f"{name}.sp", values)

@@ -303,7 +303,7 @@ def rule_a_search(ctx: Context, session, cache, spec: ProbeSpec, rule_b_s: float
 
 
 def worst_of(results: list[ConstraintResult]) -> ConstraintResult:
-    """The largest constraint over the states in which the edge matters (issue 4, case 4)."""
+    """The largest constraint over the states in which the edge matters (design review S4)."""
     if not results:
         raise MeasureError("no constraint result to pick from")
     return max(results, key=lambda r: r.value_s)

@@ -1,5 +1,5 @@
 """The cache key of a sweep holds the cell netlist's content and the measurement code with its thresholds
-(second review, case 3): a new extraction or a fix in measure/ misses the cache."""
+(design review S3): a new extraction or a fix in measure/ misses the cache."""
 
 import shutil
 from pathlib import Path

@@ -1,0 +1,240 @@
+Design review
+=============
+
+The plan of lucidflop went through one design review (findings R1 to R11), a second reading of the plan
+(S1 to S6) and a review of the changed plan (T1 to T5). Building the first cell found three more faults
+(F1 to F3). Each row below gives the failing case, how much it matters, what was done, and the test or
+run that covers it. A row whose part is not built yet names the issue or build step that brings it,
+and the part stands in ``signoff/pending`` until then.
+
+Test node ids are pytest's. Runs are named by their run id (``lucidflop`` records) or by the deck and
+the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/review/`` and run as
+``ngspice -b tests/cases/review/DECK.sp`` from the project's root.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 14 24 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - The shipped dfxtp_1 hold reaches -518 ps and setup -97 ps, so a search on a positive offset axis
+       found no failing end and every hold table failed.
+     - high: no flop Liberty could be written
+     - Signed offsets; the search steps from the far offset through zero; each probe is captured, not
+       captured or unsettled.
+     - ``tests/unit/test_measure_search.py::test_negative_edges_are_bracketed``,
+       ``tests/unit/test_measure_search.py::test_edge_just_inside_and_just_past_the_floor``,
+       ``tests/unit/test_waves.py::test_constraint_plan_puts_d_at_the_signed_offset``,
+       ``tests/ngspice/test_dfxtp_plain.py::test_hold_search_runs_both_starting_states_and_keeps_the_larger``
+     - built
+   * - R2
+     - Near delta0 the retaining side's Q never leaves 0 V, so a two-sided tail fit raised "no crossing"
+       and T0 summed a side that has no tail.
+     - high: no tau for any flop, or a wrong T0
+     - clk-Q is Q's last 50% crossing towards its final rail; a side with no excursion adds nothing.
+     - ``tests/unit/test_measure_crossings.py::test_plateaus_at_30_and_70_percent_are_no_crossing``,
+       ``tests/unit/test_measure_crossings.py::test_one_sided_tail_that_never_leaves_0v_has_no_crossing``,
+       ``tests/unit/test_measure_crossings.py::test_t_last50_takes_the_last_crossing_towards_the_final_rail``
+     - built for the crossing; the tail fit is not built yet (build step 5)
+   * - R3
+     - The kit's dfxtp_1 tables are 25-65% slower than ngspice on the plain netlist, so the plain
+       library sits near its 25% median and correlate and a fault stood on it.
+     - high: the cells that pipe3 and the swap fault need could be left out
+     - The extracted library (10%) is the one that Yosys, OpenSTA and correlate read; the plain library
+       keeps its own configuration at 25%, and a miss is listed by name with its median.
+     - Both signoff configurations in CI. Kit medians by signoff 1.6c on the libraries of runs
+       lib-3af14888dbbf (extracted, 5.05%) and lib-42833ceb6075 (plain, 24.9%).
+     - built
+   * - R4
+     - A latch's clk-Q moves 1 ps per ps, a clock gate's runt pulse passed on its rise delay, and removal
+       keeps Q still, so rule B's pushout fits flops only.
+     - high: wrong or failing constraints on three cells
+     - A pass criterion per state group in ``cells.toml``: ff pushout, Q still by rail, latch D-Q on the
+       transparent plateau, clock gate pulse.
+     - ``tests/unit/test_measure_classify.py::test_latch_pass``,
+       ``tests/unit/test_measure_classify.py::test_clock_gate_pass_and_the_runt_pulse``,
+       ``tests/unit/test_measure_classify.py::test_still_pass_low_and_high``,
+       ``tests/unit/test_cells.py::test_dfxtp_arcs_and_criteria``,
+       ``tests/unit/test_flop_measure.py::test_hold_still_probe_sees_a_glitch``
+     - built for the criteria; the latch and clock gate cells are not built yet (build step 3)
+   * - R5
+     - Device tables keyed by (model, W, L) give seven 0.42/0.15 pfets of the extraction one set of
+       junctions, about 15% of the slave node's capacitance.
+     - high: the own solver's tau misses the 5% gate
+     - Intrinsic tables per (model, W, L, nf) with zero junction areas; each instance's junctions
+       sampled with its own ad, as, pd and ps.
+     - none yet
+     - not built yet (build step 6)
+   * - R6
+     - With t measured from CLK's 50% point, a 1 ps difference in normal clk-Q between the two solvers
+       moves T0 by 5%.
+     - medium: the T0 gate fails on agreeing solvers
+     - Resolution time beyond each solver's own clk_q_ref; T0 sums exp((a_side - clk_q_ref) / tau).
+     - none yet
+     - not built yet (build step 5)
+   * - R7
+     - Second differences of the shipped 3x3 constraint tables make bilinear interpolation miss by
+       27-42 ps in the last interval, against a 3 ps gate.
+     - high: no constraint table could pass the unseen-point gate
+     - Grids keep the shipped points and add one where a measured midpoint misses by more than 1 ps
+       (constraints) or 2% (delays), at most 9 an axis.
+     - ``tests/unit/test_grid.py::test_a_miss_just_past_the_limit_adds_a_point_and_one_just_inside_does_not``,
+       ``tests/unit/test_grid.py::test_with_room_for_one_point_the_larger_miss_wins_in_either_order``,
+       ``tests/unit/test_grid.py::test_full_axes_leave_the_misses_listed``
+     - built for delay tables; constraint tables and the unseen-point gate are not built yet (issue 8)
+   * - R8
+     - Rebuilding every table, the unseen gate, MC, both solvers and signoff from an empty cache would
+       take 108-163 minutes on 2 cores.
+     - medium: CI past its 60 minutes
+     - CI checks committed models against fresh runs and rebuilds one fixed sample; a CPU-minute budget
+       per stage.
+     - ``.ci/run`` prints each stage's CPU and wall time; the CI run of each landing
+     - built
+   * - R9
+     - ngspice keeps about 2 MB of vectors a step, so a 150-sample MC worker would reach 11 GB.
+     - high: workers run out of memory
+     - Only the measured nodes are saved, and ``destroy all`` follows each step.
+     - ``tests/unit/test_spice_session.py::test_fifty_steps_stay_under_200_mb``
+     - built
+   * - R10
+     - Rule A by slope sign cost two transients a step, and a parabola through points 0.1 ps apart fits
+       curvature below the simulator's noise.
+     - medium: MC sigma inflated and 36 transients a sample
+     - Rule A from a local fit over at least 5 points spanning +-2 ps; rule B bracketed near nominal in
+       MC.
+     - ``tests/unit/test_measure_setup.py::test_rule_a_repeated_with_shifted_sample_points_agrees_within_0p3_ps``,
+       ``tests/ngspice/test_dfxtp_plain.py::test_rule_a_against_a_dense_second_sweep``
+     - built for rule A; the MC budget is not built yet (build step 7)
+   * - R11
+     - A serial bisection with 0.2 ps steps in numpy costs at least 2.4 s a transient, slower than
+       ngspice.
+     - medium: the own solver misses its budget
+     - delta0 by k-section over the batch axis (63 offsets a run), every tail point in one batch, 1 ps
+       steps.
+     - none yet
+     - not built yet (build step 6)
+   * - S1
+     - A mismatch deck that loads ``tt`` instead of ``tt_mm`` gives every sample the nominal values, so
+       both seeded sigmas are 0 and the 2 ps gap gate passes; halving every sigma passes too.
+     - high: mean + 3 sigma ships as the nominal setup
+     - A second method for sigma (each transistor shifted alone by its kit mismatch sigma, the changes
+       root-sum-squared) that MC must meet within 30%; a sigma of zero fails.
+     - Runs of ``s1_sigma_tt.sp`` and ``s1_s6_sigma_tt_mm.sp`` (ngspice-45, plain dfxtp_1, 2 fF,
+       2026-12-19): eight seeded redraws give clk-Q 181.181 ps each on ``tt`` (sigma 0) and a sigma of
+       5.40 ps on ``tt_mm``. The check that would catch it is not built yet.
+     - not built yet (build step 7); the rule stands in the ``lucidflop:command:mc`` row
+   * - S2
+     - A 100 MHz synchroniser with t_r = 9.7 ns runs past CLK's fall, where the slave regenerates with
+       its own tau; the master's tau alone overstates MTBF.
+     - high: MTBF wrong by orders of magnitude
+     - Fit tau_s with CLK falling on an unresolved master; MTBF's exponent is piecewise at the clock's
+       high time; both taus gated own solver against ngspice.
+     - S2_RUN
+     - not built yet (build step 5); the rule stands in the ``lucidflop:command:tau`` row
+   * - S3
+     - A corrected crossing rule or a new extraction leaves the deck text unchanged, so every step hits
+       the cache and old figures ship under a new run id.
+     - high: stale tables ship
+     - The key holds the sha256 of the cell netlist and of the measurement sources with the thresholds.
+     - ``tests/unit/test_context_key.py::test_a_changed_extraction_changes_the_key``,
+       ``tests/unit/test_context_key.py::test_a_changed_measurement_source_or_threshold_changes_the_key``,
+       ``tests/unit/test_spice_cache.py::test_each_part_changes_the_key``
+     - built
+   * - S4
+     - Hold of dfxtp_1 (extracted, tt, 10 ps slews) is -31.5 ps with Q toggling and -41.0 ps with Q
+       still; SCE of sdfxtp_1 and DE of edfxtp_1 each cover two captures with different setups.
+     - high: STA accepts a path that fails in the other state
+     - Every state in which the edge matters is solved and the largest is written, in the tables and in
+       the unseen-point gate.
+     - Run hold-ba005916c3f2 (the pair above);
+       ``tests/unit/test_flop_measure.py::test_worst_of_takes_the_larger_in_either_order``,
+       ``tests/ngspice/test_dfxtp_plain.py::test_hold_search_runs_both_starting_states_and_keeps_the_larger``
+     - built for dfxtp_1's hold over both starting Q; states from next_state are not built yet (issue 7),
+       nor the side pins of sdfxtp_1 and edfxtp_1 (issue 10)
+   * - S5
+     - dlxtp_1's clk-Q against GATE falling stops moving only where it equals the GATE-to-Q delay less
+       the deck's pulse width, so a T0 built on it depends on the deck.
+     - high: the latch's T0 and MTBF are arbitrary
+     - Latches measure resolution on D-Q from d_q_ref on the transparent plateau; T0 is tested with two
+       GATE pulse widths.
+     - Run of ``s5_latch_reference.sp`` (ngspice-45, plain dlxtp_1, 2 fF, 2026-12-19): the far-offset
+       clk-Q is -1799.5 ps with a 2 ns GATE pulse and -799.5 ps with 1 ns, while d_q on the transparent
+       plateau is 222.8 to 223.1 ps at both widths.
+     - not built yet (build steps 3 and 5); the rule stands in the dlxtp_1 row
+   * - S6
+     - With the nominal clk_q_ref every MC sample gets the same clk-Q limit, so a slower sample is
+       allowed less pushout and one over 10% slower never passes.
+     - medium: setup sigma carries clk-Q spread, and a sample can fail its search
+     - Each sample measures its own clk_q_ref after its draw; 17 transients a sample.
+     - The ``tt_mm`` run of S1: the samples' own clk_q_ref spans 178.3 to 195.5 ps against 181.2 ps
+       nominal, so the fixed limit of 199.3 ps allows the slowest sample 1.93% pushout and the fastest
+       11.75% (arithmetic on the measured values).
+     - not built yet (build step 7); the rule stands in the ``lucidflop:command:mc`` row
+   * - T1
+     - Near delta0 an MC probe's Q is still mid-swing 500 ps after CLK in about 0.34% of samples, and an
+       unsettled probe stops the sweep.
+     - medium: CI fails by chance (63% odds over 300 samples)
+     - A constraint probe's window reaches at least twice clk_q_ref, and an unsettled probe counts as
+       failing; it stays an error in reference and delay runs.
+     - none yet; today an unsettled probe is an error in every run
+       (``tests/unit/test_measure_classify.py::test_ff_not_captured_fails_and_unsettled_is_an_error``)
+     - not built yet (issue 7)
+   * - T2
+     - A neighbour's hold +-8 ps finds no failing end for the Q-still state, and shipped hold fall moves
+       about 60 ps a grid step.
+     - medium: table points fail with no bracket
+     - Each state starts from its own neighbours' linear prediction, half-width max(8 ps, their
+       difference), widened by doubling up to the full range.
+     - ``tests/unit/test_measure_search.py::test_warm_start_from_a_neighbour_far_off_widens``,
+       ``tests/unit/test_measure_search.py::test_warm_start_widening_stops_at_the_range_ends``
+     - built for the widening search; the per-state prediction from neighbours is not built yet (issue 7)
+   * - T3
+     - DE setup of edfxtp_1 with D equal to Q has no bracket, while D=1/Q=0 and D=0/Q=1 were merged into
+       one state with one clk_q_ref.
+     - medium: a point errs, or the slower state cannot pass
+     - States come from next_state (the two captures differ), each with its own criterion and reference.
+     - none yet
+     - not built yet (issue 7)
+   * - T4
+     - The cache key held absolute paths, so the swap fault's copy of the project missed every dfrtp_4
+       step and characterised the cell inside CI.
+     - medium: CI past its budget
+     - The key uses the canonical step (paths replaced by content digests); the fault's Liberty is
+       written from the committed figures by ``lib --from-figures``.
+     - none yet
+     - not built yet (issues 7 and 8)
+   * - T5
+     - CLK falling reopens dlxtp_1 and forces GCLK low, so no tau_s sweep exists there, and a latch MC
+       sample's far-offset clk_q_ref is about -210 ps.
+     - medium: tau and MC fail on the latch and the clock gate
+     - Reference and sweeps by state group: ff clk_q_ref, tau_m and tau_s; latch d_q_ref and one tau;
+       clock gate GCLK rise delay and one tau.
+     - none yet
+     - not built yet (build steps 3, 5 and 7)
+   * - F1
+     - The hold search floor of -(both ramps) was -33.3 ps on dfxtp_1 (extracted, tt, 10 ps slews), and
+       the Q-still state still passed there, so it had no bracket.
+     - high: no hold table for dfxtp_1
+     - The floor is the far offset's mirror, -(both ramps + 300 ps); the Q-still hold is -41.0 ps.
+     - Run hold-ba005916c3f2;
+       ``tests/unit/test_measure_search.py::test_edge_just_inside_and_just_past_the_floor``
+     - built
+   * - F2
+     - A delay deck of 49 dfxtp_1 instances took 50 s to expand and 283 s for one 24 ns transient
+       (1.26 GB; ngspice-45 batch run with ``rusage all``, 2026-12-19, deck not kept).
+     - medium: a library build of hours
+     - One instance stepped by ``alter``, about 1-2 s a point.
+     - ``make lib`` of runs lib-3af14888dbbf and lib-42833ceb6075
+     - built
+   * - F3
+     - A cold rule-B search of dfxtp_1 runs 18 to 19 transients at the first grid point, against a
+       budget of 16.
+     - low: a constraint table costs more than planned
+     - None yet: warm starts from neighbours (issue 7) bring a point to 10 probes in the unit case.
+     - ``tests/unit/test_measure_search.py::test_cold_start_positive_edge_and_its_probe_count``
+     - not built yet (issue 7); listed as ``lucidflop:budget:constraint_point_cold``

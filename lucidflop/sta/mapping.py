@@ -1,0 +1,170 @@
+"""Yosys maps a small design onto one of our libraries, and no internal cell may be left over."""
+
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import kit
+from ..errors import LucidflopError
+from ..liberty.parse import Group, parse_file
+from . import render
+
+DESIGN = Path("tests/cases/mapping/shift4.v")
+TOP = "shift4"
+STATE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+REGISTER_GROUPS = ("ff", "latch", "ff_bank", "latch_bank")
+FLOP_PREFIXES = ("$_DFF", "$_SDFF", "$_DLATCH", "$_ALDFF")
+_INTERNAL_TYPE = re.compile(r"\$_[A-Z0-9_]+_")
+
+
+class MappingError(LucidflopError):
+    """Yosys could not map the design onto a library, or left an internal cell in it."""
+
+
+@dataclass
+class Mapping:
+    liberty: Path
+    cells: dict[str, int]
+    area: float
+    registers: list[tuple[str, str]]  # (register bits, library cell)
+    folder: Path
+
+
+def is_combinational(cell: Group) -> bool:
+    if any(cell.subgroups(kind) for kind in STATE_GROUPS):
+        return False
+    return any(pin.simple("direction") == "output" and pin.simple("function") is not None
+               for pin in cell.subgroups("pin"))
+
+
+def script(library: Group, liberty: Path, design: Path, top: str) -> str:
+    # abc warns that it cannot convert a library without a gate, so its line is left empty for flops alone
+    gates = any(is_combinational(cell) for cell in library.subgroups("cell"))
+    abc = f'abc -liberty "{liberty}"' if gates else ""
+    return render("map", design=design, top=top, liberty=liberty, abc=abc)
+
+
+def cell_kind(cell_type: str) -> str:
+    return "unmapped flop" if cell_type.startswith(FLOP_PREFIXES) else "unmapped cell"
+
+
+def check_log(text: str, liberty: Path) -> None:
+    # dfflibmap lists every type the library lacks as "unmapped dff/dlatch cell", which is no failure
+    problems = [line for line in text.splitlines() if line.startswith(("Warning:", "ERROR"))]
+    if problems:
+        raise MappingError(f"{liberty}: yosys log holds {len(problems)} warning or error line(s), "
+                           f"first: {problems[0].strip()}")
+
+
+def yosys_failure(returncode: int, log: str, stderr: str, liberty: Path) -> MappingError:
+    errors = [line.strip() for line in (log + "\n" + stderr).splitlines() if line.startswith("ERROR")]
+    if not errors:
+        return MappingError(f"{liberty}: yosys exit {returncode} with no ERROR line")
+    found = _INTERNAL_TYPE.search(errors[0])
+    what = f"{cell_kind(found.group())} {found.group()}: " if found else ""
+    return MappingError(f"{liberty}: yosys exit {returncode}: {what}{errors[0]}")
+
+
+def stat_cells(data: object, liberty: Path) -> tuple[dict[str, int], float]:
+    """Library cell counts and area of stat -json's design entry."""
+    try:
+        design = data["design"]
+        counts = dict(design["num_cells_by_type"])
+        area = float(design["area"])
+    except (TypeError, KeyError, ValueError) as e:
+        raise MappingError(f"{liberty}: stat.json lacks the design's num_cells_by_type or area ({e!r})") from e
+    if not all(isinstance(n, int) and n > 0 for n in counts.values()):
+        raise MappingError(f"{liberty}: stat.json holds a cell count that is no positive integer: {counts}")
+    if not counts:
+        raise MappingError(f"{liberty}: the mapped design holds no cell")
+
+    left = sorted(t for t in counts if t.startswith("$"))
+    if left:
+        named = ", ".join(f"{cell_kind(t)} {t} x{counts[t]}" for t in left)
+        raise MappingError(f"{liberty}: internal cells left after mapping: {named}")
+    return counts, area
+
+
+def read_json(path: Path, liberty: Path) -> object:
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as e:
+        raise MappingError(f"{liberty}: yosys output {path} is missing or not JSON ({e})") from e
+
+
+def _natural(text: str) -> list:
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", text)]
+
+
+def registers(netlist: dict, top: str, library: Group) -> list[tuple[str, str]]:
+    """(register bits, library cell) for every register cell, named by the nets its outputs drive."""
+    outputs = {}
+    for cell in library.subgroups("cell"):
+        if any(cell.subgroups(kind) for kind in REGISTER_GROUPS):
+            outputs[cell.args[0]] = [pin.args[0] for pin in cell.subgroups("pin")
+                                     if pin.simple("direction") == "output"]
+    module = netlist["modules"][top]
+    ports = set(module.get("ports", {}))
+
+    # bit number -> public net names, register names ahead of ports
+    names: dict[int, list[str]] = {}
+    for name in sorted(module["netnames"], key=lambda n: (n in ports, _natural(n))):
+        net = module["netnames"][name]
+        if net.get("hide_name"):
+            continue
+        bits = net["bits"]
+        offset, upto = net.get("offset", 0), net.get("upto", 0)
+        for i, bit in enumerate(bits):
+            if isinstance(bit, int):
+                index = offset + (len(bits) - 1 - i if upto else i)
+                names.setdefault(bit, []).append(name if len(bits) == 1 else f"{name}[{index}]")
+
+    found = []
+    for cell in module["cells"].values():
+        pins = outputs.get(cell["type"])
+        if pins is None:
+            continue
+        bits = [bit for pin in pins for bit in cell["connections"].get(pin, [])]
+        label = ", ".join(dict.fromkeys(n for bit in bits for n in names.get(bit, []))) or "(unnamed)"
+        found.append((label, cell["type"]))
+    return sorted(found, key=lambda row: _natural(row[0]))
+
+
+def run(liberty: Path, design: Path = DESIGN, top: str = TOP, root: Path = Path("build/mapping")) -> Mapping:
+    liberty, design = Path(liberty), Path(design)
+    for path, what in ((liberty, "Liberty file"), (design, "design file")):
+        if not path.is_file():
+            raise MappingError(f"missing {what} {path}")
+    yosys = kit.tool("yosys")
+    library = parse_file(liberty)
+
+    folder = root / liberty.stem
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "map.ys").write_text(script(library, liberty.resolve(), design.resolve(), top))
+
+    # abc hangs when its temporary folder has a long name
+    env = {**os.environ, "TMPDIR": "/tmp"}
+    done = subprocess.run([yosys, "-q", "-l", "yosys.log", "map.ys"], cwd=folder, env=env,
+                          capture_output=True, text=True)
+    log_path = folder / "yosys.log"
+    log = log_path.read_text(errors="replace") if log_path.is_file() else ""
+    if done.returncode != 0:
+        raise yosys_failure(done.returncode, log, done.stderr, liberty)
+    if not log:
+        raise MappingError(f"{liberty}: yosys wrote no log {log_path}")
+    check_log(log, liberty)
+
+    counts, area = stat_cells(read_json(folder / "stat.json", liberty), liberty)
+    try:
+        mapped = registers(read_json(folder / "netlist.json", liberty), top, library)
+    except (KeyError, TypeError, AttributeError) as e:
+        raise MappingError(f"{liberty}: {folder / 'netlist.json'} lacks {e!r}") from e
+    return Mapping(liberty, counts, area, mapped, folder)

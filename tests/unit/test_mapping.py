@@ -1,0 +1,106 @@
+"""Yosys maps shift4 onto each committed library; a library, log or stat file that is wrong must fail."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from lucidflop.errors import LucidflopError
+from lucidflop.liberty.parse import parse_file
+from lucidflop.sta import ScriptError, mapping, render
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "mapping"
+SHIFT4 = CASES / "shift4.v"
+NO_FLOP = CASES / "no_flop.lib"
+DFX = "sky130_fd_sc_hd__dfxtp_1"
+LIBRARIES = [ROOT / "lib/extracted/lucidflop_extracted_tt_025C_1v80.lib",
+             ROOT / "lib/plain/lucidflop_plain_tt_025C_1v80.lib"]
+
+CLEAN_LOG = """3. Executing DFFLIBMAP pass (mapping DFF/DLATCH cells to sequential cells from liberty file).
+  cell sky130_fd_sc_hd__dfxtp_1 (noninv, pins=3, area=20.02) is a direct match for cell type $_DFF_P_.
+  final dff cell mappings:
+    unmapped dff/dlatch cell: $_DFF_N_
+    \\sky130_fd_sc_hd__dfxtp_1 _DFF_P_ (.CLK( C), .D( D), .Q( Q));
+"""
+
+
+@pytest.mark.parametrize("liberty", LIBRARIES, ids=lambda p: p.parent.name)
+def test_committed_library_maps_every_register(liberty, tmp_path):
+    result = mapping.run(liberty, SHIFT4, "shift4", tmp_path)
+    (cell,) = [c for c in parse_file(liberty).subgroups("cell") if c.args[0] == DFX]
+    assert result.cells == {DFX: 4}
+    # stat prints the area with six decimals
+    assert result.area == pytest.approx(4 * float(cell.simple("area")), abs=5e-7)
+    assert [name for _, name in result.registers] == [DFX] * 4
+    assert result.registers[0][0] == "stages[0]"
+
+
+def test_library_without_flop_names_the_unmapped_flop(tmp_path):
+    with pytest.raises(mapping.MappingError, match=r"no_flop\.lib: .*unmapped flop \$_DFF_P_"):
+        mapping.run(NO_FLOP, SHIFT4, "shift4", tmp_path)
+
+
+def test_garbled_library_fails_with_exit_1(tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text('library ("nokit_garbled") {\n    cell ("nokit_inv") {\n        area 3.5 ;\n    }\n}\n')
+    with pytest.raises(LucidflopError, match="garbled.lib:3"):
+        mapping.run(garbled, SHIFT4, "shift4", tmp_path / "runs")
+    r = subprocess.run([sys.executable, "-m", "lucidflop.cli", "check", "mapping", "--lib", str(garbled),
+                        "--design", str(SHIFT4)], capture_output=True, text=True, cwd=tmp_path)
+    assert r.returncode == 1 and "garbled.lib:3" in r.stderr
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(mapping.MappingError, match="missing Liberty file"):
+        mapping.run(tmp_path / "nokit.lib", SHIFT4, "shift4", tmp_path)
+    with pytest.raises(mapping.MappingError, match="missing design file"):
+        mapping.run(LIBRARIES[0], tmp_path / "nokit.v", "shift4", tmp_path)
+
+
+def test_missing_yosys_is_one_line_and_exit_2(tmp_path):
+    env = {**os.environ, "PATH": str(tmp_path)}
+    r = subprocess.run([sys.executable, "-m", "lucidflop.cli", "check", "mapping", "--lib", str(LIBRARIES[0]),
+                        "--design", str(SHIFT4)], capture_output=True, text=True, env=env, cwd=tmp_path)
+    assert r.returncode == 2
+    assert r.stderr.strip() == "lucidflop: missing tool: yosys is not on PATH"
+
+
+def test_log_warning_or_error_fails():
+    mapping.check_log(CLEAN_LOG, Path("x.lib"))
+    warned = CLEAN_LOG + "Warning: wire '\\stages' is assigned in a block at shift4.v:10.9-10.35.\n"
+    with pytest.raises(mapping.MappingError, match="x.lib: .*first: Warning: wire"):
+        mapping.check_log(warned, Path("x.lib"))
+    with pytest.raises(mapping.MappingError, match="ERROR: Module"):
+        mapping.check_log(CLEAN_LOG + "ERROR: Module `\\nokit' not found!\n", Path("x.lib"))
+
+
+def test_abc_line_only_for_a_library_with_gates():
+    flops_only = mapping.script(parse_file(LIBRARIES[1]), LIBRARIES[1], SHIFT4, "shift4")
+    with_gate = mapping.script(parse_file(NO_FLOP), NO_FLOP, SHIFT4, "shift4")
+    assert "abc" not in flops_only
+    assert f'\nabc -liberty "{NO_FLOP}"\n' in with_gate
+    assert f'dfflibmap -liberty "{NO_FLOP}"' in with_gate and "synth -top shift4" in with_gate
+    with pytest.raises(ScriptError, match=r"missing \['abc'\]"):
+        render("map", design=SHIFT4, top="shift4", liberty=NO_FLOP)
+    with pytest.raises(ScriptError, match=r"unused \['corner'\]"):
+        render("map", design=SHIFT4, top="shift4", liberty=NO_FLOP, abc="", corner="tt")
+
+
+def test_internal_cell_left_in_stat_fails(tmp_path):
+    good = {"design": {"num_cells_by_type": {DFX: 4}, "area": 80.0768}}
+    assert mapping.stat_cells(good, Path("x.lib")) == ({DFX: 4}, 80.0768)
+    left = {"design": {"num_cells_by_type": {DFX: 3, "$_DFF_P_": 1, "$_AND_": 2}, "area": 60.0576}}
+    with pytest.raises(mapping.MappingError,
+                       match=r"x.lib: .*unmapped cell \$_AND_ x2, unmapped flop \$_DFF_P_ x1"):
+        mapping.stat_cells(left, Path("x.lib"))
+    for garbled in ({"modules": {}}, {"design": {"num_cells_by_type": {DFX: 4}}}, {"design": {"area": 1.0}},
+                    {"design": {"num_cells_by_type": {}, "area": 0.0}}, []):
+        with pytest.raises(mapping.MappingError):
+            mapping.stat_cells(garbled, Path("x.lib"))
+    (tmp_path / "stat.json").write_text('{"design": {"num_cells_by_type": {')
+    for path in (tmp_path / "stat.json", tmp_path / "nokit.json"):
+        with pytest.raises(mapping.MappingError, match="missing or not JSON"):
+            mapping.read_json(path, Path("x.lib"))

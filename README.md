@@ -8,7 +8,8 @@ kit under `$PDK_ROOT`; no table is copied from a shipped library.
 Built now (architecture build step 1, the spine): `sky130_fd_sc_hd__dfxtp_1` at `tt_025C_1v80` on two
 netlists, the kit's plain SPICE and the Magic extraction that `signoff extract` writes; CLK->Q
 `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`, pin capacitances, and `lucidflop setup`
-by both rules. Everything not built yet stands in `signoff/pending` with its reason.
+by both rules. `lucidflop check mapping` has Yosys map a small design of ours with each written library.
+Everything not built yet stands in `signoff/pending` with its reason.
 
 ## Set up a fresh machine
 
@@ -18,7 +19,7 @@ The machine needs `$PDK_ROOT` (holding `sky130A`), Python 3.11 or newer, ngspice
     make test    # the tests: venv, then pytest (unit tests and the ngspice tests of tests/ngspice)
 
 CI runs `bash .ci/run`: install, `make test`, extract, rebuild the fixed sample, both signoff runs,
-`signoff/pending`, with each stage's CPU time.
+the Yosys mapping check on every Liberty file under lib/, `signoff/pending`, with each stage's CPU time.
 
 ## Sign-off
 
@@ -39,6 +40,7 @@ equal copies (`signoff lock` compares them).
                     [--constrained-slew 0.05ns] [--load 2fF] [--netlist plain|extracted]
     lucidflop hold  sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise [same options as setup]
     lucidflop lib --netlist extracted|plain --cells sky130_fd_sc_hd__dfxtp_1 [--out DIR] [--workers N]
+    lucidflop check mapping --lib LIB [--design tests/cases/mapping/shift4.v --top shift4]
     lucidflop pending [--check]
     lucidflop cells
 
@@ -49,6 +51,11 @@ and writes a JSON record to build/records/. `hold` searches the signed eta axis 
 states of Q (Q toggles to the old value: 10% pushout; Q stays at it: within 10% of its rail) and keeps the
 larger. `--netlist` defaults to extracted (run `make extract` first). Bad input (an unknown cell, an arc the cell lacks, a slew or
 load off the grid, a missing `$PDK_ROOT`) gives one line and exit code 2; a failed run exit code 1.
+
+`check mapping` runs our Yosys script (lucidflop/sta/map.ys: `synth`, `dfflibmap`, `abc` once the library
+holds combinational cells, `stat`) on the design, here a 4-bit shift register. It fails when Yosys exits
+non-zero or prints a warning or an error, or when an internal cell such as `$_DFF_P_` is left unmapped, and
+prints the count of each library cell, the area that `stat` reports, and the library cell of each register.
 
 ## Method in brief
 
@@ -65,7 +72,8 @@ load off the grid, a missing `$PDK_ROOT`) gives one line and exit code 2; a fail
   most 9 points an axis. A deck of 49 instances (one per grid point) was tried once (ngspice-45 batch
   run with `rusage all`, 2026-12-19, deck not kept): 50 s to expand it and 283 s for one 24 ns
   transient, against about 1-2 s a point with one instance.
-- Constraints: signed offsets, a doubling step from the far offset through zero to -(both ramps), then
+- Constraints: signed offsets, a doubling step from the far offset through zero to -(both ramps + 300 ps), then
   bisection to 0.1 ps (at most 40 steps); `clk_q_ref` where two far offsets agree to 0.1 ps.
 
-See docs/review.md for the design review's findings and the test or run that covers each.
+doc/design_review.rst holds the design review's findings (R1-R11, the second reading's S1-S6, T1-T5 and
+the faults found while building), each with its severity, fix and the test or run that covers it.
