@@ -3,9 +3,10 @@ Design review
 
 The plan of lucidflop went through one design review (findings R1 to R11), a second reading of the plan
 (S1 to S6) and a review of the changed plan (T1 to T5). Building the first cell found three more faults
-(F1 to F3). Each row below gives the failing case, how much it matters, what was done, and the test or
-run that covers it. A row whose part is not built yet names the issue or build step that brings it,
-and the part stands in ``signoff/pending`` until then.
+(F1 to F3), and the run of case S2 found a fourth (F4). Each row below gives the failing case, how
+much it matters, what was done, and the test or run that covers it. A row whose part is not built
+yet names the issue or build step that brings it, and the part stands in ``signoff/pending`` until
+then.
 
 Test node ids are pytest's. Runs are named by their run id (``lucidflop`` records) or by the deck and
 the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/review/`` and run as
@@ -131,10 +132,13 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
    * - S2
      - A 100 MHz synchroniser with t_r = 9.7 ns runs past CLK's fall, where the slave regenerates with
        its own tau; the master's tau alone overstates MTBF.
-     - high: MTBF wrong by orders of magnitude
+     - medium: on dfxtp_1 the master's tau alone errs by about e^5 on the safe side; other flops not run
      - Fit tau_s with CLK falling on an unresolved master; MTBF's exponent is piecewise at the clock's
        high time; both taus gated own solver against ngspice.
-     - S2_RUN
+     - Run of ``s2_master_slave_tau.sp`` (ngspice-45, plain dfxtp_1, 2 fF, 20 ps ramps, 2026-12-19):
+       tau_m 45.1 ps from 17 points (1e-12 to 1e-20 s off delta0); with CLK high for 290 ps, tau_s
+       43.0 ps from Q's 90% crossing at 11 points (1e-15 to 1e-20 s). The slave has its own tau, but
+       on this cell it is the shorter one. The tau command that would use it is not built yet.
      - not built yet (build step 5); the rule stands in the ``lucidflop:command:tau`` row
    * - S3
      - A corrected crossing rule or a new extraction leaves the deck text unchanged, so every step hits
@@ -238,3 +242,12 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - None yet: warm starts from neighbours (issue 7) bring a point to 10 probes in the unit case.
      - ``tests/unit/test_measure_search.py::test_cold_start_positive_edge_and_its_probe_count``
      - not built yet (issue 7); listed as ``lucidflop:budget:constraint_point_cold``
+   * - F4
+     - While the slave hangs after CLK falls on an unresolved master, Q drifts to about 0.89 V, next to
+       its 50% level, on the retaining side too, so Q's last 50% crossing times the drift and a tau_s
+       fit on it gives 30.6 ps with residuals up to 24 ps (run of ``s2_master_slave_tau.sp``).
+     - high: a wrong tau_s and MTBF past the clock's high time
+     - None yet: the tau_s sweep must time Q at a level that the hang does not reach (Q's 90% crossing
+       gave 43.0 ps with 1.1 ps RMS residual in that run), and the report must say which level it used.
+     - Run of ``s2_master_slave_tau.sp`` (2026-12-19)
+     - not built yet (build step 5); listed in the ``lucidflop:command:tau`` row
