@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 LF := $(VENV)/bin/lucidflop
 CELLS := sky130_fd_sc_hd__dfxtp_1
 
-.PHONY: venv extract lib rebuild test signoff ci
+.PHONY: venv extract lib rebuild test signoff ci bench bench-tmax
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -30,6 +30,13 @@ rebuild: venv extract
 
 test: venv
 	$(PY) -m pytest -q tests
+
+# benchmarks, not tests: a constraint point's cost, and the halving runs that chose the probes' tmax
+bench: venv
+	$(PY) -m lucidflop.bench point
+
+bench-tmax: venv
+	$(PY) -m lucidflop.bench tmax
 
 signoff:
 	signoff run signoff/extracted.toml

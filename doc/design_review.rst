@@ -3,10 +3,10 @@ Design review
 
 The plan of lucidflop went through one design review (findings R1 to R11), a second reading of the plan
 (S1 to S6) and a review of the changed plan (T1 to T5). Building the first cell found three more faults
-(F1 to F3), and the run of case S2 found a fourth (F4). Each row below gives the failing case, how
-much it matters, what was done, and the test or run that covers it. A row whose part is not built
-yet names the issue or build step that brings it, and the part stands in ``signoff/pending`` until
-then.
+(F1 to F3), the run of case S2 found a fourth (F4), and the benchmarks of issue 7 two more (F5, F6).
+Each row below gives the failing case, how much it matters, what was done, and the test or run that
+covers it. A row whose part is not built yet names the issue or build step that brings it, and the part
+stands in ``signoff/pending`` until then.
 
 Test node ids are pytest's. Runs are named by their run id (``lucidflop`` records) or by the deck and
 the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/review/`` and run as
@@ -31,7 +31,7 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - ``tests/unit/test_measure_search.py::test_negative_edges_are_bracketed``,
        ``tests/unit/test_measure_search.py::test_edge_just_inside_and_just_past_the_floor``,
        ``tests/unit/test_waves.py::test_constraint_plan_puts_d_at_the_signed_offset``,
-       ``tests/ngspice/test_dfxtp_plain.py::test_hold_search_runs_both_starting_states_and_keeps_the_larger``
+       ``tests/ngspice/test_dfxtp_plain.py::test_every_state_of_next_state_is_solved_and_the_larger_kept``
      - built
    * - R2
      - Near delta0 the retaining side's Q never leaves 0 V, so a two-sided tail fit raised "no crossing"
@@ -61,7 +61,7 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        ``tests/unit/test_measure_classify.py::test_clock_gate_pass_and_the_runt_pulse``,
        ``tests/unit/test_measure_classify.py::test_still_pass_low_and_high``,
        ``tests/unit/test_cells.py::test_dfxtp_arcs_and_criteria``,
-       ``tests/unit/test_flop_measure.py::test_hold_still_probe_sees_a_glitch``
+       ``tests/unit/test_flop_measure.py::test_a_still_probe_sees_a_glitch_and_an_unsettled_end``
      - built for the criteria; the latch and clock gate cells are not built yet (build step 3)
    * - R5
      - Device tables keyed by (model, W, L) give seven 0.42/0.15 pfets of the extraction one set of
@@ -156,10 +156,10 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - Every state in which the edge matters is solved and the largest is written, in the tables and in
        the unseen-point gate.
      - Run hold-ba005916c3f2 (the pair above);
-       ``tests/unit/test_flop_measure.py::test_worst_of_takes_the_larger_in_either_order``,
-       ``tests/ngspice/test_dfxtp_plain.py::test_hold_search_runs_both_starting_states_and_keeps_the_larger``
-     - built for dfxtp_1's hold over both starting Q; states from next_state are not built yet (issue 7),
-       nor the side pins of sdfxtp_1 and edfxtp_1 (issue 10)
+       ``tests/unit/test_flop_search.py::test_worst_of_takes_the_larger_in_either_order``,
+       ``tests/ngspice/test_dfxtp_plain.py::test_every_state_of_next_state_is_solved_and_the_larger_kept``
+     - built: setup and hold of every constraint point are solved in each state from next_state (issue 7);
+       the side pins of sdfxtp_1 and edfxtp_1 are not built yet (issue 10)
    * - S5
      - dlxtp_1's clk-Q against GATE falling stops moving only where it equals the GATE-to-Q delay less
        the deck's pulse width, so a T0 built on it depends on the deck.
@@ -185,33 +185,42 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - medium: CI fails by chance (63% odds over 300 samples)
      - A constraint probe's window reaches at least twice clk_q_ref, and an unsettled probe counts as
        failing; it stays an error in reference and delay runs.
-     - none yet; today an unsettled probe is an error in every run
-       (``tests/unit/test_measure_classify.py::test_ff_not_captured_fails_and_unsettled_is_an_error``)
-     - not built yet (issue 7)
+     - ``tests/unit/test_flop_search.py::test_search_solves_the_edge_counting_unsettled_probes_as_failing``,
+       ``tests/unit/test_flop_search.py::test_reference_refuses_an_unsettled_far_probe``,
+       ``tests/unit/test_flop_search.py::test_measure_delay_refuses_q_ending_mid_swing``,
+       ``tests/unit/test_flop_search.py::test_reference_window_takes_the_longer_of_its_two_rules``
+     - built (issue 7)
    * - T2
      - A neighbour's hold +-8 ps finds no failing end for the Q-still state, and shipped hold fall moves
        about 60 ps a grid step.
      - medium: table points fail with no bracket
      - Each state starts from its own neighbours' linear prediction, half-width max(8 ps, their
        difference), widened by doubling up to the full range.
-     - ``tests/unit/test_measure_search.py::test_warm_start_from_a_neighbour_far_off_widens``,
-       ``tests/unit/test_measure_search.py::test_warm_start_widening_stops_at_the_range_ends``
-     - built for the widening search; the per-state prediction from neighbours is not built yet (issue 7)
+     - ``tests/unit/test_measure_search.py::test_warm_starts_solve_a_table_whose_neighbours_differ_by_60_ps``,
+       ``tests/unit/test_measure_search.py::test_warm_start_just_past_the_full_range_fails``,
+       ``tests/unit/test_measure_search.py::test_warm_start_predicts_linearly_from_two_neighbours_in_either_order``
+     - built for one point and its neighbours (issue 7); the tables that start each point warm come with
+       issue 8
    * - T3
      - DE setup of edfxtp_1 with D equal to Q has no bracket, while D=1/Q=0 and D=0/Q=1 were merged into
        one state with one clk_q_ref.
      - medium: a point errs, or the slower state cannot pass
      - States come from next_state (the two captures differ), each with its own criterion and reference.
-     - none yet
-     - not built yet (issue 7)
+     - ``tests/unit/test_states.py::test_enable_states_skip_d_equal_to_q``,
+       ``tests/unit/test_states.py::test_make_state_rejects_agreeing_captures_and_wrong_side``,
+       ``tests/unit/test_states.py::test_dfxtp_d_has_one_state_per_starting_q``,
+       ``tests/unit/test_flop_search.py::test_solve_point_searches_every_state_and_names_the_worst``
+     - built (issue 7)
    * - T4
      - The cache key held absolute paths, so the swap fault's copy of the project missed every dfrtp_4
        step and characterised the cell inside CI.
      - medium: CI past its budget
      - The key uses the canonical step (paths replaced by content digests); the fault's Liberty is
        written from the committed figures by ``lib --from-figures``.
-     - none yet
-     - not built yet (issues 7 and 8)
+     - ``tests/unit/test_cache_portable.py::test_a_copy_of_the_project_hits_every_entry``,
+       ``tests/unit/test_cache_portable.py::test_readout_digest_follows_the_readout_alone``,
+       ``tests/unit/test_cache_portable.py::test_a_path_that_names_no_file_fails``
+     - built for the key (issue 7); ``lib --from-figures`` is not built yet (issue 8)
    * - T5
      - CLK falling reopens dlxtp_1 and forces GCLK low, so no tau_s sweep exists there, and a latch MC
        sample's far-offset clk_q_ref is about -210 ps.
@@ -236,12 +245,16 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - ``make lib`` of runs lib-3af14888dbbf and lib-42833ceb6075
      - built
    * - F3
-     - A cold rule-B search of dfxtp_1 runs 18 to 19 transients at the first grid point, against a
-       budget of 16.
+     - A cold rule-B search of dfxtp_1 runs 18 transients a state at the first grid point and 22 to 24
+       at (0.5 ns, 0.5 ns), plus 2 for the state's reference (run bench-d0b57dbc8985), against a budget of
+       16 a point.
      - low: a constraint table costs more than planned
-     - None yet: warm starts from neighbours (issue 7) bring a point to 10 probes in the unit case.
-     - ``tests/unit/test_measure_search.py::test_cold_start_positive_edge_and_its_probe_count``
-     - not built yet (issue 7); listed as ``lucidflop:budget:constraint_point_cold``
+     - None for the cold search, which only the first point of a table runs. A warm start from two
+       neighbours took 11 to 12 search transients a state in the same run.
+     - ``tests/unit/test_measure_search.py::test_cold_start_positive_edge_and_its_probe_count``, ``make
+       bench`` (run bench-d0b57dbc8985)
+     - built: the search and its counts; the budgets are not met and stand as
+       ``lucidflop:budget:constraint_point_cold`` and ``lucidflop:budget:constraint_point_warm``
    * - F4
      - While the slave hangs after CLK falls on an unresolved master, Q drifts to about 0.89 V, next to
        its 50% level, on the retaining side too, so Q's last 50% crossing times the drift and a tau_s
@@ -251,3 +264,19 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        gave 43.0 ps with 1.1 ps RMS residual in that run), and the report must say which level it used.
      - Run of ``s2_master_slave_tau.sp`` (2026-12-19)
      - not built yet (build step 5); listed in the ``lucidflop:command:tau`` row
+   * - F5
+     - ngspice-45 stopped with "Timestep too small" on a PWL corner that fell between femtoseconds
+       (dfxtp_1 setup rise, Q=1, 0.255 ns slews, 1.3 fF, offset -1.15 ns, tmax 2 ps; found by ``make
+       bench``). The same corners rounded to 1 fs ran.
+     - medium: a sweep stops at an arbitrary point
+     - Every PWL corner and tstop is rounded to 1 fs.
+     - ``tests/ngspice/test_dfxtp_plain.py::test_a_probe_whose_pwl_once_stopped_ngspice_runs``,
+       ``tests/unit/test_waves.py::test_every_pwl_corner_and_tstop_sits_on_the_femtosecond_grid``
+     - built
+   * - F6
+     - ``wrdata`` printed 9 significant digits, so two time points 1e-17 s apart came out as one time
+       and the reader refused the file (``make bench-tmax``, 1.5 ns slews at tmax 8 ps).
+     - medium: a sweep stops at an arbitrary point
+     - The session sets ``numdgt=15``; the session's set-up commands are part of every cache key.
+     - ``tests/unit/test_spice_session.py::test_wrdata_prints_sixteen_digits``
+     - built

@@ -116,8 +116,22 @@ def _constraint_point(a: argparse.Namespace, kind: str) -> Point:
     ctx.netlist
     inputs = {"cell": cell.name, "arc": arc.name, "timing_type": arc.timing_type, "edge": a.edge,
               "related_slew_s": rs, "constrained_slew_s": cs, "load_f": load, "netlist": a.netlist,
-              "corner": corner.name, **ctx.key_parts}
+              "corner": corner.name, "netlist_sha256": kit.file_digest(ctx.netlist), **ctx.key_parts}
     return Point(kind, a.edge, a.netlist, cell, arc, corner, rs, cs, load, ctx, inputs, run_id(kind, inputs))
+
+
+def _state_line(r) -> str:
+    ref = r.reference
+    what = "clk_q_ref_ps" if r.state.q_moves else "failing clk_q_ps"
+    at = f"   clk_q_ps = {r.clk_q_s * 1e12:.1f}" if r.clk_q_s is not None else ""
+    return (f"  {r.state.name:<8} {r.criterion:<10} {r.state.kind}_ps = {r.value_s * 1e12:8.1f}{at}   "
+            f"{what} = {ref.clk_q_s * 1e12:.2f}   probes {r.probes} + {r.reference_probes} reference")
+
+
+def _state_figures(results) -> list[dict]:
+    return [{"state": r.state.name, "criterion": r.criterion, "value_ps": r.value_s * 1e12,
+             "reference_clk_q_ps": r.reference.clk_q_s * 1e12, "window_ps": r.reference.window_s * 1e12,
+             "probes": r.probes, "reference_probes": r.reference_probes} for r in results]
 
 
 def cmd_setup(a: argparse.Namespace) -> int:
@@ -126,45 +140,42 @@ def cmd_setup(a: argparse.Namespace) -> int:
     from .sweep import flop
 
     pt = _constraint_point(a, "setup")
-    cell, arc, ctx, rid = pt.cell, pt.arc, pt.ctx, pt.rid
-    spec = flop.ProbeSpec("setup", a.edge, a.edge == "fall", pt.rs, pt.cs, pt.load,
-                          flop.reach_for(pt.rs, pt.cs, ctx.th, a.edge))
+    cell, ctx, rid = pt.cell, pt.ctx, pt.rid
+    pin = pt.arc.pin
     bar = pt.progress()
     with ctx.session(Path("build/runs") / rid, "setup") as s:
         cache = Cache()
-        b = flop.search(ctx, s, cache, spec)
+        point = flop.solve_point(ctx, s, cache, pin, "setup", a.edge, pt.rs, pt.cs, pt.load)
         b_runs = s.steps
-        ra = flop.rule_a_search(ctx, s, cache, spec, b.value_s)
+        moving = [r for r in point.results if r.state.q_moves]
+        rule_a = []
+        for r in moving:
+            spec = flop.ProbeSpec(r.state, pt.rs, pt.cs, pt.load)
+            rule_a.append((r, flop.rule_a_search(ctx, s, cache, spec, r.value_s, r.reference)))
         a_runs = s.steps - b_runs
     bar.close()
+    worst = point.worst
 
-    rows = {}
-    for r in b.rows + ra.rows:
-        rows[round(r.offset_s, 16)] = r
     print(pt.title())
-    print(f"{'offset_ps':>10} {'clk_q_ps':>10} {'d_q_ps':>10}   captured")
-    for off in sorted(rows, reverse=True):
-        r = rows[off]
-        cq = f"{r.clk_q_s * 1e12:10.2f}" if r.clk_q_s is not None else f"{'-':>10}"
-        dq = f"{r.d_q_s * 1e12:10.2f}" if r.d_q_s is not None else f"{'-':>10}"
-        print(f"{off * 1e12:10.2f} {cq} {dq}   {'yes' if r.outcome == 'captured' else 'no'}")
-    print(f"clk_q_ref_ps = {b.clk_q_ref_s * 1e12:.2f}  (two far offsets agree to 0.1 ps)")
-    print(f"setup by D-Q minimum (first paper's rule):   setup_ps = {ra.setup_s * 1e12:.1f}  "
-          f"clk_q_ps = {ra.clk_q_s * 1e12:.1f}  d_q_ps = {ra.d_q_s * 1e12:.1f}")
-    print(f"setup by {cell.degrade_pct:g}% clk-Q pushout:                  setup_ps = {b.value_s * 1e12:.1f}  "
-          f"clk_q_ps = {b.clk_q_s * 1e12:.1f}  d_q_ps = {(b.value_s + b.clk_q_s) * 1e12:.1f}")
+    print(f"setup by {cell.degrade_pct:g}% clk-Q pushout (rule B), each state of next_state {cell.ff['next_state']}:")
+    for r in point.results:
+        print(_state_line(r))
+    print(f"setup_ps = {worst.value_s * 1e12:.1f}  (rule B, the larger over the states: {worst.state.name})")
+    for r, ra in rule_a:
+        print(f"setup by D-Q minimum (first paper's rule), {r.state.name}:   setup_ps = {ra.setup_s * 1e12:.1f}  "
+              f"clk_q_ps = {ra.clk_q_s * 1e12:.1f}  d_q_ps = {ra.d_q_s * 1e12:.1f}")
     figures = {
-        "clk_q_ref_ps": b.clk_q_ref_s * 1e12,
-        "rule_a_setup_ps": ra.setup_s * 1e12, "rule_a_clk_q_ps": ra.clk_q_s * 1e12,
-        "rule_a_d_q_ps": ra.d_q_s * 1e12, "rule_a_points": ra.points,
-        "rule_b_setup_ps": b.value_s * 1e12, "rule_b_clk_q_ps": b.clk_q_s * 1e12,
-        "rule_b_d_q_ps": (b.value_s + b.clk_q_s) * 1e12, "rule_b_probes": b.probes,
+        "setup_ps": worst.value_s * 1e12, "state": worst.state.name, "criterion": worst.criterion,
+        "states": _state_figures(point.results),
+        "rule_a": [{"state": r.state.name, "setup_ps": ra.setup_s * 1e12, "clk_q_ps": ra.clk_q_s * 1e12,
+                    "d_q_ps": ra.d_q_s * 1e12, "points": ra.points} for r, ra in rule_a],
         "rule_b_transients_run": b_runs, "rule_a_transients_run": a_runs,
         "degrade_pct": cell.degrade_pct,
     }
-    probes = [{"offset_ps": off * 1e12, "clk_q_ps": None if r.clk_q_s is None else r.clk_q_s * 1e12,
-               "d_q_ps": None if r.d_q_s is None else r.d_q_s * 1e12, "captured": r.outcome == "captured"}
-              for off, r in sorted(rows.items(), reverse=True)]
+    probes = [{"state": r.state.name, "offset_ps": row.offset_s * 1e12, "outcome": row.outcome,
+               "clk_q_ps": None if row.clk_q_s is None else row.clk_q_s * 1e12,
+               "d_q_ps": None if row.d_q_s is None else row.d_q_s * 1e12, "passed": row.passed}
+              for r in point.results for row in r.rows]
     path = Path(a.record) if a.record else Path("build/records") / f"{rid}.json"
     write_record(path, "setup", rid, pt.inputs, figures, probes=probes)
     print(f"transients run: rule B {b_runs}, rule A {a_runs} (steps found in the cache are not run)")
@@ -178,28 +189,23 @@ def cmd_hold(a: argparse.Namespace) -> int:
     from .sweep import flop
 
     pt = _constraint_point(a, "hold")
-    ctx, rid = pt.ctx, pt.rid
-    reach = flop.reach_for(pt.rs, pt.cs, ctx.th, a.edge)
+    cell, ctx, rid = pt.cell, pt.ctx, pt.rid
     bar = pt.progress()
-    results = []
     with ctx.session(Path("build/runs") / rid, "hold") as s:
-        cache = Cache()
-        for start_q_high in flop.hold_states(a.edge):
-            spec = flop.ProbeSpec("hold", a.edge, start_q_high, pt.rs, pt.cs, pt.load, reach)
-            results.append(flop.search(ctx, s, cache, spec))
+        point = flop.solve_point(ctx, s, Cache(), pt.arc.pin, "hold", a.edge, pt.rs, pt.cs, pt.load)
+        runs = s.steps
     bar.close()
-    worst = flop.worst_of(results)
+    worst = point.worst
     print(pt.title())
-    for r in results:
-        extra = (f"  clk_q_ref_ps = {r.clk_q_ref_s * 1e12:.2f}  clk_q_ps = {r.clk_q_s * 1e12:.1f}"
-                 if r.clk_q_ref_s is not None else "")
-        print(f"Q starts {'high' if r.start_q_high else 'low '} ({r.criterion:10}): hold_ps = {r.value_s * 1e12:.1f}"
-              f"  ({r.probes} probes){extra}")
-    print(f"hold, the larger over the starting states:   hold_ps = {worst.value_s * 1e12:.1f}  ({worst.criterion})")
-    figures = {"hold_ps": worst.value_s * 1e12, "criterion": worst.criterion,
-               **{f"hold_{r.criterion}_ps": r.value_s * 1e12 for r in results}}
+    print(f"hold, each state of next_state {cell.ff['next_state']}:")
+    for r in point.results:
+        print(_state_line(r))
+    print(f"hold_ps = {worst.value_s * 1e12:.1f}  (the larger over the states: {worst.state.name}, {worst.criterion})")
+    figures = {"hold_ps": worst.value_s * 1e12, "state": worst.state.name, "criterion": worst.criterion,
+               "states": _state_figures(point.results), "transients_run": runs}
     path = Path(a.record) if a.record else Path("build/records") / f"{rid}.json"
     write_record(path, "hold", rid, pt.inputs, figures)
+    print(f"transients run: {runs} (steps found in the cache are not run)")
     print(f"record: {path}  (run {rid})")
     return 0
 

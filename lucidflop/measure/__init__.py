@@ -4,7 +4,7 @@ Imports neither decks nor spice: every function takes numpy arrays (times in s, 
 probe callable, so each definition is tested on synthetic waveforms without ngspice.
 """
 
-from lucidflop.measure.classify import (
+from lucidflop.measure.readout import (
     OUTCOMES,
     classify,
     clock_gate_pass,
@@ -13,8 +13,6 @@ from lucidflop.measure.classify import (
     latch_pass,
     pushout_limit,
     still_pass,
-)
-from lucidflop.measure.crossings import (
     crossing_times,
     final_rail,
     first_crossing,
@@ -24,7 +22,7 @@ from lucidflop.measure.crossings import (
     transition,
 )
 from lucidflop.measure.errors import MeasureError
-from lucidflop.measure.search import Probe, SearchResult, bisection_count, find_edge
+from lucidflop.measure.search import Probe, SearchResult, bisection_count, find_edge, warm_start
 from lucidflop.measure.setup import RuleA, d_q, rule_a, rule_a_offsets
 from lucidflop.measure.thresholds import Thresholds
 
@@ -33,6 +31,6 @@ __all__ = [
     "crossing_times", "first_crossing", "last_crossing", "final_rail", "t_last50", "t50_input", "transition",
     "OUTCOMES", "classify", "pushout_limit", "ff_pass", "still_pass", "latch_pass", "clock_gate_pass",
     "full_swing_pulse",
-    "Probe", "SearchResult", "bisection_count", "find_edge",
+    "Probe", "SearchResult", "bisection_count", "find_edge", "warm_start",
     "RuleA", "d_q", "rule_a", "rule_a_offsets",
 ]

@@ -84,16 +84,6 @@ def wave(t, v) -> tuple[np.ndarray, np.ndarray]:
     return ta, va
 
 
-def rail(v_end: float, vdd: float, settle_frac: float) -> str:
-    """'high' or 'low' when v_end lies within settle_frac * vdd of that rail, else 'unsettled'."""
-    band = settle_frac * vdd
-    if abs(v_end - vdd) <= band:
-        return "high"
-    if abs(v_end) <= band:
-        return "low"
-    return "unsettled"
-
-
 def window(ta: np.ndarray, t_from, t_to) -> tuple[float, float]:
     """A time window [t_from, t_to] that is not empty and lies within the waveform's time span."""
     a, b = number("t_from", t_from), number("t_to", t_to)

@@ -145,3 +145,21 @@ def find_edge(probe, *, far, floor, first_step=16e-12, resolution=0.1e-12, max_b
         down = max(w - half * 2.0 ** k, floor_s)
         k += 1
     return _bisect(prober, down, passed, res, nmax)
+
+
+def warm_start(neighbours, x, min_half=8e-12) -> tuple[float, float]:
+    """(centre, half-width) of a warm start at axis position x from one or two solved neighbours
+    [(position, value), ...], nearest first. Two neighbours: their linear prediction at x, half-width
+    the larger of min_half and their difference; one neighbour: its value, half-width min_half."""
+    pts = [(_checks.number("neighbour position", p), _checks.number("neighbour value", v)) for p, v in neighbours]
+    at = _checks.number("x", x)
+    half = _checks.positive("min_half", min_half)
+    if len(pts) == 1:
+        return pts[0][1], half
+    if len(pts) != 2:
+        raise MeasureError(f"a warm start takes one or two neighbours, got {len(pts)}")
+    (x1, v1), (x2, v2) = pts
+    if x1 == x2:
+        raise MeasureError(f"the two neighbours sit at the same position {x1!r}")
+    centre = v1 + (v2 - v1) * (at - x1) / (x2 - x1)
+    return centre, max(half, abs(v2 - v1))

@@ -1,6 +1,6 @@
 """Runs: ngspice in pipe mode (one model load per sweep), the result cache and the process pool."""
 
-from .cache import Cache, CacheError, cached_step, sources_digest, step_text
+from .cache import Cache, CacheError, cached_step, canonical_step, sources_digest, step_key
 from .pool import JobError, run_jobs, worker_count
 from .session import NgspiceError, Session, ngspice_version, rss_kb
 from .wrdata import WrdataError, read_wrdata
@@ -13,11 +13,12 @@ __all__ = [
     "Session",
     "WrdataError",
     "cached_step",
+    "canonical_step",
     "ngspice_version",
     "read_wrdata",
     "rss_kb",
     "run_jobs",
     "sources_digest",
-    "step_text",
+    "step_key",
     "worker_count",
 ]

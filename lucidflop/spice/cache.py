@@ -1,12 +1,12 @@
 """The result cache: one JSON file of measured numbers per ngspice step.
 
-Key: sha256 over named parts (architecture section 4, with the later review's fix that the deck text
-alone is not enough):
-    text      the deck text and the step's commands and vectors (an MC step holds its `setseed N`)
+Key: sha256 over named parts (architecture section 4; design review S3 and T4):
+    text      the canonical step: deck text, commands and vectors, each file path replaced by the
+              sha256 of that file's content, so a copy of the project in another folder hits and a new
+              extraction misses (an MC step holds its `setseed N`)
     ngspice   ngspice_version(), e.g. 'ngspice-45'
     kit       the model fingerprint (sha256 of every model file that the corner's section reads)
-    netlists  sha256 of every included cell netlist's content (a new extraction misses)
-    measure   sha256 of the measurement sources and thresholds (changed measurement code misses)
+    measure   sha256 of the readout source and the thresholds (a changed crossing rule misses)
 Value: the step's measured numbers, never a waveform. Entries live in $LUCIDFLOP_CACHE, else
 build/cache, as KEY[:2]/KEY.json, written to a temporary name in the same folder and renamed.
 """
@@ -18,6 +18,7 @@ import json
 import math
 import os
 import re
+import stat
 import tempfile
 from collections.abc import Callable, Sequence
 from pathlib import Path
@@ -26,10 +27,18 @@ from typing import Any
 import numpy as np
 
 from ..errors import LucidflopError
+from .session import SETUP_COMMANDS
 
-KEY_PARTS = ("text", "ngspice", "kit", "netlists", "measure")
+KEY_PARTS = ("text", "ngspice", "kit", "measure")
 MAX_LIST_NUMBERS = 1000  # a list longer than this is a waveform, which the cache does not hold
 _KEY = re.compile(r"[0-9a-f]{64}")
+
+# Deck lines that name a file: .lib, .include, .incl, .inc
+_DECK_FILE = re.compile(r"^(\s*\.(?:lib|include|incl|inc))(\s+)(.*)$", re.IGNORECASE)
+# A whole command word that starts with '/', quoted or bare
+_COMMAND_PATH = re.compile(r"""(?<!\S)(["']?)(/[^\s"']*)\1(?!\S)""")
+
+_digests: dict[tuple[str, int, int], str] = {}
 
 
 class CacheError(LucidflopError):
@@ -98,10 +107,13 @@ class Cache:
 
     @staticmethod
     def key(**parts: str) -> str:
-        """sha256 over the sorted named parts; every one of KEY_PARTS must be given, non-empty."""
+        """sha256 over the sorted named parts: exactly KEY_PARTS, each non-empty."""
         missing = [p for p in KEY_PARTS if p not in parts]
         if missing:
             raise CacheError(f"cache key without {missing}: it needs {list(KEY_PARTS)}")
+        unknown = sorted(set(parts) - set(KEY_PARTS))
+        if unknown:
+            raise CacheError(f"cache key parts {unknown} are not among {list(KEY_PARTS)}")
         for name, text in parts.items():
             if not isinstance(text, str) or not text:
                 raise CacheError(f"cache key part {name!r} must be a non-empty string, not {text!r}")
@@ -146,9 +158,80 @@ class Cache:
         return path
 
 
-def step_text(deck_text: str, commands: Sequence[str], vectors: Sequence[str]) -> str:
-    """The key's text part: the deck, the step's commands and the vectors written, unambiguously."""
-    return json.dumps([deck_text, list(commands), list(vectors)], ensure_ascii=False)
+def file_digest(path: str | Path) -> str:
+    """sha256 of a file's content, remembered per process by (path, size, mtime_ns)."""
+    name = str(path)
+    try:
+        info = os.stat(name)
+    except OSError as exc:
+        raise CacheError(f"{name} names no file ({exc.strerror})") from exc
+    if not stat.S_ISREG(info.st_mode):
+        raise CacheError(f"{name} is not a file")
+    memo = (name, info.st_size, info.st_mtime_ns)
+    if memo not in _digests:
+        h = hashlib.sha256()
+        try:
+            with open(name, "rb") as f:
+                for block in iter(lambda: f.read(1 << 20), b""):
+                    h.update(block)
+        except OSError as exc:
+            raise CacheError(f"cannot read {name} for its digest: {exc}") from exc
+        _digests[memo] = h.hexdigest()
+    return _digests[memo]
+
+
+def _content(path: str, where: str) -> str:
+    # ngspice would read a relative path from the run folder, which has no place in the key.
+    if not os.path.isabs(path):
+        raise CacheError(f"{where}: {path!r} is not an absolute path")
+    try:
+        return f"sha256:{file_digest(path)}"
+    except CacheError as exc:
+        raise CacheError(f"{where}: {exc}") from exc
+
+
+def _deck_line(line: str, number: int) -> str:
+    m = _DECK_FILE.match(line)
+    if m is None:
+        return line
+    directive, gap, rest = m.groups()
+    where = f"deck line {number} ({line.strip()!r})"
+    if rest[:1] in ("\"", "'"):
+        close = rest.find(rest[0], 1)
+        if close < 0:
+            raise CacheError(f"{where}: unclosed quote")
+        path, tail = rest[1:close], rest[close + 1 :]
+    else:
+        words = rest.split(maxsplit=1)
+        if not words:
+            raise CacheError(f"{where}: no file named")
+        path, tail = words[0], rest[len(words[0]) :]
+        if directive.strip().lower() == ".lib" and not tail.strip() and "/" not in path:
+            return line  # `.lib tt` opens a section, it names no file
+    return f"{directive}{gap}{_content(path, where)}{tail}"
+
+
+def canonical_step(deck_text: str, commands: Sequence[str], vectors: Sequence[str]) -> str:
+    """The key's text part: deck, commands and vectors, every file path replaced by `sha256:<hex>`.
+
+    Paths in the deck's .lib and .include lines, quoted or bare, and absolute paths in commands are
+    replaced; a path that names no file raises, so the key never holds a path.
+    """
+    deck = "\n".join(_deck_line(line, i) for i, line in enumerate(deck_text.split("\n"), start=1))
+    steps = [
+        _COMMAND_PATH.sub(lambda m, c=command: _content(m.group(2), f"command {c!r}"), command)
+        for command in commands
+    ]
+    return json.dumps([deck, steps, list(vectors)], ensure_ascii=False)
+
+
+def step_key(
+    deck_text: str, commands: Sequence[str], vectors: Sequence[str], key_parts: dict[str, str]
+) -> str:
+    """The cache key of one step: the canonical step plus key_parts (ngspice, kit, measure)."""
+    if "text" in key_parts:
+        raise CacheError("key_parts must not hold 'text': it is built from the deck and commands")
+    return Cache.key(text=canonical_step(deck_text, commands, vectors), **key_parts)
 
 
 def cached_step(
@@ -161,13 +244,12 @@ def cached_step(
 ) -> dict:
     """A step's measured numbers, from the cache or from one session.step + measure.
 
-    key_parts: ngspice, kit, netlists, measure (the text part is built here from the session's deck).
+    key_parts: ngspice, kit, measure (the text part is built here from the session's deck).
     Hit: the stored value; ngspice is not started. Miss: session.step, then measure(waveforms); the
     value is stored only when both returned. An ngspice or measure error raises and stores nothing.
     """
-    if "text" in key_parts:
-        raise CacheError("key_parts must not hold 'text': cached_step builds it from the deck and commands")
-    key = Cache.key(text=step_text(session.deck_text, commands, vectors), **key_parts)
+    # the session's own set-up commands (wrdata's digits among them) belong to every step
+    key = step_key(session.deck_text, [*SETUP_COMMANDS, *commands], vectors, key_parts)
     hit = cache.get(key)
     if hit is not None:
         return hit

@@ -28,7 +28,8 @@ from ..errors import LucidflopError
 from .wrdata import WrdataError, check_vectors, read_wrdata
 
 LOG_TAIL_LINES = 15
-SETUP_COMMANDS = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+# numdgt 15: wrdata's default 9 digits printed two time points 1e-17 s apart as one time
+SETUP_COMMANDS = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15")
 
 # What ngspice-45 prints on a failure (each seen on this machine):
 #   Error: no such device or model name vnope          (alter of an unknown source)

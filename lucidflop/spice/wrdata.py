@@ -70,16 +70,10 @@ def read_wrdata(path: Path, vectors: Sequence[str]) -> dict[str, np.ndarray]:
     rows = lines[1:]
     if len(rows) < MIN_ROWS:
         raise WrdataError(f"{path}: {len(rows)} data rows, at least {MIN_ROWS} needed")
-    fields: list[str] = []
-    for i, line in enumerate(rows, start=2):
-        tok = line.split()
-        if len(tok) != ncol:
-            raise WrdataError(f"{path}: line {i} has {len(tok)} columns, expected {ncol}: {line.strip()!r}")
-        for field in tok:
-            if not _NUMBER.fullmatch(field):
-                raise WrdataError(f"{path}: line {i} holds {field!r}, not a number")
-        fields.extend(tok)
-    data = np.array(fields, dtype=float).reshape(len(rows), ncol)
+    row_re = re.compile(rf"[ \t]*{_NUMBER.pattern}(?:[ \t]+{_NUMBER.pattern}){{{ncol - 1}}}[ \t]*")
+    if not all(row_re.fullmatch(line) for line in rows):
+        _name_the_bad_line(path, rows, ncol)
+    data = np.array(" ".join(rows).split(), dtype=float).reshape(len(rows), ncol)
     finite = np.isfinite(data)
     if not finite.all():
         row = int(np.argwhere(~finite)[0][0])
@@ -96,3 +90,13 @@ def read_wrdata(path: Path, vectors: Sequence[str]) -> dict[str, np.ndarray]:
         out[name] = data[:, j].copy()
     return out
 
+
+def _name_the_bad_line(path: Path, rows: list[str], ncol: int) -> None:
+    for i, line in enumerate(rows, start=2):
+        tok = line.split()
+        if len(tok) != ncol:
+            raise WrdataError(f"{path}: line {i} has {len(tok)} columns, expected {ncol}: {line.strip()!r}")
+        for field in tok:
+            if not _NUMBER.fullmatch(field):
+                raise WrdataError(f"{path}: line {i} holds {field!r}, not a number")
+    raise WrdataError(f"{path}: a data line is garbled")

@@ -22,7 +22,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import decks, kit
-from ..measure import MeasureError, t50_input
+from ..measure import MeasureError
+from ..measure.readout import measure_charge
 from ..spice import Session
 from . import waves
 from .context import OPTIONS, Context, node
@@ -44,20 +45,6 @@ def _levels(ctx: Context, side: dict[str, bool]) -> list[str]:
         v = ctx.th.vdd if high else 0.0
         cmds.append(f"alter @v{node(p)}[pwl] = [ 0 {v:g} 1 {v:g} ]")
     return cmds
-
-
-def measure_charge(w: dict[str, np.ndarray], th, name_v: str, name_i: str, t_fall_start: float) -> dict:
-    t, v, i = w["time"], w[name_v], w[name_i]
-    t_r = t50_input(t, v, th, "rise")
-    t_f = t50_input(t, v, th, "fall", after=t_fall_start)
-    if not t_r < t_fall_start < t_f:
-        raise MeasureError("pin ramps out of order")
-    delivered = -i  # ngspice's source current flows into its + node; the pin is charged by -i
-    q = np.concatenate([[0.0], np.cumsum(0.5 * (delivered[1:] + delivered[:-1]) * np.diff(t))])
-    qa = float(np.interp(t_fall_start, t, q))
-    q_rise = qa - float(np.interp(t_r - 0.5e-9 if t_r > 0.5e-9 else 0.0, t, q))
-    q_fall = qa - float(q[-1])
-    return {"rise_capacitance_f": q_rise / th.vdd, "fall_capacitance_f": q_fall / th.vdd}
 
 
 def charge_point(ctx: Context, session, cache, pin: str, side: dict[str, bool]) -> dict:

@@ -36,11 +36,10 @@ def saves(c: cells.Cell) -> str:
     return f".save {v} {i}"
 
 
-def measurement_digest(th: Thresholds) -> str:
-    """sha256 of the measurement and sweep sources and the thresholds used (review case: the cache key
-    holds the measurement code, so a fix in measure/ or sweep/ misses the cache)."""
-    sources = sorted((PACKAGE / "measure").glob("*.py")) + sorted((PACKAGE / "sweep").glob("*.py"))
-    h = hashlib.sha256(sources_digest(sources).encode())
+def readout_digest(th: Thresholds, package: Path = PACKAGE) -> str:
+    """sha256 of measure/readout.py and the thresholds. Every stored number comes from that module, so
+    a changed crossing rule misses the cache while a changed fit on stored numbers keeps it."""
+    h = hashlib.sha256(sources_digest([package / "measure" / "readout.py"]).encode())
     h.update(json.dumps(th.__dict__, sort_keys=True).encode())
     return h.hexdigest()
 
@@ -74,8 +73,7 @@ class Context:
         return {
             "ngspice": ngspice_version(),
             "kit": kit.fingerprint(self.corner.section),
-            "netlists": kit.file_digest(self.netlist),
-            "measure": measurement_digest(self.th),
+            "measure": readout_digest(self.th),
         }
 
     def tran_deck(self) -> str:

@@ -38,6 +38,16 @@ def edge_span(e: Edge, th: Thresholds) -> tuple[float, float]:
     return start, start + r
 
 
+TIME_GRID_S = 1e-15
+
+
+def on_grid(t: float) -> float:
+    """t rounded to 1 fs. ngspice-45 stopped with "Timestep too small" at PWL corners that fell between
+    femtoseconds (dfxtp_1 setup at 0.255 ns slews, tmax 2 ps), and ran the same stimulus on the 1 fs
+    grid (tests/ngspice/test_dfxtp_plain.py holds the case)."""
+    return round(t / TIME_GRID_S) * TIME_GRID_S
+
+
 def pwl(v0_high: bool, edges: list[Edge], th: Thresholds) -> list[tuple[float, float]]:
     """PWL points (t, V) for a signal that starts at a rail and makes the given edges in time order.
 
@@ -49,7 +59,7 @@ def pwl(v0_high: bool, edges: list[Edge], th: Thresholds) -> list[tuple[float, f
         want = "fall" if level > 0 else "rise"
         if e.direction != want:
             raise MeasureError(f"edge at {e.t_th:.6g} s is a {e.direction}; the signal is due to {want}")
-        start, end = edge_span(e, th)
+        start, end = (on_grid(x) for x in edge_span(e, th))
         if start <= pts[-1][0]:
             raise MeasureError(f"edge at {e.t_th:.6g} s starts at {start:.6g} s, not after {pts[-1][0]:.6g} s")
         target = 0.0 if level > 0 else th.vdd
@@ -74,12 +84,13 @@ def settle_s(load_f: float) -> float:
 
 
 def tmax_s(load_f: float) -> float:
-    """Largest transient step: 1 ps up to about 5 fF (output slews near 10 ps), up to 5 ps at large loads.
+    """Largest transient step of a delay point: 2 ps below 9 fF, 4 ps from 9 fF up.
 
-    Measured on dfxtp_1 (tt, plain): at slew 10 ps and 0.5 fF a 5 ps cap moved the 20-80% output slew
-    from 14.7 to 15.0 ps against 1 ps; at 0.65 ns and 62 fF delays and slews moved under 0.2 ps.
+    The halving runs of `make bench-tmax` (run bench-tmax-b400c9481650, dfxtp_1 plain, tt) chose 2 ps at
+    (0.01 ns, 0.5 fF) and 4 ps at (0.122 ns, 9.0 fF) and (1.5 ns, 162 fF): the largest step whose
+    delays and transitions move less than 0.1 ps against half of it.
     """
-    return min(5e-12, max(1e-12, 2e-13 * (load_f / 1e-15)))
+    return 2e-12 if load_f < 9e-15 else 4e-12
 
 
 @dataclass(frozen=True)
@@ -97,7 +108,8 @@ class DelayPlan:
     tmax: float
 
 
-def delay_plan(related_slew_s: float, load_f: float, th: Thresholds, d_slew_s: float = 10e-12) -> DelayPlan:
+def delay_plan(related_slew_s: float, load_f: float, th: Thresholds, d_slew_s: float = 10e-12,
+               tmax: float | None = None) -> DelayPlan:
     rr = ramp_s(related_slew_s, th, "rise")
     rf = ramp_s(related_slew_s, th, "fall")
     ramp = max(rr, rf)
@@ -110,66 +122,85 @@ def delay_plan(related_slew_s: float, load_f: float, th: Thresholds, d_slew_s: f
         clk_edges += [Edge(e, "rise", related_slew_s), Edge(e + half, "fall", related_slew_s)]
     clk = pwl(False, clk_edges[:-1], th)
     d = pwl(False, [Edge(e1 + half, "rise", d_slew_s), Edge(e2 + half, "fall", d_slew_s)], th)
-    return DelayPlan(clk, d, e2, e3, half, e3 + half, tmax_s(load_f))
+    return DelayPlan(clk, d, e2, e3, half, on_grid(e3 + half), tmax_s(load_f) if tmax is None else tmax)
+
+
+# The first clock edge and the first D move only set the starting state, so they ramp at the smallest
+# index slew whatever the tested slews are; that keeps a probe at 1.5 ns slews from spending 5 ns on them.
+PREAMBLE_SLEW_S = 10e-12
+
+
+def capture_settle_s(load_f: float) -> float:
+    """Time allowed for the first clock edge's capture to reach its rail before a constraint probe's
+    tested edges: 0.3 ns plus 20 ns per pF. The probe refuses a starting Q more than 1% of VDD off its
+    rail, so a capture that has not settled is an error, never a wrong offset."""
+    return 0.3e-9 + 20e-9 * (load_f / 1e-12)
 
 
 @dataclass(frozen=True)
 class ConstraintPlan:
     """One probe of a flop's constraint against a rising clock edge at t_clk.
 
-    The first clock edge E1 captures `start_q`; D then takes `before` (its value up to the tested edge)
-    and makes the tested transition at t_clk - offset (setup: offset = delta, D before CLK positive) or
-    t_clk + offset (hold: offset = eta, D after CLK positive)."""
+    The first clock edge E1 captures the starting Q; the tested pin then takes its old level and makes
+    the tested transition at t_clk - offset (setup: offset = delta, positive before CLK) or t_clk + offset
+    (hold: offset = eta, positive after CLK). The tested edge is placed as early as the offset of
+    `place_for` allows, so a near offset runs a short transient."""
 
     clk: list[tuple[float, float]]
     d: list[tuple[float, float]]
     t_clk: float
     t_d: float
+    t_ready: float  # start of the tested edges: Q must sit at its rail here
     tstop: float
     tmax: float
 
 
-def constraint_timing(related_slew_s: float, constrained_slew_s: float, load_f: float, th: Thresholds,
-                      reach_s: float) -> tuple[float, float, float]:
-    """(t_e1, t_clk, window) for probes whose D edge lies up to reach_s before or after the tested edge."""
-    rr = ramp_s(related_slew_s, th, "rise")
-    rf = ramp_s(related_slew_s, th, "fall")
-    rd = max(ramp_s(constrained_slew_s, th, "rise"), ramp_s(constrained_slew_s, th, "fall"))
-    settle = settle_s(load_f)
-    e1 = 50e-12 + rr
-    e1_fall = e1 + rr + settle
-    clk_low = e1_fall + rf
-    # the tested edge: late enough that a D edge reach_s early starts after CLK is low again and after
-    # a first D move (start_q != before) has settled, and that Q of E1 has settled
-    t_clk = max(clk_low + 100e-12 + rd + reach_s + rd, e1 + 2 * (rr + settle))
-    window = rr + settle + 1e-9
-    return e1, t_clk, window
+def lead_s(kind: str, offset_s: float) -> float:
+    """How far the tested pin's edge lies before the clock edge (50% to 50%)."""
+    if kind == "setup":
+        return offset_s
+    if kind == "hold":
+        return -offset_s
+    raise MeasureError(f"kind must be setup or hold, got {kind!r}")
 
 
 def constraint_plan(kind: str, offset_s: float, *, related_slew_s: float, constrained_slew_s: float,
-                    load_f: float, th: Thresholds, d_edge: str, start_q_high: bool, reach_s: float
-                    ) -> ConstraintPlan:
-    """kind 'setup' or 'hold'; d_edge is the constrained transition ('rise': D goes 0 -> 1)."""
-    if kind not in ("setup", "hold"):
-        raise MeasureError(f"kind must be setup or hold, got {kind!r}")
-    if abs(offset_s) > reach_s:
-        raise MeasureError(f"offset {offset_s:.6g} s lies beyond the plan's reach {reach_s:.6g} s")
-    e1, t_clk, window = constraint_timing(related_slew_s, constrained_slew_s, load_f, th, reach_s)
+                    load_f: float, th: Thresholds, d_edge: str, start_q_high: bool, window_s: float,
+                    tmax_s: float, place_for_s: float | None = None) -> ConstraintPlan:
+    """d_edge is the tested transition ('rise': 0 -> 1); window_s runs from the later of the two edges."""
+    lead = lead_s(kind, offset_s)
+    place = lead if place_for_s is None else lead_s(kind, place_for_s)
+    if place < lead:
+        raise MeasureError(
+            f"an edge placed for offset {place_for_s:.6g} s leaves no room for offset {offset_s:.6g} s")
+    if window_s <= 0 or tmax_s <= 0:
+        raise MeasureError(f"window {window_s!r} s and tmax {tmax_s!r} s must be positive")
     rr = ramp_s(related_slew_s, th, "rise")
-    settle = settle_s(load_f)
-    clk = pwl(False, [Edge(e1, "rise", related_slew_s), Edge(e1 + rr + settle, "fall", related_slew_s),
+    rd = max(ramp_s(constrained_slew_s, th, "rise"), ramp_s(constrained_slew_s, th, "fall"))
+    fast = max(ramp_s(PREAMBLE_SLEW_S, th, "rise"), ramp_s(PREAMBLE_SLEW_S, th, "fall"))
+    settle = capture_settle_s(load_f)
+
+    # first edge and its capture, on fast ramps
+    e1 = 50e-12 + fast
+    e1_fall = e1 + fast + settle
+    clk_low = e1_fall + fast
+    old_high = d_edge == "fall"
+    move = start_q_high != old_high
+    d_free = clk_low + 50e-12 + (fast + 50e-12 if move else 0.0)
+
+    # tested edges as early as the placing offset allows; CLK stays low at least 100 ps and until D is free
+    clk_from = max(clk_low + 100e-12, d_free)
+    t_clk = max(e1 + 2 * (fast + settle), clk_from + th.input_rise * rr, d_free + rd + place)
+    clk = pwl(False, [Edge(e1, "rise", PREAMBLE_SLEW_S), Edge(e1_fall, "fall", PREAMBLE_SLEW_S),
                       Edge(t_clk, "rise", related_slew_s)], th)
-    before_high = d_edge == "fall"  # D's value before the tested transition
-    t_d = t_clk - offset_s if kind == "setup" else t_clk + offset_s
+    t_d = t_clk - lead
     d_edges = []
-    level = start_q_high  # D holds start_q through E1
-    if level != before_high:
-        rf = ramp_s(related_slew_s, th, "fall")
-        move = "fall" if level else "rise"
-        start = e1 + rr + settle + rf + 50e-12  # the move starts once CLK is low again
-        f = th.input_rise if move == "rise" else 1.0 - th.input_fall
-        d_edges.append(Edge(start + f * ramp_s(constrained_slew_s, th, move), move, constrained_slew_s))
+    if move:
+        way = "fall" if start_q_high else "rise"
+        f = th.input_rise if way == "rise" else 1.0 - th.input_fall
+        d_edges.append(Edge(clk_low + 50e-12 + f * ramp_s(PREAMBLE_SLEW_S, th, way), way, PREAMBLE_SLEW_S))
     d_edges.append(Edge(t_d, d_edge, constrained_slew_s))
     d = pwl(start_q_high, d_edges, th)
-    tstop = max(t_clk + window, t_d + ramp_s(constrained_slew_s, th, d_edge) + window)
-    return ConstraintPlan(clk, d, t_clk, t_d, tstop, tmax_s(load_f))
+    t_ready = min(clk[-2][0], d[-2][0])
+    tstop = on_grid(max(t_clk, t_d + ramp_s(constrained_slew_s, th, d_edge)) + window_s)
+    return ConstraintPlan(clk, d, t_clk, t_d, t_ready, tstop, tmax_s)

@@ -47,3 +47,17 @@ def test_garbled_missing_and_schema_breaking_catalogues_fail(tmp_path):
         cells.load(tmp_path / "none.toml")
     with pytest.raises(cells.CatalogueError, match="role 'clk'"):
         cells.load(CASES / "bad_role.toml")
+
+
+def test_constraint_criteria_match_the_states_of_next_state():
+    from lucidflop.sweep import states
+
+    for cell in cells.load().values():
+        if cell.state_group != "ff":
+            continue
+        for arc in cell.arcs:
+            if arc.timing_type not in ("setup_rising", "hold_rising"):
+                continue
+            kind = arc.timing_type.split("_")[0]
+            found = {st.criterion for edge in ("rise", "fall") for st in states.constraint_states(cell, arc.pin, kind, edge)}
+            assert found == {arc.criterion, arc.also} - {None}, f"{cell.name} {arc.pin} {kind}"

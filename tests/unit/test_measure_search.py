@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from lucidflop.measure import MeasureError, bisection_count, find_edge
+from lucidflop.measure import MeasureError, bisection_count, find_edge, warm_start
 
 PS = 1e-12
 RES = 0.1 * PS
@@ -184,3 +184,55 @@ def test_a_probe_error_propagates():
 def test_bad_arguments_fail(kwargs, message):
     with pytest.raises(MeasureError, match=message):
         find_edge(edge_probe(0.0), **kwargs)
+
+
+# warm starts from neighbours (design review T2)
+
+def test_warm_start_predicts_linearly_from_two_neighbours_in_either_order():
+    centre, half = warm_start([(1.0, 10e-12), (0.0, 0.0)], 2.0)
+    assert centre == pytest.approx(20e-12) and half == pytest.approx(10e-12)
+    centre, half = warm_start([(1.0, 0.0), (0.0, 10e-12)], 2.0)
+    assert centre == pytest.approx(-10e-12) and half == pytest.approx(10e-12)
+    centre, half = warm_start([(1.0, 3e-12), (0.0, 0.0)], 2.0)
+    assert centre == pytest.approx(6e-12) and half == pytest.approx(8e-12)
+    assert warm_start([(0.5, 42e-12)], 1.5) == (42e-12, 8e-12)
+
+
+@pytest.mark.parametrize("neighbours", [[], [(0, 1e-12), (1, 2e-12), (2, 3e-12)], [(1, 1e-12), (1, 2e-12)],
+                                        [(0, math.nan)], [(0, "1ps")]])
+def test_warm_start_refuses_bad_neighbours(neighbours):
+    with pytest.raises(MeasureError):
+        warm_start(neighbours, 2.0)
+
+
+def test_warm_starts_solve_a_table_whose_neighbours_differ_by_60_ps():
+    # a hold-fall-like row: 60 ps a grid step and bending, so the linear prediction misses too
+    true = [-120e-12 + 60e-12 * k + 4e-12 * k * k for k in range(7)]
+    solved, counts = [], []
+    for k, edge in enumerate(true):
+        def probe(off, edge=edge):
+            return off >= edge
+        if k == 0:
+            res = find_edge(probe, far=1e-9, floor=-1e-9)
+        else:
+            near = [(k - 1, solved[k - 1])] + ([(k - 2, solved[k - 2])] if k >= 2 else [])
+            centre, half = warm_start(near, k)
+            res = find_edge(probe, far=1e-9, floor=-1e-9, warm=centre, warm_half=half)
+        assert edge <= res.value <= edge + 0.1e-12 and res.fail_offset < edge
+        solved.append(res.value)
+        counts.append(res.steps)
+    assert counts[0] > max(counts[2:])  # warm points with two neighbours cost less than the cold one
+    assert max(counts[2:]) <= 14
+
+
+@pytest.mark.parametrize("edge_ps, message", [(-1000.001, "floor passes"), (1000.001, "far offset")])
+def test_warm_start_just_past_the_full_range_fails(edge_ps, message):
+    with pytest.raises(MeasureError, match=message):
+        find_edge(lambda off: off >= edge_ps * 1e-12, far=1e-9, floor=-1e-9, warm=900e-12 if edge_ps > 0 else -900e-12,
+                  warm_half=8e-12)
+
+
+def test_warm_start_just_inside_the_full_range_holds():
+    for edge_ps in (-999.95, 999.95):
+        res = find_edge(lambda off: off >= edge_ps * 1e-12, far=1e-9, floor=-1e-9, warm=0.0, warm_half=8e-12)
+        assert res.value - 0.1e-12 <= edge_ps * 1e-12 <= res.value

@@ -14,8 +14,8 @@ from lucidflop.spice.cache import (
     Cache,
     CacheError,
     cached_step,
+    canonical_step,
     sources_digest,
-    step_text,
 )
 from lucidflop.spice.session import NgspiceError
 
@@ -23,7 +23,6 @@ PARTS = {
     "text": "* one dfxtp_1\nalter @vd[pwl] = [ 0 0 0.5n 0 0.5167n 1.8 ]\ntran 2p 1.5n",
     "ngspice": "ngspice-45",
     "kit": "a" * 64,
-    "netlists": "b" * 64,
     "measure": "c" * 64,
 }
 KEY_PARTS = {k: v for k, v in PARTS.items() if k != "text"}
@@ -39,8 +38,7 @@ def entries(root: Path) -> list[Path]:
 @pytest.mark.parametrize(
     "part, changed",
     [
-        ("netlists", "b" * 63 + "c"),  # a new extraction of a cell netlist
-        ("measure", "d" * 64),  # changed measurement code or thresholds
+        ("measure", "d" * 64),  # changed readout code or thresholds
         ("ngspice", "ngspice-44"),
         ("kit", "e" * 64),
         ("text", PARTS["text"].replace("0.5167n", "0.5168n")),  # one character of a command
@@ -61,22 +59,27 @@ def test_key_does_not_mix_parts():
     assert a != b
 
 
-@pytest.mark.parametrize("missing", ["text", "ngspice", "kit", "netlists", "measure"])
+@pytest.mark.parametrize("missing", ["text", "ngspice", "kit", "measure"])
 def test_key_without_a_part_fails(missing):
     with pytest.raises(CacheError, match=missing):
         Cache.key(**{k: v for k, v in PARTS.items() if k != missing})
 
 
-def test_key_with_an_empty_part_fails():
+def test_key_with_an_unknown_part_fails():
     with pytest.raises(CacheError, match="netlists"):
-        Cache.key(**{**PARTS, "netlists": ""})
+        Cache.key(**PARTS, netlists="n" * 64)
 
 
-def test_step_text_holds_commands_and_vectors():
-    base = step_text("* deck", COMMANDS, VECTORS)
-    assert step_text("* deck", [COMMANDS[0].replace("1.8", "1.7"), COMMANDS[1]], VECTORS) != base
-    assert step_text("* deck", COMMANDS, ["v(q)", "v(x1.a_891_413#)"]) != base
-    assert step_text("* deck\n" + COMMANDS[0], COMMANDS[1:], VECTORS) != base
+def test_key_with_an_empty_part_fails():
+    with pytest.raises(CacheError, match="kit"):
+        Cache.key(**{**PARTS, "kit": ""})
+
+
+def test_canonical_step_holds_commands_and_vectors():
+    base = canonical_step("* deck", COMMANDS, VECTORS)
+    assert canonical_step("* deck", [COMMANDS[0].replace("1.8", "1.7"), COMMANDS[1]], VECTORS) != base
+    assert canonical_step("* deck", COMMANDS, ["v(q)", "v(x1.a_891_413#)"]) != base
+    assert canonical_step("* deck\n" + COMMANDS[0], COMMANDS[1:], VECTORS) != base
 
 
 # -- sources_digest ------------------------------------------------------------------------------------

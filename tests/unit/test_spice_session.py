@@ -22,7 +22,7 @@ RSS_LIMIT_KB = 200 * 1024
 RSS_GROWTH_LIMIT_KB = 1024
 D_RISES = "alter @vd[pwl] = [ 0 0 0.5n 0 0.5167n 1.8 ]"  # D high before CLK's edge at 1 ns
 D_STAYS_LOW = "alter @vd[pwl] = [ 0 0 1.5n 0 ]"
-KEY_PARTS = {"ngspice": "ngspice-45", "kit": "k" * 64, "netlists": "n" * 64, "measure": "m" * 64}
+KEY_PARTS = {"ngspice": "ngspice-45", "kit": "k" * 64, "measure": "m" * 64}
 
 
 def dfxtp_deck() -> str:
@@ -221,3 +221,12 @@ def test_missing_ngspice_is_named(tmp_path, monkeypatch):
     with pytest.raises(LucidflopError, match="ngspice is not on PATH"):
         session.command("tran 10p 3n")
     assert not session.started
+
+
+def test_wrdata_prints_sixteen_digits(tmp_path):
+    # with wrdata's default nine digits two time points 1e-17 s apart printed as one time
+    with Session(case("rc"), tmp_path / "run", "rc") as session:
+        session.step(["tran 10p 3n"], ["v(out)"])
+        row = session.wave_path.read_text().splitlines()[2].split()
+    mantissa = row[0].split("e")[0].replace("-", "").replace(".", "")
+    assert len(mantissa) == 16

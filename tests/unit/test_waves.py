@@ -16,6 +16,21 @@ def _wave(points, n=200001):
     return tt, np.interp(tt, t, v)
 
 
+def _plan(kind, offset, d_edge="rise", start_q_high=False, *, load=0.5e-15, related=10e-12, constrained=10e-12,
+          window=1e-9, tmax=2e-12, place_for=None):
+    return waves.constraint_plan(kind, offset, related_slew_s=related, constrained_slew_s=constrained,
+                                 load_f=load, th=TH, d_edge=d_edge, start_q_high=start_q_high, window_s=window,
+                                 tmax_s=tmax, place_for_s=place_for)
+
+
+def _signed_offset(plan, kind, d_edge):
+    t, c = _wave(plan.clk)
+    t2, d = _wave(plan.d)
+    t_clk = t50_input(t, c, TH, "rise", after=plan.clk[-2][0])
+    t_d = t50_input(t2, d, TH, d_edge, after=plan.d[-2][0])
+    return (t_clk - t_d if kind == "setup" else t_d - t_clk), t_clk
+
+
 def test_ramp_is_slew_over_the_threshold_span():
     # the shipped driver waveform: index slew 0.01 ns -> 0 to 100% in 0.0166667 ns
     assert waves.ramp_s(0.01e-9, TH, "rise") == pytest.approx(0.01e-9 / 0.6)
@@ -45,29 +60,73 @@ def test_pwl_refuses_wrong_order_and_direction():
                                           ("hold", 40e-12)])
 @pytest.mark.parametrize("d_edge", ["rise", "fall"])
 def test_constraint_plan_puts_d_at_the_signed_offset(kind, offset, d_edge):
-    rs, cs, load = 0.01e-9, 1.5e-9, 0.5e-15
-    reach = 3e-9
     for start_q_high in (False, True):
-        p = waves.constraint_plan(kind, offset, related_slew_s=rs, constrained_slew_s=cs, load_f=load, th=TH,
-                                  d_edge=d_edge, start_q_high=start_q_high, reach_s=reach)
-        t, c = _wave(p.clk)
-        t2, d = _wave(p.d)
-        t_clk = t50_input(t, c, TH, "rise", after=p.clk[-2][0])
-        t_d = t50_input(t2, d, TH, d_edge, after=p.d[-2][0])
-        signed = t_clk - t_d if kind == "setup" else t_d - t_clk
+        p = _plan(kind, offset, d_edge, start_q_high, constrained=1.5e-9, window=3e-9)
+        signed, t_clk = _signed_offset(p, kind, d_edge)
         assert signed == pytest.approx(offset, abs=1e-15)
         assert t_clk == pytest.approx(p.t_clk, abs=1e-15)
+        assert p.tmax == 2e-12
+
         # D holds the first edge's value at the first clock edge
+        t2, d = _wave(p.d)
         assert (d[np.searchsorted(t2, p.clk[1][0])] > 0.9) == start_q_high
 
+        # both pins sit at their old levels up to t_ready
+        assert p.t_ready == min(p.clk[-2][0], p.d[-2][0])
+        t, c = _wave(p.clk)
+        before = t <= p.t_ready
+        assert np.all(c[before & (t >= p.clk[4][0])] == 0.0)
+        old = 1.8 if d_edge == "fall" else 0.0
+        assert np.all(d[(t2 <= p.t_ready) & (t2 >= p.d[-3][0])] == old)
 
-def test_constraint_plan_refuses_an_offset_beyond_its_reach():
-    with pytest.raises(MeasureError, match="beyond the plan's reach"):
-        waves.constraint_plan("setup", 2.01e-9, related_slew_s=1e-11, constrained_slew_s=1e-11, load_f=1e-15,
-                              th=TH, d_edge="rise", start_q_high=False, reach_s=2e-9)
+
+def test_a_near_offset_runs_a_shorter_transient():
+    near, far = _plan("setup", 20e-12), _plan("setup", 800e-12)
+    assert near.t_clk < far.t_clk and near.tstop < far.tstop
+
+    # hold's far offset puts D after CLK, so only the end moves out
+    near, far = _plan("hold", 0.0), _plan("hold", 800e-12)
+    assert near.t_clk <= far.t_clk and near.tstop < far.tstop
+
+
+@pytest.mark.parametrize("kind,offset,place_for", [("setup", 20e-12, 800e-12), ("hold", -20e-12, -500e-12)])
+def test_a_plan_placed_for_the_far_offset_keeps_the_offset_and_clocks_later(kind, offset, place_for):
+    own = _plan(kind, offset)
+    placed = _plan(kind, offset, place_for=place_for)
+    assert _signed_offset(placed, kind, "rise")[0] == pytest.approx(offset, abs=1e-15)
+    assert placed.t_clk > own.t_clk
+    assert _plan(kind, offset, place_for=offset) == own
+
+
+@pytest.mark.parametrize("kind,offset,place_for", [("setup", 20e-12, 19.99e-12), ("hold", -20e-12, -19.99e-12)])
+def test_a_placement_with_less_lead_than_the_offset_is_refused(kind, offset, place_for):
+    with pytest.raises(MeasureError, match="leaves no room"):
+        _plan(kind, offset, place_for=place_for)
+
+
+@pytest.mark.parametrize("window,tmax", [(0.0, 2e-12), (-1e-9, 2e-12), (1e-9, 0.0), (1e-9, -2e-12)])
+def test_constraint_plan_refuses_a_window_or_step_that_is_not_positive(window, tmax):
+    with pytest.raises(MeasureError, match="must be positive"):
+        _plan("setup", 20e-12, window=window, tmax=tmax)
+
+
+def test_constraint_plan_refuses_an_unknown_kind():
     with pytest.raises(MeasureError, match="kind"):
-        waves.constraint_plan("removal", 0.0, related_slew_s=1e-11, constrained_slew_s=1e-11, load_f=1e-15,
-                              th=TH, d_edge="rise", start_q_high=False, reach_s=2e-9)
+        _plan("removal", 0.0)
+    with pytest.raises(MeasureError, match="kind"):
+        _plan("recovery", 0.0, place_for=0.0)
+
+
+@pytest.mark.parametrize("kind,offset", [("setup", 20e-12), ("setup", 800e-12), ("hold", 0.0), ("hold", -500e-12)])
+def test_the_first_capture_gets_more_time_at_a_larger_load(kind, offset):
+    settle = []
+    for load in (0.5e-15, 5e-15, 50e-15, 0.2e-12):
+        p = _plan(kind, offset, load=load)
+        t, c = _wave(p.clk, 400001)
+        e1 = t50_input(t, c, TH, "rise")
+        assert p.t_ready - e1 >= waves.capture_settle_s(load)
+        settle.append(p.t_ready - e1)
+    assert settle == sorted(settle) and len(set(settle)) == len(settle)
 
 
 def test_delay_plan_edges_are_a_half_period_from_every_d_move():
@@ -79,4 +138,33 @@ def test_delay_plan_edges_are_a_half_period_from_every_d_move():
     for e in rises:
         assert min(abs(e - m) for m in d_moves) >= p.half - 2 * waves.ramp_s(1.5e-9, TH, "rise")
     assert p.tstop == pytest.approx(p.e3 + p.half)
-    assert waves.tmax_s(0.5e-15) == 1e-12 and waves.tmax_s(0.162e-12) == 5e-12
+
+
+def test_delay_tmax_steps_up_at_9_ff():
+    assert waves.tmax_s(0.5e-15) == 2e-12 and waves.tmax_s(8.99e-15) == 2e-12
+    assert waves.tmax_s(9e-15) == 4e-12 and waves.tmax_s(0.162e-12) == 4e-12
+    assert waves.delay_plan(10e-12, 0.5e-15, TH).tmax == 2e-12
+    assert waves.delay_plan(10e-12, 0.5e-15, TH, tmax=1e-12).tmax == 1e-12
+
+
+@pytest.mark.parametrize("slew", [0.01e-9, 0.5e-9, 1.5e-9])
+@pytest.mark.parametrize("kind,offset", [("setup", 50e-12), ("setup", -2e-9), ("hold", 2e-9), ("hold", -0.6e-9)])
+def test_first_d_move_ends_before_the_tested_clock_ramp_starts(slew, kind, offset):
+    # Q starts high and the tested edge is a rise, so D must fall to its old level after E1
+    p = waves.constraint_plan(kind, offset, related_slew_s=slew, constrained_slew_s=slew, load_f=0.5e-15, th=TH,
+                              d_edge="rise", start_q_high=True, window_s=0.4e-9, tmax_s=2e-12)
+    clk_low = p.clk[4][0]
+    move_end = p.d[2][0]
+    clk_start = p.clk[-2][0]
+    assert clk_start >= clk_low + 100e-12 - 1e-18
+    assert clk_start >= move_end + 50e-12 - 1e-18
+    assert p.d[-2][0] >= move_end + 50e-12 - 1e-18
+
+
+def test_every_pwl_corner_and_tstop_sits_on_the_femtosecond_grid():
+    for kind, offset in (("setup", 1/3 * 1e-10), ("hold", -1.15e-9)):
+        p = waves.constraint_plan(kind, offset, related_slew_s=0.255e-9, constrained_slew_s=0.255e-9, load_f=1.3e-15,
+                                  th=TH, d_edge="rise", start_q_high=True, window_s=1.451e-9, tmax_s=2e-12)
+        d = waves.delay_plan(0.0230506e-9, 0.00131045e-12, TH)
+        for t in [x[0] for x in p.clk + p.d + d.clk + d.d] + [p.tstop, d.tstop]:
+            assert abs(t / 1e-15 - round(t / 1e-15)) < 1e-6

@@ -1,0 +1,228 @@
+"""Constraint states of a flop pin, found from the cell's next_state function."""
+
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass
+
+from ..measure.errors import MeasureError
+
+KINDS = ("setup", "hold")
+EDGES = {"rise": (False, True), "fall": (True, False)}  # (old, new) level
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([0-9]+)|([!'&*|+^()]))")
+
+
+@dataclass(frozen=True)
+class State:
+    pin: str
+    kind: str
+    edge: str
+    start_q_high: bool
+    side: tuple[tuple[str, bool], ...]
+    held: tuple[tuple[str, bool], ...]
+    captured_high: bool
+
+    @property
+    def q_moves(self) -> bool:
+        return self.start_q_high != self.captured_high
+
+    @property
+    def criterion(self) -> str:
+        return "ff_pushout" if self.q_moves else "q_still"
+
+    @property
+    def name(self) -> str:
+        return _state_name(dict(self.side), self.start_q_high)
+
+
+# Liberty boolean functions
+def _tokens(expression: str) -> list[str]:
+    tokens, position = [], 0
+    text = expression.rstrip()
+    while position < len(text):
+        match = _TOKEN.match(text, position)
+        if not match:
+            raise MeasureError(f"garbled function {expression!r} at {text[position:]!r}")
+        name, number, symbol = match.groups()
+        if number is not None and number not in ("0", "1"):
+            raise MeasureError(f"garbled function {expression!r}: constant {number}")
+        tokens.append(name or number or symbol)
+        position = match.end()
+    return tokens
+
+
+def _is_name(token: str) -> bool:
+    return token[0].isalpha() or token[0] == "_"
+
+
+class _Parser:
+    def __init__(self, expression: str, values: dict[str, bool]):
+        self.expression = expression
+        self.tokens = _tokens(expression)
+        self.position = 0
+        self.values = values
+
+    def peek(self) -> str | None:
+        return self.tokens[self.position] if self.position < len(self.tokens) else None
+
+    def take(self) -> str:
+        token = self.peek()
+        if token is None:
+            raise MeasureError(f"garbled function {self.expression!r}: ends early")
+        self.position += 1
+        return token
+
+    def parse(self) -> bool:
+        value = self.or_term()
+        if self.peek() is not None:
+            raise MeasureError(f"garbled function {self.expression!r}: trailing {self.peek()!r}")
+        return value
+
+    def or_term(self) -> bool:
+        value = self.xor_term()
+        while self.peek() in ("|", "+"):
+            self.take()
+            value = self.xor_term() | value
+        return value
+
+    def xor_term(self) -> bool:
+        value = self.and_term()
+        while self.peek() == "^":
+            self.take()
+            value = self.and_term() ^ value
+        return value
+
+    def and_term(self) -> bool:
+        value = self.unary()
+        while True:
+            token = self.peek()
+            if token in ("&", "*"):
+                self.take()
+            elif token is None or not (_is_name(token) or token in ("0", "1", "!", "(")):
+                return value
+            value = self.unary() & value
+
+    def unary(self) -> bool:
+        if self.peek() == "!":
+            self.take()
+            return not self.unary()
+        value = self.primary()
+        while self.peek() == "'":
+            self.take()
+            value = not value
+        return value
+
+    def primary(self) -> bool:
+        token = self.take()
+        if token == "(":
+            value = self.or_term()
+            if self.take() != ")":
+                raise MeasureError(f"garbled function {self.expression!r}: unclosed parenthesis")
+            return value
+        if token in ("0", "1"):
+            return token == "1"
+        if _is_name(token):
+            if token not in self.values:
+                raise MeasureError(f"function {self.expression!r} names {token}, which has no value")
+            return bool(self.values[token])
+        raise MeasureError(f"garbled function {self.expression!r}: unexpected {token!r}")
+
+
+def evaluate(expression: str, values: dict[str, bool]) -> bool:
+    return _Parser(expression, values).parse()
+
+
+def _names(expression: str) -> set[str]:
+    return {t for t in _tokens(expression) if _is_name(t)}
+
+
+def _state_name(side: dict[str, bool], start_q_high: bool) -> str:
+    return " ".join([f"{p}={int(v)}" for p, v in sorted(side.items())] + [f"Q={int(start_q_high)}"])
+
+
+# Pin roles in the search
+def _plan(cell, pin: str, kind: str, edge: str) -> tuple[list[str], dict[str, bool]]:
+    """Side inputs of PIN and the held levels of the asynchronous pins."""
+    if kind not in KINDS:
+        raise MeasureError(f"constraint kind {kind!r} is neither setup nor hold")
+    if edge not in EDGES:
+        raise MeasureError(f"edge {edge!r} is neither rise nor fall")
+    ff = cell.ff
+    if not ff:
+        raise MeasureError(f"{cell.name} is no edge-triggered flop (state group {cell.state_group})")
+    if pin not in cell.inputs:
+        raise MeasureError(f"{cell.name} has no input {pin}; its inputs: {', '.join(cell.inputs)}")
+    clock = ff["clocked_on"]
+    if pin in _names(clock):
+        raise MeasureError(f"{pin} is the clock of {cell.name}, not a constrained pin")
+
+    async_exprs = [ff[k] for k in ("clear", "preset") if k in ff]
+    async_pins = sorted(set().union(*map(_names, async_exprs))) if async_exprs else []
+    if pin in async_pins:
+        raise MeasureError(f"{pin} of {cell.name} is asynchronous (clear or preset); it has no data states")
+    held = None
+    for levels in itertools.product((False, True), repeat=len(async_pins)):
+        trial = dict(zip(async_pins, levels))
+        if not any(evaluate(e, trial) for e in async_exprs):
+            held = trial
+            break
+    if held is None:
+        raise MeasureError(f"{cell.name}: no level of {', '.join(async_pins)} releases clear and preset")
+
+    names = _names(ff["next_state"])
+    if pin not in names:
+        raise MeasureError(f"{pin} does not appear in next_state {ff['next_state']!r} of {cell.name}")
+    side = sorted(names - {pin, ff["iq"], ff.get("iqn")} - set(held))
+    for name in side:
+        if name not in cell.inputs or name in _names(clock):
+            raise MeasureError(f"next_state of {cell.name} names {name}, which is no data input")
+    return side, held
+
+
+def _captures(cell, pin, edge, start_q_high, side, held) -> tuple[bool, bool]:
+    """next_state with PIN at its old level, then at its new level."""
+    values = {**side, **held, cell.ff["iq"]: start_q_high}
+    if cell.ff.get("iqn"):
+        values[cell.ff["iqn"]] = not start_q_high
+    return tuple(evaluate(cell.ff["next_state"], {**values, pin: level}) for level in EDGES[edge])
+
+
+def _state(cell, pin, kind, edge, start_q_high, side, held) -> State | None:
+    old, new = _captures(cell, pin, edge, start_q_high, side, held)
+    if old == new:
+        return None
+    return State(
+        pin=pin, kind=kind, edge=edge, start_q_high=start_q_high,
+        side=tuple(sorted(side.items())), held=tuple(sorted(held.items())),
+        captured_high=new if kind == "setup" else old,
+    )
+
+
+def make_state(cell, pin: str, kind: str, edge: str, start_q_high: bool, side: dict[str, bool]) -> State:
+    side_pins, held = _plan(cell, pin, kind, edge)
+    if sorted(side) != side_pins:
+        raise MeasureError(
+            f"{cell.name} {pin}: side inputs are {side_pins or 'none'}, the state assigns {sorted(side)}"
+        )
+    state = _state(cell, pin, kind, edge, bool(start_q_high), {p: bool(v) for p, v in side.items()}, held)
+    if state is None:
+        raise MeasureError(
+            f"{cell.name} {kind} {pin} {edge}: state {_state_name(side, start_q_high)} captures the same "
+            f"value at either level of {pin}, so it has no bracket"
+        )
+    return state
+
+
+def constraint_states(cell, pin: str, kind: str, edge: str) -> list[State]:
+    side_pins, held = _plan(cell, pin, kind, edge)
+    states = []
+    for levels in itertools.product((False, True), repeat=len(side_pins)):
+        for start_q_high in (False, True):
+            state = _state(cell, pin, kind, edge, start_q_high, dict(zip(side_pins, levels)), held)
+            if state is not None:
+                states.append(state)
+    if not states:
+        raise MeasureError(f"{cell.name} {kind} {pin} {edge}: no state in which {pin} changes the capture")
+    return states

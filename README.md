@@ -7,8 +7,9 @@ kit under `$PDK_ROOT`; no table is copied from a shipped library.
 
 Built now (architecture build step 1, the spine): `sky130_fd_sc_hd__dfxtp_1` at `tt_025C_1v80` on two
 netlists, the kit's plain SPICE and the Magic extraction that `signoff extract` writes; CLK->Q
-`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`, pin capacitances, and `lucidflop setup`
-by both rules. `lucidflop check mapping` has Yosys map a small design of ours with each written library.
+`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`, pin capacitances, and single
+constraint points by `lucidflop setup` (both rules) and `lucidflop hold`, each solved in every state of
+the cell's next_state. `lucidflop check mapping` has Yosys map a small design of ours with each written library.
 Everything not built yet stands in `signoff/pending` with its reason.
 
 ## Set up a fresh machine
@@ -44,12 +45,14 @@ equal copies (`signoff lock` compares them).
     lucidflop pending [--check]
     lucidflop cells
 
-`setup` prints every probe (offset_ps, clk_q_ps, d_q_ps, captured), then setup by the D-Q minimum (the
-first paper's rule, "Statistical Design Framework of Submicron Flip-Flop Circuits Considering Process
-Variations", Section II.A) and by 10% clk-Q pushout (the shipped header's violation_delay_degrade_pct),
-and writes a JSON record to build/records/. `hold` searches the signed eta axis for both starting
-states of Q (Q toggles to the old value: 10% pushout; Q stays at it: within 10% of its rail) and keeps the
-larger. `--netlist` defaults to extracted (run `make extract` first). Bad input (an unknown cell, an arc the cell lacks, a slew or
+`setup` and `hold` solve the point in every state of the cell's next_state (for dfxtp_1: Q starting
+low and Q starting high) and print each state's value, its criterion and its reference, then the larger
+value, which is the one a table takes. A state whose Q toggles passes on 10% clk-Q pushout (the shipped
+header's violation_delay_degrade_pct) against its own clk_q_ref; a state whose Q stays passes when Q keeps
+within 10% of its rail. `setup` also gives setup by the D-Q minimum (the first paper's rule, "Statistical
+Design Framework of Submicron Flip-Flop Circuits Considering Process Variations", Section II.A) for each
+state whose Q toggles. Both write a JSON record to build/records/ with every probe. `--netlist` defaults
+to extracted (run `make extract` first). Bad input (an unknown cell, an arc the cell lacks, a slew or
 load off the grid, a missing `$PDK_ROOT`) gives one line and exit code 2; a failed run exit code 1.
 
 `check mapping` runs our Yosys script (lucidflop/sta/map.ys: `synth`, `dfflibmap`, `abc` once the library
@@ -64,16 +67,83 @@ prints the count of each library cell, the area that `stat` reports, and the lib
 - One ngspice process per worker in pipe mode, one model load per sweep, each step by `alter` + `tran`,
   only the measured vectors saved, `destroy all` after each step; a local process pool, one run folder
   per worker (`build/runs/wNN`).
-- Result cache (`build/cache` or `$LUCIDFLOP_CACHE`): key over the text sent to ngspice, the ngspice
-  version, the model fingerprint, the cell netlist's content and the measurement code with its
-  thresholds; measured numbers only; only passing runs stored.
+- Result cache (`build/cache` or `$LUCIDFLOP_CACHE`): the key holds the step as sent to ngspice with
+  every file path replaced by the sha256 of the file's content, the ngspice version, the model
+  fingerprint, and the digest of lucidflop/measure/readout.py (crossings, classification and the
+  readout of each kind of step) with its thresholds. A copy of the project in another folder therefore
+  hits every entry, a new extraction or a changed crossing rule misses, and a change to fitting code
+  keeps the entries. Measured numbers only; only passing runs are stored.
 - Delay tables: measured on the dense grid (the shipped 7x7 points and every midpoint), one instance per
   step; a point is added to an index where a midpoint misses bilinear interpolation by more than 2%, at
   most 9 points an axis. A deck of 49 instances (one per grid point) was tried once (ngspice-45 batch
   run with `rusage all`, 2026-12-19, deck not kept): 50 s to expand it and 283 s for one 24 ns
   transient, against about 1-2 s a point with one instance.
-- Constraints: signed offsets, a doubling step from the far offset through zero to -(both ramps + 300 ps), then
-  bisection to 0.1 ps (at most 40 steps); `clk_q_ref` where two far offsets agree to 0.1 ps.
+- Constraints: the states of a point come from next_state in lucidflop/cells.toml. A state is an
+  assignment of the side inputs and the starting Q under which capturing the old and the new level of
+  the tested pin differ; each state has its own criterion and reference, and the largest value is
+  written. Offsets are signed. The search steps from the far offset (both ramps + 300 ps) with a
+  doubling step towards the floor (its mirror), then bisects to 0.1 ps (at most 40 steps). A warm start
+  takes the linear prediction of the state's two neighbouring points, half-width the larger of 8 ps and
+  their difference, and widens by doubling up to the full range.
+- References: `clk_q_ref` where two far offsets agree to 0.1 ps. A state whose Q stays takes the clk-Q
+  of the failing capture below the floor. A probe's window then reaches at least twice that reference
+  past the later edge, so a probe whose Q is still between the 10% bands there counts as failing. In a
+  reference or delay run such an output is an error.
+- Probe stimulus: the first clock edge and the first D move, which only set the starting state, ramp at
+  10 ps. The tested edges are placed as early as the probe's own offset allows, and Q must sit within
+  1% of its rail before them. PWL corners are on a 1 fs grid, because ngspice-45 stopped with
+  "Timestep too small" at corners between femtoseconds.
+- Largest time step, chosen by `make bench-tmax` (run bench-tmax-52505d19d30a, plain dfxtp_1, tt): the
+  largest tmax whose figures move less than 0.1 ps against a run at half of it, at the first, middle and
+  last diagonal points of the setup and hold rise and fall tables (every state's value and reference)
+  and of the CLK->Q table (cell_rise, cell_fall, both transitions). Constraint probes use 2 ps, and 4 ps
+  when both slews are 0.5 ns or more. Delay points use 2 ps below 9 fF and 4 ps from 9 fF.
+
+  | table | (0.01 ns, 0.01 ns) | (0.5 ns, 0.5 ns) | (1.5 ns, 1.5 ns) |
+  |---|---|---|---|
+  | setup rise | 4 ps | 4 ps | 4 ps |
+  | setup fall | 2 ps | 4 ps | 4 ps |
+  | hold rise | 4 ps | 4 ps | 4 ps |
+  | hold fall | 2 ps | 4 ps | 4 ps |
+  | CLK->Q at (0.01 ns, 0.5 fF), (0.122 ns, 9.0 fF), (1.5 ns, 162 fF) | 2 ps | 4 ps | 4 ps |
+
+  At 8 ps the 1.5 ns points moved 0.23 to 0.29 ps; at 4 ps setup and hold fall at 10 ps slews moved
+  0.125 and 0.188 ps.
+
+## Benchmarks
+
+`make bench` solves dfxtp_1 setup rise and hold rise (plain netlist, 1.3 fF) at the first grid point
+and at (0.5 ns, 0.5 ns), every state, first cold on an empty cache and then warm from the linear
+prediction of the two neighbouring points on the diagonal (0.01, 0.255 and 0.5 ns). It prints the
+transients of each state (reference + search), CPU seconds per point and per transient, and the CPU of
+one probe as a cached step (tran, wrdata, read, destroy) against ngspice's own `rusage time` for the
+same bare `tran`. `make bench-tmax` runs the halving above. Neither is a test and neither runs in CI.
+
+Figures of run bench-d0b57dbc8985 (8-core machine, 4 workers, nothing else running). Transients are
+reference + search a state; CPU seconds are this process and its ngspice, the model load (8.7 to 9.6 s a
+session) apart.
+
+| point | state | value (ps) | cold | warm | CPU s cold | CPU s a transient |
+|---|---|---|---|---|---|---|
+| setup rise (0.01, 0.01) ns | Q=0 toggles | 35.40 | 2 + 18 | 2 + 11 | 4.42 | 0.221 |
+| | Q=1 still | 21.77 | 2 + 18 | 2 + 11 | 4.58 | 0.229 |
+| setup rise (0.5, 0.5) ns | Q=0 toggles | 76.04 | 2 + 22 | 2 + 11 | 6.70 | 0.279 |
+| | Q=1 still | 67.48 | 2 + 22 | 2 + 12 | 6.44 | 0.268 |
+| hold rise (0.01, 0.01) ns | Q=0 still | -29.54 | 2 + 18 | 2 + 11 | 4.69 | 0.234 |
+| | Q=1 toggles | -18.54 | 2 + 18 | 2 + 11 | 4.61 | 0.231 |
+| hold rise (0.5, 0.5) ns | Q=0 still | -72.12 | 2 + 24 | 2 + 12 | 7.23 | 0.278 |
+| | Q=1 toggles | -63.58 | 2 + 22 | 2 + 12 | 6.88 | 0.287 |
+
+The state whose Q toggles set both setup and hold at all four points; the Q-still state came out 8.5
+to 13.6 ps below it and never set either. A cold point costs 9.0 to 14.1 CPU s, or 18.6 to 23.4 s
+with its model load, against 58.9 s for one setup point (one state, both rules) before the early
+placement and the tmax choice (`lucidflop setup` of the previous code at (0.01 ns, 0.01 ns), 1.3 fF:
+32 transients at 5.1 ns and 1 ps). A step cost 1.01 to 1.07 times ngspice's own analysis time for the
+same bare `tran` (the solved probe of the Q=1 state, ten interleaved repeats). Three goals were set:
+at most 10 warm search transients a state (missed: 11 to 12, because the neighbours' difference of 16
+to 29 ps sets the half-width), at most 15 CPU s a point with its model load (missed: 18.6 to 23.4 s,
+of which the model load is about 9 s), and at most 1.2 times the bare `tran` (met). The two misses
+stand in `signoff/pending` as `lucidflop:budget:` rows.
 
 doc/design_review.rst holds the design review's findings (R1-R11, the second reading's S1-S6, T1-T5 and
 the faults found while building), each with its severity, fix and the test or run that covers it.
