@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 LF := $(VENV)/bin/lucidflop
 CELLS := sky130_fd_sc_hd__dfxtp_1
 
-.PHONY: venv extract lib rebuild test signoff ci bench bench-tmax
+.PHONY: venv extract lib rebuild test signoff ci bench bench-tmax bench-quiet
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -31,12 +31,15 @@ rebuild: venv extract
 test: venv
 	$(PY) -m pytest -q tests
 
-# benchmarks, not tests: a constraint point's cost, and the halving runs that chose the probes' tmax
+# benchmarks, not tests: a constraint point's cost, and the runs that chose the probes' tmax and quiet time
 bench: venv
 	$(PY) -m lucidflop.bench point
 
 bench-tmax: venv
 	$(PY) -m lucidflop.bench tmax
+
+bench-quiet: venv extract
+	$(PY) -m lucidflop.bench quiet
 
 signoff:
 	signoff run signoff/extracted.toml

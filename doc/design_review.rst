@@ -3,7 +3,7 @@ Design review
 
 The plan of lucidflop went through one design review (findings R1 to R11), a second reading of the plan
 (S1 to S6) and a review of the changed plan (T1 to T5). Building the first cell found three more faults
-(F1 to F3), the run of case S2 found a fourth (F4), and the benchmarks of issue 7 two more (F5, F6).
+(F1 to F3), the run of case S2 found a fourth (F4), and the benchmarks of issue 7 four more (F5 to F8).
 Each row below gives the failing case, how much it matters, what was done, and the test or run that
 covers it. A row whose part is not built yet names the issue or build step that brings it, and the part
 stands in ``signoff/pending`` until then.
@@ -246,13 +246,13 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - built
    * - F3
      - A cold rule-B search of dfxtp_1 runs 18 transients a state at the first grid point and 22 to 24
-       at (0.5 ns, 0.5 ns), plus 2 for the state's reference (run bench-d0b57dbc8985), against a budget of
+       at (0.5 ns, 0.5 ns), plus 2 for the state's reference (run bench-e01b8ed802bc), against a budget of
        16 a point.
      - low: a constraint table costs more than planned
      - None for the cold search, which only the first point of a table runs. A warm start from two
        neighbours took 11 to 12 search transients a state in the same run.
      - ``tests/unit/test_measure_search.py::test_cold_start_positive_edge_and_its_probe_count``, ``make
-       bench`` (run bench-d0b57dbc8985)
+       bench`` (run bench-e01b8ed802bc)
      - built: the search and its counts; the budgets are not met and stand as
        ``lucidflop:budget:constraint_point_cold`` and ``lucidflop:budget:constraint_point_warm``
    * - F4
@@ -279,4 +279,28 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - medium: a sweep stops at an arbitrary point
      - The session sets ``numdgt=15``; the session's set-up commands are part of every cache key.
      - ``tests/unit/test_spice_session.py::test_wrdata_prints_sixteen_digits``
+     - built
+   * - F7
+     - ngspice-45 stopped with "Timestep too small" at the tstop itself on one probe of dfxtp_1
+       (extracted, setup rise, Q=1, tstop 5.443333 ns), while tstops of 5.443, 5.4433, 5.44334 and
+       5.444 ns ran the same stimulus.
+     - medium: a sweep stops at an arbitrary point
+     - A step stopped at its own tstop runs once more with tstop 1 ps later; the readout keeps the
+       plan's window, and any other failure raises.
+     - ``tests/unit/test_context_run.py::test_run_retries_once_past_the_trap_and_stores_the_longer_run``,
+       ``tests/unit/test_context_run.py::test_other_failures_are_not_retried``
+     - built
+   * - F8
+     - With each probe's tested edge as early as its offset allowed, the probes of one point saw
+       different histories, and inner nodes were still settling from the first capture and the D move:
+       extracted dfxtp_1's setup rise with Q starting high came out 7.0 ps against 34.5 ps with the
+       tested edge 4 ns after the first one, and hold rise with Q starting high -4.7 ps against -31.5 ps (run
+       bench-quiet-5f27904de1cb, 10 ps slews).
+     - high: wrong setup and hold in the Q-still states
+     - The tested clock edge comes at least 2 ns after the first one (every extracted state within
+       0.07 ps of 4 ns); the plain netlist's setup fall and hold fall with Q low still moved 0.31 and
+       0.25 ps between 2 and 4 ns, left as measured.
+     - ``make bench-quiet`` (run bench-quiet-5f27904de1cb);
+       ``tests/unit/test_waves.py::test_offsets_that_fit_the_quiet_time_share_the_tested_edge``,
+       ``tests/ngspice/test_dfxtp_plain.py::test_early_edge_placement_against_the_far_placement``
      - built

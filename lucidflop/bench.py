@@ -289,15 +289,63 @@ def bench_tmax(out: Path, workers: int | None) -> int:
     return 0
 
 
+# ---------------------------------------------------------------------- the quiet time before the edge
+
+QUIET_LADDER_S = (0.0, 0.7e-9, 1.0e-9, 1.5e-9, 2.0e-9, 4.0e-9)
+
+
+@dataclass(frozen=True)
+class QuietJob:
+    netlist: str
+    kind: str
+    edge: str
+    quiet_s: float
+
+
+def _quiet(job: QuietJob, run_dir: Path) -> dict:
+    """Every state of a point at the first grid point, the tested clock edge at least quiet_s after E1."""
+    waves.QUIET_S = job.quiet_s
+    ctx = Context(cells.get(CELL), kit.corner(CORNER), job.netlist)
+    cache = Cache(Path(tempfile.mkdtemp(prefix="quiet-cache-", dir=run_dir)))
+    with ctx.session(run_dir, f"quiet_{job.kind}") as s:
+        p = flop.solve_point(ctx, s, cache, "D", job.kind, job.edge, 10 * PS, 10 * PS, 0.5 * FF)
+    return {r.state.name: [r.value_s / PS, r.clk_q_ref_s / PS] for r in p.results}
+
+
+def bench_quiet(out: Path, workers: int | None) -> int:
+    jobs = [QuietJob(n, k, e, q) for n in ("extracted", "plain") for k in ("setup", "hold") for e in ("rise", "fall")
+            for q in QUIET_LADDER_S]
+    results = run_jobs(_quiet, jobs, workers=workers, desc="quiet time")
+    inputs = {"cell": CELL, "corner": CORNER, "ladder_s": QUIET_LADDER_S, "code_sha256": code_digest(),
+              "netlist_sha256": {n: kit.file_digest(kit.netlist(n, CELL)) for n in ("extracted", "plain")},
+              **_context().key_parts}
+    rid = run_id("bench-quiet", inputs)
+    print(f"make bench-quiet: {CELL} {CORNER}, 10 ps slews, 0.5 fF, run {rid}; value (clk_q_ref) in ps "
+          f"a state, and its move against the longest quiet time")
+    rows = {}
+    for j, r in zip(jobs, results):
+        rows.setdefault((j.netlist, j.kind, j.edge), []).append((j.quiet_s, r))
+    for (n, k, e), ladder in rows.items():
+        last = ladder[-1][1]
+        for q, r in ladder:
+            cells_text = "  ".join(f"{st} {v:8.3f} ({ref:7.2f}) {v - last[st][0]:+6.3f}" for st, (v, ref) in r.items())
+            print(f"  {n:<9} {k:<5} {e:<4} quiet {q / NS:3.1f} ns  {cells_text}")
+    report = {"run_id": rid, "inputs": inputs, "results": [[j.__dict__, r] for j, r in zip(jobs, results)]}
+    atomic_write(out / f"{rid}.json", json.dumps(report, indent=1, sort_keys=True, default=str) + "\n")
+    print(f"report: {out / (rid + '.json')}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lucidflop.bench")
-    ap.add_argument("what", choices=["point", "tmax"])
+    ap.add_argument("what", choices=["point", "tmax", "quiet"])
     ap.add_argument("--out", default="build/bench")
     ap.add_argument("--workers", type=int, default=None)
     a = ap.parse_args(argv)
     workers = worker_count(a.workers)
     try:
-        return (bench_point if a.what == "point" else bench_tmax)(Path(a.out), workers)
+        run = {"point": bench_point, "tmax": bench_tmax, "quiet": bench_quiet}[a.what]
+        return run(Path(a.out), workers)
     except LucidflopError as exc:
         print(f"bench: {exc}", file=sys.stderr)
         return 1

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import re
 from collections.abc import Callable
 from dataclasses import dataclass, field
 from functools import cached_property
@@ -12,7 +13,7 @@ from pathlib import Path
 from .. import cells, decks, kit
 from ..liberty import Header, read_header, thresholds
 from ..measure import Thresholds
-from ..spice import Cache, Session, cached_step, ngspice_version, sources_digest
+from ..spice import Cache, NgspiceError, Session, cached_step, ngspice_version, sources_digest
 
 PACKAGE = Path(__file__).resolve().parents[1]
 
@@ -104,7 +105,37 @@ class Context:
         return Cache()
 
     def run(self, session: Session, cache: Cache, commands: list[str], vectors: list[str], measure):
-        value = cached_step(session, cache, self.key_parts, commands, vectors, measure)
+        try:
+            value = cached_step(session, cache, self.key_parts, commands, vectors, measure)
+        except NgspiceError as exc:
+            longer = past_tstop_trap(exc, commands)
+            if longer is None:
+                raise
+            value = cached_step(session, cache, self.key_parts, longer, vectors, measure)
         if self.on_step is not None:
             self.on_step()
         return value
+
+
+_TOO_SMALL = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
+_TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$")
+TSTOP_RETRY_S = 1e-12
+
+
+def past_tstop_trap(exc: NgspiceError, commands: list[str]) -> list[str] | None:
+    """The commands again with tstop 1 ps later, when ngspice stopped with "Timestep too small" at the
+    tstop itself; else None.
+
+    ngspice-45 stopped so on a few tstops out of some thousand probes (dfxtp_1 extracted, tstop
+    5.443333 ns) and ran the same stimulus to a tstop 1 ps on either side. Readouts end their windows at
+    the plan's own tstop, so the longer run measures the same window.
+    """
+    found = _TOO_SMALL.search(exc.what)
+    tran = _TRAN.match(commands[-1]) if commands else None
+    if found is None or tran is None:
+        return None
+    tstop = float(tran.group(2))
+    if abs(float(found.group(1)) - tstop) > 1e-5 * tstop:
+        return None
+    later = f"tran {tran.group(1)} {tstop + TSTOP_RETRY_S:.10e} 0 {tran.group(3)}"
+    return list(commands[:-1]) + [later]

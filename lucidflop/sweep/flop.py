@@ -23,12 +23,12 @@ RULE_A_COARSE_MAX = 60  # coarse D-Q points before rule A gives up
 
 
 def constraint_tmax_s(related_slew_s: float, constrained_slew_s: float) -> float:
-    """Largest transient step of a constraint probe: 4 ps when both slews are 0.5 ns or more, else 2 ps.
+    """Largest transient step of a constraint probe: 2 ps at every slew.
 
-    The halving runs of `make bench-tmax` (run bench-tmax-52505d19d30a) chose 2 ps for setup and hold
-    fall at (0.01 ns, 0.01 ns) and 4 ps at every other point of (0.01, 0.5, 1.5 ns) on the diagonal.
+    The halving runs of `make bench-tmax` (run bench-tmax-9e54a7aced28) chose 2 ps for hold fall at
+    (0.01, 0.01), (0.5, 0.5) and (1.5, 1.5) ns and for setup fall at (0.01, 0.01) ns, 4 ps elsewhere.
     """
-    return 4e-12 if min(related_slew_s, constrained_slew_s) >= 0.5e-9 else 2e-12
+    return 2e-12
 
 
 def _pins(ctx: Context, pin: str) -> tuple[str, str, str]:

@@ -128,6 +128,13 @@ def delay_plan(related_slew_s: float, load_f: float, th: Thresholds, d_slew_s: f
 # The first clock edge and the first D move only set the starting state, so they ramp at the smallest
 # index slew whatever the tested slews are; that keeps a probe at 1.5 ns slews from spending 5 ns on them.
 PREAMBLE_SLEW_S = 10e-12
+CLK_LOW_S = 100e-12  # least time CLK is low before the tested edge starts
+# The tested clock edge comes at least 2 ns after the first one. Some inner nodes settle for
+# nanoseconds after the first capture and the first D move: with the tested edge as early as the offsets
+# allowed, extracted dfxtp_1's setup rise with Q starting high came out 7.0 ps against 34.5 ps after
+# 4 ns. From 2 ns every state of extracted dfxtp_1 was within 0.07 ps of its value after 4 ns (run
+# bench-quiet-5f27904de1cb, 10 ps slews); two states of the plain netlist still moved 0.25 and 0.31 ps.
+QUIET_S = 2e-9
 
 
 def capture_settle_s(load_f: float) -> float:
@@ -143,8 +150,8 @@ class ConstraintPlan:
 
     The first clock edge E1 captures the starting Q; the tested pin then takes its old level and makes
     the tested transition at t_clk - offset (setup: offset = delta, positive before CLK) or t_clk + offset
-    (hold: offset = eta, positive after CLK). The tested edge is placed as early as the offset of
-    `place_for` allows, so a near offset runs a short transient."""
+    (hold: offset = eta, positive after CLK). The tested edge comes QUIET_S after the first one, or as
+    early as the offset of `place_for` allows where that is later."""
 
     clk: list[tuple[float, float]]
     d: list[tuple[float, float]]
@@ -189,8 +196,8 @@ def constraint_plan(kind: str, offset_s: float, *, related_slew_s: float, constr
     d_free = clk_low + 50e-12 + (fast + 50e-12 if move else 0.0)
 
     # tested edges as early as the placing offset allows; CLK stays low at least 100 ps and until D is free
-    clk_from = max(clk_low + 100e-12, d_free)
-    t_clk = max(e1 + 2 * (fast + settle), clk_from + th.input_rise * rr, d_free + rd + place)
+    clk_from = max(clk_low + CLK_LOW_S, d_free)
+    t_clk = max(e1 + 2 * (fast + settle), e1 + QUIET_S, clk_from + th.input_rise * rr, d_free + rd + place)
     clk = pwl(False, [Edge(e1, "rise", PREAMBLE_SLEW_S), Edge(e1_fall, "fall", PREAMBLE_SLEW_S),
                       Edge(t_clk, "rise", related_slew_s)], th)
     t_d = t_clk - lead

@@ -192,10 +192,9 @@ def test_measure_delay_refuses_q_ending_mid_swing(edge):
         measure_delay({"time": t, "v(clk)": clk, "v(d)": d, "v(q)": q}, plan, TH, ["v(clk)", "v(d)", "v(q)"])
 
 
-def test_constraint_tmax_steps_up_when_both_slews_reach_half_a_nanosecond():
-    assert flop.constraint_tmax_s(0.01e-9, 0.01e-9) == 2e-12
-    assert flop.constraint_tmax_s(0.4999e-9, 1.5e-9) == 2e-12 and flop.constraint_tmax_s(1.5e-9, 0.4999e-9) == 2e-12
-    assert flop.constraint_tmax_s(0.5e-9, 0.5e-9) == 4e-12 and flop.constraint_tmax_s(1.5e-9, 1.5e-9) == 4e-12
+def test_constraint_tmax_is_2_ps_at_every_slew_unless_given():
+    for rs, cs in ((0.01e-9, 0.01e-9), (0.5e-9, 0.5e-9), (1.5e-9, 0.01e-9), (1.5e-9, 1.5e-9)):
+        assert flop.constraint_tmax_s(rs, cs) == 2e-12
     st = make_state(cells.get("sky130_fd_sc_hd__dfxtp_1"), "D", "setup", "rise", False, {})
-    assert flop.ProbeSpec(st, 0.5e-9, 0.5e-9, 1e-15).tmax == 4e-12
+    assert flop.ProbeSpec(st, 0.5e-9, 0.5e-9, 1e-15).tmax == 2e-12
     assert flop.ProbeSpec(st, 0.5e-9, 0.5e-9, 1e-15, tmax_s=1e-12).tmax == 1e-12

@@ -80,16 +80,23 @@ def test_constraint_plan_puts_d_at_the_signed_offset(kind, offset, d_edge):
         assert np.all(d[(t2 <= p.t_ready) & (t2 >= p.d[-3][0])] == old)
 
 
-def test_a_near_offset_runs_a_shorter_transient():
-    near, far = _plan("setup", 20e-12), _plan("setup", 800e-12)
-    assert near.t_clk < far.t_clk and near.tstop < far.tstop
+def test_offsets_that_fit_the_quiet_time_share_the_tested_edge():
+    # the same history for every near probe: the tested edge sits QUIET_S after the first one
+    plans = [_plan("setup", x) for x in (-300e-12, 20e-12, 800e-12)] + [_plan("hold", x) for x in (-300e-12, 0.0)]
+    e1 = plans[0].clk[1][0] + 0.5 * (plans[0].clk[2][0] - plans[0].clk[1][0])
+    assert len({p.t_clk for p in plans}) == 1
+    assert plans[0].t_clk == pytest.approx(e1 + waves.QUIET_S, abs=2e-15)
 
+
+def test_a_lead_past_the_quiet_time_moves_the_edge_and_a_late_d_moves_the_end():
+    near, far = _plan("setup", 20e-12), _plan("setup", 2.5e-9)
+    assert near.t_clk < far.t_clk and near.tstop < far.tstop
     # hold's far offset puts D after CLK, so only the end moves out
     near, far = _plan("hold", 0.0), _plan("hold", 800e-12)
-    assert near.t_clk <= far.t_clk and near.tstop < far.tstop
+    assert near.t_clk == far.t_clk and near.tstop < far.tstop
 
 
-@pytest.mark.parametrize("kind,offset,place_for", [("setup", 20e-12, 800e-12), ("hold", -20e-12, -500e-12)])
+@pytest.mark.parametrize("kind,offset,place_for", [("setup", 20e-12, 2.5e-9), ("hold", -20e-12, -2.5e-9)])
 def test_a_plan_placed_for_the_far_offset_keeps_the_offset_and_clocks_later(kind, offset, place_for):
     own = _plan(kind, offset)
     placed = _plan(kind, offset, place_for=place_for)
@@ -126,7 +133,8 @@ def test_the_first_capture_gets_more_time_at_a_larger_load(kind, offset):
         e1 = t50_input(t, c, TH, "rise")
         assert p.t_ready - e1 >= waves.capture_settle_s(load)
         settle.append(p.t_ready - e1)
-    assert settle == sorted(settle) and len(set(settle)) == len(settle)
+    # the quiet time covers the small loads, the capture's own settle the largest
+    assert settle == sorted(settle) and settle[0] == settle[1] < settle[-1]
 
 
 def test_delay_plan_edges_are_a_half_period_from_every_d_move():

@@ -90,25 +90,34 @@ prints the count of each library cell, the area that `stat` reports, and the lib
   past the later edge, so a probe whose Q is still between the 10% bands there counts as failing. In a
   reference or delay run such an output is an error.
 - Probe stimulus: the first clock edge and the first D move, which only set the starting state, ramp at
-  10 ps. The tested edges are placed as early as the probe's own offset allows, and Q must sit within
-  1% of its rail before them. PWL corners are on a 1 fs grid, because ngspice-45 stopped with
-  "Timestep too small" at corners between femtoseconds.
-- Largest time step, chosen by `make bench-tmax` (run bench-tmax-52505d19d30a, plain dfxtp_1, tt): the
+  10 ps, and Q must sit within 1% of its rail before the tested edges. The tested clock edge comes at
+  least 2 ns after the first one, later only where an offset needs the room (the far offsets at slews of
+  0.5 ns and more), so the probes near the edge share one history. Some inner nodes settle for
+  nanoseconds after the first capture and the D move: with the tested edge as early as the offsets
+  allowed, extracted dfxtp_1's setup rise with Q starting high came out 7.0 ps against 34.5 ps with the
+  tested edge 4 ns after the first one (`make bench-quiet`, run bench-quiet-5f27904de1cb, 10 ps slews,
+  0.5 fF). From 2 ns every state of the extracted netlist was within 0.07 ps of its value at 4 ns, while
+  two Q-still states of the plain netlist (setup fall and hold fall, Q low) still moved 0.31 and 0.25 ps
+  between 2 and 4 ns.
+- PWL corners and tstop are on a 1 fs grid, because ngspice-45 stopped with "Timestep too small" at a
+  corner between femtoseconds. A step that ngspice stops at its own tstop runs once more with tstop
+  1 ps later (the readout keeps the plan's window); every other failure raises.
+- Largest time step, chosen by `make bench-tmax` (run bench-tmax-9e54a7aced28, plain dfxtp_1, tt): the
   largest tmax whose figures move less than 0.1 ps against a run at half of it, at the first, middle and
   last diagonal points of the setup and hold rise and fall tables (every state's value and reference)
-  and of the CLK->Q table (cell_rise, cell_fall, both transitions). Constraint probes use 2 ps, and 4 ps
-  when both slews are 0.5 ns or more. Delay points use 2 ps below 9 fF and 4 ps from 9 fF.
+  and of the CLK->Q table (cell_rise, cell_fall, both transitions). Constraint probes use 2 ps. Delay
+  points use 2 ps below 9 fF and 4 ps from 9 fF.
 
   | table | (0.01 ns, 0.01 ns) | (0.5 ns, 0.5 ns) | (1.5 ns, 1.5 ns) |
   |---|---|---|---|
   | setup rise | 4 ps | 4 ps | 4 ps |
   | setup fall | 2 ps | 4 ps | 4 ps |
   | hold rise | 4 ps | 4 ps | 4 ps |
-  | hold fall | 2 ps | 4 ps | 4 ps |
+  | hold fall | 2 ps | 2 ps | 2 ps |
   | CLK->Q at (0.01 ns, 0.5 fF), (0.122 ns, 9.0 fF), (1.5 ns, 162 fF) | 2 ps | 4 ps | 4 ps |
 
-  At 8 ps the 1.5 ns points moved 0.23 to 0.29 ps; at 4 ps setup and hold fall at 10 ps slews moved
-  0.125 and 0.188 ps.
+  At 4 ps hold fall moved 0.188, 0.116 and 0.125 ps along the diagonal; at 8 ps every point moved
+  0.17 ps or more.
 
 ## Benchmarks
 
@@ -117,33 +126,34 @@ and at (0.5 ns, 0.5 ns), every state, first cold on an empty cache and then warm
 prediction of the two neighbouring points on the diagonal (0.01, 0.255 and 0.5 ns). It prints the
 transients of each state (reference + search), CPU seconds per point and per transient, and the CPU of
 one probe as a cached step (tran, wrdata, read, destroy) against ngspice's own `rusage time` for the
-same bare `tran`. `make bench-tmax` runs the halving above. Neither is a test and neither runs in CI.
+same bare `tran`. `make bench-tmax` and `make bench-quiet` run the halving and the quiet-time ladder
+above. None of them is a test and none runs in CI.
 
-Figures of run bench-d0b57dbc8985 (8-core machine, 4 workers, nothing else running). Transients are
-reference + search a state; CPU seconds are this process and its ngspice, the model load (8.7 to 9.6 s a
+Figures of run bench-e01b8ed802bc (8-core machine, 4 workers, nothing else running). Transients are
+reference + search a state; CPU seconds are this process and its ngspice, the model load (6.8 to 8.6 s a
 session) apart.
 
 | point | state | value (ps) | cold | warm | CPU s cold | CPU s a transient |
 |---|---|---|---|---|---|---|
-| setup rise (0.01, 0.01) ns | Q=0 toggles | 35.40 | 2 + 18 | 2 + 11 | 4.42 | 0.221 |
-| | Q=1 still | 21.77 | 2 + 18 | 2 + 11 | 4.58 | 0.229 |
-| setup rise (0.5, 0.5) ns | Q=0 toggles | 76.04 | 2 + 22 | 2 + 11 | 6.70 | 0.279 |
-| | Q=1 still | 67.48 | 2 + 22 | 2 + 12 | 6.44 | 0.268 |
-| hold rise (0.01, 0.01) ns | Q=0 still | -29.54 | 2 + 18 | 2 + 11 | 4.69 | 0.234 |
-| | Q=1 toggles | -18.54 | 2 + 18 | 2 + 11 | 4.61 | 0.231 |
-| hold rise (0.5, 0.5) ns | Q=0 still | -72.12 | 2 + 24 | 2 + 12 | 7.23 | 0.278 |
-| | Q=1 toggles | -63.58 | 2 + 22 | 2 + 12 | 6.88 | 0.287 |
+| setup rise (0.01, 0.01) ns | Q=0 toggles | 35.40 | 2 + 18 | 2 + 11 | 8.82 | 0.441 |
+| | Q=1 still | 23.90 | 2 + 18 | 2 + 11 | 6.60 | 0.330 |
+| setup rise (0.5, 0.5) ns | Q=0 toggles | 76.04 | 2 + 22 | 2 + 11 | 11.61 | 0.484 |
+| | Q=1 still | 67.48 | 2 + 22 | 2 + 12 | 12.51 | 0.521 |
+| hold rise (0.01, 0.01) ns | Q=0 still | -29.60 | 2 + 18 | 2 + 11 | 9.38 | 0.469 |
+| | Q=1 toggles | -20.60 | 2 + 18 | 2 + 11 | 8.16 | 0.408 |
+| hold rise (0.5, 0.5) ns | Q=0 still | -72.12 | 2 + 24 | 2 + 12 | 13.83 | 0.532 |
+| | Q=1 toggles | -63.58 | 2 + 22 | 2 + 12 | 12.78 | 0.533 |
 
 The state whose Q toggles set both setup and hold at all four points; the Q-still state came out 8.5
-to 13.6 ps below it and never set either. A cold point costs 9.0 to 14.1 CPU s, or 18.6 to 23.4 s
-with its model load, against 58.9 s for one setup point (one state, both rules) before the early
-placement and the tmax choice (`lucidflop setup` of the previous code at (0.01 ns, 0.01 ns), 1.3 fF:
-32 transients at 5.1 ns and 1 ps). A step cost 1.01 to 1.07 times ngspice's own analysis time for the
-same bare `tran` (the solved probe of the Q=1 state, ten interleaved repeats). Three goals were set:
-at most 10 warm search transients a state (missed: 11 to 12, because the neighbours' difference of 16
-to 29 ps sets the half-width), at most 15 CPU s a point with its model load (missed: 18.6 to 23.4 s,
-of which the model load is about 9 s), and at most 1.2 times the bare `tran` (met). The two misses
-stand in `signoff/pending` as `lucidflop:budget:` rows.
+to 11.5 ps below it and never set either. A cold point costs 15.4 to 26.6 CPU s, or 24.0 to 33.4 s
+with its model load, against 58.9 s for one setup point (one state, both rules) before issue 7
+(`lucidflop setup` of the previous code at (0.01 ns, 0.01 ns), 1.3 fF: 32 transients of 5.1 ns at
+1 ps). A step cost 0.98 to 1.05 times ngspice's own analysis time for the same bare `tran` (the solved
+probe of the Q=1 state, ten interleaved repeats). Three goals were set: at most 10 warm search
+transients a state (missed: 11 to 12, because the neighbours' difference of 16 to 28 ps sets the
+half-width), at most 15 CPU s a point with its model load (missed: 24.0 to 33.4 s; the 2 ns quiet time
+before the tested edge doubled the transient at 10 ps slews), and at most 1.2 times the bare `tran`
+(met). The two misses stand in `signoff/pending` as `lucidflop:budget:` rows.
 
 doc/design_review.rst holds the design review's findings (R1-R11, the second reading's S1-S6, T1-T5 and
 the faults found while building), each with its severity, fix and the test or run that covers it.
