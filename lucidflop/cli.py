@@ -128,6 +128,20 @@ def _state_line(r) -> str:
             f"{what} = {ref.clk_q_s * 1e12:.2f}   probes {r.probes} + {r.reference_probes} reference")
 
 
+def _print_states(pt: Point, heading: str, point) -> None:
+    print(pt.title())
+    print(f"{heading}, each state of next_state {pt.cell.ff['next_state']}:")
+    for r in point.results:
+        print(_state_line(r))
+
+
+def _probe_rows(point) -> list[dict]:
+    return [{"state": r.state.name, "offset_ps": row.offset_s * 1e12, "outcome": row.outcome,
+             "clk_q_ps": None if row.clk_q_s is None else row.clk_q_s * 1e12,
+             "d_q_ps": None if row.d_q_s is None else row.d_q_s * 1e12, "passed": row.passed}
+            for r in point.results for row in r.rows]
+
+
 def _state_figures(results) -> list[dict]:
     return [{"state": r.state.name, "criterion": r.criterion, "value_ps": r.value_s * 1e12,
              "reference_clk_q_ps": r.reference.clk_q_s * 1e12, "window_ps": r.reference.window_s * 1e12,
@@ -156,10 +170,7 @@ def cmd_setup(a: argparse.Namespace) -> int:
     bar.close()
     worst = point.worst
 
-    print(pt.title())
-    print(f"setup by {cell.degrade_pct:g}% clk-Q pushout (rule B), each state of next_state {cell.ff['next_state']}:")
-    for r in point.results:
-        print(_state_line(r))
+    _print_states(pt, f"setup by {cell.degrade_pct:g}% clk-Q pushout (rule B)", point)
     print(f"setup_ps = {worst.value_s * 1e12:.1f}  (rule B, the larger over the states: {worst.state.name})")
     for r, ra in rule_a:
         print(f"setup by D-Q minimum (first paper's rule), {r.state.name}:   setup_ps = {ra.setup_s * 1e12:.1f}  "
@@ -172,12 +183,8 @@ def cmd_setup(a: argparse.Namespace) -> int:
         "rule_b_transients_run": b_runs, "rule_a_transients_run": a_runs,
         "degrade_pct": cell.degrade_pct,
     }
-    probes = [{"state": r.state.name, "offset_ps": row.offset_s * 1e12, "outcome": row.outcome,
-               "clk_q_ps": None if row.clk_q_s is None else row.clk_q_s * 1e12,
-               "d_q_ps": None if row.d_q_s is None else row.d_q_s * 1e12, "passed": row.passed}
-              for r in point.results for row in r.rows]
     path = Path(a.record) if a.record else Path("build/records") / f"{rid}.json"
-    write_record(path, "setup", rid, pt.inputs, figures, probes=probes)
+    write_record(path, "setup", rid, pt.inputs, figures, probes=_probe_rows(point))
     print(f"transients run: rule B {b_runs}, rule A {a_runs} (steps found in the cache are not run)")
     print(f"record: {path}  (run {rid})")
     return 0
@@ -189,22 +196,19 @@ def cmd_hold(a: argparse.Namespace) -> int:
     from .sweep import flop
 
     pt = _constraint_point(a, "hold")
-    cell, ctx, rid = pt.cell, pt.ctx, pt.rid
+    ctx, rid = pt.ctx, pt.rid
     bar = pt.progress()
     with ctx.session(Path("build/runs") / rid, "hold") as s:
         point = flop.solve_point(ctx, s, Cache(), pt.arc.pin, "hold", a.edge, pt.rs, pt.cs, pt.load)
         runs = s.steps
     bar.close()
     worst = point.worst
-    print(pt.title())
-    print(f"hold, each state of next_state {cell.ff['next_state']}:")
-    for r in point.results:
-        print(_state_line(r))
+    _print_states(pt, "hold", point)
     print(f"hold_ps = {worst.value_s * 1e12:.1f}  (the larger over the states: {worst.state.name}, {worst.criterion})")
     figures = {"hold_ps": worst.value_s * 1e12, "state": worst.state.name, "criterion": worst.criterion,
                "states": _state_figures(point.results), "transients_run": runs}
     path = Path(a.record) if a.record else Path("build/records") / f"{rid}.json"
-    write_record(path, "hold", rid, pt.inputs, figures)
+    write_record(path, "hold", rid, pt.inputs, figures, probes=_probe_rows(point))
     print(f"transients run: {runs} (steps found in the cache are not run)")
     print(f"record: {path}  (run {rid})")
     return 0
