@@ -49,7 +49,7 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - The extracted library (10%) is the one that Yosys, OpenSTA and correlate read; the plain library
        keeps its own configuration at 25%, and a miss is listed by name with its median.
      - Both signoff configurations in CI. Kit medians by signoff 1.6c on the libraries of runs
-       lib-3af14888dbbf (extracted, 5.05%) and lib-42833ceb6075 (plain, 24.9%).
+       lib-45234614e473 (extracted, 5.18%) and lib-29367b5ed209 (plain, 24.80%).
      - built
    * - R4
      - A latch's clk-Q moves 1 ps per ps, a clock gate's runt pulse passed on its rise delay, and removal
