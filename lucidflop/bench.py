@@ -9,7 +9,8 @@ import re
 import sys
 import tempfile
 import time
-from dataclasses import dataclass
+from contextlib import contextmanager
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import cells, kit
@@ -67,6 +68,13 @@ def _analysis_s(session) -> float:
     return float(found[0])
 
 
+@contextmanager
+def _fresh_cache(run_dir: Path):
+    """An empty cache for one job, removed afterwards: the benchmarks time runs, not hits."""
+    with tempfile.TemporaryDirectory(prefix="bench-cache-", dir=run_dir) as folder:
+        yield Cache(Path(folder))
+
+
 def _context() -> Context:
     return Context(cells.get(CELL), kit.corner(CORNER), "plain")
 
@@ -86,9 +94,8 @@ class PointJob:
 def _solve(job: PointJob, run_dir: Path) -> dict:
     """One point, every state, on a fresh cache: transients and CPU per state, and the floor."""
     ctx = _context()
-    cache = Cache(Path(tempfile.mkdtemp(prefix="bench-cache-", dir=run_dir)))
     warm = {name: (centre, half) for name, centre, half in job.warm}
-    with ctx.session(run_dir, f"bench_{job.kind}") as s:
+    with _fresh_cache(run_dir) as cache, ctx.session(run_dir, f"bench_{job.kind}") as s:
         meter = CpuMeter(s)
         c0 = time.process_time()
         s.command("echo load")
@@ -113,15 +120,8 @@ def _solve(job: PointJob, run_dir: Path) -> dict:
 def _floor(ctx: Context, session, meter: CpuMeter, spec: flop.ProbeSpec, res: flop.ConstraintResult) -> dict:
     """The solved offset's probe, run FLOOR_REPEATS times as a step (tran, wrdata, read, destroy) and as a
     bare tran timed by ngspice's own `rusage time`."""
-    run = flop.ProbeSpec(spec.state, spec.related_slew_s, spec.constrained_slew_s, spec.load_f,
-                         res.reference.window_s, spec.tmax_s)
-    plan = waves.constraint_plan(
-        spec.kind, res.value_s, related_slew_s=spec.related_slew_s, constrained_slew_s=spec.constrained_slew_s,
-        load_f=spec.load_f, th=ctx.th, d_edge=spec.edge, start_q_high=spec.state.start_q_high,
-        window_s=run.window_s, tmax_s=run.tmax)
-    commands = flop._tran(ctx, spec.state.pin, plan.clk, plan.d, spec.load_f, plan.tstop, plan.tmax,
-                          spec.state.side + spec.state.held)
-    names = flop._vectors(ctx, spec.state.pin)
+    run = replace(spec, window_s=res.reference.window_s, place_for_s=None)
+    plan, commands, names = flop.probe_step(ctx, run, res.value_s)
     # interleaved, so that a busy machine slows both alike
     step_cpu, bare = [], []
     for _ in range(FLOOR_REPEATS):
@@ -234,9 +234,8 @@ def _halving(job: TmaxJob, run_dir: Path) -> dict:
     """Figures at each tmax of the ladder, from the largest down, until one agrees with its half. A
     failed run is kept as its message: that tmax and the one above it are not chosen."""
     ctx = _context()
-    cache = Cache(Path(tempfile.mkdtemp(prefix="tmax-cache-", dir=run_dir)))
     ladder = []
-    with ctx.session(run_dir, f"tmax_{job.table}") as s:
+    with _fresh_cache(run_dir) as cache, ctx.session(run_dir, f"tmax_{job.table}") as s:
         for tmax in TMAX_LADDER_S:
             try:
                 figs = _figures_at(job, ctx, s, cache, tmax)
@@ -306,8 +305,7 @@ def _quiet(job: QuietJob, run_dir: Path) -> dict:
     """Every state of a point at the first grid point, the tested clock edge at least quiet_s after E1."""
     waves.QUIET_S = job.quiet_s
     ctx = Context(cells.get(CELL), kit.corner(CORNER), job.netlist)
-    cache = Cache(Path(tempfile.mkdtemp(prefix="quiet-cache-", dir=run_dir)))
-    with ctx.session(run_dir, f"quiet_{job.kind}") as s:
+    with _fresh_cache(run_dir) as cache, ctx.session(run_dir, f"quiet_{job.kind}") as s:
         p = flop.solve_point(ctx, s, cache, "D", job.kind, job.edge, 10 * PS, 10 * PS, 0.5 * FF)
     return {r.state.name: [r.value_s / PS, r.clk_q_ref_s / PS] for r in p.results}
 

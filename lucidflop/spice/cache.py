@@ -26,6 +26,7 @@ from typing import Any
 
 import numpy as np
 
+from .. import kit
 from ..errors import LucidflopError
 from .session import SETUP_COMMANDS
 
@@ -169,14 +170,10 @@ def file_digest(path: str | Path) -> str:
         raise CacheError(f"{name} is not a file")
     memo = (name, info.st_size, info.st_mtime_ns)
     if memo not in _digests:
-        h = hashlib.sha256()
         try:
-            with open(name, "rb") as f:
-                for block in iter(lambda: f.read(1 << 20), b""):
-                    h.update(block)
+            _digests[memo] = kit.file_digest(Path(name))
         except OSError as exc:
             raise CacheError(f"cannot read {name} for its digest: {exc}") from exc
-        _digests[memo] = h.hexdigest()
     return _digests[memo]
 
 

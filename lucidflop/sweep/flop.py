@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -91,6 +91,10 @@ class ProbeSpec:
     def kind(self) -> str:
         return self.state.kind
 
+    def with_window(self, ref: Reference) -> ProbeSpec:
+        """These settings with the reference's window, unless a window was given."""
+        return self if self.window_s is not None else replace(self, window_s=ref.window_s)
+
     @property
     def tmax(self) -> float:
         return constraint_tmax_s(self.related_slew_s, self.constrained_slew_s) if self.tmax_s is None else self.tmax_s
@@ -108,7 +112,8 @@ def reference_window_s(spec: ProbeSpec, th: Thresholds) -> float:
     return waves.ramp_s(spec.related_slew_s, th, "rise") + waves.settle_s(spec.load_f)
 
 
-def probe(ctx: Context, session, cache, spec: ProbeSpec, offset_s: float) -> dict:
+def probe_step(ctx: Context, spec: ProbeSpec, offset_s: float):
+    """(plan, commands, vectors) of one probe."""
     st = spec.state
     window = spec.window_s if spec.window_s is not None else reference_window_s(spec, ctx.th)
     plan = waves.constraint_plan(
@@ -116,7 +121,12 @@ def probe(ctx: Context, session, cache, spec: ProbeSpec, offset_s: float) -> dic
         load_f=spec.load_f, th=ctx.th, d_edge=st.edge, start_q_high=st.start_q_high, window_s=window,
         tmax_s=spec.tmax, place_for_s=spec.place_for_s)
     commands = _tran(ctx, st.pin, plan.clk, plan.d, spec.load_f, plan.tstop, plan.tmax, st.side + st.held)
-    names = _vectors(ctx, st.pin)
+    return plan, commands, _vectors(ctx, st.pin)
+
+
+def probe(ctx: Context, session, cache, spec: ProbeSpec, offset_s: float) -> dict:
+    st = spec.state
+    plan, commands, names = probe_step(ctx, spec, offset_s)
     return ctx.run(session, cache, commands, names,
                    lambda w: measure_probe(w, plan, st.kind, st.edge, st.start_q_high, st.captured_high,
                                            ctx.th, names))
@@ -163,8 +173,7 @@ class Reference:
 
 def reference(ctx: Context, session, cache, spec: ProbeSpec, rows: list[Row]) -> Reference:
     """Two far offsets that agree to 0.1 ps: past far for a moving Q, below the floor for a still one."""
-    ref_spec = ProbeSpec(spec.state, spec.related_slew_s, spec.constrained_slew_s, spec.load_f, None,
-                         spec.tmax_s, spec.place_for_s)
+    ref_spec = replace(spec, window_s=None)
     sign = 1.0 if spec.q_moves else -1.0
     offsets = [sign * (far_s(spec, ctx.th) + k * REF_SPACING_S) for k in range(REF_TRIES)]
     prev = None
@@ -207,8 +216,7 @@ def search(ctx: Context, session, cache, spec: ProbeSpec, *, warm: tuple[float, 
     ref_rows: list[Row] = []
     if ref is None:
         ref = reference(ctx, session, cache, spec, ref_rows)
-    run = ProbeSpec(spec.state, spec.related_slew_s, spec.constrained_slew_s, spec.load_f,
-                    ref.window_s if spec.window_s is None else spec.window_s, spec.tmax_s, spec.place_for_s)
+    run = spec.with_window(ref)
     rows: list[Row] = []
 
     def passes(off: float) -> bool:
@@ -275,8 +283,7 @@ def rule_a_search(ctx: Context, session, cache, spec: ProbeSpec, rule_b_s: float
     """First paper's rule: the offset of least D-Q, from a coarse scan and a local 7-point fit (R10)."""
     if spec.kind != "setup" or not spec.q_moves:
         raise MeasureError("rule A is a setup rule for a state whose Q moves")
-    run = ProbeSpec(spec.state, spec.related_slew_s, spec.constrained_slew_s, spec.load_f,
-                    ref.window_s if spec.window_s is None else spec.window_s, spec.tmax_s, spec.place_for_s)
+    run = spec.with_window(ref)
     rows: list[Row] = []
 
     def dq(off: float) -> float | None:

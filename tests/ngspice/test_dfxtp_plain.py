@@ -36,7 +36,7 @@ def env(tmp_path_factory):
 
 
 def _run_spec(b, spec):
-    return flop.ProbeSpec(spec.state, RS, CS, LOAD, b.reference.window_s, spec.tmax_s, spec.place_for_s)
+    return spec.with_window(b.reference)
 
 
 def test_clk_q_ref_equals_cell_rise_of_the_delay_deck(env):
