@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 LF := $(VENV)/bin/lucidflop
 CELLS := sky130_fd_sc_hd__dfxtp_1
 
-.PHONY: venv extract lib rebuild test signoff ci bench bench-tmax bench-quiet
+.PHONY: venv extract lib rebuild test check signoff ci bench bench-tmax bench-quiet
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -40,6 +40,12 @@ bench-tmax: venv
 
 bench-quiet: venv extract
 	$(PY) -m lucidflop.bench quiet
+
+# the project's gates on the committed libraries: constraint tables at unseen points, Yosys mapping
+check: venv
+	$(LF) check unseen --netlist plain
+	$(LF) check unseen --netlist extracted
+	for f in lib/*/*.lib; do $(LF) check mapping --lib $$f || exit 1; done
 
 signoff:
 	signoff run signoff/extracted.toml

@@ -3,7 +3,8 @@ Design review
 
 The plan of lucidflop went through one design review (findings R1 to R11), a second reading of the plan
 (S1 to S6) and a review of the changed plan (T1 to T5). Building the first cell found three more faults
-(F1 to F3), the run of case S2 found a fourth (F4), and the benchmarks of issue 7 four more (F5 to F8).
+(F1 to F3), the run of case S2 found a fourth (F4), the benchmarks of issue 7 four more (F5 to F8), and
+the first constraint tables one more (F9).
 Each row below gives the failing case, how much it matters, what was done, and the test or run that
 covers it. A row whose part is not built yet names the issue or build step that brings it, and the part
 stands in ``signoff/pending`` until then.
@@ -49,7 +50,8 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - The extracted library (10%) is the one that Yosys, OpenSTA and correlate read; the plain library
        keeps its own configuration at 25%, and a miss is listed by name with its median.
      - Both signoff configurations in CI. Kit medians by signoff 1.6c on the libraries of runs
-       lib-45234614e473 (extracted, 5.18%) and lib-29367b5ed209 (plain, 24.80%).
+       lib-423192c37a8c (extracted, 5.18%; constraints 11.37%, recorded) and lib-bed72b7b5898 (plain,
+       24.80%; constraints 26.93%, recorded).
      - built
    * - R4
      - A latch's clk-Q moves 1 ps per ps, a clock gate's runt pulse passed on its rise delay, and removal
@@ -83,11 +85,16 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        27-42 ps in the last interval, against a 3 ps gate.
      - high: no constraint table could pass the unseen-point gate
      - Grids keep the shipped points and add one where a measured midpoint misses by more than 1 ps
-       (constraints) or 2% (delays), at most 9 an axis.
+       (constraints) or 2% (delays), at most 9 an axis; constraint points are warm-started from solved
+       neighbours and each state's clk_q_ref is measured once a column. ``lucidflop check unseen``
+       holds every constraint table against direct searches at two fixed off-grid points (3 ps).
      - ``tests/unit/test_grid.py::test_a_miss_just_past_the_limit_adds_a_point_and_one_just_inside_does_not``,
-       ``tests/unit/test_grid.py::test_with_room_for_one_point_the_larger_miss_wins_in_either_order``,
-       ``tests/unit/test_grid.py::test_full_axes_leave_the_misses_listed``
-     - built for delay tables; constraint tables and the unseen-point gate are not built yet (issue 8)
+       ``tests/unit/test_table_refine.py::test_a_bent_table_gains_points_until_every_measured_midpoint_is_within_1_ps``,
+       ``tests/unit/test_table_refine.py::test_the_worse_interval_is_split_first_in_either_order``,
+       ``tests/unit/test_check_unseen.py::test_the_gate_just_inside_and_just_past_3_ps``,
+       ``tests/ngspice/test_unseen_plain.py::test_setup_rise_at_an_unseen_point_against_a_1_ps_sweep``;
+       the ``lucidflop check unseen`` stages of ``.ci/run`` on both netlists
+     - built (issue 8)
    * - R8
      - Rebuilding every table, the unseen gate, MC, both solvers and signoff from an empty cache would
        take 108-163 minutes on 2 cores.
@@ -216,11 +223,11 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        step and characterised the cell inside CI.
      - medium: CI past its budget
      - The key uses the canonical step (paths replaced by content digests); the fault's Liberty is
-       written from the committed figures by ``lib --from-figures``.
+       written from the committed figures by ``lib --from-figures``, with no simulation.
      - ``tests/unit/test_cache_portable.py::test_a_copy_of_the_project_hits_every_entry``,
        ``tests/unit/test_cache_portable.py::test_readout_digest_follows_the_readout_alone``,
-       ``tests/unit/test_cache_portable.py::test_a_path_that_names_no_file_fails``
-     - built for the key (issue 7); ``lib --from-figures`` is not built yet (issue 8)
+       ``tests/unit/test_from_figures.py::test_the_figures_write_the_committed_library_byte_for_byte``
+     - built (issues 7 and 8); the fault itself comes with dfrtp_4 (issue 9)
    * - T5
      - CLK falling reopens dlxtp_1 and forces GCLK low, so no tau_s sweep exists there, and a latch MC
        sample's far-offset clk_q_ref is about -210 ps.
@@ -249,10 +256,14 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        at (0.5 ns, 0.5 ns), plus 2 for the state's reference (run bench-e01b8ed802bc), against a budget of
        16 a point.
      - low: a constraint table costs more than planned
-     - None for the cold search, which only the first point of a table runs. A warm start from two
-       neighbours took 11 to 12 search transients a state in the same run.
-     - ``tests/unit/test_measure_search.py::test_cold_start_positive_edge_and_its_probe_count``, ``make
-       bench`` (run bench-e01b8ed802bc)
+     - None for the cold search, which only the first point of a table's column runs. In the tables
+       (issue 8) a state whose Q toggles closes its bracket by false position on its clk-Q margin, each
+       other state is probed once at that value, a column shares its references, and searches start
+       from interpolations: 7.4 to 7.9 transients a point on average (runs lib-bed72b7b5898,
+       lib-423192c37a8c), while cold first points took 13 to 31.
+     - ``tests/unit/test_measure_search.py::test_cold_start_positive_edge_and_its_probe_count``,
+       ``tests/unit/test_measure_search.py::test_margins_give_the_same_bracket_in_fewer_probes``, ``make
+       bench`` (runs bench-e01b8ed802bc, bench-0d30c1b34e92)
      - built: the search and its counts; the budgets are not met and stand as
        ``lucidflop:budget:constraint_point_cold`` and ``lucidflop:budget:constraint_point_warm``
    * - F4
@@ -304,3 +315,13 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        ``tests/unit/test_waves.py::test_offsets_that_fit_the_quiet_time_share_the_tested_edge``,
        ``tests/ngspice/test_dfxtp_plain.py::test_early_edge_placement_against_the_far_placement``
      - built
+   * - F9
+     - The cache key held the step, not the readout that read it. A hold probe and a setup probe send
+       the very same step when the setup offset is minus the hold offset; solving setup rise and hold
+       rise of dfxtp_1 side by side (plain, 0.38 ns and 0.01 ns slews, one cache), the hold search of
+       the Q-still state read a setup probe's stored numbers and stopped on a missing ``still`` entry.
+     - high: a wrong constraint where it does not stop
+     - The key holds the readout's name and arguments (kind, edge, starting Q, captured level, the
+       plan); ``cached_step`` requires it.
+     - ``tests/unit/test_spice_cache.py::test_one_step_read_two_ways_keeps_two_entries``
+     - built (issue 8)

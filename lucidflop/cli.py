@@ -3,6 +3,8 @@
     lucidflop setup sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise
     lucidflop hold sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise
     lucidflop lib --netlist extracted --cells sky130_fd_sc_hd__dfxtp_1
+    lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json --out build/lib/plain
+    lucidflop check unseen --netlist plain
     lucidflop cells
     lucidflop check mapping --lib lib/plain/lucidflop_plain_tt_025C_1v80.lib
 
@@ -217,22 +219,57 @@ def cmd_hold(a: argparse.Namespace) -> int:
 # -------------------------------------------------------------------------------------------- lib
 
 def cmd_lib(a: argparse.Namespace) -> int:
-    from .build import build_library
+    from .build import build_library, read_figures, write_from_figures
 
+    if a.from_figures:
+        fig = read_figures(Path(a.from_figures))
+        out = Path(a.out) if a.out else Path(a.from_figures).parent
+        path = write_from_figures(fig, out)
+        print(f"wrote {path} from {a.from_figures} (run {fig['run_id']}), no simulation")
+        return 0
     names = a.cells
     for n in names:
         cells.get(n)
     out = Path(a.out) if a.out else Path("lib") / a.netlist
-    path, report = build_library(a.netlist, names, a.corner, out, workers=a.workers)
-    print(f"wrote {path} (run {report['run_id']})")
-    for c in report["cells"]:
-        for t, r in c["tables"].items():
+    path, fig = build_library(a.netlist, names, a.corner, out, workers=a.workers)
+    print(f"wrote {path} (run {fig['run_id']})")
+    for c in fig["cells"]:
+        for t, r in c["delay"]["tables"].items():
             n1, n2 = len(r["index_1_ns"]), len(r["index_2_pf"])
-            print(f"  {c['cell']} {c['arc']} {t}: {n1}x{n2}, worst midpoint {r['worst_midpoint_pct']}% "
+            print(f"  {c['cell']} CLK->Q {t}: {n1}x{n2}, worst midpoint {r['worst_midpoint_pct']}% "
                   f"from bilinear, {len(r['midpoints_over_limit'])} past 2%")
+        for k in c["constraints"]:
+            n1, n2 = len(k["index_1_ns"]), len(k["index_2_ns"])
+            w = k["worst_midpoint_ps"]
+            print(f"  {c['cell']} {k['pin']} {k['timing_type']} {k['table']}: {n1}x{n2}, worst midpoint "
+                  f"{'none' if w is None else f'{w:.3f} ps'} from bilinear, {len(k['midpoints_over_limit'])} "
+                  f"past 1 ps, {k['measured_points']} points in {k['rounds']} rounds")
         for p, cap in c["capacitance_f"].items():
             print(f"  {c['cell']} {p}: rise_capacitance_ff = {cap['rise'] * 1e15:.4f}  "
                   f"fall_capacitance_ff = {cap['fall'] * 1e15:.4f}")
+    return 0
+
+
+def cmd_check_unseen(a: argparse.Namespace) -> int:
+    from .checks import unseen
+
+    rows, limits = unseen.run(a.netlist, a.corner, workers=a.workers)
+    print(f"unseen points, {a.netlist} netlist, {a.corner}: |table - direct| within {limits.abs_ps:g} ps "
+          f"(spec/gates.toml [constraints])")
+    print(f"{'table':52} {'related_ns':>10} {'constr_ns':>10} {'table_ps':>9} {'direct_ps':>9} {'err_ps':>7}  state")
+    for r in rows:
+        t = r.point.table
+        print(f"{t.pin + ' ' + t.timing_type + ' ' + t.table:52} {r.point.related_ns:10.4f} "
+              f"{r.point.constrained_ns:10.4f} {r.table_ps:9.3f} {r.direct_ps:9.3f} {r.error_ps:7.3f}  {r.state}")
+    worst = unseen.worst_rows(rows)
+    for tid, r in worst.items():
+        verdict = "pass" if r.error_ps <= limits.abs_ps else "MISS"
+        print(f"worst {tid}: {r.error_ps:.3f} ps  {verdict}")
+    missed = unseen.misses(rows, limits.abs_ps)
+    if missed:
+        print(f"FAIL: {len(missed)} table(s) past {limits.abs_ps:g} ps")
+        return 1
+    print(f"PASS: {len(worst)} tables within {limits.abs_ps:g} ps")
     return 0
 
 
@@ -293,6 +330,7 @@ def parser() -> argparse.ArgumentParser:
     lb.add_argument("--cells", nargs="+", default=["sky130_fd_sc_hd__dfxtp_1"])
     lb.add_argument("--out", help="output folder (default lib/NETLIST)")
     lb.add_argument("--workers", type=int, help="pool size (default: $LUCIDFLOP_WORKERS or the cores)")
+    lb.add_argument("--from-figures", help="write the Liberty from this figures JSON, no simulation")
     lb.set_defaults(fn=cmd_lib)
     pd = sub.add_parser("pending", help="print signoff/pending; --check fails on a row that names a gate")
     pd.add_argument("--path", default="signoff/pending")
@@ -307,6 +345,11 @@ def parser() -> argparse.ArgumentParser:
     mp.add_argument("--design", default="tests/cases/mapping/shift4.v")
     mp.add_argument("--top", default="shift4")
     mp.set_defaults(fn=cmd_check_mapping)
+    un = checks.add_parser("unseen", help="constraint tables against direct searches at fixed off-grid points")
+    un.add_argument("--netlist", required=True, choices=list(kit.NETLISTS))
+    un.add_argument("--corner", default="tt_025C_1v80")
+    un.add_argument("--workers", type=int, help="pool size (default: $LUCIDFLOP_WORKERS or the cores)")
+    un.set_defaults(fn=cmd_check_unseen)
     return p
 
 

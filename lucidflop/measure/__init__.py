@@ -22,7 +22,7 @@ from lucidflop.measure.readout import (
     transition,
 )
 from lucidflop.measure.errors import MeasureError
-from lucidflop.measure.search import Probe, SearchResult, bisection_count, find_edge, warm_start
+from lucidflop.measure.search import Probe, SearchResult, bisection_count, find_edge, warm_between, warm_start
 from lucidflop.measure.setup import RuleA, d_q, rule_a, rule_a_offsets
 from lucidflop.measure.thresholds import Thresholds
 
@@ -31,6 +31,6 @@ __all__ = [
     "crossing_times", "first_crossing", "last_crossing", "final_rail", "t_last50", "t50_input", "transition",
     "OUTCOMES", "classify", "pushout_limit", "ff_pass", "still_pass", "latch_pass", "clock_gate_pass",
     "full_swing_pulse",
-    "Probe", "SearchResult", "bisection_count", "find_edge", "warm_start",
+    "Probe", "SearchResult", "bisection_count", "find_edge", "warm_between", "warm_start",
     "RuleA", "d_q", "rule_a", "rule_a_offsets",
 ]

@@ -5,6 +5,10 @@ The offset axis is signed: setup's delta = t50(CLK) - t50(D), hold's eta = t50(D
 larger offsets pass and a small enough, possibly negative, offset fails. The search returns the smallest
 passing offset found, with the failing offset that brackets it. Every limit is a count of probes or the
 offset range [floor, far]; no bracket within the range is an error, never a default.
+
+A probe answers True or False, or (passed, margin): the signed distance from its criterion (the pushout
+limit less clk-Q), positive when it passes, None where a probe has none (Q did not move). With margins at both ends, the bracket closes by false position instead of
+halving; the answer is the same pass/fail bracket of at most `resolution`.
 """
 
 from dataclasses import dataclass, field
@@ -20,6 +24,7 @@ from lucidflop.measure.errors import MeasureError
 class Probe:
     offset: float
     passed: bool
+    margin: float | None = None
 
 
 @dataclass
@@ -42,10 +47,28 @@ class _Prober:
 
     def __call__(self, offset: float) -> bool:
         answer = self._probe(offset)
+        margin = None
+        if isinstance(answer, tuple):
+            if len(answer) != 2:
+                raise MeasureError(f"probe({offset!r}) returned {answer!r}, not (passed, margin)")
+            answer, margin = answer
+            if margin is not None:
+                margin = _checks.number("probe margin", margin)
+                if (margin >= 0.0) != bool(answer):
+                    raise MeasureError(
+                        f"probe({offset!r}) returned passed={answer!r} with margin {margin!r}: a margin is "
+                        f">= 0 exactly when the probe passes")
         if not isinstance(answer, (bool, np.bool_)):
             raise MeasureError(f"probe({offset!r}) returned {answer!r}, not True or False")
-        self.probes.append(Probe(offset=float(offset), passed=bool(answer)))
+        self.probes.append(Probe(offset=float(offset), passed=bool(answer), margin=margin))
         return bool(answer)
+
+    def margin(self, offset: float) -> float | None:
+        """The margin of the last probe at exactly this offset."""
+        for p in reversed(self.probes):
+            if p.offset == offset:
+                return p.margin
+        return None
 
 
 def bisection_count(bracket: float, resolution: float, max_bisect: int) -> int:
@@ -71,6 +94,8 @@ def _range_text(floor: float, far: float) -> str:
 
 
 def _bisect(prober: _Prober, fail: float, passed: float, resolution: float, max_bisect: int) -> SearchResult:
+    if prober.margin(fail) is not None or prober.margin(passed) is not None:
+        return _close(prober, fail, passed, resolution, max_bisect)
     n = bisection_count(passed - fail, resolution, max_bisect)
     for _ in range(n):
         mid = fail + (passed - fail) / 2.0
@@ -78,6 +103,58 @@ def _bisect(prober: _Prober, fail: float, passed: float, resolution: float, max_
             passed = mid
         else:
             fail = mid
+    return SearchResult(value=passed, fail_offset=fail, steps=len(prober.probes), probes=prober.probes)
+
+
+NUDGE = 0.45  # of the resolution: the least step past an estimated edge
+
+
+def _estimate(prober: _Prober, fail: float, passed: float) -> float | None:
+    """The edge by the secant through the two probes inside [fail, passed] whose margins lie nearest
+    zero, or by false position on the ends where that secant leaves the bracket; None without margins."""
+    near = sorted((p for p in prober.probes if p.margin is not None and fail <= p.offset <= passed),
+                  key=lambda p: abs(p.margin))
+    for a, b in ((near[0], near[1]),) if len(near) >= 2 else ():
+        if a.margin != b.margin and a.offset != b.offset:
+            x = a.offset - a.margin * (b.offset - a.offset) / (b.margin - a.margin)
+            if fail < x < passed:
+                return x
+    mf, mp = prober.margin(fail), prober.margin(passed)
+    if mf is None or mp is None or not mp > 0.0 > mf:
+        return None
+    return passed - mp * (passed - fail) / (mp - mf)
+
+
+def _close(prober: _Prober, fail: float, passed: float, resolution: float, max_steps: int) -> SearchResult:
+    """Close [fail, passed] to `resolution` from margin estimates of the edge, halving where there is
+    no estimate or where two steps did not halve the bracket. Each step aims past the estimate, by the
+    larger of NUDGE of the resolution and half the estimate's last change, so that the end farther from it
+    moves in: with a good estimate both ends close on the edge in a step or two."""
+    widths: list[float] = []
+    last = None
+    n = 0
+    while passed - fail > resolution:
+        if n == max_steps:
+            raise MeasureError(
+                f"the bracket [{fail * 1e12:.6g} ps, {passed * 1e12:.6g} ps] is still wider than "
+                f"{resolution * 1e12:.6g} ps after {max_steps} steps")
+        w = passed - fail
+        est = _estimate(prober, fail, passed)
+        stalled = len(widths) >= 2 and w > 0.5 * widths[-2]
+        if est is None or stalled:
+            x = fail + w / 2.0
+        else:
+            d = max(NUDGE * resolution, 0.5 * abs(est - last) if last is not None else 0.0)
+            x = est + d if passed - est > est - fail else est - d
+            edge = min(NUDGE * resolution, 0.25 * w)
+            x = min(max(x, fail + edge), passed - edge)
+        last = est
+        widths.append(w)
+        n += 1
+        if prober(x):
+            passed = x
+        else:
+            fail = x
     return SearchResult(value=passed, fail_offset=fail, steps=len(prober.probes), probes=prober.probes)
 
 
@@ -91,7 +168,8 @@ def find_edge(probe, *, far, floor, first_step=16e-12, resolution=0.1e-12, max_b
     which must pass; if it fails it is the failing end and the passing end is sought above by doubling
     the distance from warm up to `far`. Otherwise probe warm - warm_half, which must fail; if it passes,
     the failing end is sought below by doubling down to `floor`. Then bisect the bracket to
-    `resolution` in ceil(log2(bracket / resolution)) probes, at most max_bisect.
+    `resolution` in ceil(log2(bracket / resolution)) probes, at most max_bisect; where the probe gives
+    margins, close it by false position in at most max_bisect probes.
     """
     far_s = _checks.number("far", far)
     floor_s = _checks.number("floor", floor)
@@ -163,3 +241,17 @@ def warm_start(neighbours, x, min_half=8e-12) -> tuple[float, float]:
         raise MeasureError(f"the two neighbours sit at the same position {x1!r}")
     centre = v1 + (v2 - v1) * (at - x1) / (x2 - x1)
     return centre, max(half, abs(v2 - v1))
+
+
+def warm_between(below, above, x, min_half=2e-12, share=0.1) -> tuple[float, float]:
+    """(centre, half-width) of a warm start at x between two solved neighbours (position, value), one on
+    each side: their linear interpolation, half-width the larger of min_half and `share` of their
+    difference. Between close neighbours the interpolation misses by little, and a bracket that does
+    not hold widens by doubling (find_edge)."""
+    (x1, v1), (x2, v2) = [(_checks.number("neighbour position", p), _checks.number("neighbour value", v))
+                          for p, v in (below, above)]
+    at = _checks.number("x", x)
+    half = _checks.positive("min_half", min_half)
+    if not x1 < at < x2:
+        raise MeasureError(f"x {at!r} does not lie strictly between the neighbours at {x1!r} and {x2!r}")
+    return v1 + (v2 - v1) * (at - x1) / (x2 - x1), max(half, share * abs(v2 - v1))

@@ -7,6 +7,8 @@ Key: sha256 over named parts (architecture section 4; design review S3 and T4):
     ngspice   ngspice_version(), e.g. 'ngspice-45'
     kit       the model fingerprint (sha256 of every model file that the corner's section reads)
     measure   sha256 of the readout source and the thresholds (a changed crossing rule misses)
+    readout   the readout that turned the waveforms into numbers, with its arguments (a hold probe
+              and a setup probe can send the very same step and read it differently)
 Value: the step's measured numbers, never a waveform. Entries live in $LUCIDFLOP_CACHE, else
 build/cache, as KEY[:2]/KEY.json, written to a temporary name in the same folder and renamed.
 """
@@ -30,7 +32,7 @@ from .. import kit
 from ..errors import LucidflopError
 from .session import SETUP_COMMANDS
 
-KEY_PARTS = ("text", "ngspice", "kit", "measure")
+KEY_PARTS = ("text", "ngspice", "kit", "measure", "readout")
 MAX_LIST_NUMBERS = 1000  # a list longer than this is a waveform, which the cache does not hold
 _KEY = re.compile(r"[0-9a-f]{64}")
 
@@ -105,6 +107,12 @@ class Cache:
             env = os.environ.get("LUCIDFLOP_CACHE")
             root = Path(env) if env else Path("build/cache")
         self.root = Path(root)
+
+    @classmethod
+    def of_project(cls, project: Path) -> Cache:
+        """$LUCIDFLOP_CACHE, else the project's build/cache."""
+        env = os.environ.get("LUCIDFLOP_CACHE")
+        return cls(Path(env) if env else Path(project) / "build/cache")
 
     @staticmethod
     def key(**parts: str) -> str:
@@ -223,12 +231,12 @@ def canonical_step(deck_text: str, commands: Sequence[str], vectors: Sequence[st
 
 
 def step_key(
-    deck_text: str, commands: Sequence[str], vectors: Sequence[str], key_parts: dict[str, str]
+    deck_text: str, commands: Sequence[str], vectors: Sequence[str], key_parts: dict[str, str], readout: str
 ) -> str:
-    """The cache key of one step: the canonical step plus key_parts (ngspice, kit, measure)."""
-    if "text" in key_parts:
-        raise CacheError("key_parts must not hold 'text': it is built from the deck and commands")
-    return Cache.key(text=canonical_step(deck_text, commands, vectors), **key_parts)
+    """The cache key of one step: the canonical step, key_parts (ngspice, kit, measure) and the readout."""
+    if "text" in key_parts or "readout" in key_parts:
+        raise CacheError("key_parts must not hold 'text' or 'readout': they are built from the step")
+    return Cache.key(text=canonical_step(deck_text, commands, vectors), readout=readout, **key_parts)
 
 
 def cached_step(
@@ -238,15 +246,18 @@ def cached_step(
     commands: Sequence[str],
     vectors: Sequence[str],
     measure: Callable[[dict[str, np.ndarray]], dict],
+    *,
+    readout: str,
 ) -> dict:
     """A step's measured numbers, from the cache or from one session.step + measure.
 
-    key_parts: ngspice, kit, measure (the text part is built here from the session's deck).
+    key_parts: ngspice, kit, measure (the text part is built here from the session's deck); readout
+    names `measure` with its arguments, so that one step read two ways keeps two entries.
     Hit: the stored value; ngspice is not started. Miss: session.step, then measure(waveforms); the
     value is stored only when both returned. An ngspice or measure error raises and stores nothing.
     """
     # the session's own set-up commands (wrdata's digits among them) belong to every step
-    key = step_key(session.deck_text, [*SETUP_COMMANDS, *commands], vectors, key_parts)
+    key = step_key(session.deck_text, [*SETUP_COMMANDS, *commands], vectors, key_parts, readout)
     hit = cache.get(key)
     if hit is not None:
         return hit

@@ -104,14 +104,15 @@ class Context:
     def cache(self) -> Cache:
         return Cache()
 
-    def run(self, session: Session, cache: Cache, commands: list[str], vectors: list[str], measure):
+    def run(self, session: Session, cache: Cache, commands: list[str], vectors: list[str], measure, *,
+            readout: str):
         try:
-            value = cached_step(session, cache, self.key_parts, commands, vectors, measure)
+            value = cached_step(session, cache, self.key_parts, commands, vectors, measure, readout=readout)
         except NgspiceError as exc:
             longer = past_tstop_trap(exc, commands)
             if longer is None:
                 raise
-            value = cached_step(session, cache, self.key_parts, longer, vectors, measure)
+            value = cached_step(session, cache, self.key_parts, longer, vectors, measure, readout=readout)
         if self.on_step is not None:
             self.on_step()
         return value

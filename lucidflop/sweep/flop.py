@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from ..measure import MeasureError, Thresholds, ff_pass, find_edge, rule_a, rule_a_offsets
+from ..measure import MeasureError, Thresholds, ff_pass, find_edge, pushout_limit, rule_a, rule_a_offsets
 from ..measure.readout import measure_delay, measure_probe
 from . import states, waves
 from .context import Context, node
@@ -69,7 +69,8 @@ def delay_point(ctx: Context, session, cache, related_slew_s: float, load_f: flo
     data = ctx.cell.pin_of_role("data")
     commands = _tran(ctx, data, plan.clk, plan.d, load_f, plan.tstop, plan.tmax)
     names = _vectors(ctx, data)
-    return ctx.run(session, cache, commands, names, lambda w: measure_delay(w, plan, ctx.th, names))
+    return ctx.run(session, cache, commands, names, lambda w: measure_delay(w, plan, ctx.th, names),
+                   readout=f"measure_delay {plan!r} {names}")
 
 
 # ---------------------------------------------------------------------------------- constraints
@@ -129,7 +130,9 @@ def probe(ctx: Context, session, cache, spec: ProbeSpec, offset_s: float) -> dic
     plan, commands, names = probe_step(ctx, spec, offset_s)
     return ctx.run(session, cache, commands, names,
                    lambda w: measure_probe(w, plan, st.kind, st.edge, st.start_q_high, st.captured_high,
-                                           ctx.th, names))
+                                           ctx.th, names),
+                   readout=f"measure_probe {st.kind} {st.edge} start_q_high={st.start_q_high} "
+                           f"captured_high={st.captured_high} {plan!r} {names}")
 
 
 def ramps_s(spec: ProbeSpec, th: Thresholds) -> float:
@@ -153,6 +156,7 @@ class Row:
     clk_q_s: float | None
     d_q_s: float | None
     passed: bool | None = None
+    margin: float | None = None  # s inside the pushout limit (+ passes); None for a Q-still state
 
 
 @dataclass
@@ -208,27 +212,40 @@ class ConstraintResult:
         return self.reference.clk_q_s
 
 
+def judge(ctx: Context, session, cache, spec: ProbeSpec, ref: Reference, offset_s: float,
+          degrade_pct: float | None = None) -> Row:
+    """One probe of a state at offset_s, judged by its criterion against its reference. A captured probe
+    of a state whose Q toggles has a margin, the pushout limit less its clk-Q. An unsettled probe fails
+    (its Q is still moving at twice clk_q_ref) with no margin."""
+    pct = ctx.cell.degrade_pct if degrade_pct is None else degrade_pct
+    r = probe(ctx, session, cache, spec.with_window(ref), offset_s)
+    margin = None
+    if r["outcome"] == "unsettled":
+        ok = False
+    elif spec.q_moves:
+        ok = ff_pass(r["outcome"], r.get("clk_q_s"), ref.clk_q_s, pct)
+        if r["outcome"] == "captured":
+            margin = pushout_limit(ref.clk_q_s, pct) - r["clk_q_s"]  # s
+    else:
+        # no margin: Q either keeps its rail (an excursion of millivolts) or toggles in full, so the
+        # excursion tells nothing of the distance to the edge; the search halves the bracket
+        ok = r["outcome"] == "captured" and bool(r["still"])
+    return Row(offset_s, r["outcome"], r.get("clk_q_s"), r.get("d_q_s"), ok, margin)
+
+
 def search(ctx: Context, session, cache, spec: ProbeSpec, *, warm: tuple[float, float] | None = None,
            degrade_pct: float | None = None, ref: Reference | None = None) -> ConstraintResult:
-    """Rule B for one state by bracket and bisection on the signed offset axis. An unsettled probe
-    fails (its Q is still moving at twice clk_q_ref). warm: (centre, half-width) from the neighbours."""
-    pct = ctx.cell.degrade_pct if degrade_pct is None else degrade_pct
+    """Rule B for one state by bracket and bisection on the signed offset axis, closed by false position
+    on each probe's margin (measure.search). warm: (centre, half-width) from the neighbours."""
     ref_rows: list[Row] = []
     if ref is None:
         ref = reference(ctx, session, cache, spec, ref_rows)
-    run = spec.with_window(ref)
     rows: list[Row] = []
 
-    def passes(off: float) -> bool:
-        r = probe(ctx, session, cache, run, off)
-        if r["outcome"] == "unsettled":
-            ok = False
-        elif spec.q_moves:
-            ok = ff_pass(r["outcome"], r.get("clk_q_s"), ref.clk_q_s, pct)
-        else:
-            ok = r["outcome"] == "captured" and bool(r["still"])
-        rows.append(Row(off, r["outcome"], r.get("clk_q_s"), r.get("d_q_s"), ok))
-        return ok
+    def passes(off: float) -> tuple[bool, float | None]:
+        row = judge(ctx, session, cache, spec, ref, off, degrade_pct)
+        rows.append(row)
+        return row.passed, row.margin
 
     kw = {} if warm is None else {"warm": warm[0], "warm_half": warm[1]}
     res = find_edge(passes, far=far_s(spec, ctx.th), floor=floor_s(spec, ctx.th), **kw)

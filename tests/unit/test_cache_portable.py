@@ -51,7 +51,7 @@ def project(root: Path, extra: str = "") -> Context:
 def run_all(ctx: Context, cache: Cache) -> Recorder:
     session = Recorder(ctx.tran_deck())
     for commands in STEPS:
-        assert ctx.run(session, cache, commands, VECTORS, final_v) == {"v_q_final": 1.8}
+        assert ctx.run(session, cache, commands, VECTORS, final_v, readout="final_v") == {"v_q_final": 1.8}
     return session
 
 
@@ -114,7 +114,7 @@ def test_the_run_folder_never_reaches_the_key(tmp_path):
     netlist.write_text(".subckt cell a\n.ends\n")
     deck = f'* title\n.include "{netlist}"\n.end\n'
     one, two = Session(deck, tmp_path / "run1"), Session(deck, tmp_path / "run2", name="other")
-    keys = {step_key(s.deck_text, STEPS[0], VECTORS, PARTS) for s in (one, two)}
+    keys = {step_key(s.deck_text, STEPS[0], VECTORS, PARTS, "final_v") for s in (one, two)}
     assert len(keys) == 1
     assert not one.started and not two.started
 
@@ -137,7 +137,7 @@ def test_a_path_that_names_no_file_fails(tmp_path, deck, commands, named):
     commands = [c.replace("{root}", str(tmp_path)) for c in commands]
     cache = Cache(tmp_path / "cache")
     with pytest.raises(CacheError, match=named):
-        cached_step(session, cache, PARTS, commands, VECTORS, final_v)
+        cached_step(session, cache, PARTS, commands, VECTORS, final_v, readout="final_v")
     assert session.calls == [] and not cache.root.exists()
 
 

@@ -28,8 +28,8 @@ def test_a_changed_extraction_changes_the_key(tmp_path):
     ca = Context(cells.get(DFX), kit.corner("tt_025C_1v80"), "extracted", a)
     cb = Context(cells.get(DFX), kit.corner("tt_025C_1v80"), "extracted", b)
     assert ca.key_parts == cb.key_parts  # the netlist sits in the deck text, not in a part of its own
-    assert step_key(ca.tran_deck(), COMMANDS, VECTORS, ca.key_parts) != step_key(
-        cb.tran_deck(), COMMANDS, VECTORS, cb.key_parts
+    assert step_key(ca.tran_deck(), COMMANDS, VECTORS, ca.key_parts, "probe") != step_key(
+        cb.tran_deck(), COMMANDS, VECTORS, cb.key_parts, "probe"
     )
 
 

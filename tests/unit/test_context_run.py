@@ -55,7 +55,7 @@ def _ctx():
 
 def test_run_retries_once_past_the_trap_and_stores_the_longer_run(tmp_path):
     s = FakeSession(AT_TSTOP)
-    value = _ctx().run(s, Cache(tmp_path), [TRAN], ["v(q)"], lambda w: {"n": len(w["time"])})
+    value = _ctx().run(s, Cache(tmp_path), [TRAN], ["v(q)"], lambda w: {"n": len(w["time"])}, readout="n")
     assert value == {"n": 11}
     assert [c[-1] for c in s.calls] == [TRAN, "tran 2.000e-12 5.4443330000e-09 0 2.000e-12"]
 
@@ -63,5 +63,5 @@ def test_run_retries_once_past_the_trap_and_stores_the_longer_run(tmp_path):
 def test_run_raises_any_other_failure(tmp_path):
     s = FakeSession(MID_RUN)
     with pytest.raises(NgspiceError, match="1.69267e-09"):
-        _ctx().run(s, Cache(tmp_path), [TRAN], ["v(q)"], lambda w: {"n": len(w["time"])})
+        _ctx().run(s, Cache(tmp_path), [TRAN], ["v(q)"], lambda w: {"n": len(w["time"])}, readout="n")
     assert len(s.calls) == 1

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from lucidflop.measure import MeasureError, bisection_count, find_edge, warm_start
+from lucidflop.measure import MeasureError, bisection_count, find_edge, warm_between, warm_start
 
 PS = 1e-12
 RES = 0.1 * PS
@@ -236,3 +236,79 @@ def test_warm_start_just_inside_the_full_range_holds():
     for edge_ps in (-999.95, 999.95):
         res = find_edge(lambda off: off >= edge_ps * 1e-12, far=1e-9, floor=-1e-9, warm=0.0, warm_half=8e-12)
         assert res.value - 0.1e-12 <= edge_ps * 1e-12 <= res.value
+
+
+# --- margins: false position instead of halving ---------------------------------------------------------
+
+def pushout_probe(edge, tau=40 * PS, undefined_below=None):
+    """(passed, margin) of a flop-like probe: clk-Q grows as tau * ln(1 / (offset - t0)) towards a
+    metastable t0 below `edge`; the margin is the pushout limit less clk-Q, zero at `edge`. Below
+    `undefined_below` Q does not move and the margin is None."""
+    t0 = edge - 20 * PS
+
+    def clk_q(x):
+        return 200 * PS + tau * math.log(1.0 + 5 * PS / (x - t0))
+
+    limit = clk_q(edge)
+
+    def probe(x):
+        if x <= t0 or (undefined_below is not None and x < undefined_below):
+            return False, None
+        m = limit - clk_q(x)
+        return m >= 0.0, m
+    return probe
+
+
+@pytest.mark.parametrize("edge_ps", [-97.0, 35.4, 64.8])
+@pytest.mark.parametrize("warm_ps", [None, 3.0, -6.0, 25.0])
+def test_margins_give_the_same_bracket_in_fewer_probes(edge_ps, warm_ps):
+    edge = edge_ps * PS
+    floor = floor_of(0.01e-9, 0.5e-9)
+    kw = {} if warm_ps is None else {"warm": edge + warm_ps * PS}
+    halved = find_edge(lambda x: pushout_probe(edge)(x)[0], far=400 * PS, floor=floor, **kw)
+    guided = find_edge(pushout_probe(edge), far=400 * PS, floor=floor, **kw)
+    check_result(halved, edge)
+    check_result(guided, edge)
+    assert abs(guided.value - halved.value) <= RES
+    assert guided.steps < halved.steps
+
+
+def test_margins_without_a_value_below_the_edge_fall_back_to_halving():
+    edge = 35.4 * PS
+    probe = pushout_probe(edge, undefined_below=edge)  # every failing probe has no margin
+    res = find_edge(probe, far=400 * PS, floor=-400 * PS, warm=edge, warm_half=8 * PS)
+    check_result(res, edge)
+
+
+def test_a_margin_that_contradicts_its_answer_fails():
+    with pytest.raises(MeasureError, match="margin is >= 0 exactly when"):
+        find_edge(lambda x: (True, -1e-12), far=100 * PS, floor=-100 * PS)
+    with pytest.raises(MeasureError, match="margin is >= 0 exactly when"):
+        find_edge(lambda x: (x >= 0, 1e-12), far=100 * PS, floor=-100 * PS)
+    with pytest.raises(MeasureError, match="probe margin must be finite"):
+        find_edge(lambda x: (True, float("nan")), far=100 * PS, floor=-100 * PS)
+    with pytest.raises(MeasureError, match="not \\(passed, margin\\)"):
+        find_edge(lambda x: (True, 1.0, 2.0), far=100 * PS, floor=-100 * PS)
+
+
+def test_a_margin_that_never_closes_the_bracket_stops_at_the_count():
+    edge = 10 * PS
+    res = find_edge(pushout_probe(edge), far=400 * PS, floor=-400 * PS, max_bisect=40)
+    check_result(res, edge)
+    with pytest.raises(MeasureError, match="still wider than"):
+        find_edge(pushout_probe(edge), far=400 * PS, floor=-400 * PS, max_bisect=2)
+
+
+def test_warm_between_interpolates_from_either_side_and_bounds_the_half_width():
+    centre, half = warm_between((0.0, 10e-12), (1.0, 50e-12), 0.25)
+    assert centre == pytest.approx(20e-12) and half == pytest.approx(4e-12)
+    centre, half = warm_between((0.0, 50e-12), (1.0, 10e-12), 0.25)
+    assert centre == pytest.approx(40e-12) and half == pytest.approx(4e-12)
+    centre, half = warm_between((0.0, 10e-12), (1.0, 11e-12), 0.5)
+    assert centre == pytest.approx(10.5e-12) and half == pytest.approx(2e-12)
+    with pytest.raises(MeasureError, match="strictly between"):
+        warm_between((0.0, 10e-12), (1.0, 50e-12), 1.0)
+    with pytest.raises(MeasureError, match="strictly between"):
+        warm_between((1.0, 10e-12), (0.0, 50e-12), 0.5)
+    with pytest.raises(MeasureError, match="finite"):
+        warm_between((0.0, float("nan")), (1.0, 50e-12), 0.5)

@@ -24,8 +24,9 @@ PARTS = {
     "ngspice": "ngspice-45",
     "kit": "a" * 64,
     "measure": "c" * 64,
+    "readout": "final_v",
 }
-KEY_PARTS = {k: v for k, v in PARTS.items() if k != "text"}
+KEY_PARTS = {k: v for k, v in PARTS.items() if k not in ("text", "readout")}
 COMMANDS = ["alter @vd[pwl] = [ 0 0 0.5n 0 0.5167n 1.8 ]", "tran 2p 1.5n"]
 VECTORS = ["v(q)"]
 
@@ -224,14 +225,27 @@ def final_v(waves):
 def test_miss_then_hit(tmp_path):
     cache = Cache(tmp_path)
     first = StandIn()
-    assert cached_step(first, cache, KEY_PARTS, COMMANDS, VECTORS, final_v) == {"v_q_final": 1.8}
+    assert cached_step(first, cache, KEY_PARTS, COMMANDS, VECTORS, final_v, readout="final_v") == {"v_q_final": 1.8}
     assert first.calls == 1
     second = StandIn()
-    assert cached_step(second, cache, KEY_PARTS, COMMANDS, VECTORS, final_v) == {"v_q_final": 1.8}
+    assert cached_step(second, cache, KEY_PARTS, COMMANDS, VECTORS, final_v, readout="final_v") == {"v_q_final": 1.8}
     assert not second.started
     changed = [COMMANDS[0], "tran 2p 1.6n"]
-    cached_step(second, cache, KEY_PARTS, changed, VECTORS, final_v)
+    cached_step(second, cache, KEY_PARTS, changed, VECTORS, final_v, readout="final_v")
     assert second.calls == 1  # one character of a command: a miss
+
+
+def test_one_step_read_two_ways_keeps_two_entries(tmp_path):
+    """A hold probe and a setup probe can send the very same step (setup delta = -hold eta); each
+    readout keeps its own entry, or the hold search would read the setup probe's numbers."""
+    cache = Cache(tmp_path)
+    first = StandIn()
+    assert cached_step(first, cache, KEY_PARTS, COMMANDS, VECTORS, final_v, readout="setup") == {"v_q_final": 1.8}
+    assert cached_step(first, cache, KEY_PARTS, COMMANDS, VECTORS, lambda w: {"other": 1.0},
+                       readout="hold") == {"other": 1.0}
+    assert first.calls == 2
+    with pytest.raises(CacheError):
+        cached_step(first, cache, {**KEY_PARTS, "readout": "x"}, COMMANDS, VECTORS, final_v, readout="y")
 
 
 def test_measure_that_raises_stores_nothing(tmp_path):
@@ -241,7 +255,7 @@ def test_measure_that_raises_stores_nothing(tmp_path):
         raise ValueError("Q has no 50% crossing")
 
     with pytest.raises(ValueError, match="no 50% crossing"):
-        cached_step(StandIn(), cache, KEY_PARTS, COMMANDS, VECTORS, no_crossing)
+        cached_step(StandIn(), cache, KEY_PARTS, COMMANDS, VECTORS, no_crossing, readout="no_crossing")
     assert entries(tmp_path) == []
 
 
@@ -249,25 +263,25 @@ def test_ngspice_error_stores_nothing(tmp_path):
     cache = Cache(tmp_path)
     session = StandIn(fail=NgspiceError("'tran 2p 1.5n' failed: tran simulation(s) aborted", Path("deck.sp")))
     with pytest.raises(NgspiceError, match="deck.sp"):
-        cached_step(session, cache, KEY_PARTS, COMMANDS, VECTORS, final_v)
+        cached_step(session, cache, KEY_PARTS, COMMANDS, VECTORS, final_v, readout="final_v")
     assert entries(tmp_path) == []
 
 
 def test_measure_returning_a_waveform_stores_nothing(tmp_path):
     cache = Cache(tmp_path)
     with pytest.raises(CacheError):
-        cached_step(StandIn(), cache, KEY_PARTS, COMMANDS, VECTORS, lambda w: {"v_q": w["v(q)"]})
+        cached_step(StandIn(), cache, KEY_PARTS, COMMANDS, VECTORS, lambda w: {"v_q": w["v(q)"]}, readout="lambda")
     assert entries(tmp_path) == []
 
 
 def test_key_parts_must_be_complete(tmp_path):
     for parts in ({k: v for k, v in KEY_PARTS.items() if k != "measure"}, {**KEY_PARTS, "text": "x"}):
         with pytest.raises(CacheError):
-            cached_step(StandIn(), Cache(tmp_path), parts, COMMANDS, VECTORS, final_v)
+            cached_step(StandIn(), Cache(tmp_path), parts, COMMANDS, VECTORS, final_v, readout="final_v")
 
 
 def test_entry_is_json_of_numbers(tmp_path):
     cache = Cache(tmp_path)
-    cached_step(StandIn(), cache, KEY_PARTS, COMMANDS, VECTORS, final_v)
+    cached_step(StandIn(), cache, KEY_PARTS, COMMANDS, VECTORS, final_v, readout="final_v")
     (path,) = entries(tmp_path)
     assert json.loads(path.read_text())["value"] == {"v_q_final": 1.8}

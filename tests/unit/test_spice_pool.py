@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from lucidflop.errors import LucidflopError
-from lucidflop.spice.pool import JobError, run_jobs, worker_count
+from lucidflop.spice.pool import JobError, Pool, kept_session, run_jobs, worker_count
 from lucidflop.spice.session import NgspiceError
 
 POLLS = 4000  # a count of 5 ms polls, so a job that never sees its marker fails instead of hanging
@@ -114,3 +114,30 @@ def test_errors_pickle():
     assert str(back) == str(err) and back.deck == err.deck
     job_err = JobError(0, 1, (0, "fail", ""), "ValueError: x")
     assert str(pickle.loads(pickle.dumps(job_err))) == str(job_err)
+
+
+class _Kept:
+    """A stand-in session: counts how many were made in this process."""
+    made = 0
+
+    def __init__(self):
+        type(self).made += 1
+        self.started, self.returncode, self.closed = True, None, False
+
+    def close(self):
+        self.closed = True
+
+
+def kept_job(_, run_dir: Path):
+    s = kept_session("deck", _Kept)
+    return os.getpid(), _Kept.made
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_a_shared_pool_keeps_each_workers_session_across_calls(tmp_path, workers):
+    with Pool(workers, runs_root=tmp_path) as pool:
+        first = run_jobs(kept_job, list(range(4)), pool=pool)
+        second = run_jobs(kept_job, list(range(4)), pool=pool)
+    pids = {pid for pid, _ in first + second}
+    assert len(pids) <= workers
+    assert max(made for _, made in first + second) == 1  # one session a worker for both calls

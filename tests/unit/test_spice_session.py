@@ -92,11 +92,11 @@ def test_alter_of_unknown_source_raises_and_stores_nothing(dfxtp, tmp_path):
     cache = Cache(tmp_path / "cache")
     commands = ["alter @vnope[pwl] = [ 0 0 ]", "tran 2p 1.5n"]
     with pytest.raises(NgspiceError, match="no such device or model name vnope") as err:
-        cached_step(dfxtp, cache, KEY_PARTS, commands, ["v(q)"], final_q)
+        cached_step(dfxtp, cache, KEY_PARTS, commands, ["v(q)"], final_q, readout="final_q")
     assert str(dfxtp.deck_path) in str(err.value)
     assert entries(tmp_path) == []
     # The process goes on: the next step runs.
-    assert cached_step(dfxtp, cache, KEY_PARTS, [D_RISES, "tran 2p 1.5n"], ["v(q)"], final_q)["v_q_final"] > 1.7
+    assert cached_step(dfxtp, cache, KEY_PARTS, [D_RISES, "tran 2p 1.5n"], ["v(q)"], final_q, readout="final_q")["v_q_final"] > 1.7
 
 
 def test_aborted_tran_raises(dfxtp):
@@ -121,12 +121,12 @@ def test_hit_does_not_start_ngspice(tmp_path):
         return {"v_out_final": float(waves["v(out)"][-1])}
 
     with Session(case("rc"), tmp_path / "w00", "rc") as first:
-        value = cached_step(first, cache, KEY_PARTS, commands, vectors, final_out)
+        value = cached_step(first, cache, KEY_PARTS, commands, vectors, final_out, readout="final_out")
         assert first.started
     # 1 V step through 1 kohm into 1 pF from 1.05 ns, read at 3 ns: 1 - exp(-1.95) = 0.858 V
     assert value["v_out_final"] == pytest.approx(1 - np.exp(-1.95), abs=5e-3)
     second = Session(case("rc"), tmp_path / "w01", "rc")
-    assert cached_step(second, cache, KEY_PARTS, commands, vectors, final_out) == value
+    assert cached_step(second, cache, KEY_PARTS, commands, vectors, final_out, readout="final_out") == value
     assert not second.started
     assert not (tmp_path / "w01").exists()  # not even the deck was written
     second.close()
@@ -140,7 +140,7 @@ def test_measure_that_raises_stores_nothing(tmp_path):
 
     with Session(case("rc"), tmp_path / "run", "rc") as session:
         with pytest.raises(LucidflopError, match="no 90% crossing"):
-            cached_step(session, cache, KEY_PARTS, ["tran 10p 3n"], ["v(out)"], no_crossing)
+            cached_step(session, cache, KEY_PARTS, ["tran 10p 3n"], ["v(out)"], no_crossing, readout="no_crossing")
         assert session.steps == 1
     assert entries(tmp_path / "cache") == []
 
@@ -149,7 +149,7 @@ def test_unknown_model_fails_the_load_and_stores_nothing(tmp_path):
     cache = Cache(tmp_path / "cache")
     session = Session(case("unknown_model"), tmp_path / "run")
     with pytest.raises(NgspiceError, match="load failed") as err:
-        cached_step(session, cache, KEY_PARTS, ["tran 1p 1n"], ["v(d)"], final_q)
+        cached_step(session, cache, KEY_PARTS, ["tran 1p 1n"], ["v(d)"], final_q, readout="final_q")
     text = str(err.value)
     assert str(session.deck_path) in text and "vq" in text
     assert "last" in text and str(session.log_path) in text  # the log's last lines follow

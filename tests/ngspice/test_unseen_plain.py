@@ -1,0 +1,52 @@
+"""An unseen point of the committed plain library against a second simulation: the setup rise table at
+its first unseen point, against a sweep of 1 ps steps around the direct answer in every state. Catches
+a swapped rise and fall table, a sign error of the offset or a table off by more than the gate."""
+
+from pathlib import Path
+
+import pytest
+
+from lucidflop import cells, kit
+from lucidflop.checks import unseen
+from lucidflop.liberty import interp2
+from lucidflop.spice import Cache
+from lucidflop.sweep import flop, states
+from lucidflop.sweep.context import Context
+
+pytestmark = pytest.mark.ngspice
+
+ROOT = Path(__file__).resolve().parents[2]
+PS, NS = 1e-12, 1e-9
+
+
+def test_setup_rise_at_an_unseen_point_against_a_1_ps_sweep(tmp_path):
+    lib, fig = unseen.library_paths("plain", "tt_025C_1v80", ROOT)
+    points = [p for p in unseen.read_points(ROOT / unseen.POINTS)
+              if p.table.timing_type == "setup_rising" and p.table.table == "rise_constraint"]
+    p = points[0]
+    tables = unseen.read_own_tables(lib, p.table.cell)
+    rise, fall = (tables[unseen.TableId(p.table.cell, p.table.pin, p.table.related_pin, "setup_rising", t)]
+                  for t in ("rise_constraint", "fall_constraint"))
+    load = unseen.loads_from_figures(fig)[p.table]
+    c = cells.get(p.table.cell)
+    ctx = Context(c, kit.corner("tt_025C_1v80"), "plain", ROOT)
+    cache = Cache(tmp_path / "cache")
+    rs, cs = p.related_ns * NS, p.constrained_ns * NS
+    with ctx.session(tmp_path / "run", "unseen_sweep") as s:
+        point = flop.solve_point(ctx, s, cache, p.table.pin, "setup", "rise", rs, cs, load)
+        direct = point.worst.value_s
+        for st in states.constraint_states(c, p.table.pin, "setup", "rise"):
+            res = next(r for r in point.results if r.state.name == st.name)
+            spec = flop.ProbeSpec(st, rs, cs, load)
+            for k in range(-3, 4):
+                off = round(direct / PS) * PS + k * PS
+                if res.fail_offset_s < off < res.value_s:
+                    continue  # inside the state's own 0.1 ps bracket: either answer is right
+                row = flop.judge(ctx, s, cache, spec, res.reference, off)
+                # the sweep's pass/fail edge is the state's own bisection answer, to 1 ps
+                assert row.passed == (off >= res.value_s), (st.name, k, off / PS, res.value_s / PS)
+    table_ps = interp2(rise, p.related_ns, p.constrained_ns) * NS / PS
+    assert abs(table_ps - direct / PS) <= 3.0
+    # the fall table at the same point is another number: a swap would miss
+    assert abs(interp2(fall, p.related_ns, p.constrained_ns) * NS / PS - direct / PS) > 3.0
+    assert direct > 0  # setup rise of dfxtp_1 at these slews is positive: a sign error would show

@@ -5,11 +5,13 @@ and Yosys read, setup by two rules, and (in later build steps) metastability con
 Carlo and OpenSTA paths replayed in ngspice. Every number comes from lucidflop's own ngspice runs on the
 kit under `$PDK_ROOT`; no table is copied from a shipped library.
 
-Built now (architecture build step 1, the spine): `sky130_fd_sc_hd__dfxtp_1` at `tt_025C_1v80` on two
-netlists, the kit's plain SPICE and the Magic extraction that `signoff extract` writes; CLK->Q
-`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`, pin capacitances, and single
-constraint points by `lucidflop setup` (both rules) and `lucidflop hold`, each solved in every state of
-the cell's next_state. `lucidflop check mapping` has Yosys map a small design of ours with each written library.
+Built now (architecture build steps 1 and 2, first part): `sky130_fd_sc_hd__dfxtp_1` at `tt_025C_1v80` on
+two netlists, the kit's plain SPICE and the Magic extraction that `signoff extract` writes; CLK->Q
+`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`, pin capacitances, and the D
+`setup_rising` and `hold_rising` tables (`rise_constraint`, `fall_constraint`), each point solved in
+every state of the cell's next_state. `lucidflop setup` (both rules) and `lucidflop hold` solve single
+points. `lucidflop check unseen` holds each constraint table against direct searches at fixed points off
+its grid. `lucidflop check mapping` has Yosys map a small design of ours with each written library.
 Everything not built yet stands in `signoff/pending` with its reason.
 
 ## Set up a fresh machine
@@ -19,8 +21,11 @@ The machine needs `$PDK_ROOT` (holding `sky130A`), Python 3.11 or newer, ngspice
     make lib     # the main job: venv, `signoff extract`, both libraries into lib/extracted and lib/plain
     make test    # the tests: venv, then pytest (unit tests and the ngspice tests of tests/ngspice)
 
-CI runs `bash .ci/run`: install, `make test`, extract, rebuild the fixed sample, both signoff runs,
-the Yosys mapping check on every Liberty file under lib/, `signoff/pending`, with each stage's CPU time.
+`make check` runs the project's gates on the committed libraries (`check unseen` on both netlists, `check
+mapping` on each Liberty file). CI runs `bash .ci/run`: install, `make test`, extract, rebuild the fixed sample (dfxtp_1 on both
+netlists, constraint tables included), both signoff runs, `lucidflop check unseen` on both netlists, the
+Yosys mapping check on every Liberty file under lib/, `signoff/pending`, with each stage's CPU time and
+their total.
 
 ## Sign-off
 
@@ -41,6 +46,8 @@ equal copies (`signoff lock` compares them).
                     [--constrained-slew 0.05ns] [--load 2fF] [--netlist plain|extracted]
     lucidflop hold  sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise [same options as setup]
     lucidflop lib --netlist extracted|plain --cells sky130_fd_sc_hd__dfxtp_1 [--out DIR] [--workers N]
+    lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json [--out DIR]
+    lucidflop check unseen --netlist plain|extracted [--workers N]
     lucidflop check mapping --lib LIB [--design tests/cases/mapping/shift4.v --top shift4]
     lucidflop pending [--check]
     lucidflop cells
@@ -55,6 +62,20 @@ state whose Q toggles. Both write a JSON record to build/records/ with every pro
 to extracted (run `make extract` first). Bad input (an unknown cell, an arc the cell lacks, a slew or
 load off the grid, a missing `$PDK_ROOT`) gives one line and exit code 2; a failed run exit code 1.
 
+`lib` writes the Liberty and, beside it, a JSON file of every figure it is written from (tables as
+written, the dense delay grid, every constraint point with each state's value and probe count, the
+references of each column). `lib --from-figures FILE` writes the same Liberty from that file with no
+simulation (byte-equal, tested on the committed files).
+
+`check unseen` reads the committed library's constraint tables and the fixed points of
+`tests/cases/unseen/points.toml` (two a table, off the grid in both axes, one inside the last interval of
+both axes; a points file that names a grid point, a point outside the grid, or a table without its two
+points fails). At each point it searches every state of next_state with its own reference and keeps the
+larger, and compares the table's bilinear value (OpenSTA's lookup) with it: each table's worst
+|table - direct| must be within `unseen_abs_ps` of `spec/gates.toml` (3 ps). It prints a row a point and
+exits 1 on a miss. Each search starts from the table's value +-8 ps and widens by doubling until its
+bracket holds; the answer is the bracket's passing end either way.
+
 `check mapping` runs our Yosys script (lucidflop/sta/map.ys: `synth`, `dfflibmap`, `abc` once the library
 holds combinational cells, `stat`) on the design, here a 4-bit shift register. It fails when Yosys exits
 non-zero or prints a warning or an error, or when an internal cell such as `$_DFF_P_` is left unmapped, and
@@ -64,13 +85,16 @@ prints the count of each library cell, the area that `stat` reports, and the lib
 
 - Thresholds, slew derate, units and index points from the shipped `tt_025C_1v80` header; driver a
   straight ramp whose 20-80% time is the index slew; delays from CLK 50% to Q's last 50% crossing.
-- One ngspice process per worker in pipe mode, one model load per sweep, each step by `alter` + `tran`,
-  only the measured vectors saved, `destroy all` after each step; a local process pool, one run folder
-  per worker (`build/runs/wNN`).
+- One ngspice process per worker in pipe mode, each step by `alter` + `tran`, only the measured vectors
+  saved, `destroy all` after each step; a local process pool, one run folder per worker
+  (`build/runs/wNN`). A worker keeps its ngspice session from job to job, so a library build loads
+  the models once a worker.
 - Result cache (`build/cache` or `$LUCIDFLOP_CACHE`): the key holds the step as sent to ngspice with
   every file path replaced by the sha256 of the file's content, the ngspice version, the model
-  fingerprint, and the digest of lucidflop/measure/readout.py (crossings, classification and the
-  readout of each kind of step) with its thresholds. A copy of the project in another folder therefore
+  fingerprint, the digest of lucidflop/measure/readout.py (crossings, classification and the readout
+  of each kind of step) with its thresholds, and the readout that read the step with its arguments (a
+  setup probe and a hold probe can send the very same step; before the readout was part of the key a
+  hold search read a setup probe's numbers). A copy of the project in another folder therefore
   hits every entry, a new extraction or a changed crossing rule misses, and a change to fitting code
   keeps the entries. Measured numbers only; only passing runs are stored.
 - Delay tables: measured on the dense grid (the shipped 7x7 points and every midpoint), one instance per
@@ -82,9 +106,38 @@ prints the count of each library cell, the area that `stat` reports, and the lib
   assignment of the side inputs and the starting Q under which capturing the old and the new level of
   the tested pin differ; each state has its own criterion and reference, and the largest value is
   written. Offsets are signed. The search steps from the far offset (both ramps + 300 ps) with a
-  doubling step towards the floor (its mirror), then bisects to 0.1 ps (at most 40 steps). A warm start
-  takes the linear prediction of the state's two neighbouring points, half-width the larger of 8 ps and
-  their difference, and widens by doubling up to the full range.
+  doubling step towards the floor (its mirror), then closes the bracket to 0.1 ps (at most 40 steps).
+  A state whose Q toggles gives each captured probe a margin, the pushout limit less its clk-Q, and
+  its bracket closes by false position on the margins (the secant through the two probes nearest the
+  edge, each step aimed just past the estimate); without margins at both ends it halves. A state whose
+  Q stays has no margin (Q keeps its rail within millivolts or toggles in full) and halves. A warm
+  start takes the linear prediction of the state's two neighbouring points, half-width the larger of
+  8 ps and their difference, and widens by doubling up to the full range.
+- Constraint tables (`setup_rising`, `hold_rising`; `rise_constraint` and `fall_constraint`; Q loaded by
+  the first load index, 0.0005 pF): the grid starts from the shipped 3x3 points (0.01, 0.5, 1.5 ns).
+  Round 1 measures every index point, every midpoint on every line and every cell centre; a later round
+  measures the grid points it lacks and the midpoints of the intervals split in the round before, on
+  the shipped lines of the other axis. An interval whose measured midpoint misses bilinear interpolation
+  by more than 1 ps is split there, the two worst misses an axis a round, up to 9 points an axis; what
+  still misses when an axis is full is listed in the library's comment header and its figures. At each
+  point the state whose Q toggles is searched first, and each other state is probed once at that value:
+  if it passes there its own constraint is no larger and the point is settled, else it is searched
+  too from there up. A state's `clk_q_ref` is measured once a column (related slew), at the smallest
+  constrained slew. Warm starts interpolate between the nearest solved points on either side in the
+  column (half-width the larger of 2 ps and a tenth of their difference), else in the row, else
+  extrapolate as above.
+- The committed tables (runs lib-bed72b7b5898 plain and lib-423192c37a8c extracted, 4 workers each,
+  the two builds side by side on the 8-core machine): every table reached 9x9 (105 points measured a
+  table); the worst measured midpoint is 1.43 to 1.58 ps on the plain netlist and 1.58 to 2.25 ps on
+  the extracted one, with 5 to 16 midpoints a table still past 1 ps where both axes were full (each
+  listed in the library's comment header and figures). A point took 8.5 to 9.8 transients on average
+  over all its states (7.3 to 8.6 where the search started from an interpolation), its column's
+  references apart; the cold first point of a column took up to 23. `lucidflop check unseen` on them:
+  worst |table - direct| 0.12, 0.87, 0.18 and 0.66 ps (plain; setup rise, setup fall, hold rise, hold
+  fall) and 0.95, 0.25, 0.20 and 0.25 ps (extracted), against 3 ps. Build CPU: 37 CPU-min plain and
+  40 CPU-min extracted, delays and capacitances included. Signoff 1.6c records the constraint tables
+  at 26.93% (plain) and 11.37% (extracted) from the kit's at the median, a goal with no bound; the
+  kit's constraint definitions differ from ours.
 - References: `clk_q_ref` where two far offsets agree to 0.1 ps. A state whose Q stays takes the clk-Q
   of the failing capture below the floor. A probe's window then reaches at least twice that reference
   past the later edge, so a probe whose Q is still between the 10% bands there counts as failing. In a
@@ -129,31 +182,36 @@ one probe as a cached step (tran, wrdata, read, destroy) against ngspice's own `
 same bare `tran`. `make bench-tmax` and `make bench-quiet` run the halving and the quiet-time ladder
 above. None of them is a test and none runs in CI.
 
-Figures of run bench-e01b8ed802bc (8-core machine, 4 workers, nothing else running). Transients are
-reference + search a state; CPU seconds are this process and its ngspice, the model load (6.8 to 8.6 s a
-session) apart.
+Figures of run bench-0d30c1b34e92 (8-core machine, 4 workers, nothing else running). Transients are
+reference + search a state, each state searched in full; CPU seconds are this process and its ngspice,
+the model load (8.5 to 9.5 s a session) apart.
 
 | point | state | value (ps) | cold | warm | CPU s cold | CPU s a transient |
 |---|---|---|---|---|---|---|
-| setup rise (0.01, 0.01) ns | Q=0 toggles | 35.40 | 2 + 18 | 2 + 11 | 8.82 | 0.441 |
-| | Q=1 still | 23.90 | 2 + 18 | 2 + 11 | 6.60 | 0.330 |
-| setup rise (0.5, 0.5) ns | Q=0 toggles | 76.04 | 2 + 22 | 2 + 11 | 11.61 | 0.484 |
-| | Q=1 still | 67.48 | 2 + 22 | 2 + 12 | 12.51 | 0.521 |
-| hold rise (0.01, 0.01) ns | Q=0 still | -29.60 | 2 + 18 | 2 + 11 | 9.38 | 0.469 |
-| | Q=1 toggles | -20.60 | 2 + 18 | 2 + 11 | 8.16 | 0.408 |
-| hold rise (0.5, 0.5) ns | Q=0 still | -72.12 | 2 + 24 | 2 + 12 | 13.83 | 0.532 |
-| | Q=1 toggles | -63.58 | 2 + 22 | 2 + 12 | 12.78 | 0.533 |
+| setup rise (0.01, 0.01) ns | Q=0 toggles | 35.41 | 2 + 16 | 2 + 9 | 7.46 | 0.415 |
+| | Q=1 still | 23.90 | 2 + 18 | 2 + 11 | 7.61 | 0.381 |
+| setup rise (0.5, 0.5) ns | Q=0 toggles | 76.04 | 2 + 20 | 2 + 11 | 11.40 | 0.518 |
+| | Q=1 still | 67.48 | 2 + 22 | 2 + 12 | 12.12 | 0.505 |
+| hold rise (0.01, 0.01) ns | Q=0 still | -29.60 | 2 + 18 | 2 + 11 | 9.58 | 0.479 |
+| | Q=1 toggles | -20.57 | 2 + 17 | 2 + 11 | 9.39 | 0.494 |
+| hold rise (0.5, 0.5) ns | Q=0 still | -72.12 | 2 + 24 | 2 + 12 | 16.68 | 0.642 |
+| | Q=1 toggles | -63.59 | 2 + 21 | 2 + 10 | 14.84 | 0.645 |
 
-The state whose Q toggles set both setup and hold at all four points; the Q-still state came out 8.5
-to 11.5 ps below it and never set either. A cold point costs 15.4 to 26.6 CPU s, or 24.0 to 33.4 s
-with its model load, against 58.9 s for one setup point (one state, both rules) before issue 7
-(`lucidflop setup` of the previous code at (0.01 ns, 0.01 ns), 1.3 fF: 32 transients of 5.1 ns at
-1 ps). A step cost 0.98 to 1.05 times ngspice's own analysis time for the same bare `tran` (the solved
-probe of the Q=1 state, ten interleaved repeats). Three goals were set: at most 10 warm search
-transients a state (missed: 11 to 12, because the neighbours' difference of 16 to 28 ps sets the
-half-width), at most 15 CPU s a point with its model load (missed: 24.0 to 33.4 s; the 2 ns quiet time
-before the tested edge doubled the transient at 10 ps slews), and at most 1.2 times the bare `tran`
-(met). The two misses stand in `signoff/pending` as `lucidflop:budget:` rows.
+The searches of the toggling states, which close by false position on their clk-Q margin, took 1 to 2
+transients fewer than the halving of run bench-e01b8ed802bc (2 + 18 to 22 cold, 2 + 11 to 12 warm);
+the Q-still states, which still halve, took as many. The state whose Q toggles set setup and hold at
+all four points. A cold point costs 15.1 to 31.5 CPU s, or 24.5 to 40.0 s with its model load, against
+58.9 s for one setup point (one state, both rules) before issue 7 (`lucidflop setup` of the previous
+code at (0.01 ns, 0.01 ns), 1.3 fF: 32 transients of 5.1 ns at 1 ps). A step cost 1.02 to 1.05 times
+ngspice's own analysis time for the same bare `tran` (the solved probe of the Q=1 state, ten
+interleaved repeats). Three goals were set: at most 10 warm search transients a state (missed: 9 to
+12, because the extrapolation from two diagonal neighbours 16 to 28 ps apart sets the half-width), at
+most 15 CPU s a point with its model load (missed; the 2 ns quiet time before the tested edge doubled
+the transient at 10 ps slews), and at most 1.2 times the bare `tran` (met). In a table build a point
+costs less than here: one state is searched and each other one probed once at its value, the
+references are shared by the column, and most searches start from an interpolation (7.4 to 7.9
+transients a point on average over all its states in runs lib-bed72b7b5898 and lib-423192c37a8c). The
+misses stand in `signoff/pending` as `lucidflop:budget:` rows.
 
 doc/design_review.rst holds the design review's findings (R1-R11, the second reading's S1-S6, T1-T5 and
 the faults found while building), each with its severity, fix and the test or run that covers it.
