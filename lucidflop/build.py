@@ -305,7 +305,7 @@ def _comments(fig: dict) -> list[str]:
             out.append(
                 f"  Constraints: Q loaded by {k0['load_pf']:g} pF; each point solved in every state of next_state "
                 "and the larger written; 10% clk-Q pushout for a state whose Q toggles, Q within 10% of "
-                "its rail for one whose Q stays; bisection to 0.1 ps.")
+                "its rail for one whose Q stays; each bracket closed to 0.1 ps.")
         out.append("  Not in this file yet: min_pulse_width, leakage_power, internal_power.")
     return out
 

@@ -36,7 +36,7 @@ GOOD = point_text(0.19, 0.37, False) + "\n" + point_text(1.31, 1.17, True)
 
 
 def test_lookup_off_the_grid_in_both_axes_and_in_the_last_interval():
-    # (0.19, 0.37): interval [0.01, 0.5] on both axes, weights by hand
+    # (0.19, 0.37): interval [0.01, 0.5] on both axes; the bilinear weights written out
     d1, d2 = (0.19 - 0.01) / 0.49, (0.37 - 0.01) / 0.49
     want = ((1 - d1) * (1 - d2) * 0.035 + d1 * (1 - d2) * 0.009 + d1 * d2 * 0.076 + (1 - d1) * d2 * 0.120)
     assert interp2(TABLE, 0.19, 0.37) == pytest.approx(want, rel=1e-12)
