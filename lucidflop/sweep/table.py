@@ -7,9 +7,9 @@ own constraint lies at or below it and the point is settled; if it fails, that s
 from the failing offset up. The clk_q_ref of a state is measured once per related slew (column), at the
 smallest constrained slew, and reused by every point of the column. A search starts warm from solved
 neighbours: interpolated between the nearest on either side in the column, else in the row, else
-extrapolated from the two nearest. The grid holds the shipped index points, with points added where a measured
-midpoint misses bilinear interpolation by more than 1 ps, at most 9 an axis (architecture section 4;
-design review R7).
+extrapolated from the two nearest. The grid holds the shipped index points, with points added where a
+measured midpoint misses bilinear interpolation by more than 1 ps, at most 9 an axis (architecture
+section 4; design review R7).
 """
 
 from __future__ import annotations
@@ -222,8 +222,8 @@ def refine_rounds(shipped_1: list[float], shipped_2: list[float], limit_ps: floa
     axis that leaves it the smaller error, both where neither is within the limit): the worst misses
     seen so far first, SPLITS_PER_ROUND an axis a round, while the axis has fewer than max_points.
     The intervals made by the splits that fill an axis are not checked (no split could follow); they
-    are returned as unchecked. Rounds end when nothing is split. A generator: it yields the points (x, y) in ns that a round needs, takes
-    {(x, y): value_ps} for them, and returns the Refined table."""
+    are returned as unchecked. Rounds end when nothing is split. A generator: it yields the points
+    (x, y) in ns that a round needs, takes {(x, y): value_ps} for them, and returns the Refined table."""
     x_axis, y_axis = list(shipped_1), list(shipped_2)
     grid.dense_axis(x_axis), grid.dense_axis(y_axis)  # increasing, two points or more
     values: dict[tuple[float, float], float] = {}
