@@ -18,24 +18,15 @@ venv: $(VENV)/.installed
 extract:
 	signoff extract signoff/extracted.toml $(CELLS)
 
-# Both netlists build side by side, so that one fills the cores the other leaves idle at the end of each
-# refinement round; each fails alone. $(1): the folder that gets extracted/ and plain/.
-define BOTH_NETLISTS
-	mkdir -p build
-	$(LF) lib --netlist extracted --cells $(CELLS) --out $(1)/extracted > build/lib_extracted.txt 2>&1 & e=$$!; \
-	$(LF) lib --netlist plain --cells $(CELLS) --out $(1)/plain > build/lib_plain.txt 2>&1 & p=$$!; \
-	wait $$e; re=$$?; wait $$p; rp=$$?; \
-	for f in build/lib_extracted.txt build/lib_plain.txt; do tr '\r' '\n' < $$f | grep -av '|'; done; \
-	[ $$re -eq 0 ] && [ $$rp -eq 0 ]
-endef
-
 # the main job: both libraries into lib/ (committed samples)
 lib: venv extract
-	$(call BOTH_NETLISTS,lib)
+	$(LF) lib --netlist extracted --cells $(CELLS) --out lib/extracted
+	$(LF) lib --netlist plain --cells $(CELLS) --out lib/plain
 
 # the fixed sample that signoff's [[rebuilt]] compares with lib/
 rebuild: venv extract
-	$(call BOTH_NETLISTS,build/lib)
+	$(LF) lib --netlist extracted --cells $(CELLS) --out build/lib/extracted
+	$(LF) lib --netlist plain --cells $(CELLS) --out build/lib/plain
 
 test: venv
 	$(PY) -m pytest -q tests

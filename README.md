@@ -19,7 +19,6 @@ Everything not built yet stands in `signoff/pending` with its reason.
 The machine needs `$PDK_ROOT` (holding `sky130A`), Python 3.11 or newer, ngspice, and `signoff` on PATH.
 
     make lib     # the main job: venv, `signoff extract`, both libraries into lib/extracted and lib/plain
-                 # (the two netlists build side by side; logs in build/lib_extracted.txt, build/lib_plain.txt)
     make test    # the tests: venv, then pytest (unit tests and the ngspice tests of tests/ngspice)
 
 `make check` runs the project's gates on the committed libraries (`check unseen` on both netlists, `check
