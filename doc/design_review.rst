@@ -101,8 +101,11 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - medium: CI past its 60 minutes
      - CI checks committed models against fresh runs and rebuilds one fixed sample; a CPU-minute budget
        per stage.
-     - ``.ci/run`` prints each stage's CPU and wall time; the CI run of each landing
-     - built
+     - ``.ci/run`` prints each stage's CPU and wall time and their total; the CI run of each landing.
+       With dfxtp_1's constraint tables on both netlists (issue 8) a clean clone took 53.4 min and
+       100.8 CPU-min on 2 workers (commit b0659a2), the rebuild 46.6 min and 91.1 CPU-min of it
+     - built; the issue's budget of under 100 CPU-min is not met and stands as
+       ``lucidflop:budget:ci_cpu``
    * - R9
      - ngspice keeps about 2 MB of vectors a step, so a 150-sample MC worker would reach 11 GB.
      - high: workers run out of memory

@@ -25,7 +25,9 @@ The machine needs `$PDK_ROOT` (holding `sky130A`), Python 3.11 or newer, ngspice
 mapping` on each Liberty file). CI runs `bash .ci/run`: install, `make test`, extract, rebuild the fixed sample (dfxtp_1 on both
 netlists, constraint tables included), both signoff runs, `lucidflop check unseen` on both netlists, the
 Yosys mapping check on every Liberty file under lib/, `signoff/pending`, with each stage's CPU time and
-their total.
+their total. On a clean clone with 2 workers (commit b0659a2, 8-core machine) it took 53.4 min and
+100.8 CPU-min, 46.6 min and 91.1 CPU-min of them the rebuild: over the budget of under 100 CPU-min
+(`lucidflop:budget:ci_cpu` in `signoff/pending`).
 
 ## Sign-off
 
