@@ -102,8 +102,9 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - CI checks committed models against fresh runs and rebuilds one fixed sample; a CPU-minute budget
        per stage.
      - ``.ci/run`` prints each stage's CPU and wall time and their total; the CI run of each landing.
-       With dfxtp_1's constraint tables on both netlists (issue 8) a clean clone took 53.4 min and
-       100.8 CPU-min on 2 workers (commit b0659a2), the rebuild 46.6 min and 91.1 CPU-min of it
+       With dfxtp_1's constraint tables on both netlists (issue 8) a clean clone took 55.7 min and
+       104.5 CPU-min on 2 workers pinned to two cores (commit ba558d4), the rebuild 49.0 min and
+       95.5 CPU-min of it
      - built; the issue's budget of under 100 CPU-min is not met and stands as
        ``lucidflop:budget:ci_cpu``
    * - R9

@@ -25,9 +25,10 @@ The machine needs `$PDK_ROOT` (holding `sky130A`), Python 3.11 or newer, ngspice
 mapping` on each Liberty file). CI runs `bash .ci/run`: install, `make test`, extract, rebuild the fixed sample (dfxtp_1 on both
 netlists, constraint tables included), both signoff runs, `lucidflop check unseen` on both netlists, the
 Yosys mapping check on every Liberty file under lib/, `signoff/pending`, with each stage's CPU time and
-their total. On a clean clone with 2 workers (commit b0659a2, 8-core machine) it took 53.4 min and
-100.8 CPU-min, 46.6 min and 91.1 CPU-min of them the rebuild: over the budget of under 100 CPU-min
-(`lucidflop:budget:ci_cpu` in `signoff/pending`).
+their total. On a clean clone with 2 workers pinned to two cores by `taskset` (commit ba558d4) it took
+55.7 min and 104.5 CPU-min, 49.0 min and 95.5 CPU-min of them the rebuild; unpinned on the 8-core
+machine (commit b0659a2) 53.4 min and 100.8 CPU-min. Within the specification's 60 minutes, over the
+budget of under 100 CPU-min (`lucidflop:budget:ci_cpu` in `signoff/pending`).
 
 ## Sign-off
 
