@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of lucidflop went through one design review (findings R1 to R11), a second reading of the plan
-(S1 to S6) and a review of the changed plan (T1 to T5). Building the first cell found three more faults
+(S1 to S6), a review of the changed plan (T1 to T5) and a review of the CI sample and the snapshot
+probe start (T6 to T10). Building the first cell found three more faults
 (F1 to F3), the run of case S2 found a fourth (F4), the benchmarks of issue 7 four more (F5 to F8), and
 the first constraint tables one more (F9).
 Each row below gives the failing case, how much it matters, what was done, and the test or run that
@@ -50,7 +51,7 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - The extracted library (10%) is the one that Yosys, OpenSTA and correlate read; the plain library
        keeps its own configuration at 25%, and a miss is listed by name with its median.
      - Both signoff configurations in CI. Kit medians by signoff 1.6c on the libraries of runs
-       lib-423192c37a8c (extracted, 5.18%; constraints 11.37%, recorded) and lib-bed72b7b5898 (plain,
+       lib-92c52bfdbac9 (extracted, 5.18%; constraints 11.37%, recorded) and lib-473183902b0c (plain,
        24.80%; constraints 26.93%, recorded).
      - built
    * - R4
@@ -240,6 +241,63 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        clock gate GCLK rise delay and one tau.
      - none yet
      - not built yet (build steps 3, 5 and 7)
+   * - T6
+     - Once 38 constraint tables a netlist are built, the unseen-point gate alone costs about 56 CPU-min
+       for both netlists at tt at dfxtp_1's 9 CPU-s a state solve, and the ss and ff corners would
+       triple it.
+     - medium: CI past its 60 minutes at build step 9
+     - CI prints, from ``cells.toml``, the gate's CPU for every table of the six central cells at the
+       CPU a state solve took in that run (38 tables, 94 state solves for one point of each). The plan
+       runs the gate on every table at tt and on a fixed list at ss and ff; those corners are not built.
+     - ``tests/unit/test_estimate.py::test_the_six_central_cells_give_38_tables_and_94_state_solves_a_point``,
+       ``tests/unit/test_estimate.py::test_the_estimate_takes_the_measured_cpu_of_a_state_solve``;
+       the ``lucidflop estimate`` line of ``.ci/run``'s summary
+     - built (issue 15); the cheaper snapshot probe comes with issue 16
+   * - T7
+     - The unseen-point gate starts its direct runs from the same snapshot as the tables, so a fault in
+       the probe start cancels there; an MC sample that keeps the nominal history keeps nominal charge.
+     - medium: a start fault of 0.5 to 2.0 ps passes every gate
+     - Fixed pairs solved both ways (snapshot and history) at (0.01, 0.01) and (1.5, 1.5) ns, 0.2 ps;
+       each MC sample runs its own history.
+     - none yet
+     - not built yet (issue 16, the snapshot probe start; the MC part with build step 7)
+   * - T8
+     - A rare branch of the search (a warm bracket that had to widen, an unsettled probe) meets few
+       committed records, so a change that breaks it leaves a fixed sample unchanged and fails the next
+       build.
+     - medium: a broken branch lands and the next ``make lib`` fails
+     - Each state's record holds its bracket, how many probes it widened by and its unsettled probes; the
+       sample file's rules add the record of the widest widened bracket and the first that met an
+       unsettled probe, picked from the committed figures by a fixed order.
+     - ``tests/unit/test_rerun.py::test_the_widest_widened_bracket_is_picked_in_either_order``,
+       ``tests/unit/test_rerun.py::test_a_bracket_that_did_not_widen_is_never_picked_and_ties_take_the_first_point``,
+       ``tests/unit/test_rerun.py::test_the_first_unsettled_probe_in_grid_order``,
+       ``tests/unit/test_measure_search.py::test_a_warm_bracket_that_widens_counts_its_extra_probes``;
+       the rerun stage of ``.ci/run``
+     - built for the libraries (issue 15); the Monte Carlo records come with build step 7
+   * - T9
+     - The written grid was stored with the figures, so a change to the refinement rule (a midpoint miss
+       compared in ns against 1 ps) would keep the committed grids in CI, and the next cell's build
+       would write 3-point grids that miss by 27 to 42 ps.
+     - medium: a broken grid rule lands unseen
+     - The figures hold every measured point, kept or not, and the writer decides each grid again with
+       today's rule; a rule that asks for a point the figures lack fails.
+     - ``tests/unit/test_from_figures.py::test_a_refinement_rule_changed_in_a_copy_changes_the_written_grid``,
+       ``tests/unit/test_from_figures.py::test_a_measured_point_missing_from_the_figures_fails``,
+       ``tests/unit/test_from_figures.py::test_the_figures_write_the_committed_library_byte_for_byte``
+     - built (issue 15)
+   * - T10
+     - signoff's ``[[rebuilt]]`` sees only the written largest state, so a change that moves the Q-still
+       state of extracted dfxtp_1 setup rise (34.46 against 73.24 ps) by up to 38.8 ps leaves the
+       Liberty equal.
+     - medium: a wrong state passes CI
+     - At every shipped index point the build searches each state in full; the re-run holds every
+       state's value, each reference and each delay figure to its committed value within 0.1 ps.
+     - ``tests/unit/test_rerun.py::test_a_state_moved_past_a_tenth_of_a_picosecond_fails_the_rerun``,
+       ``tests/unit/test_rerun.py::test_a_state_that_changed_kind_fails_the_rerun``,
+       ``tests/unit/test_rerun.py::test_a_moved_reference_or_delay_fails_the_rerun``,
+       ``tests/ngspice/test_rerun_plain.py::test_a_committed_point_solved_again_from_its_recorded_starts``
+     - built (issue 15)
    * - F1
      - The hold search floor of -(both ramps) was -33.3 ps on dfxtp_1 (extracted, tt, 10 ps slews), and
        the Q-still state still passed there, so it had no bracket.
@@ -264,7 +322,8 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        (issue 8) a state whose Q toggles closes its bracket by false position on its clk-Q margin, each
        other state is probed once at that value, a column shares its references, and searches start
        from interpolations: 7.4 to 7.9 transients a point on average (runs lib-bed72b7b5898,
-       lib-423192c37a8c), while cold first points took 13 to 31.
+       lib-423192c37a8c, and again lib-473183902b0c, lib-92c52bfdbac9), while cold first points took 13
+       to 31, and 17 to 47 once every state is searched in full at the shipped points (issue 15).
      - ``tests/unit/test_measure_search.py::test_cold_start_positive_edge_and_its_probe_count``,
        ``tests/unit/test_measure_search.py::test_margins_give_the_same_bracket_in_fewer_probes``, ``make
        bench`` (runs bench-e01b8ed802bc, bench-0d30c1b34e92)

@@ -1,21 +1,21 @@
 """`lucidflop lib`: characterise the built cells on one netlist at one corner and write their Liberty.
 
-Two halves. measure_library runs ngspice and returns the figures: for each flop the CLK->Q tables
-(measured on the dense grid, the written grid chosen by sweep.grid), each input pin's capacitance, and
-the setup_rising and hold_rising tables (sweep.table). write_from_figures turns the figures into the
-Liberty with no simulation; `lucidflop lib --from-figures FILE` calls it alone, and the JSON written
-beside each Liberty is that very file (architecture section 4; design review T4).
+measure_library runs ngspice and returns the figures, a record for each measured point. These are the
+CLK->Q points of the dense delay grid, each input pin's capacitance, and every point of the setup and
+hold refinement with each state's value and the start of each search. write_from_figures decides every
+grid again from those records with today's rules and writes the Liberty with no simulation. `lucidflop
+lib --from-figures FILE` calls it alone, and the JSON beside each Liberty is that very file (design
+review T4 and T9).
 """
 
 from __future__ import annotations
 
-import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import __version__, cells, kit
+from . import __version__, cells, figures, kit
 from .errors import LucidflopError
 from .liberty import FF, Cell, Library, PgPin, Pin, Table, Timing, read_cell_grids, read_header
 from .liberty import read_lef_size, write_library
@@ -29,7 +29,6 @@ DELAY_LIMIT_PCT = 2.0
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
 CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 NS, PF, PS = 1e-9, 1e-12, 1e-12
-FIGURES_FORMAT = 1
 
 
 class BuildError(LucidflopError):
@@ -73,9 +72,9 @@ def run_job(job: Job, run_dir: Path):
         return {"pin": pc.pin, "rise_f": pc.rise_f, "fall_f": pc.fall_f,
                 "per_state": [[st, r, f] for st, r, f in pc.per_state]}
     if job.kind == "column":
-        pin, kind, edge, related_s, ys, load_f, ref_y, known, rows = job.items
+        pin, kind, edge, related_s, ys, load_f, ref_y, known, rows, full = job.items
         return table.solve_column(ctx, s, cache, table.TableKey(pin, kind, edge), related_s, list(ys), load_f,
-                                  ref_y, list(known), list(rows))
+                                  ref_y, list(known), list(rows), full=full)
     raise BuildError(f"unknown job kind {job.kind}")
 
 
@@ -113,56 +112,54 @@ def constraint_keys(c: cells.Cell) -> list[tuple[cells.Arc, table.TableKey]]:
 
 
 def _measure_delays(c: cells.Cell, netlist_kind: str, corner_name: str, root: Path, pool: Pool,
-                    arc: cells.Arc, shipped: Path) -> tuple[dict, dict]:
+                    arc: cells.Arc, shipped: Path) -> list[dict]:
+    """The arc's record, a record for each point of its dense delay grid, and each input's capacitance."""
     x_ns, y_pf = delay_grid(c, arc, shipped)
-    dx, dy = grid.dense_axis(x_ns), grid.dense_axis(y_pf)
-    points = [(s * NS, l * PF) for s in dx for l in dy]
+    points = [(s, l) for s in grid.dense_axis(x_ns) for l in grid.dense_axis(y_pf)]
     chunks = _chunks(points, pool.workers)
-    jobs = [Job("delay", c.name, netlist_kind, corner_name, str(root), tuple(ch)) for ch in chunks]
+    jobs = [Job("delay", c.name, netlist_kind, corner_name, str(root), tuple((s * NS, l * PF) for s, l in ch))
+            for ch in chunks]
     jobs += [Job("cap", c.name, netlist_kind, corner_name, str(root), (p,)) for p in c.inputs]
     results = run_jobs(run_job, jobs, desc=f"{c.name} {netlist_kind} delays", pool=pool)
-    measured = {}
-    for ch, res in zip(chunks, results[: len(chunks)]):
-        for pt, r in zip(ch, res):
-            measured[pt] = r
+    measured = {pt: r for ch, res in zip(chunks, results) for pt, r in zip(ch, res)}
+    arc_id = {"cell": c.name, "pin": arc.pin, "related_pin": arc.related_pin}
+    out = [{"record": "delay_arc", **arc_id, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
+            "index_1_ns": x_ns, "index_2_pf": y_pf}]
+    out += [delay_record(arc_id, s, l, measured[(s, l)]) for s, l in points]
     caps = {r["pin"]: r for r in results[len(chunks):]}
-    delay = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
-             "timing_sense": arc.timing_sense, "dense_index_1_ns": dx, "dense_index_2_pf": dy, "tables": {}}
-    for t in DELAY_TABLES:
-        dense = np.array([[measured[(s * NS, l * PF)][f"{t}_s"] / NS for l in dy] for s in dx])
-        ch = grid.choose(dense, dx, dy, limit_pct=DELAY_LIMIT_PCT)
-        delay["tables"][t] = {
-            "dense_values_ns": dense.tolist(),
-            "index_1_ns": ch.table.index_1, "index_2_pf": ch.table.index_2, "values_ns": ch.table.values,
-            "added_index_1_ns": ch.added_1, "added_index_2_pf": ch.added_2,
-            "midpoints_over_limit": [[m.x, m.y, round(m.pct, 3)] for m in ch.misses],
-            "worst_midpoint_pct": round(ch.worst.pct, 3) if ch.worst else None,
-        }
-    capf = {p: {"rise": caps[p]["rise_f"], "fall": caps[p]["fall_f"], "per_side_state": caps[p]["per_state"]}
-            for p in c.inputs}
-    return delay, capf
+    out += [{"record": "capacitance", "cell": c.name, "pin": p, "rise_f": caps[p]["rise_f"],
+             "fall_f": caps[p]["fall_f"], "per_side_state": caps[p]["per_state"]} for p in c.inputs]
+    return out
+
+
+def delay_record(arc_id: dict, related_ns: float, load_pf: float, measured: dict) -> dict:
+    return {"record": "delay", **arc_id, "related_ns": related_ns, "load_pf": load_pf,
+            **{f"{t}_ns": measured[f"{t}_s"] / NS for t in DELAY_TABLES}}
 
 
 def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, root: Path, pool: Pool,
                          shipped: Path, load_pf: float) -> list[dict]:
-    """Every setup_rising and hold_rising table of the cell, their refinement rounds run together."""
+    """Every setup_rising and hold_rising table of the cell, their refinement rounds run together.
+
+    At the shipped index points every state is searched in full, so that the figures hold each state's
+    own value where the CI sample solves them again (design review T10)."""
     grids = read_cell_grids(shipped, c.name)
     keys = constraint_keys(c)
-    runs, asked, records, refs = {}, {}, {}, {}
+    runs, asked, records, refs, shipped_at = {}, {}, {}, {}, {}
     for arc, key in keys:
         g = (arc.pin, arc.related_pin, arc.timing_type, key.table)
         if g not in grids or grids[g][1] is None:
             raise BuildError(f"the shipped library has no two-axis {key.table} grid for {c.name} {arc.name} "
                              f"{arc.timing_type}")
         i1, i2 = grids[g]
-        runs[key] = table.refine_rounds(list(i1), list(i2))
+        shipped_at[key] = (list(i1), list(i2))
+        runs[key] = table.refine_rounds(list(i1), list(i2), limit_ps=table.LIMIT_PS)
         asked[key] = next(runs[key])
         records[key], refs[key] = {}, {}
-    done: dict[table.TableKey, table.Refined] = {}
-    ref_y = {key: min(grids[(a.pin, a.related_pin, a.timing_type, key.table)][1]) for a, key in keys}
     while asked:
         jobs, slots = [], []
         for key, pts in asked.items():
+            i1, i2 = shipped_at[key]
             by_x: dict[float, list[float]] = {}
             for x, y in pts:
                 by_x.setdefault(x, []).append(y)
@@ -174,8 +171,9 @@ def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, roo
                 near = {lo[-1]} if lo else set()
                 near |= {hi[0]} if hi else set()
                 rows = tuple(r for (kx, _), r in sorted(records[key].items()) if kx in near)
+                full = tuple(y * NS for y in ys if x in i1 and y in i2)
                 items = (key.pin, key.kind, key.edge, x * NS, tuple(y * NS for y in ys), load_pf * PF,
-                         ref_y[key] * NS, known, rows)
+                         i2[0] * NS, known, rows, full)
                 jobs.append(Job("column", c.name, netlist_kind, corner_name, str(root), items))
                 slots.append((key, x, ys))
         results = run_jobs(run_job, jobs, desc=f"{c.name} {netlist_kind} constraints", pool=pool)
@@ -183,34 +181,36 @@ def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, roo
         for (key, x, ys), res in zip(slots, results):
             refs[key][x] = res["references"]
             for y, r in zip(ys, res["points"]):  # the job solves its points in increasing y
+                r["related_ns"], r["constrained_ns"] = x, y  # the grid's own numbers, not x * NS / NS
                 records[key][(x, y)] = r
                 got[key][(x, y)] = r["value_ps"]
         nxt = {}
         for key in asked:
             try:
                 nxt[key] = runs[key].send(got[key])
-            except StopIteration as stop:
-                done[key] = stop.value
+            except StopIteration:
+                pass
         asked = nxt
     out = []
     for arc, key in keys:
-        ref = done[key]
-        out.append({
-            "pin": key.pin, "related_pin": arc.related_pin, "timing_type": key.timing_type, "table": key.table,
-            "kind": key.kind, "edge": key.edge, "load_pf": load_pf,
-            "index_1_ns": ref.index_1, "index_2_ns": ref.index_2, "values_ps": ref.values,
-            "added_index_1_ns": ref.added_1, "added_index_2_ns": ref.added_2,
-            "worst_midpoint_ps": ref.worst_midpoint_ps, "midpoints_over_limit": [list(m) for m in ref.misses],
-            "unchecked_intervals_1_ns": [list(i) for i in ref.unchecked_1],
-            "unchecked_intervals_2_ns": [list(i) for i in ref.unchecked_2],
-            "rounds": ref.rounds, "measured_points": ref.measured,
-            "points": [records[key][p] for p in sorted(records[key])],
-            "references": {f"{x:g}": refs[key][x] for x in sorted(refs[key])},
-        })
+        i1, i2 = shipped_at[key]
+        tid = {"cell": c.name, "pin": key.pin, "related_pin": arc.related_pin, "timing_type": key.timing_type,
+               "table": key.table}
+        out.append({"record": "constraint_table", **tid, "kind": key.kind, "edge": key.edge, "load_pf": load_pf,
+                    "index_1_ns": i1, "index_2_ns": i2})
+        for x in sorted(refs[key]):
+            for state, r in sorted(refs[key][x].items()):
+                out.append(reference_record(tid, x, i2[0], state, r))
+        out += [{"record": "constraint", **tid, **records[key][p]} for p in sorted(records[key])]
     return out
 
 
-def measure_cell(name: str, netlist_kind: str, corner_name: str, root: Path, pool: Pool) -> dict:
+def reference_record(tid: dict, related_ns: float, constrained_ns: float, state: str, r: dict) -> dict:
+    return {"record": "reference", **tid, "related_ns": related_ns, "constrained_ns": constrained_ns,
+            "state": state, **r}
+
+
+def measure_cell(name: str, netlist_kind: str, corner_name: str, root: Path, pool: Pool) -> list[dict]:
     c = cells.get(name)
     if c.status != "built" or c.state_group != "ff":
         raise BuildError(f"{name} is not built yet (architecture build step {c.step}); see signoff/pending")
@@ -220,17 +220,15 @@ def measure_cell(name: str, netlist_kind: str, corner_name: str, root: Path, poo
     arcs = [a for a in c.delay_arcs() if a.status == "built"]
     if len(arcs) != 1 or arcs[0].timing_type != "rising_edge":
         raise BuildError(f"{name}: this build writes one rising_edge arc, the catalogue has {len(arcs)}")
-    delay, capf = _measure_delays(c, netlist_kind, corner_name, root, pool, arcs[0], shipped)
-    load_pf = delay["dense_index_2_pf"][0]  # constraints drive the first load index
+    delays = _measure_delays(c, netlist_kind, corner_name, root, pool, arcs[0], shipped)
+    load_pf = delays[0]["index_2_pf"][0]  # constraints drive the first load index
     constraints = _measure_constraints(c, netlist_kind, corner_name, root, pool, shipped, load_pf)
     w_um, h_um = read_lef_size(kit.lef(), name)
-    return {
-        "cell": name, "area_um2": round(w_um * h_um, 6), "delay": delay, "capacitance_f": capf,
-        "constraints": constraints,
-        "netlist": str(ctx.netlist.relative_to(root)) if ctx.netlist.is_relative_to(root) else
-        f"$PDK_ROOT/{ctx.netlist.relative_to(kit.pdk_root())}",
-        "netlist_sha256": kit.file_digest(ctx.netlist),
-    }
+    netlist = (str(ctx.netlist.relative_to(root)) if ctx.netlist.is_relative_to(root) else
+               f"$PDK_ROOT/{ctx.netlist.relative_to(kit.pdk_root())}")
+    cell = {"record": "cell", "cell": name, "area_um2": round(w_um * h_um, 6), "netlist": netlist,
+            "netlist_sha256": kit.file_digest(ctx.netlist)}
+    return [cell] + delays + constraints
 
 
 # --------------------------------------------------------------------------------- the library
@@ -243,24 +241,96 @@ def measure_library(netlist_kind: str, cell_names: list[str], corner_name: str, 
     if netlist_kind not in kit.NETLISTS:
         raise BuildError(f"--netlist {netlist_kind}: plain or extracted")
     with Pool(worker_count(workers)) as pool:  # one model load a worker for the whole build
-        built = [measure_cell(name, netlist_kind, corner_name, root, pool) for name in cell_names]
+        records = [r for name in cell_names for r in measure_cell(name, netlist_kind, corner_name, root, pool)]
     inputs = {
         "netlist": netlist_kind, "cells": cell_names, "corner": corner_name,
         "kit_fingerprint": kit.fingerprint(corner.section),
-        "netlists_sha256": {b["cell"]: b["netlist_sha256"] for b in built},
+        "netlists_sha256": {r["cell"]: r["netlist_sha256"] for r in records if r["record"] == "cell"},
         "code_sha256": code_digest(),
         "ngspice": ngspice_version(),
     }
-    return {"format": FIGURES_FORMAT, "generator": f"lucidflop {__version__}", "run_id": run_id("lib", inputs),
-            "library": library_name(netlist_kind, corner_name), "inputs": inputs, "cells": built}
+    return {"format": figures.FORMAT, "generator": f"lucidflop {__version__}", "run_id": run_id("lib", inputs),
+            "library": library_name(netlist_kind, corner_name), "inputs": inputs, "records": records}
 
+
+# ------------------------------------------------------------------------ grids decided again
+
+@dataclass
+class Decided:
+    """One cell's tables as today's rules choose them from its figures."""
+
+    cell: dict
+    delay_arc: dict
+    delays: dict[str, grid.Chosen]  # by table name
+    capacitance: dict[str, dict]
+    constraints: list[tuple[dict, table.Refined]]  # (constraint_table record, refinement)
+    unused: dict[tuple, int] = field(default_factory=dict)  # measured points today's rule did not ask for
+
+
+def _one(rs: list[dict], what: str) -> dict:
+    if len(rs) != 1:
+        raise BuildError(f"figures hold {len(rs)} {what} records, one expected")
+    return rs[0]
+
+
+def _delays(fig: dict, name: str, arc: dict) -> dict[str, grid.Chosen]:
+    dx, dy = grid.dense_axis(arc["index_1_ns"]), grid.dense_axis(arc["index_2_pf"])
+    at = {(r["related_ns"], r["load_pf"]): r for r in figures.of(fig, "delay", name)}
+    lacking = [(s, l) for s in dx for l in dy if (s, l) not in at]
+    if lacking or len(at) != len(dx) * len(dy):
+        raise BuildError(f"{name}: the figures' delay points are not the dense grid of the shipped index "
+                         f"(lacking {lacking[:3]}, {len(at)} records for {len(dx) * len(dy)} points)")
+    out = {}
+    for t in sorted(DELAY_TABLES):  # the order the writer's templates were first written in
+        dense = np.array([[at[(s, l)][f"{t}_ns"] for l in dy] for s in dx])
+        out[t] = grid.choose(dense, dx, dy, limit_pct=DELAY_LIMIT_PCT)
+    return out
+
+
+def _constraint(fig: dict, tab: dict) -> tuple[table.Refined, int]:
+    tid = figures.table_id(tab)
+    values = {(r["related_ns"], r["constrained_ns"]): r["value_ps"]
+              for r in figures.of(fig, "constraint") if figures.table_id(r) == tid}
+    asked: set = set()
+
+    def lookup(points):
+        lacking = [p for p in points if p not in values]
+        if lacking:
+            raise BuildError(
+                f"{' '.join(tid)}: today's refinement rule asks for the point {lacking[0]} ns, which the "
+                f"figures lack ({len(lacking)} such points); the grid rule has changed: rebuild with make lib")
+        asked.update(points)
+        return {p: values[p] for p in points}
+
+    # the limit is read at each call, so that a changed rule shows in the written grid
+    refined = table.refine(tab["index_1_ns"], tab["index_2_ns"], lookup, limit_ps=table.LIMIT_PS)
+    return refined, len(set(values) - asked)
+
+
+def decide(fig: dict) -> list[Decided]:
+    out = []
+    for c in figures.of(fig, "cell"):
+        name = c["cell"]
+        arc = _one(figures.of(fig, "delay_arc", name), f"{name} delay_arc")
+        caps = {r["pin"]: r for r in figures.of(fig, "capacitance", name)}
+        cons, unused = [], {}
+        for tab in figures.of(fig, "constraint_table", name):
+            refined, n = _constraint(fig, tab)
+            cons.append((tab, refined))
+            if n:
+                unused[figures.table_id(tab)] = n
+        out.append(Decided(c, arc, _delays(fig, name, arc), caps, cons, unused))
+    return out
+
+
+# ---------------------------------------------------------------------------------- the Liberty
 
 def _added(points_1: list, points_2: list) -> list[str]:
     """'index_N + [points]' for each axis that gained points."""
     return [f"index_{n} + {pts}" for n, pts in ((1, points_1), (2, points_2)) if pts]
 
 
-def _comments(fig: dict) -> list[str]:
+def _comments(fig: dict, decided: list[Decided]) -> list[str]:
     inputs = fig["inputs"]
     corner = kit.corner(inputs["corner"])
     name, netlist_kind = fig["library"], inputs["netlist"]
@@ -274,55 +344,53 @@ def _comments(fig: dict) -> list[str]:
         "Driver: a straight ramp whose 20-80% time is the index slew. Delays from CLK 50% to Q's last "
         "50% crossing; transitions 20-80%.",
         f"The figures it is written from are in {name}.json beside it: `lucidflop lib --from-figures` "
-        "writes this file from them with no simulation.",
+        "decides each grid again from them and writes this file with no simulation.",
     ]
-    for b in fig["cells"]:
+    for d in decided:
+        b = d.cell
         out.append(f"{b['cell']}: netlist {b['netlist']} (sha256 {b['netlist_sha256'][:16]}).")
-        for t in DELAY_TABLES:  # in the writer's order: the figures file holds its keys sorted
-            r = b["delay"]["tables"][t]
-            added = _added(r["added_index_1_ns"], r["added_index_2_pf"])
-            over = r["midpoints_over_limit"]
+        for t in DELAY_TABLES:
+            ch = d.delays[t]
+            added = _added(ch.added_1, ch.added_2)
+            worst = round(ch.worst.pct, 3) if ch.worst else None
             out.append(
                 f"  {t}: shipped points{', added ' + '; '.join(added) if added else ''}; worst midpoint "
-                f"{r['worst_midpoint_pct']}% from bilinear"
-                + (f"; {len(over)} midpoints still past {DELAY_LIMIT_PCT}% (axes full)" if over else "")
+                f"{worst}% from bilinear"
+                + (f"; {len(ch.misses)} midpoints still past {DELAY_LIMIT_PCT}% (axes full)" if ch.misses else "")
             )
-        for k in b["constraints"]:
-            added = _added([round(x, 6) for x in k["added_index_1_ns"]], [round(x, 6) for x in k["added_index_2_ns"]])
-            over = k["midpoints_over_limit"]
-            worst = k["worst_midpoint_ps"]
-            unchecked = len(k["unchecked_intervals_1_ns"]) + len(k["unchecked_intervals_2_ns"])
+        for tab, k in d.constraints:
+            added = _added([round(x, 6) for x in k.added_1], [round(x, 6) for x in k.added_2])
+            worst = k.worst_midpoint_ps
+            unchecked = len(k.unchecked_1) + len(k.unchecked_2)
             out.append(
-                f"  {k['pin']} {k['timing_type']} {k['table']}: shipped points"
+                f"  {tab['pin']} {tab['timing_type']} {tab['table']}: shipped points"
                 f"{', added ' + '; '.join(added) if added else ''}; worst measured midpoint "
                 f"{'none' if worst is None else f'{worst:.3f} ps'} from bilinear"
-                + (f"; {len(over)} midpoints still past {table.LIMIT_PS:g} ps (axes full)" if over else "")
+                + (f"; {len(k.misses)} midpoints still past {table.LIMIT_PS:g} ps (axes full)" if k.misses else "")
                 + (f"; the midpoints of the {unchecked} intervals made by the last splits are not measured "
                    "(the axis was full)" if unchecked else "")
             )
-        if b["constraints"]:
-            k0 = b["constraints"][0]
+        if d.constraints:
             out.append(
-                f"  Constraints: Q loaded by {k0['load_pf']:g} pF; each point solved in every state of next_state "
-                "and the larger written; 10% clk-Q pushout for a state whose Q toggles, Q within 10% of "
-                "its rail for one whose Q stays; each bracket closed to 0.1 ps.")
+                f"  Constraints: Q loaded by {d.constraints[0][0]['load_pf']:g} pF; each point solved in every "
+                "state of next_state and the larger written; 10% clk-Q pushout for a state whose Q toggles, Q "
+                "within 10% of its rail for one whose Q stays; each bracket closed to 0.1 ps.")
         out.append("  Not in this file yet: min_pulse_width, leakage_power, internal_power.")
     return out
 
 
-def _cell_from_figures(b: dict) -> Cell:
-    c = cells.get(b["cell"])
-    d = b["delay"]
-    tables = {t: Table(index_1=r["index_1_ns"], index_2=r["index_2_pf"], values=r["values_ns"])
-              for t, r in d["tables"].items()}
-    timing = Timing(related_pin=d["related_pin"], timing_type=d["timing_type"], timing_sense=d["timing_sense"],
-                    tables=tables, variables=("input_net_transition", "total_output_net_capacitance"))
+def _cell_from_figures(d: Decided) -> Cell:
+    c = cells.get(d.cell["cell"])
+    arc = d.delay_arc
+    tables = {t: ch.table for t, ch in d.delays.items()}
+    timing = Timing(related_pin=arc["related_pin"], timing_type=arc["timing_type"],
+                    timing_sense=arc["timing_sense"], tables=tables,
+                    variables=("input_net_transition", "total_output_net_capacitance"))
     constraint_timings: dict[str, list[Timing]] = {}
     grouped: dict[tuple[str, str, str], dict[str, Table]] = {}
-    for k in b["constraints"]:
-        t = Table(index_1=k["index_1_ns"], index_2=k["index_2_ns"],
-                  values=[[v * PS / NS for v in row] for row in k["values_ps"]])
-        grouped.setdefault((k["pin"], k["related_pin"], k["timing_type"]), {})[k["table"]] = t
+    for tab, k in d.constraints:
+        t = Table(index_1=k.index_1, index_2=k.index_2, values=[[v * PS / NS for v in row] for row in k.values])
+        grouped.setdefault((tab["pin"], tab["related_pin"], tab["timing_type"]), {})[tab["table"]] = t
     for (pin, related, ttype), tabs in grouped.items():
         constraint_timings.setdefault(pin, []).append(
             Timing(related_pin=related, timing_type=ttype, timing_sense=None, tables=tabs,
@@ -331,49 +399,41 @@ def _cell_from_figures(b: dict) -> Cell:
     for p, role in c.pins.items():
         if role == "output":
             continue
-        cap = b["capacitance_f"][p]
+        if p not in d.capacitance:
+            raise BuildError(f"{c.name}: the figures hold no capacitance of {p}")
+        cap = d.capacitance[p]
         pins.append(Pin(name=p, direction="input", clock=(role == "clock"),
-                        capacitance=0.5 * (cap["rise"] + cap["fall"]) / PF,
-                        rise_capacitance=cap["rise"] / PF, fall_capacitance=cap["fall"] / PF,
+                        capacitance=0.5 * (cap["rise_f"] + cap["fall_f"]) / PF,
+                        rise_capacitance=cap["rise_f"] / PF, fall_capacitance=cap["fall_f"] / PF,
                         timings=constraint_timings.get(p, [])))
     for p in c.outputs:
         pins.append(Pin(name=p, direction="output", function=c.functions[p],
-                        timings=[timing] if p == d["pin"] else []))
+                        timings=[timing] if p == arc["pin"] else []))
     ff = FF(iq=c.ff["iq"], iqn=c.ff["iqn"], clocked_on=c.ff["clocked_on"], next_state=c.ff["next_state"],
             clear=c.ff.get("clear"), preset=c.ff.get("preset"))
-    return Cell(name=c.name, area=b["area_um2"], pg_pins=[PgPin(**p) for p in c.pg_pins], pins=pins, ff=ff)
+    return Cell(name=c.name, area=d.cell["area_um2"], pg_pins=[PgPin(**p) for p in c.pg_pins], pins=pins, ff=ff)
 
 
-def write_from_figures(fig: dict, out_dir: Path) -> Path:
-    """The Liberty of the figures, and the figures beside it; no simulation."""
-    if not isinstance(fig, dict) or fig.get("format") != FIGURES_FORMAT:
-        raise BuildError(f"figures of format {FIGURES_FORMAT} expected (a dict with 'format': {FIGURES_FORMAT})")
+def write_from_figures(fig: dict, out_dir: Path) -> tuple[Path, list[Decided]]:
+    """The Liberty of the figures, each grid decided again, and the figures beside it; no simulation."""
+    figures.check(fig)
     try:
+        decided = decide(fig)
         header = read_header(kit.shipped_liberty(fig["inputs"]["corner"]))
-        lib = Library(name=fig["library"], header=header, cells=[_cell_from_figures(b) for b in fig["cells"]],
-                      comments=_comments(fig))
-    except (KeyError, TypeError) as exc:
+        lib = Library(name=fig["library"], header=header, cells=[_cell_from_figures(d) for d in decided],
+                      comments=_comments(fig, decided))
+    except (KeyError, TypeError, ValueError) as exc:
         raise BuildError(f"figures lack or garble {exc!s}") from exc
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{fig['library']}.lib"
     write_library(lib, path)
-    atomic_write(out_dir / f"{fig['library']}.json", figures_text(fig))
-    return path
-
-
-def figures_text(fig: dict) -> str:
-    return json.dumps(fig, indent=1, sort_keys=True) + "\n"
-
-
-def read_figures(path: Path) -> dict:
-    try:
-        return json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as exc:
-        raise BuildError(f"cannot read figures {path}: {exc}") from exc
+    atomic_write(out_dir / f"{fig['library']}.json", figures.text(fig))
+    return path, decided
 
 
 def build_library(netlist_kind: str, cell_names: list[str], corner_name: str, out_dir: Path,
-                  root: Path | None = None, workers: int | None = None) -> tuple[Path, dict]:
+                  root: Path | None = None, workers: int | None = None) -> tuple[Path, list[Decided], dict]:
     fig = measure_library(netlist_kind, cell_names, corner_name, root, workers)
-    return write_from_figures(fig, out_dir), fig
+    path, decided = write_from_figures(fig, out_dir)
+    return path, decided, fig

@@ -4,6 +4,7 @@
     lucidflop hold sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise
     lucidflop lib --netlist extracted --cells sky130_fd_sc_hd__dfxtp_1
     lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json --out build/lib/plain
+    lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json --rerun tests/cases/sample.toml --out build/lib/plain
     lucidflop check unseen --netlist plain
     lucidflop cells
     lucidflop check mapping --lib lib/plain/lucidflop_plain_tt_025C_1v80.lib
@@ -218,42 +219,95 @@ def cmd_hold(a: argparse.Namespace) -> int:
 
 # -------------------------------------------------------------------------------------------- lib
 
-def cmd_lib(a: argparse.Namespace) -> int:
-    from .build import build_library, read_figures, write_from_figures
+def _print_decided(decided) -> None:
+    for d in decided:
+        name = d.cell["cell"]
+        for t, ch in d.delays.items():
+            worst = round(ch.worst.pct, 3) if ch.worst else None
+            print(f"  {name} CLK->Q {t}: {len(ch.table.index_1)}x{len(ch.table.index_2)}, worst midpoint "
+                  f"{worst}% from bilinear, {len(ch.misses)} past 2%")
+        for tab, k in d.constraints:
+            w = k.worst_midpoint_ps
+            print(f"  {name} {tab['pin']} {tab['timing_type']} {tab['table']}: {len(k.index_1)}x{len(k.index_2)}, "
+                  f"worst midpoint {'none' if w is None else f'{w:.3f} ps'} from bilinear, {len(k.misses)} past "
+                  f"1 ps, {k.measured} points in {k.rounds} rounds")
+        for tid, n in d.unused.items():
+            print(f"  {' '.join(tid)}: {n} measured points that today's refinement rule did not ask for")
+        for p, cap in d.capacitance.items():
+            print(f"  {name} {p}: rise_capacitance_ff = {cap['rise_f'] * 1e15:.4f}  "
+                  f"fall_capacitance_ff = {cap['fall_f'] * 1e15:.4f}")
 
+
+def _print_rerun(rows, chosen) -> None:
+    for e, why in chosen:
+        if e is None:
+            print(f"  rule {why}: no record of the figures met it")
+        else:
+            print(f"  re-run {e} ({'in the sample list' if why == 'listed' else 'rule ' + why})")
+    print(f"  {'point':76} {'figure':26} {'committed':>12} {'re-run':>12} {'move_ps':>8} probes")
+    for r in rows:
+        a = "-" if r.committed is None else f"{r.committed:.5f}"
+        b = "-" if r.fresh is None else f"{r.fresh:.5f}"
+        m = "-" if r.move_ps is None else f"{r.move_ps:.4f}"
+        probes = "" if r.probes is None else f"{r.probes[0]} then {r.probes[1]}"
+        print(f"  {r.point:76} {r.what + ' ' + r.unit:26} {a:>12} {b:>12} {m:>8} {probes:8} "
+              f"{'ok' if r.ok else 'MOVED'}")
+
+
+def cmd_lib(a: argparse.Namespace) -> int:
+    from . import figures, rerun
+    from .build import build_library, write_from_figures
+
+    if a.rerun and not a.from_figures:
+        raise InputError("--rerun re-runs a sample of committed figures: give --from-figures FILE")
+    if a.from_figures and (a.netlist or a.corner or a.cells):
+        raise InputError("--from-figures takes the netlist, corner and cells from the figures")
     if a.from_figures:
-        fig = read_figures(Path(a.from_figures))
+        fig = figures.read(Path(a.from_figures))
         out = Path(a.out) if a.out else Path(a.from_figures).parent
-        path = write_from_figures(fig, out)
-        print(f"wrote {path} from {a.from_figures} (run {fig['run_id']}), no simulation")
+        if a.rerun:
+            if not Path(a.rerun).is_file():
+                raise InputError(f"--rerun {a.rerun}: no such file")
+            fig, rows, chosen = rerun.rerun(fig, Path(a.rerun), workers=a.workers)
+            _print_rerun(rows, chosen)
+            rerun.check_rows(rows)
+            worst = max((r.move_ps for r in rows if r.move_ps is not None), default=0.0)
+            print(f"  {sum(e is not None and 'listed already' not in why for e, why in chosen)} points re-run, "
+                  f"{len(rows)} figures, the largest move {worst:.4f} ps "
+                  f"(at most {rerun.TOLERANCE_PS:g} ps)")
+        path, decided = write_from_figures(fig, out)
+        _print_decided(decided)
+        how = "with the sample's new values" if a.rerun else "no simulation"
+        print(f"wrote {path} from {a.from_figures} (run {fig['run_id']}), {how}")
         return 0
-    names = a.cells
+    names = a.cells or ["sky130_fd_sc_hd__dfxtp_1"]
+    netlist, corner = a.netlist or "extracted", a.corner or "tt_025C_1v80"
     for n in names:
         cells.get(n)
-    out = Path(a.out) if a.out else Path("lib") / a.netlist
-    path, fig = build_library(a.netlist, names, a.corner, out, workers=a.workers)
+    out = Path(a.out) if a.out else Path("lib") / netlist
+    path, decided, fig = build_library(netlist, names, corner, out, workers=a.workers)
+    _print_decided(decided)
     print(f"wrote {path} (run {fig['run_id']})")
-    for c in fig["cells"]:
-        for t, r in c["delay"]["tables"].items():
-            n1, n2 = len(r["index_1_ns"]), len(r["index_2_pf"])
-            print(f"  {c['cell']} CLK->Q {t}: {n1}x{n2}, worst midpoint {r['worst_midpoint_pct']}% "
-                  f"from bilinear, {len(r['midpoints_over_limit'])} past 2%")
-        for k in c["constraints"]:
-            n1, n2 = len(k["index_1_ns"]), len(k["index_2_ns"])
-            w = k["worst_midpoint_ps"]
-            print(f"  {c['cell']} {k['pin']} {k['timing_type']} {k['table']}: {n1}x{n2}, worst midpoint "
-                  f"{'none' if w is None else f'{w:.3f} ps'} from bilinear, {len(k['midpoints_over_limit'])} "
-                  f"past 1 ps, {k['measured_points']} points in {k['rounds']} rounds")
-        for p, cap in c["capacitance_f"].items():
-            print(f"  {c['cell']} {p}: rise_capacitance_ff = {cap['rise'] * 1e15:.4f}  "
-                  f"fall_capacitance_ff = {cap['fall'] * 1e15:.4f}")
     return 0
+
+
+def _cpu_s() -> float:
+    """CPU seconds of this process and its finished children (the pool's workers and their ngspice)."""
+    import resource
+
+    return sum(u.ru_utime + u.ru_stime for u in (resource.getrusage(resource.RUSAGE_SELF),
+                                                 resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def cmd_check_unseen(a: argparse.Namespace) -> int:
     from .checks import unseen
+    from .records import run_id, write_record
 
+    cpu0 = _cpu_s()
     rows, limits = unseen.run(a.netlist, a.corner, workers=a.workers)
+    cpu_s = _cpu_s() - cpu0
+    solves = sum(r.solves for r in rows)
+    probes, ran = sum(r.probes for r in rows), sum(r.transients_run for r in rows)
     print(f"unseen points, {a.netlist} netlist, {a.corner}: |table - direct| within {limits.abs_ps:g} ps "
           f"(spec/gates.toml [constraints])")
     print(f"{'table':52} {'related_ns':>10} {'constr_ns':>10} {'table_ps':>9} {'direct_ps':>9} {'err_ps':>7}  state")
@@ -266,10 +320,38 @@ def cmd_check_unseen(a: argparse.Namespace) -> int:
         verdict = "pass" if r.error_ps <= limits.abs_ps else "MISS"
         print(f"worst {tid}: {r.error_ps:.3f} ps  {verdict}")
     missed = unseen.misses(rows, limits.abs_ps)
+    inputs = {"netlist": a.netlist, "corner": a.corner, "points": len(rows)}
+    rid = run_id("unseen", inputs)
+    path = Path(a.record) if a.record else Path("build/records") / f"unseen-{a.netlist}.json"
+    write_record(path, "check unseen", rid, inputs, {
+        "state_solves": solves, "probes": probes, "transients_run": ran, "cpu_s": round(cpu_s, 1),
+        "tables": len(worst), "worst_ps": {str(t): round(r.error_ps, 4) for t, r in worst.items()},
+        "missed": len(missed)})
+    print(f"{solves} state solves, {probes} probes ({ran} run, {probes - ran} from the cache) in "
+          f"{cpu_s / 60:.2f} CPU-min; record {path}")
     if missed:
         print(f"FAIL: {len(missed)} table(s) past {limits.abs_ps:g} ps")
         return 1
     print(f"PASS: {len(worst)} tables within {limits.abs_ps:g} ps")
+    return 0
+
+
+def cmd_estimate(a: argparse.Namespace) -> int:
+    from .checks import estimate
+
+    records = [estimate.read_record(Path(p)) for p in a.records]
+    tables, per_solve, cpu_min = estimate.estimate(records)
+    print(f"unseen-point gate on the six central cells of lucidflop/cells.toml, {estimate.points_per_table()} "
+          f"points a table (spec/gates.toml):")
+    print(f"  {'cell':28} {'tables':>6} {'states':>6}")
+    for name in estimate.CENTRAL:
+        ts = [t for t in tables if t.cell == name]
+        print(f"  {name:28} {len(ts):6d} {sum(t.states for t in ts):6d}")
+    solves = sum(t.states for t in tables)
+    measured = ", ".join(f"{r.netlist} {r.state_solves} solves in {r.cpu_s / 60:.2f} CPU-min" for r in records)
+    print(f"  {len(tables)} tables, {solves} state solves for one point of each; at {per_solve:.1f} CPU-s a solve "
+          f"(this run: {measured})")
+    print(f"  estimate: {cpu_min:.1f} CPU-min a netlist at tt, {2 * cpu_min:.1f} for both netlists")
     return 0
 
 
@@ -325,12 +407,14 @@ def parser() -> argparse.ArgumentParser:
         s.add_argument("--record", help="JSON record path (default build/records/RUN.json)")
         s.set_defaults(fn=fn)
     lb = sub.add_parser("lib", help="characterise cells and write Liberty")
-    lb.add_argument("--netlist", default="extracted", choices=list(kit.NETLISTS))
-    lb.add_argument("--corner", default="tt_025C_1v80")
-    lb.add_argument("--cells", nargs="+", default=["sky130_fd_sc_hd__dfxtp_1"])
+    lb.add_argument("--netlist", choices=list(kit.NETLISTS), help="default extracted")
+    lb.add_argument("--corner", help="default tt_025C_1v80")
+    lb.add_argument("--cells", nargs="+", help="default sky130_fd_sc_hd__dfxtp_1")
     lb.add_argument("--out", help="output folder (default lib/NETLIST)")
     lb.add_argument("--workers", type=int, help="pool size (default: $LUCIDFLOP_WORKERS or the cores)")
     lb.add_argument("--from-figures", help="write the Liberty from this figures JSON, no simulation")
+    lb.add_argument("--rerun", help="with --from-figures: solve this sample's points again first "
+                                    "(tests/cases/sample.toml)")
     lb.set_defaults(fn=cmd_lib)
     pd = sub.add_parser("pending", help="print signoff/pending; --check fails on a row that names a gate")
     pd.add_argument("--path", default="signoff/pending")
@@ -349,7 +433,11 @@ def parser() -> argparse.ArgumentParser:
     un.add_argument("--netlist", required=True, choices=list(kit.NETLISTS))
     un.add_argument("--corner", default="tt_025C_1v80")
     un.add_argument("--workers", type=int, help="pool size (default: $LUCIDFLOP_WORKERS or the cores)")
+    un.add_argument("--record", help="JSON record path (default build/records/unseen-NETLIST.json)")
     un.set_defaults(fn=cmd_check_unseen)
+    es = sub.add_parser("estimate", help="CPU of the unseen-point gate for every table of the six central cells")
+    es.add_argument("records", nargs="+", help="records of check unseen (build/records/unseen-*.json)")
+    es.set_defaults(fn=cmd_estimate)
     return p
 
 

@@ -10,12 +10,11 @@ worst |table - direct| is within unseen_abs_ps. Anything that can't be read or r
 
 from __future__ import annotations
 
-import json
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import cells, kit
+from .. import cells, figures, kit
 from ..errors import LucidflopError
 from ..liberty import Table, interp2
 from ..liberty.parse import find_cell_text, floats, read_text
@@ -173,10 +172,11 @@ def run_job(job: Job, run_dir: Path) -> dict:
     kind = p.table.timing_type.split("_")[0]
     edge = p.table.table.split("_")[0]
     warm = {st: (job.table_s, WARM_HALF_S) for st in _state_names(c, p.table.pin, kind, edge)}
+    steps = s.steps
     res = flop.solve_point(ctx, s, cache, p.table.pin, kind, edge, p.related_ns * NS, p.constrained_ns * NS,
                            job.load_f, warm=warm)
     w = res.worst
-    return {"direct_ps": w.value_s / PS, "state": w.state.name,
+    return {"direct_ps": w.value_s / PS, "state": w.state.name, "transients_run": s.steps - steps,
             "states": {r.state.name: {"value_ps": r.value_s / PS, "clk_q_ref_ps": r.clk_q_ref_s / PS,
                                       "probes": r.probes + r.reference_probes} for r in res.results}}
 
@@ -192,6 +192,9 @@ class Row:
     table_ps: float
     direct_ps: float
     state: str
+    solves: int = 1  # states searched at the point
+    probes: int = 0  # their probes, references included
+    transients_run: int = 0  # of those, the ones not found in the cache
 
     @property
     def error_ps(self) -> float:
@@ -219,11 +222,10 @@ def library_paths(netlist_kind: str, corner: str, root: Path) -> tuple[Path, Pat
 def loads_from_figures(path: Path) -> dict[TableId, float]:
     """The Q load (F) each constraint table was measured with, from the figures beside the library."""
     try:
-        fig = json.loads(Path(path).read_text())
-        return {TableId(b["cell"], k["pin"], k["related_pin"], k["timing_type"], k["table"]): k["load_pf"] * PF
-                for b in fig["cells"] for k in b["constraints"]}
-    except (OSError, json.JSONDecodeError, KeyError, TypeError) as exc:
+        fig = figures.read(Path(path))
+    except figures.FiguresError as exc:
         raise UnseenError(f"{path}: no constraint loads ({exc})") from exc
+    return {TableId(*figures.table_id(t)): t["load_pf"] * PF for t in figures.of(fig, "constraint_table")}
 
 
 def run(netlist_kind: str, corner: str = "tt_025C_1v80", root: Path | None = None, points_path: Path = POINTS,
@@ -248,5 +250,7 @@ def run(netlist_kind: str, corner: str = "tt_025C_1v80", root: Path | None = Non
         t_ns = interp2(tables[p.table], p.related_ns, p.constrained_ns)
         jobs.append(Job(netlist_kind, corner, str(root), p, loads[p.table], t_ns * NS))
     results = run_jobs(run_job, jobs, workers=workers, desc=f"unseen {netlist_kind}")
-    rows = [Row(j.point, j.table_s / PS, r["direct_ps"], r["state"]) for j, r in zip(jobs, results)]
+    rows = [Row(j.point, j.table_s / PS, r["direct_ps"], r["state"], len(r["states"]),
+                sum(st["probes"] for st in r["states"].values()), r["transients_run"])
+            for j, r in zip(jobs, results)]
     return rows, limits

@@ -34,6 +34,8 @@ class SearchResult:
                           # float rounding of the midpoints: a few ulp of the offsets, 1e-26 s at 100 ps)
     steps: int            # probes made
     probes: list[Probe] = field(default_factory=list)
+    bracket: tuple[float, float] | None = None  # (fail, passed) when the closing began
+    widened: int = 0      # probes past a warm start's pair before its bracket held
 
 
 class _Prober:
@@ -93,7 +95,14 @@ def _range_text(floor: float, far: float) -> str:
     return f"[{floor * 1e12:.6g} ps, {far * 1e12:.6g} ps]"
 
 
-def _bisect(prober: _Prober, fail: float, passed: float, resolution: float, max_bisect: int) -> SearchResult:
+def _bisect(prober: _Prober, fail: float, passed: float, resolution: float, max_bisect: int,
+            widened: int = 0) -> SearchResult:
+    res = _narrow(prober, fail, passed, resolution, max_bisect)
+    res.bracket, res.widened = (fail, passed), widened
+    return res
+
+
+def _narrow(prober: _Prober, fail: float, passed: float, resolution: float, max_bisect: int) -> SearchResult:
     if prober.margin(fail) is not None or prober.margin(passed) is not None:
         return _close(prober, fail, passed, resolution, max_bisect)
     n = bisection_count(passed - fail, resolution, max_bisect)
@@ -208,7 +217,7 @@ def find_edge(probe, *, far, floor, first_step=16e-12, resolution=0.1e-12, max_b
                 )
             up = min(w + half * 2.0 ** k, far_s)
             if prober(up):
-                return _bisect(prober, fail, up, res, nmax)
+                return _bisect(prober, fail, up, res, nmax, widened=k)
             fail, k = up, k + 1
 
     passed = up
@@ -222,7 +231,7 @@ def find_edge(probe, *, far, floor, first_step=16e-12, resolution=0.1e-12, max_b
         passed = down
         down = max(w - half * 2.0 ** k, floor_s)
         k += 1
-    return _bisect(prober, down, passed, res, nmax)
+    return _bisect(prober, down, passed, res, nmax, widened=k - 1)
 
 
 def warm_start(neighbours, x, min_half=8e-12) -> tuple[float, float]:

@@ -206,10 +206,17 @@ class ConstraintResult:
     reference_probes: int
     rows: list[Row] = field(default_factory=list)
     fail_offset_s: float | None = None
+    bracket_s: tuple[float, float] | None = None  # (fail, passed) when the closing began
+    widened: int = 0  # probes past the warm start's pair before its bracket held
 
     @property
     def clk_q_ref_s(self) -> float:
         return self.reference.clk_q_s
+
+    @property
+    def unsettled(self) -> int:
+        """Search probes that ended with Q between the 10% bands."""
+        return sum(1 for r in self.rows if r.outcome == "unsettled" and r.passed is not None)
 
 
 def judge(ctx: Context, session, cache, spec: ProbeSpec, ref: Reference, offset_s: float,
@@ -252,7 +259,7 @@ def search(ctx: Context, session, cache, spec: ProbeSpec, *, warm: tuple[float, 
     at = [r for r in rows if r.offset_s == res.value and r.passed]
     return ConstraintResult(spec.state, spec.state.criterion, res.value, ref,
                             at[-1].clk_q_s if at and spec.q_moves else None, len(rows), len(ref_rows),
-                            ref_rows + rows, res.fail_offset)
+                            ref_rows + rows, res.fail_offset, res.bracket, res.widened)
 
 
 @dataclass

@@ -49,11 +49,19 @@ class TableKey:
 
 
 def _state_record(r: flop.ConstraintResult | None, st: states.State, at_most_s: float | None,
-                  probes: int) -> dict:
+                  probes: int, warm: tuple[float, float] | None, search_from=None) -> dict:
+    """warm is the neighbours' prediction given to the point, search_from the (centre, half-width) the
+    search began from, None for a cold search. Both are kept in seconds exactly as taken."""
     rec = {"state": st.name, "criterion": st.criterion, "probes": probes}
+    if warm is not None:
+        rec["warm_s"] = [warm[0], warm[1]]
     if r is not None:
+        rec["search_start_s"] = None if search_from is None else [search_from[0], search_from[1]]
         rec["value_ps"] = r.value_s / PS
         rec["fail_ps"] = r.fail_offset_s / PS
+        rec["bracket_ps"] = [r.bracket_s[0] / PS, r.bracket_s[1] / PS]
+        rec["widened"] = r.widened
+        rec["unsettled"] = r.unsettled
     else:
         rec["at_most_ps"] = at_most_s / PS  # one probe passed there
     return rec
@@ -63,34 +71,40 @@ OTHER_HALF_S = 2e-12  # a state that fails at the larger value so far: its brack
 
 
 def solve_point(ctx: Context, session, cache, key: TableKey, related_s: float, constrained_s: float,
-                load_f: float, refs: dict[str, flop.Reference], warm: dict[str, tuple[float, float]]) -> dict:
+                load_f: float, refs: dict[str, flop.Reference], warm: dict[str, tuple[float, float]],
+                full: bool = False, starts: dict[str, tuple[float, float]] | None = None) -> dict:
     """Every state of one point; refs maps each state's name to its reference, warm a state's name to
     its (centre, half-width). States whose Q toggles go first (their searches close by false position);
-    a later state is probed once at the larger value so far and searched only where it fails there."""
+    a later state is probed once at the larger value so far and searched only where it fails there.
+    With full, every state is searched from its own warm start, so that each has its own value.
+
+    starts: recorded search starts of a point solved again. A state searched above the larger value
+    begins there, not from today's larger value, so that the same probes are repeated."""
     sts = sorted(states.constraint_states(ctx.cell, key.pin, key.kind, key.edge), key=lambda st: not st.q_moves)
     best: flop.ConstraintResult | None = None
     records = []
     for st in sts:
         spec = flop.ProbeSpec(st, related_s, constrained_s, load_f)
         ref = refs[st.name]
-        if best is not None:
+        w = warm.get(st.name)
+        if best is not None and not full:
             row = flop.judge(ctx, session, cache, spec, ref, best.value_s)
             if row.passed:
-                records.append({**_state_record(None, st, best.value_s, 1), "start": "one probe at the larger value"})
+                records.append({**_state_record(None, st, best.value_s, 1, w), "start": "one probe at the larger value"})
                 continue
             # fails at the larger value so far: its own edge lies above it (that probe is cached)
-            w = warm.get(st.name)
             half = max(OTHER_HALF_S, (w[0] - best.value_s) if w else 0.0)
-            res = flop.search(ctx, session, cache, spec, warm=(best.value_s + half, half), ref=ref)
-            records.append({**_state_record(res, st, None, res.probes), "start": "above the larger value"})
+            above = (starts or {}).get(st.name) or (best.value_s + half, half)
+            res = flop.search(ctx, session, cache, spec, warm=above, ref=ref)
+            records.append({**_state_record(res, st, None, res.probes, w, above), "start": "above the larger value"})
         else:
-            res = flop.search(ctx, session, cache, spec, warm=warm.get(st.name), ref=ref)
-            records.append(_state_record(res, st, None, res.probes))
+            res = flop.search(ctx, session, cache, spec, warm=w, ref=ref)
+            records.append(_state_record(res, st, None, res.probes, w, w))
         if best is None or res.value_s > best.value_s:
             best = res
     return {
         "related_ns": related_s / NS, "constrained_ns": constrained_s / NS,
-        "value_ps": best.value_s / PS, "state": best.state.name,
+        "value_ps": best.value_s / PS, "state": best.state.name, "all_states_searched": full,
         "states": sorted(records, key=lambda r: r["state"]),
     }
 
@@ -120,19 +134,28 @@ def predict(at: float, line: dict[float, float]) -> tuple[float, float] | None:
     return warm_start([(p, line[p]) for p in near], at)
 
 
-def solve_column(ctx: Context, session, cache, key: TableKey, related_s: float, constrained_s: list[float],
-                 load_f: float, ref_constrained_s: float, known: list[dict], rows: list[dict]) -> dict:
-    """The points of one column (one related slew), in increasing constrained slew. known: records of
-    this column solved before; rows: records of the neighbouring columns (warm starts only)."""
-    sts = states.constraint_states(ctx.cell, key.pin, key.kind, key.edge)
+def column_references(ctx: Context, session, cache, key: TableKey, related_s: float, ref_constrained_s: float,
+                      load_f: float) -> tuple[dict[str, flop.Reference], dict[str, dict]]:
+    """Each state's reference for one column, and its record."""
     refs, ref_records = {}, {}
-    for st in sts:
+    for st in states.constraint_states(ctx.cell, key.pin, key.kind, key.edge):
         ref_rows: list[flop.Row] = []
         ref = flop.reference(ctx, session, cache, flop.ProbeSpec(st, related_s, ref_constrained_s, load_f),
                              ref_rows)
         refs[st.name] = ref
         ref_records[st.name] = {"clk_q_ref_ps": ref.clk_q_s / PS, "offset_ps": ref.offset_s / PS,
                                 "window_ps": ref.window_s / PS, "probes": len(ref_rows)}
+    return refs, ref_records
+
+
+def solve_column(ctx: Context, session, cache, key: TableKey, related_s: float, constrained_s: list[float],
+                 load_f: float, ref_constrained_s: float, known: list[dict], rows: list[dict],
+                 full: tuple[float, ...] = ()) -> dict:
+    """The points of one column (one related slew), in increasing constrained slew. known: records of
+    this column solved before; rows: records of the neighbouring columns (warm starts only); full: the
+    constrained slews at which every state is searched in full."""
+    sts = states.constraint_states(ctx.cell, key.pin, key.kind, key.edge)
+    refs, ref_records = column_references(ctx, session, cache, key, related_s, ref_constrained_s, load_f)
     x_ns = related_s / NS
     column = [(r["constrained_ns"], r) for r in known]
     out = []
@@ -151,7 +174,7 @@ def solve_column(ctx: Context, session, cache, key: TableKey, related_s: float, 
                 start[st.name] = "cold" if w is None else "extrapolated"
             if w is not None:
                 warm[st.name] = w
-        rec = solve_point(ctx, session, cache, key, related_s, y, load_f, refs, warm)
+        rec = solve_point(ctx, session, cache, key, related_s, y, load_f, refs, warm, full=y in full)
         for srec in rec["states"]:  # how each search started
             srec.setdefault("start", start[srec["state"]])
         column.append((y_ns, rec))

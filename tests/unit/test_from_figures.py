@@ -1,16 +1,27 @@
 """`lucidflop lib --from-figures`: the committed Liberty again from the figures beside it, byte for byte
-and with no simulation (design review T4)."""
+and with no simulation, each grid decided again by today's rules (design review T4 and T9)."""
 
+import copy
 import json
 from pathlib import Path
 
 import pytest
 
-from lucidflop import build
+from lucidflop import build, figures
 from lucidflop.cli import main
+from lucidflop.liberty.parse import find_cell_text, floats, read_text
+from lucidflop.sweep import table
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBS = sorted((ROOT / "lib").glob("*/*.lib"))
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def _no_simulation(monkeypatch):
+    def no_simulation(*a, **k):
+        raise AssertionError("a simulation was started")
+    monkeypatch.setattr(build, "run_jobs", no_simulation)
+    monkeypatch.setattr(build, "measure_library", no_simulation)
 
 
 def test_every_committed_library_has_its_figures():
@@ -21,13 +32,19 @@ def test_every_committed_library_has_its_figures():
 
 @pytest.mark.parametrize("lib", LIBS, ids=[p.parent.name for p in LIBS])
 def test_the_figures_write_the_committed_library_byte_for_byte(lib, tmp_path, monkeypatch):
-    def no_simulation(*a, **k):
-        raise AssertionError("a simulation was started")
-    monkeypatch.setattr(build, "run_jobs", no_simulation)
-    monkeypatch.setattr(build, "measure_library", no_simulation)
+    _no_simulation(monkeypatch)
     assert main(["lib", "--from-figures", str(lib.with_suffix(".json")), "--out", str(tmp_path)]) == 0
     assert (tmp_path / lib.name).read_bytes() == lib.read_bytes()
     assert (tmp_path / lib.with_suffix(".json").name).read_bytes() == lib.with_suffix(".json").read_bytes()
+
+
+@pytest.mark.parametrize("lib", LIBS, ids=[p.parent.name for p in LIBS])
+def test_figures_hold_one_record_a_line(lib):
+    lines = lib.with_suffix(".json").read_text().splitlines()
+    fig = figures.read(lib.with_suffix(".json"))
+    assert len(lines) == len(fig["records"]) + 2  # the header line and the closing line
+    for line, rec in zip(lines[1:-1], fig["records"]):
+        assert json.loads(line.rstrip(",")) == rec
 
 
 def test_figures_missing_garbled_or_of_another_format_fail(tmp_path, capsys):
@@ -36,8 +53,43 @@ def test_figures_missing_garbled_or_of_another_format_fail(tmp_path, capsys):
     bad.write_text("{ not json")
     assert main(["lib", "--from-figures", str(bad), "--out", str(tmp_path)]) == 1
     fig = json.loads(LIBS[0].with_suffix(".json").read_text())
-    for change in ({"format": 0}, {"cells": [{"cell": "sky130_fd_sc_hd__dfxtp_1"}]}):
+    for change in ({"format": 1}, {"records": []}, {"records": [{"record": "cell", "cell": CELL}]},
+                   {"records": [{"record": "table_of_nokit"}]}):
         bad.write_text(json.dumps({**fig, **change}))
         assert main(["lib", "--from-figures", str(bad), "--out", str(tmp_path / "out")]) == 1
-    assert not list((tmp_path / "out").glob("*.lib")) if (tmp_path / "out").exists() else True
+    assert not (tmp_path / "out").exists()
     assert "figures" in capsys.readouterr().err
+
+
+def _tables(path: Path) -> dict:
+    """(pin, timing_type, table) -> index_1 of each timing table of the cell."""
+    g = find_cell_text(read_text(path), CELL, str(path))
+    out = {}
+    for pin in g.subgroups("pin"):
+        for t in pin.subgroups("timing"):
+            for tab in t.groups:
+                out[(pin.args[0], t.simple("timing_type"), tab.kind)] = floats(tab.complex("index_1"), "", "index_1")
+    return out
+
+
+def test_a_refinement_rule_changed_in_a_copy_changes_the_written_grid(tmp_path, monkeypatch):
+    _no_simulation(monkeypatch)
+    fig = figures.read(LIBS[0].with_suffix(".json"))
+    monkeypatch.setattr(table, "LIMIT_PS", 1000.0)  # the 1 ps limit taken in ns
+    path, _ = build.write_from_figures(fig, tmp_path)
+    wrong, right = _tables(path), _tables(LIBS[0])
+    constraint = [k for k in right if k[1] in ("setup_rising", "hold_rising")]
+    assert constraint and all(len(wrong[k]) == 3 < len(right[k]) for k in constraint)
+    assert path.read_bytes() != LIBS[0].read_bytes()
+
+
+@pytest.mark.parametrize("kind, at", [("constraint", (0.255, 0.5)), ("delay", (0.0230506, 0.00131045))])
+def test_a_measured_point_missing_from_the_figures_fails(tmp_path, kind, at):
+    fig = copy.deepcopy(figures.read(LIBS[0].with_suffix(".json")))
+    second = "constrained_ns" if kind == "constraint" else "load_pf"
+    gone = [r for r in fig["records"] if r["record"] == kind and (r["related_ns"], r[second]) == at][0]
+    fig["records"].remove(gone)
+    message = "today's refinement rule asks for the point" if kind == "constraint" else "not the dense grid"
+    with pytest.raises(build.BuildError, match=message):
+        build.write_from_figures(fig, tmp_path)
+    assert not list(tmp_path.iterdir())

@@ -312,3 +312,32 @@ def test_warm_between_interpolates_from_either_side_and_bounds_the_half_width():
         warm_between((1.0, 10e-12), (0.0, 50e-12), 0.5)
     with pytest.raises(MeasureError, match="finite"):
         warm_between((0.0, float("nan")), (1.0, 50e-12), 0.5)
+
+
+# --- the bracket and its widening, recorded for the re-run sample -----------------------------------
+
+def test_a_warm_bracket_that_holds_is_recorded_unwidened():
+    edge = 30 * PS
+    res = find_edge(edge_probe(edge), far=400 * PS, floor=-400 * PS, warm=edge + 1 * PS, warm_half=8 * PS)
+    assert res.widened == 0
+    assert res.bracket == pytest.approx((edge - 7 * PS, edge + 9 * PS))
+
+
+@pytest.mark.parametrize("side, widened, bracket_ps", [
+    ("above", 3, (62.0, 94.0)),   # warm 30 +- 8: 38 fails, then 46, 62 fail and 94 passes
+    ("below", 3, (-34.0, -2.0)),  # warm 30 +- 8: 38 and 22 pass, then 14, -2 pass and -34 fails
+])
+def test_a_warm_bracket_that_widens_counts_its_extra_probes(side, widened, bracket_ps):
+    edge = (80 if side == "above" else -20) * PS
+    res = find_edge(edge_probe(edge), far=400 * PS, floor=-400 * PS, warm=30 * PS, warm_half=8 * PS)
+    check_result(res, edge)
+    assert res.widened == widened
+    assert res.bracket == pytest.approx(tuple(b * PS for b in bracket_ps))
+
+
+def test_a_cold_search_records_its_bracket_and_no_widening():
+    edge = 64.8 * PS
+    res = find_edge(edge_probe(edge), far=400 * PS, floor=-400 * PS)
+    assert res.widened == 0
+    fail, passed = res.bracket
+    assert fail < edge <= passed and passed - fail > 10 * PS

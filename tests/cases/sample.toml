@@ -1,0 +1,133 @@
+# Committed figures that CI solves again: lucidflop lib --from-figures FILE --rerun
+
+# extracted netlist
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+related_ns = 1.5
+load_pf = 0.162058
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+# rare branches, picked from the figures
+[[rare]]
+netlist = "extracted"
+rule = "widest_widened_bracket"
+
+[[rare]]
+netlist = "extracted"
+rule = "first_unsettled_probe"
+
+# plain netlist
+[[delay]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+related_ns = 1.5
+load_pf = 0.162058
+
+[[constraint]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+# rare branches, picked from the figures
+[[rare]]
+netlist = "plain"
+rule = "widest_widened_bracket"
+
+[[rare]]
+netlist = "plain"
+rule = "first_unsettled_probe"

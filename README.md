@@ -12,7 +12,9 @@ two netlists, the kit's plain SPICE and the Magic extraction that `signoff extra
 every state of the cell's next_state. `lucidflop setup` (both rules) and `lucidflop hold` solve single
 points. `lucidflop check unseen` holds each constraint table against direct searches at fixed points off
 its grid. `lucidflop check mapping` has Yosys map a small design of ours with each written library.
-Everything not built yet stands in `signoff/pending` with its reason.
+CI does not rebuild the libraries: `lucidflop lib --from-figures --rerun` solves a fixed sample of
+their committed figures again and writes each Liberty afresh from the figures. Everything not built
+yet stands in `signoff/pending` with its reason.
 
 ## Set up a fresh machine
 
@@ -50,8 +52,10 @@ equal copies (`signoff lock` compares them).
     lucidflop hold  sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise [same options as setup]
     lucidflop lib --netlist extracted|plain --cells sky130_fd_sc_hd__dfxtp_1 [--out DIR] [--workers N]
     lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json [--out DIR]
+    lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json --rerun tests/cases/sample.toml --out DIR
     lucidflop check unseen --netlist plain|extracted [--workers N]
     lucidflop check mapping --lib LIB [--design tests/cases/mapping/shift4.v --top shift4]
+    lucidflop estimate build/records/unseen-plain.json build/records/unseen-extracted.json
     lucidflop pending [--check]
     lucidflop cells
 
@@ -65,10 +69,30 @@ state whose Q toggles. Both write a JSON record to build/records/ with every pro
 to extracted (run `make extract` first). Bad input (an unknown cell, an arc the cell lacks, a slew or
 load off the grid, a missing `$PDK_ROOT`) gives one line and exit code 2; a failed run exit code 1.
 
-`lib` writes the Liberty and, beside it, a JSON file of every figure it is written from (tables as
-written, the dense delay grid, every constraint point with each state's value and probe count, the
-references of each column). `lib --from-figures FILE` writes the same Liberty from that file with no
-simulation (byte-equal, tested on the committed files).
+`lib` writes the Liberty and, beside it, a JSON file of every figure it is written from, one record a
+line so that a rebuild's diff names the points that moved: each point of the dense delay grid, each
+pin capacitance, each column's references, and every constraint point measured by the refinement,
+kept in the grid or not, with each state's value, probe count and the start of its search (the
+neighbours' warm start, the bracket it closed from, how many probes it widened by). `lib --from-figures
+FILE` decides every grid again from those records with today's rules and writes the Liberty with no
+simulation (byte-equal on the committed files); a rule that asks for a point the figures lack fails
+and names it.
+
+`lib --from-figures FILE --rerun tests/cases/sample.toml` first solves a fixed sample of the figures
+again with today's code: on the extracted netlist the first and the last point of every cell's delay
+grid and the shipped centre point (0.5 ns, 0.5 ns) of every constraint table, on the plain netlist the
+same for dfxtp_1, and, by the sample's `[[rare]]` rules, the record with the widest bracket that had
+to widen and the first record whose search met an unsettled probe. A delay point is measured as it was
+built; a constraint point measures its column's references again and starts each state's search from
+its recorded warm start, so unchanged code repeats the very same probes. Every state's value, each
+reference and each delay figure must lie within 0.1 ps of its committed value, or the command fails
+naming the point and state and writes nothing; it also fails when the kit, ngspice or a netlist is
+not the one the figures were measured with. The new values are put in place and the Liberty is written
+afresh, which signoff's `[[rebuilt]]` compares with the committed one.
+
+`estimate` reads the records that `check unseen` writes (build/records/unseen-NETLIST.json: state
+solves and CPU seconds) and prints the CPU of the unseen-point gate for every constraint table of the
+six central cells in lucidflop/cells.toml at this run's CPU a state solve (design review T6).
 
 `check unseen` reads the committed library's constraint tables and the fixed points of
 `tests/cases/unseen/points.toml` (two a table, off the grid in both axes, one inside the last interval of
@@ -85,6 +109,11 @@ non-zero or prints a warning or an error, or when an internal cell such as `$_DF
 prints the count of each library cell, the area that `stat` reports, and the library cell of each register.
 
 ## Method in brief
+
+A whole library is a build (`make lib`), committed with the figures it was written from. CI does not
+repeat it: it solves a fixed sample of those figures again and writes every model afresh from them
+(`lib --from-figures --rerun`). A change to measurement code that moves a committed figure therefore
+comes with `make lib` in the same commit, and its note says what moved and by how much.
 
 - Thresholds, slew derate, units and index points from the shipped `tt_025C_1v80` header; driver a
   straight ramp whose 20-80% time is the index slew; delays from CLK 50% to Q's last 50% crossing.
@@ -125,22 +154,27 @@ prints the count of each library cell, the area that `stat` reports, and the lib
   still misses when an axis is full is listed in the library's comment header and its figures. At each
   point the state whose Q toggles is searched first, and each other state is probed once at that value:
   if it passes there its own constraint is no larger and the point is settled, else it is searched
-  too from there up. A state's `clk_q_ref` is measured once a column (related slew), at the smallest
-  constrained slew. Warm starts interpolate between the nearest solved points on either side in the
+  too from there up. At the shipped index points every state is searched in full, so that the figures
+  hold each state's own value where the CI sample solves them again. A state's `clk_q_ref` is measured
+  once a column (related slew), at the smallest constrained slew. Warm starts interpolate between the nearest solved points on either side in the
   column (half-width the larger of 2 ps and a tenth of their difference), else in the row, else
   extrapolate as above.
-- The committed tables (runs lib-bed72b7b5898 plain and lib-423192c37a8c extracted, 4 workers each,
-  the two builds side by side on the 8-core machine): every table reached 9x9 (105 points measured a
+- The committed tables (runs lib-473183902b0c plain and lib-92c52bfdbac9 extracted, which read every
+  step from the cache filled by builds lib-58ea4e09c3e1 and lib-2aa38c588a94 of the same measurement
+  code, 4 workers each, the two builds side by side on the 8-core machine): every table reached 9x9 (105 points measured a
   table); the worst measured midpoint is 1.43 to 1.58 ps on the plain netlist and 1.58 to 2.25 ps on
   the extracted one, with 5 to 16 midpoints a table still past 1 ps where both axes were full (each
-  listed in the library's comment header and figures). A point took 8.5 to 9.8 transients on average
-  over all its states (7.3 to 8.6 where the search started from an interpolation), its column's
-  references apart; the cold first point of a column took up to 23. `lucidflop check unseen` on them:
-  worst |table - direct| 0.12, 0.87, 0.18 and 0.66 ps (plain; setup rise, setup fall, hold rise, hold
-  fall) and 0.95, 0.25, 0.20 and 0.25 ps (extracted), against 3 ps. Build CPU: 37 CPU-min plain and
-  40 CPU-min extracted, delays and capacitances included. Signoff 1.6c records the constraint tables
-  at 26.93% (plain) and 11.37% (extracted) from the kit's at the median, a goal with no bound; the
-  kit's constraint definitions differ from ours.
+  listed in the library's comment header). A point took 10.0 (extracted) and 10.6 (plain)
+  transients on average over all its states, its column's references apart: 7.4 and 7.9 where the
+  search started from an interpolation, 29.6 and 30.1 at the 36 shipped points where every state is
+  searched in full (17 to 47). Build CPU: 47.5 CPU-min plain and 53.3 CPU-min extracted, delays and
+  capacitances included, against 37 and 40 before the shipped points were searched in every state
+  (runs lib-bed72b7b5898, lib-423192c37a8c). That change moved four plain points by at most
+  0.028 ps and no extracted one. `lucidflop check unseen` on them: worst |table - direct| 0.12, 0.87,
+  0.18 and 0.66 ps (plain; setup rise, setup fall, hold rise, hold fall) and 0.95, 0.25, 0.20 and
+  0.25 ps (extracted), against 3 ps. Signoff 1.6c records the constraint tables at 26.93% (plain) and
+  11.37% (extracted) from the kit's at the median, a goal with no bound; the kit's constraint
+  definitions differ from ours.
 - References: `clk_q_ref` where two far offsets agree to 0.1 ps. A state whose Q stays takes the clk-Q
   of the failing capture below the floor. A probe's window then reaches at least twice that reference
   past the later edge, so a probe whose Q is still between the 10% bands there counts as failing. In a
@@ -216,5 +250,5 @@ references are shared by the column, and most searches start from an interpolati
 transients a point on average over all its states in runs lib-bed72b7b5898 and lib-423192c37a8c). The
 misses stand in `signoff/pending` as `lucidflop:budget:` rows.
 
-doc/design_review.rst holds the design review's findings (R1-R11, the second reading's S1-S6, T1-T5 and
+doc/design_review.rst holds the design review's findings (R1-R11, the second reading's S1-S6, T1-T10 and
 the faults found while building), each with its severity, fix and the test or run that covers it.
