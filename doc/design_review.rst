@@ -100,14 +100,15 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - Rebuilding every table, the unseen gate, MC, both solvers and signoff from an empty cache would
        take 108-163 minutes on 2 cores.
      - medium: CI past its 60 minutes
-     - CI checks committed models against fresh runs and rebuilds one fixed sample; a CPU-minute budget
-       per stage.
+     - CI checks committed models against fresh runs and solves one fixed sample of the committed
+       figures again (``lib --from-figures --rerun``) instead of rebuilding; a CPU-minute budget per
+       stage.
      - ``.ci/run`` prints each stage's CPU and wall time and their total; the CI run of each landing.
-       With dfxtp_1's constraint tables on both netlists (issue 8) a clean clone took 55.7 min and
-       104.5 CPU-min on 2 workers pinned to two cores (commit ba558d4), the rebuild 49.0 min and
-       95.5 CPU-min of it
-     - built; the issue's budget of under 100 CPU-min is not met and stands as
-       ``lucidflop:budget:ci_cpu``
+       With dfxtp_1's constraint tables rebuilt on both netlists (issue 8) a clean clone took 55.7 min
+       and 104.5 CPU-min on 2 workers pinned to two cores (commit ba558d4), the rebuild 95.5 CPU-min of
+       it; with the sample re-run (issue 15, commit 584c72f) 8.5 min and 12.2 CPU-min, the re-run
+       3.2 CPU-min
+     - built (issue 15)
    * - R9
      - ngspice keeps about 2 MB of vectors a step, so a 150-sample MC worker would reach 11 GB.
      - high: workers run out of memory

@@ -24,13 +24,16 @@ The machine needs `$PDK_ROOT` (holding `sky130A`), Python 3.11 or newer, ngspice
     make test    # the tests: venv, then pytest (unit tests and the ngspice tests of tests/ngspice)
 
 `make check` runs the project's gates on the committed libraries (`check unseen` on both netlists, `check
-mapping` on each Liberty file). CI runs `bash .ci/run`: install, `make test`, extract, rebuild the fixed sample (dfxtp_1 on both
-netlists, constraint tables included), both signoff runs, `lucidflop check unseen` on both netlists, the
-Yosys mapping check on every Liberty file under lib/, `signoff/pending`, with each stage's CPU time and
-their total. On a clean clone with 2 workers pinned to two cores by `taskset` (commit ba558d4) it took
-55.7 min and 104.5 CPU-min, 49.0 min and 95.5 CPU-min of them the rebuild; unpinned on the 8-core
-machine (commit b0659a2) 53.4 min and 100.8 CPU-min. Within the specification's 60 minutes, over the
-budget of under 100 CPU-min (`lucidflop:budget:ci_cpu` in `signoff/pending`).
+mapping` on each Liberty file). CI runs `bash .ci/run`: install, `make test`, extract, `make rebuild` (the
+fixed sample of tests/cases/sample.toml solved again on both netlists and each Liberty written afresh
+into build/lib), both signoff runs, `lucidflop check unseen` on both netlists, the Yosys mapping check
+on every Liberty file under lib/, `signoff/pending`, with each stage's CPU time and their total, and
+last the `lucidflop estimate` of the unseen-point gate for the six central cells. On a clean clone with
+2 workers pinned to two cores by `taskset` (commit 584c72f) it took 8.5 min and 12.2 CPU-min: tests
+3.2, the sample re-run 3.2 (1.8 min wall), signoff 0.4, the unseen-point gate 2.4 and 2.6 CPU-min.
+The whole rebuild it replaces took 95.5 CPU-min and 49.0 min of a 55.7 min run (commit ba558d4). At
+that run's 9.4 CPU-s a state solve, the unseen-point gate on every table of the six central cells
+would take 29.5 CPU-min a netlist.
 
 ## Sign-off
 
