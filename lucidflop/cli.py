@@ -220,17 +220,20 @@ def cmd_hold(a: argparse.Namespace) -> int:
 # -------------------------------------------------------------------------------------------- lib
 
 def _print_decided(decided) -> None:
+    from .build import DELAY_LIMIT_PCT
+    from .sweep.table import LIMIT_PS
+
     for d in decided:
         name = d.cell["cell"]
         for t, ch in d.delays.items():
             worst = round(ch.worst.pct, 3) if ch.worst else None
             print(f"  {name} CLK->Q {t}: {len(ch.table.index_1)}x{len(ch.table.index_2)}, worst midpoint "
-                  f"{worst}% from bilinear, {len(ch.misses)} past 2%")
+                  f"{worst}% from bilinear, {len(ch.misses)} past {DELAY_LIMIT_PCT:g}%")
         for tab, k in d.constraints:
             w = k.worst_midpoint_ps
             print(f"  {name} {tab['pin']} {tab['timing_type']} {tab['table']}: {len(k.index_1)}x{len(k.index_2)}, "
                   f"worst midpoint {'none' if w is None else f'{w:.3f} ps'} from bilinear, {len(k.misses)} past "
-                  f"1 ps, {k.measured} points in {k.rounds} rounds")
+                  f"{LIMIT_PS:g} ps, {k.measured} points in {k.rounds} rounds")
         for tid, n in d.unused.items():
             print(f"  {' '.join(tid)}: {n} measured points that today's refinement rule did not ask for")
         for p, cap in d.capacitance.items():
@@ -271,10 +274,9 @@ def cmd_lib(a: argparse.Namespace) -> int:
             fig, rows, chosen = rerun.rerun(fig, Path(a.rerun), workers=a.workers)
             _print_rerun(rows, chosen)
             rerun.check_rows(rows)
-            worst = max((r.move_ps for r in rows if r.move_ps is not None), default=0.0)
-            print(f"  {sum(e is not None and 'listed already' not in why for e, why in chosen)} points re-run, "
-                  f"{len(rows)} figures, the largest move {worst:.4f} ps "
-                  f"(at most {rerun.TOLERANCE_PS:g} ps)")
+            note = figures.of(fig, "rerun")[-1]
+            print(f"  {note['points']} points re-run, {len(rows)} figures, the largest move "
+                  f"{note['worst_move_ps']:.4f} ps (at most {rerun.TOLERANCE_PS:g} ps)")
         path, decided = write_from_figures(fig, out)
         _print_decided(decided)
         how = "with the sample's new values" if a.rerun else "no simulation"
