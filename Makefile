@@ -6,7 +6,7 @@ LF := $(VENV)/bin/lucidflop
 CELLS := sky130_fd_sc_hd__dfxtp_1
 SAMPLE := tests/cases/sample.toml
 
-.PHONY: venv extract lib rebuild test check signoff ci bench bench-tmax bench-quiet
+.PHONY: venv extract lib rebuild test check signoff ci bench bench-snapshot bench-tmax bench-quiet
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -32,9 +32,14 @@ rebuild: venv extract
 test: venv
 	$(PY) -m pytest -q tests
 
-# benchmarks, not tests: a constraint point's cost, and the runs that chose the probes' tmax and quiet time
-bench: venv
+# benchmarks, not tests: a constraint point's cost, both probe starts, and the runs that chose tmax and quiet time
+bench: venv extract
 	$(PY) -m lucidflop.bench point
+	$(PY) -m lucidflop.bench snapshot
+
+# both probe starts, snapshot and whole history, on every dfxtp_1 table of both netlists
+bench-snapshot: venv extract
+	$(PY) -m lucidflop.bench snapshot
 
 bench-tmax: venv
 	$(PY) -m lucidflop.bench tmax
@@ -42,10 +47,11 @@ bench-tmax: venv
 bench-quiet: venv extract
 	$(PY) -m lucidflop.bench quiet
 
-# the project's gates on the committed libraries: constraint tables at unseen points, Yosys mapping
-check: venv
+# the project's gates: constraint tables at unseen points, the probe start, Yosys mapping
+check: venv extract
 	$(LF) check unseen --netlist plain
 	$(LF) check unseen --netlist extracted
+	$(LF) check start
 	for f in lib/*/*.lib; do $(LF) check mapping --lib $$f || exit 1; done
 
 signoff:

@@ -4,8 +4,8 @@ Design review
 The plan of lucidflop went through one design review (findings R1 to R11), a second reading of the plan
 (S1 to S6), a review of the changed plan (T1 to T5) and a review of the CI sample and the snapshot
 probe start (T6 to T10). Building the first cell found three more faults
-(F1 to F3), the run of case S2 found a fourth (F4), the benchmarks of issue 7 four more (F5 to F8), and
-the first constraint tables one more (F9).
+(F1 to F3), the run of case S2 found a fourth (F4), the benchmarks of issue 7 four more (F5 to F8),
+the first constraint tables one more (F9), and the snapshot probe start one more (F10).
 Each row below gives the failing case, how much it matters, what was done, and the test or run that
 covers it. A row whose part is not built yet names the issue or build step that brings it, and the part
 stands in ``signoff/pending`` until then.
@@ -253,15 +253,27 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - ``tests/unit/test_estimate.py::test_the_six_central_cells_give_38_tables_and_94_state_solves_a_point``,
        ``tests/unit/test_estimate.py::test_the_estimate_takes_the_measured_cpu_of_a_state_solve``;
        the ``lucidflop estimate`` line of ``.ci/run``'s summary
-     - built (issue 15); the cheaper snapshot probe comes with issue 16
+     - built (issues 15 and 16). From a snapshot a state solve took 2.0 (plain) and 3.0 (extracted)
+       CPU-s at 10 ps slews and 22.7 and 28.9 CPU-s at 1.5 ns, against 8.0 to 8.9 and 33.6 to 38.7
+       after the whole history (run start-2fe1c64f6aec); the plan's 3 CPU-s holds at 10 ps only, and
+       CI's estimate prints what the tables' mix of slews costs
    * - T7
      - The unseen-point gate starts its direct runs from the same snapshot as the tables, so a fault in
        the probe start cancels there; an MC sample that keeps the nominal history keeps nominal charge.
      - medium: a start fault of 0.5 to 2.0 ps passes every gate
-     - Fixed pairs solved both ways (snapshot and history) at (0.01, 0.01) and (1.5, 1.5) ns, 0.2 ps;
-       each MC sample runs its own history.
-     - none yet
-     - not built yet (issue 16, the snapshot probe start; the MC part with build step 7)
+     - ``lucidflop check start`` solves fixed pairs both ways, from the snapshot and after the whole
+       history, at (0.01, 0.01) and (1.5, 1.5) ns, one state of dfxtp_1 a netlist, and fails past
+       0.2 ps; CI runs it. A history probe is the snapshot probe with the history run before it, so the
+       pair differs by the start alone. Each MC sample's own history comes with build step 7.
+     - ``tests/unit/test_start_check.py::test_a_diff_above_the_limit_fails``,
+       ``tests/unit/test_start_check.py::test_a_diff_below_the_limit_passes``,
+       ``tests/unit/test_snapshot.py::test_missing_node_is_named_on_one_line``,
+       ``tests/unit/test_snapshot.py::test_extra_node_is_named_on_one_line``,
+       ``tests/unit/test_waves.py::test_a_history_probe_is_the_snapshot_probe_after_the_history``,
+       ``tests/ngspice/test_snapshot_plain.py::test_idle_setters_leave_the_delays_alone``;
+       the probe start stage of ``.ci/run`` (run start-2fe1c64f6aec, 8-core machine: the four pairs of
+       setup rise with Q starting high within 0.001 ps)
+     - built (issue 16); the MC part not built yet (build step 7)
    * - T8
      - A rare branch of the search (a warm bracket that had to widen, an unsettled probe) meets few
        committed records, so a change that breaks it leaves a fixed sample unchanged and fails the next
@@ -372,11 +384,12 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        tested edge 4 ns after the first one, and hold rise with Q starting high -4.7 ps against -31.5 ps (run
        bench-quiet-5f27904de1cb, 10 ps slews).
      - high: wrong setup and hold in the Q-still states
-     - The tested clock edge comes at least 2 ns after the first one (every extracted state within
-       0.07 ps of 4 ns); the plain netlist's setup fall and hold fall with Q low still moved 0.31 and
-       0.25 ps between 2 and 4 ns, left as measured.
+     - The state is taken 2 ns after the first clock edge (every extracted state within 0.07 ps of
+       4 ns); since issue 16 that is the snapshot every probe starts from (T7). The plain netlist's
+       setup fall and hold fall with Q low still moved 0.31 and 0.25 ps between 2 and 4 ns, left as
+       measured (F10).
      - ``make bench-quiet`` (run bench-quiet-5f27904de1cb);
-       ``tests/unit/test_waves.py::test_offsets_that_fit_the_quiet_time_share_the_tested_edge``,
+       ``tests/unit/test_waves.py::test_a_history_probe_is_the_snapshot_probe_after_the_history``,
        ``tests/ngspice/test_dfxtp_plain.py::test_early_edge_placement_against_the_far_placement``
      - built
    * - F9
@@ -389,3 +402,17 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        plan); ``cached_step`` requires it.
      - ``tests/unit/test_spice_cache.py::test_one_step_read_two_ways_keeps_two_entries``
      - built (issue 8)
+   * - F10
+     - A history probe placed its tested edges as early as its offset allowed, so at long slews, where
+       the ramps need room, it tested an older state than at 10 ps. Stack charge of the plain netlist
+       still drifts with the state's age: setup fall and hold fall with Q starting low moved 0.88 and
+       0.78 ps from 2 to 32 ns (run bench-quiet-d30c6dfaeb89).
+     - low: sub-picosecond, mixed state ages within one table
+     - Every probe starts from its state 2 ns after the capture, at every slew, and the history probe
+       of ``check start`` is the snapshot probe after that same history. The rebuilt tables moved by up
+       to 0.58 ps (plain hold fall, runs lib-473183902b0c and lib-5f50b0095704). The drift itself is
+       left as measured in ``signoff/pending`` (``lucidflop:method:quiet_time_plain``).
+     - ``tests/unit/test_waves.py::test_a_history_probe_is_the_snapshot_probe_after_the_history``;
+       ``make bench-quiet`` (run bench-quiet-d30c6dfaeb89), ``make bench-snapshot`` (run
+       bench-snapshot-7c4a5dfb829e)
+     - built

@@ -51,14 +51,14 @@ def _child_cpu_s(pid: int) -> float:
 
 
 class CpuMeter:
-    """CPU seconds of this process and of the session's ngspice, over a block."""
+    """CPU seconds of this process and of the session's ngspice and its companions' (the history deck),
+    over a block. A companion started inside the block counts from its start."""
 
     def __init__(self, session):
         self.session = session
 
     def now(self) -> float:
-        pid = self.session.pid
-        return time.process_time() + (_child_cpu_s(pid) if pid else 0.0)
+        return time.process_time() + sum(_child_cpu_s(pid) for pid in self.session.pids)
 
 
 def _analysis_s(session) -> float:
@@ -99,6 +99,7 @@ def _solve(job: PointJob, run_dir: Path) -> dict:
         meter = CpuMeter(s)
         c0 = time.process_time()
         s.command("echo load")
+        ctx.history_session(s).command("echo load")
         load_cpu = meter.now() - c0
         per_state = []
         last_probe = None
@@ -112,16 +113,17 @@ def _solve(job: PointJob, run_dir: Path) -> dict:
                 "transients_run": s.steps - n0, "cpu_s": meter.now() - c1,
                 "warm": None if st.name not in warm else [warm[st.name][0] / PS, warm[st.name][1] / PS],
             })
-            last_probe = (spec, res)
+            last_probe = (spec, res, flop.take_snapshot(ctx, s, cache, st, job.load_f))
         floor = _floor(ctx, s, meter, *last_probe)
     return {"load_cpu_s": load_cpu, "states": per_state, **floor}
 
 
-def _floor(ctx: Context, session, meter: CpuMeter, spec: flop.ProbeSpec, res: flop.ConstraintResult) -> dict:
+def _floor(ctx: Context, session, meter: CpuMeter, spec: flop.ProbeSpec, res: flop.ConstraintResult,
+           snap) -> dict:
     """The solved offset's probe, run FLOOR_REPEATS times as a step (tran, wrdata, read, destroy) and as a
     bare tran timed by ngspice's own `rusage time`."""
     run = replace(spec, window_s=res.reference.window_s, place_for_s=None)
-    plan, commands, names = flop.probe_step(ctx, run, res.value_s)
+    plan, commands, names = flop.probe_step(ctx, run, res.value_s, snap)
     # interleaved, so that a busy machine slows both alike
     step_cpu, bare = [], []
     for _ in range(FLOOR_REPEATS):
@@ -290,7 +292,7 @@ def bench_tmax(out: Path, workers: int | None) -> int:
 
 # ---------------------------------------------------------------------- the quiet time before the edge
 
-QUIET_LADDER_S = (0.0, 0.7e-9, 1.0e-9, 1.5e-9, 2.0e-9, 4.0e-9)
+QUIET_LADDER_S = (0.0, 1.0e-9, 2.0e-9, 4.0e-9, 8.0e-9, 16.0e-9, 32.0e-9)
 
 
 @dataclass(frozen=True)
@@ -302,7 +304,7 @@ class QuietJob:
 
 
 def _quiet(job: QuietJob, run_dir: Path) -> dict:
-    """Every state of a point at the first grid point, the tested clock edge at least quiet_s after E1."""
+    """Every state of a point at the first grid point, from a snapshot taken quiet_s after E1."""
     waves.QUIET_S = job.quiet_s
     ctx = Context(cells.get(CELL), kit.corner(CORNER), job.netlist)
     with _fresh_cache(run_dir) as cache, ctx.session(run_dir, f"quiet_{job.kind}") as s:
@@ -334,15 +336,113 @@ def bench_quiet(out: Path, workers: int | None) -> int:
     return 0
 
 
+# ------------------------------------------------------------------- snapshot against history start
+
+COLD_TRANSIENTS_PER_POINT = 16  # architecture section 8, search transients a state
+SNAPSHOT_CPU_PER_STATE_S = 3.0  # at 10 ps slews, from a snapshot
+START_LOAD_F = 0.5 * FF  # the constraint tables' load: the first load index
+
+
+@dataclass(frozen=True)
+class StartJob:
+    netlist: str
+    kind: str
+    edge: str
+    related_slew_s: float
+    constrained_slew_s: float
+    start: str
+
+
+def _start_point(job: StartJob, run_dir: Path) -> dict:
+    """Every state of a point from one start, cold, on a fresh cache; the histories apart."""
+    ctx = Context(cells.get(CELL), kit.corner(CORNER), job.netlist)
+    with _fresh_cache(run_dir) as cache, ctx.session(run_dir, f"start_{job.kind}") as s:
+        meter = CpuMeter(s)
+        s.command("echo load")
+        history = {"runs": 0, "cpu_s": 0.0}
+        sts = states.constraint_states(ctx.cell, "D", job.kind, job.edge)
+        if job.start == "snapshot":
+            ctx.history_session(s).command("echo load")
+            n0, c0 = ctx.history_session(s).steps, meter.now()
+            for st in sts:
+                flop.take_snapshot(ctx, s, cache, st, START_LOAD_F)
+            history = {"runs": ctx.history_session(s).steps - n0, "cpu_s": meter.now() - c0}
+        per_state = []
+        for st in sts:
+            spec = flop.ProbeSpec(st, job.related_slew_s, job.constrained_slew_s, START_LOAD_F, start=job.start)
+            n0, c1 = s.steps, meter.now()
+            res = flop.search(ctx, s, cache, spec)
+            per_state.append({"state": st.name, "value_ps": res.value_s / PS,
+                              "reference_transients": res.reference_probes, "search_transients": res.probes,
+                              "transients_run": s.steps - n0, "cpu_s": meter.now() - c1})
+    return {"history": history, "states": per_state}
+
+
+def bench_snapshot(out: Path, workers: int | None) -> int:
+    grids = read_cell_grids(kit.shipped_liberty(CORNER), CELL)
+    points = []
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            i1, i2 = grids[("D", "CLK", f"{kind}_rising", f"{edge}_constraint")]
+            points += [(kind, edge, i1[0] * NS, i2[0] * NS), (kind, edge, 0.5 * NS, 0.5 * NS)]
+    jobs = [StartJob(n, k, e, x, y, start) for n in ("plain", "extracted") for k, e, x, y in points
+            for start in flop.STARTS]
+    results = run_jobs(_start_point, jobs, workers=workers, desc="snapshot against history")
+    got = {j: r for j, r in zip(jobs, results)}
+    inputs = {"cell": CELL, "corner": CORNER, "load_f": START_LOAD_F, "points": points, "code_sha256": code_digest(),
+              "netlist_sha256": {n: kit.file_digest(kit.netlist(n, CELL)) for n in ("extracted", "plain")},
+              **_context().key_parts}
+    rid = run_id("bench-snapshot", inputs)
+    print(f"make bench-snapshot: {CELL} {CORNER}, load {START_LOAD_F / FF:g} fF, cold searches on a fresh cache, "
+          f"run {rid}")
+    print(f"{'netlist':<9} {'point':<26} {'state':<5} {'snapshot_ps':>11} {'history_ps':>10} {'diff_ps':>7} "
+          f"{'ref+search snap':>15} {'hist':>9} {'cpu_s snap':>10} {'hist':>6}")
+    rows, worst_diff, worst_search, worst_cpu10 = [], 0.0, 0, 0.0
+    for j in jobs:
+        if j.start != "snapshot":
+            continue
+        h = got[replace(j, start="history")]
+        sn = got[j]
+        label = f"{j.kind} {j.edge} ({j.related_slew_s / NS:g}, {j.constrained_slew_s / NS:g}) ns"
+        for a, b in zip(sn["states"], h["states"]):
+            diff = a["value_ps"] - b["value_ps"]
+            worst_diff = max(worst_diff, abs(diff))
+            worst_search = max(worst_search, a["search_transients"])
+            if j.related_slew_s == j.constrained_slew_s == 0.01 * NS:
+                worst_cpu10 = max(worst_cpu10, a["cpu_s"])
+            print(f"{j.netlist:<9} {label:<26} {a['state']:<5} {a['value_ps']:11.3f} {b['value_ps']:10.3f} "
+                  f"{diff:+7.3f} {a['reference_transients']:>7} + {a['search_transients']:<5} "
+                  f"{b['reference_transients']:>3} + {b['search_transients']:<3} {a['cpu_s']:10.2f} {b['cpu_s']:6.2f}")
+        cpu_s, cpu_h = sum(a["cpu_s"] for a in sn["states"]), sum(b["cpu_s"] for b in h["states"])
+        print(f"{'':<9} {'':<26} point: CPU-s {cpu_s:.2f} snapshot, {cpu_h:.2f} history; the histories "
+              f"({sn['history']['runs']} runs) {sn['history']['cpu_s']:.2f} CPU-s with their deck's load, apart")
+        rows.append({"netlist": j.netlist, "point": label, "snapshot": sn, "history": h})
+    goals = [
+        ("cold search transients a state", worst_search, COLD_TRANSIENTS_PER_POINT,
+         worst_search <= COLD_TRANSIENTS_PER_POINT),
+        ("CPU-s a state from a snapshot, 10 ps slews", round(worst_cpu10, 2), SNAPSHOT_CPU_PER_STATE_S,
+         worst_cpu10 <= SNAPSHOT_CPU_PER_STATE_S),
+    ]
+    print(f"largest |snapshot - history| {worst_diff:.3f} ps")
+    print("budgets (architecture section 8):")
+    for name, figure, limit, ok in goals:
+        print(f"  {name:<44} {figure:>8} (budget <= {limit:g})  {'met' if ok else 'missed'}")
+    report = {"run_id": rid, "inputs": inputs, "rows": rows, "largest_diff_ps": worst_diff,
+              "goals": [{"goal": g[0], "figure": g[1], "limit": g[2], "met": g[3]} for g in goals]}
+    atomic_write(out / f"{rid}.json", json.dumps(report, indent=1, sort_keys=True, default=str) + "\n")
+    print(f"report: {out / (rid + '.json')}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lucidflop.bench")
-    ap.add_argument("what", choices=["point", "tmax", "quiet"])
+    ap.add_argument("what", choices=["point", "tmax", "quiet", "snapshot"])
     ap.add_argument("--out", default="build/bench")
     ap.add_argument("--workers", type=int, default=None)
     a = ap.parse_args(argv)
     workers = worker_count(a.workers)
     try:
-        run = {"point": bench_point, "tmax": bench_tmax, "quiet": bench_quiet}[a.what]
+        run = {"point": bench_point, "tmax": bench_tmax, "quiet": bench_quiet, "snapshot": bench_snapshot}[a.what]
         return run(Path(a.out), workers)
     except LucidflopError as exc:
         print(f"bench: {exc}", file=sys.stderr)

@@ -21,7 +21,7 @@ from .liberty import FF, Cell, Library, PgPin, Pin, Table, Timing, read_cell_gri
 from .liberty import read_lef_size, write_library
 from .records import atomic_write, run_id
 from .spice import Cache, Pool, kept_session, ngspice_version, run_jobs, sources_digest, worker_count
-from .sweep import capacitance, flop, grid, table
+from .sweep import capacitance, flop, grid, table, waves
 from .sweep.context import PACKAGE, Context
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -40,6 +40,11 @@ def code_digest() -> str:
     return sources_digest(sorted(PACKAGE.rglob("*.py")) + sorted(PACKAGE.rglob("*.sp")) + [PACKAGE / "cells.toml"])
 
 
+def probe_start() -> dict:
+    """How every constraint probe starts: from a snapshot taken this long after its state's capture."""
+    return {"start": "snapshot", "state_age_s": waves.QUIET_S}
+
+
 def library_name(netlist_kind: str, corner: str) -> str:
     return f"lucidflop_{netlist_kind}_{corner}"
 
@@ -53,7 +58,7 @@ class Job:
     netlist_kind: str
     corner: str
     root: str
-    items: tuple  # delay: ((slew_s, load_f), ...); cap: (pin,); column: see _column_job
+    items: tuple  # delay: ((slew_s, load_f), ...); cap: (pin,); snapshots: (load_f, keys); column: see run_job
 
 
 def _context(job: Job) -> Context:
@@ -71,6 +76,9 @@ def run_job(job: Job, run_dir: Path):
         pc = capacitance.pin_capacitance(ctx, s, cache, job.items[0])
         return {"pin": pc.pin, "rise_f": pc.rise_f, "fall_f": pc.fall_f,
                 "per_state": [[st, r, f] for st, r, f in pc.per_state]}
+    if job.kind == "snapshots":
+        load_f, keys = job.items
+        return table.take_snapshots(ctx, s, cache, [table.TableKey(*k) for k in keys], load_f)
     if job.kind == "column":
         pin, kind, edge, related_s, ys, load_f, ref_y, known, rows, full = job.items
         return table.solve_column(ctx, s, cache, table.TableKey(pin, kind, edge), related_s, list(ys), load_f,
@@ -156,6 +164,9 @@ def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, roo
         runs[key] = table.refine_rounds(list(i1), list(i2), limit_ps=table.LIMIT_PS)
         asked[key] = next(runs[key])
         records[key], refs[key] = {}, {}
+    every = tuple((key.pin, key.kind, key.edge) for _, key in keys)
+    run_jobs(run_job, [Job("snapshots", c.name, netlist_kind, corner_name, str(root), (load_pf * PF, every))],
+             desc=f"{c.name} {netlist_kind} snapshots", pool=pool)
     while asked:
         jobs, slots = [], []
         for key, pts in asked.items():
@@ -248,6 +259,7 @@ def measure_library(netlist_kind: str, cell_names: list[str], corner_name: str, 
         "netlists_sha256": {r["cell"]: r["netlist_sha256"] for r in records if r["record"] == "cell"},
         "code_sha256": code_digest(),
         "ngspice": ngspice_version(),
+        "probe_start": probe_start(),
     }
     return {"format": figures.FORMAT, "generator": f"lucidflop {__version__}", "run_id": run_id("lib", inputs),
             "library": library_name(netlist_kind, corner_name), "inputs": inputs, "records": records}

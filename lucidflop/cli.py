@@ -338,6 +338,37 @@ def cmd_check_unseen(a: argparse.Namespace) -> int:
     return 0
 
 
+def cmd_check_start(a: argparse.Namespace) -> int:
+    from .checks import start
+    from .records import run_id, write_record
+
+    pairs = tuple(p for p in start.PAIRS if a.netlist in (None, p.netlist))
+    rows = start.run(pairs, workers=a.workers)
+    print(f"probe start: each pair solved from its snapshot and from its whole history, limit "
+          f"{start.LIMIT_PS:g} ps (architecture section 2, Probe start)")
+    print(f"{'pair':64} {'snapshot_ps':>11} {'history_ps':>10} {'diff_ps':>7}  transients and CPU-s, model loads apart "
+          f"(snapshot; history)")
+    for r in rows:
+        sn, hi = r.snapshot, r.history
+        print(f"{str(r.pair):64} {r.snapshot_ps:11.3f} {r.history_ps:10.3f} {r.diff_ps:7.3f}  "
+              f"{sn['probes']} ({sn['transients_run']} run) {sn['cpu_s']:.1f} s, its history "
+              f"{sn['history_cpu_s']:.1f} s; {hi['probes']} ({hi['transients_run']} run) {hi['cpu_s']:.1f} s")
+    missed = start.judge(rows)
+    inputs = {"pairs": [str(r.pair) for r in rows], "limit_ps": start.LIMIT_PS}
+    rid = run_id("start", inputs)
+    path = Path(a.record) if a.record else Path("build/records") / "start.json"
+    write_record(path, "check start", rid, inputs, {
+        "rows": [{"pair": str(r.pair), "snapshot_ps": round(r.snapshot_ps, 4), "history_ps": round(r.history_ps, 4),
+                  "diff_ps": round(r.diff_ps, 4), "snapshot": r.snapshot, "history": r.history} for r in rows],
+        "missed": len(missed)})
+    print(f"record {path}")
+    if missed:
+        print(f"FAIL: {len(missed)} pair(s) past {start.LIMIT_PS:g} ps")
+        return 1
+    print(f"PASS: {len(rows)} pairs within {start.LIMIT_PS:g} ps")
+    return 0
+
+
 def cmd_estimate(a: argparse.Namespace) -> int:
     from .checks import estimate
 
@@ -437,6 +468,11 @@ def parser() -> argparse.ArgumentParser:
     un.add_argument("--workers", type=int, help="pool size (default: $LUCIDFLOP_WORKERS or the cores)")
     un.add_argument("--record", help="JSON record path (default build/records/unseen-NETLIST.json)")
     un.set_defaults(fn=cmd_check_unseen)
+    st = checks.add_parser("start", help="fixed pairs solved from the snapshot and from the whole history")
+    st.add_argument("--netlist", choices=list(kit.NETLISTS), help="default both")
+    st.add_argument("--workers", type=int, help="pool size (default: $LUCIDFLOP_WORKERS or the cores)")
+    st.add_argument("--record", help="JSON record path (default build/records/start.json)")
+    st.set_defaults(fn=cmd_check_start)
     es = sub.add_parser("estimate", help="CPU of the unseen-point gate for every table of the six central cells")
     es.add_argument("records", nargs="+", help="records of check unseen (build/records/unseen-*.json)")
     es.set_defaults(fn=cmd_estimate)

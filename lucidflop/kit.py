@@ -7,6 +7,7 @@ tool is a KitError with one line naming it.
 from __future__ import annotations
 
 import hashlib
+import itertools
 import os
 import re
 import shutil
@@ -164,3 +165,46 @@ def subckt_ports(path: Path, cell: str) -> list[str]:
                 j += 1
             return [p for p in ports if "=" not in p]
     raise KitError(f"no .subckt {cell} in {path}")
+
+
+_TWO_NODES = {"c", "r", "l", "d"}
+
+
+def subckt_inner_nodes(path: Path, cell: str) -> list[str]:
+    """Every node of `.subckt CELL` that is not a port, sorted: the nodes of each X line (the tokens
+    before its first `name=value`, less the subcircuit name), of M (4) and of C, R, L, D (2). Another
+    element kind, a line with too few nodes or a body without `.ends` raises."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    joined: list[str] = []
+    for line in lines:
+        if line.lstrip().startswith("*"):
+            continue  # a continuation after a comment continues the element line before it
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    ports = {p.lower() for p in subckt_ports(path, cell)}
+    start = next(i for i, line in enumerate(joined)
+                 if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1] == cell)
+    nodes: set[str] = set()
+    for line in joined[start + 1:]:
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        head = tok[0].lower()
+        if head == ".ends":
+            return sorted(n for n in nodes if n.lower() not in ports and n != "0")
+        kind = head[0]
+        if kind == "x":
+            words = list(itertools.takewhile(lambda t: "=" not in t, tok[1:]))
+            found = words[:-1]  # the last word names the subcircuit
+        elif kind == "m":
+            found = tok[1:5]
+        elif kind in _TWO_NODES:
+            found = tok[1:3]
+        else:
+            raise KitError(f"{path}: {cell}: unparsed element line {line.strip()!r}")
+        if len(found) < (4 if kind == "m" else 2) or any("=" in t for t in found):
+            raise KitError(f"{path}: {cell}: unparsed element line {line.strip()!r}")
+        nodes.update(found)
+    raise KitError(f"{path}: {cell}: no .ends after .subckt")

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells, figures, kit
-from .build import delay_record
+from .build import delay_record, probe_start
 from .errors import LucidflopError
 from .records import run_id
 from .spice import Cache, kept_session, ngspice_version, run_jobs
@@ -278,13 +278,16 @@ def _column_references(fig: dict, r: dict, tab: dict) -> dict[str, dict]:
 
 
 def _check_inputs(fig: dict, root: Path) -> None:
-    """The kit, ngspice and every netlist must be the ones the figures were measured with."""
+    """The kit, ngspice, the probe start and every netlist must be the ones the figures were measured with."""
     inputs = fig["inputs"]
     corner = kit.corner(inputs["corner"])
     if inputs["kit_fingerprint"] != kit.fingerprint(corner.section):
         raise RerunError("the kit's models differ from those the figures were measured with")
     if inputs["ngspice"] != ngspice_version():
         raise RerunError(f"ngspice is {ngspice_version()}, the figures were measured with {inputs['ngspice']}")
+    if inputs.get("probe_start") != probe_start():
+        raise RerunError(f"the figures' probes started {inputs.get('probe_start')!r}, today's start "
+                         f"{probe_start()!r}; rebuild with make lib")
     for c in figures.of(fig, "cell"):
         path = kit.netlist(inputs["netlist"], c["cell"], root)
         if kit.file_digest(path) != c["netlist_sha256"]:

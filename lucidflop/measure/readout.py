@@ -336,3 +336,19 @@ def measure_charge(w: dict[str, np.ndarray], th, name_v: str, name_i: str, t_fal
     q_rise = qa - float(np.interp(t_r - 0.5e-9 if t_r > 0.5e-9 else 0.0, t, q))
     q_fall = qa - float(q[-1])
     return {"rise_capacitance_f": q_rise / th.vdd, "fall_capacitance_f": q_fall / th.vdd}
+
+
+def measure_snapshot(w: dict[str, np.ndarray], q_name: str, nodes, vectors, start_q_high: bool,
+                     th: Thresholds) -> dict:
+    """Every inner node's voltage at the end of a state's history, and Q's. Q more than READY_PCT of
+    VDD off its starting rail there, or a voltage that is not finite, raises."""
+    q_end = float(w[q_name][-1])
+    if rail(q_end, th.vdd, READY_PCT / 100.0) != ("high" if start_q_high else "low"):
+        raise MeasureError(
+            f"Q is at {q_end:.4g} V at the end of the history, more than {READY_PCT:g}% of VDD off the "
+            f"captured value: the history did not set the state")
+    volts = [float(w[n][-1]) for n in vectors]
+    bad = [n for n, v in zip(nodes, volts) if not np.isfinite(v)]
+    if bad:
+        raise MeasureError(f"the history's last point holds no voltage for {', '.join(bad)}")
+    return {"t_end_s": float(w["time"][-1]), "q_v": q_end, "nodes": list(nodes), "volts": volts}

@@ -108,6 +108,7 @@ class Session:
         self._tag = uuid.uuid4().hex[:12]
         self._count = 0
         self._failed: NgspiceError | None = None  # a load error or a dead process ends the session
+        self._companions: dict[str, Session] = {}
         self.steps = 0
 
     # -- state -------------------------------------------------------------------------------------
@@ -119,6 +120,12 @@ class Session:
     @property
     def pid(self) -> int | None:
         return None if self._proc is None else self._proc.pid
+
+    @property
+    def pids(self) -> list[int]:
+        """The running ngspice of this session and of its companions."""
+        own = [self._proc.pid] if self._proc is not None and self._proc.poll() is None else []
+        return own + [p for c in self._companions.values() for p in c.pids]
 
     @property
     def returncode(self) -> int | None:
@@ -211,6 +218,17 @@ class Session:
         return "\n".join(out)
 
     # -- public ------------------------------------------------------------------------------------
+    def companion(self, deck_text: str, name: str) -> Session:
+        """A second session in this one's run folder, for another deck; closed with this one. One whose
+        ngspice has ended (after an error) is replaced."""
+        s = self._companions.get(name)
+        if s is not None and (s.deck_text != deck_text or (s.started and s.returncode is not None)):
+            self._companions.pop(name)._stop()
+            s = None
+        if s is None:
+            s = self._companions[name] = Session(deck_text, self.run_dir, name=name)
+        return s
+
     def command(self, line: str) -> str:
         """Send one command; return what ngspice printed for it. An error line or a dead process raises."""
         if "\n" in line or "\r" in line:
@@ -245,7 +263,14 @@ class Session:
         return waves
 
     def close(self) -> None:
-        """Quit ngspice and wait for it; a non-zero return code raises."""
+        """Quit ngspice and its companions and wait for them; a non-zero return code raises."""
+        while self._companions:
+            _, s = self._companions.popitem()
+            try:
+                s.close()
+            except NgspiceError:
+                self._stop()
+                raise
         if self._proc is None:
             return
         if self._proc.poll() is not None:
@@ -269,6 +294,8 @@ class Session:
     def _stop(self) -> None:
         """End the process without the quit dialogue (after a load error, or while another error
         propagates); its output so far is in the log."""
+        while self._companions:
+            self._companions.popitem()[1]._stop()
         if self._proc is not None and self._proc.poll() is None:
             self._proc.kill()
         if self._proc is not None:

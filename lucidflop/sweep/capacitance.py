@@ -25,7 +25,7 @@ from .. import decks, kit
 from ..measure import MeasureError
 from ..measure.readout import measure_charge
 from ..spice import Session
-from . import waves
+from . import snapshot, waves
 from .context import OPTIONS, Context, node
 
 CAP_SLEW_S = 50e-12  # 20-80% slew of the pin's ramp
@@ -55,7 +55,7 @@ def charge_point(ctx: Context, session, cache, pin: str, side: dict[str, bool]) 
     fall_start = waves.edge_span(fall, th)[0]
     tstop = fall.t_th + HOLD_S
     q_out = node(ctx.cell.outputs[0])
-    commands = _levels(ctx, side) + [
+    commands = snapshot.idle_commands() + _levels(ctx, side) + [
         f"alter @v{node(pin)}[pwl] = {waves.pwl_vector(pts)}",
         f"alter cload_{q_out} = 0.5e-15",
         f"tran 1e-12 {tstop:.6e} 0 1e-12",

@@ -14,6 +14,7 @@ from .. import cells, decks, kit
 from ..liberty import Header, read_header, thresholds
 from ..measure import Thresholds
 from ..spice import Cache, NgspiceError, Session, cached_step, ngspice_version, sources_digest
+from . import snapshot
 
 PACKAGE = Path(__file__).resolve().parents[1]
 
@@ -29,10 +30,10 @@ def node(pin: str) -> str:
     return SUPPLIES.get(pin, pin.lower())
 
 
-def saves(c: cells.Cell) -> str:
+def saves(c: cells.Cell, inner: list[str] = ()) -> str:
     """Only the measured vectors are kept (design review R9): every pin's voltage and each input
-    source's current."""
-    v = " ".join(f"v({node(p)})" for p in list(c.inputs) + list(c.outputs))
+    source's current, and in a history deck each inner node's voltage."""
+    v = " ".join([f"v({node(p)})" for p in list(c.inputs) + list(c.outputs)] + [f"v({n})" for n in inner])
     i = " ".join(f"i(v{node(p)})" for p in c.inputs)
     return f".save {v} {i}"
 
@@ -52,6 +53,7 @@ class Context:
     netlist_kind: str
     root: Path = field(default_factory=Path.cwd)
     on_step: Callable[[], None] | None = None  # progress hook, called after each step (hit or run)
+    snapshots: dict = field(default_factory=dict, repr=False, compare=False)  # kept per history
 
     @cached_property
     def netlist(self) -> Path:
@@ -77,9 +79,16 @@ class Context:
             "measure": readout_digest(self.th),
         }
 
-    def tran_deck(self) -> str:
+    @cached_property
+    def inner_nodes(self) -> list[str]:
+        """The instance's inner nodes, from the netlist's subcircuit."""
+        return kit.subckt_inner_nodes(self.netlist, self.cell.name)
+
+    def tran_deck(self, history: bool = False) -> str:
+        """The cell deck with a setter on each inner node; a history deck also saves those nodes."""
         c = self.cell
-        sources = "\n".join(f"v{node(p)} {node(p)} 0 pwl(0 0 1 0)" for p in c.inputs)
+        sources = "\n".join([f"v{node(p)} {node(p)} 0 pwl(0 0 1 0)" for p in c.inputs]
+                            + [snapshot.setter_lines(self.inner_nodes)])
         loads = "\n".join(f"cload_{node(p)} {node(p)} 0 1f" for p in c.outputs)
         return decks.render(
             "cell_tran",
@@ -95,11 +104,15 @@ class Context:
             sources=sources,
             ports=" ".join(node(p) for p in self.ports),
             loads=loads,
-            saves=saves(c),
+            saves=saves(c, [snapshot.inner(n) for n in self.inner_nodes] if history else []),
         )
 
     def session(self, run_dir: Path, name: str) -> Session:
         return Session(self.tran_deck(), run_dir, name=name)
+
+    def history_session(self, session: Session) -> Session:
+        """The history deck's session, a companion of the probes' session in its run folder."""
+        return session.companion(self.tran_deck(history=True), f"{session.name}_history")
 
     def cache(self) -> Cache:
         return Cache()

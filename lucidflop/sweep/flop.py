@@ -7,8 +7,8 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from ..measure import MeasureError, Thresholds, ff_pass, find_edge, pushout_limit, rule_a, rule_a_offsets
-from ..measure.readout import measure_delay, measure_probe
-from . import states, waves
+from ..measure.readout import measure_delay, measure_probe, measure_snapshot
+from . import snapshot, states, waves
 from .context import Context, node
 
 # clk_q_ref: two far offsets agree to 0.1 ps; further offsets 0.5 ns apart
@@ -67,13 +67,16 @@ def delay_point(ctx: Context, session, cache, related_slew_s: float, load_f: flo
                 tmax: float | None = None) -> dict:
     plan = waves.delay_plan(related_slew_s, load_f, ctx.th, tmax=tmax)
     data = ctx.cell.pin_of_role("data")
-    commands = _tran(ctx, data, plan.clk, plan.d, load_f, plan.tstop, plan.tmax)
+    commands = snapshot.idle_commands() + _tran(ctx, data, plan.clk, plan.d, load_f, plan.tstop, plan.tmax)
     names = _vectors(ctx, data)
     return ctx.run(session, cache, commands, names, lambda w: measure_delay(w, plan, ctx.th, names),
                    readout=f"measure_delay {plan!r} {names}")
 
 
 # ---------------------------------------------------------------------------------- constraints
+
+STARTS = ("snapshot", "history")
+
 
 @dataclass(frozen=True)
 class ProbeSpec:
@@ -87,6 +90,11 @@ class ProbeSpec:
     tmax_s: float | None = None  # None: constraint_tmax_s of the slews
     place_for_s: float | None = None  # None: each probe placed for its own offset; else an offset whose
     # D edge leads the clock by at least as much as every probe's (the far setup, the floor of hold)
+    start: str = "snapshot"  # or 'history': each probe runs its state's history first
+
+    def __post_init__(self):
+        if self.start not in STARTS:
+            raise MeasureError(f"probe start {self.start!r} is not one of {', '.join(STARTS)}")
 
     @property
     def kind(self) -> str:
@@ -113,21 +121,52 @@ def reference_window_s(spec: ProbeSpec, th: Thresholds) -> float:
     return waves.ramp_s(spec.related_slew_s, th, "rise") + waves.settle_s(spec.load_f)
 
 
-def probe_step(ctx: Context, spec: ProbeSpec, offset_s: float):
-    """(plan, commands, vectors) of one probe."""
+def history_step(ctx: Context, st: states.State, load_f: float):
+    """(plan, commands) of the history run of a state: its snapshot is the run's last point."""
+    plan = waves.history_plan(st.edge, st.start_q_high, load_f, ctx.th,
+                              constraint_tmax_s(waves.PREAMBLE_SLEW_S, waves.PREAMBLE_SLEW_S))
+    return plan, snapshot.idle_commands() + _tran(ctx, st.pin, plan.clk, plan.d, load_f, plan.tstop, plan.tmax,
+                                                   st.side + st.held)
+
+
+def take_snapshot(ctx: Context, session, cache, st: states.State, load_f: float) -> snapshot.Snapshot:
+    """The snapshot of a state's history for a load, run in the history deck (a companion of the
+    session) or read from the cache, and kept in the context."""
+    plan, commands = history_step(ctx, st, load_f)
+    memo = tuple(commands)
+    if memo not in ctx.snapshots:
+        q = _pins(ctx, st.pin)[2]
+        nodes = ctx.inner_nodes
+        vectors = [f"v({q})"] + [f"v({snapshot.inner(n)})" for n in nodes]
+        value = ctx.run(ctx.history_session(session), cache, commands, vectors,
+                        lambda w: measure_snapshot(w, vectors[0], nodes, vectors[1:], st.start_q_high, ctx.th),
+                        readout=f"measure_snapshot start_q_high={st.start_q_high} {nodes}")
+        ctx.snapshots[memo] = snapshot.check(value, nodes, ctx.th.vdd)
+    return ctx.snapshots[memo]
+
+
+def probe_step(ctx: Context, spec: ProbeSpec, offset_s: float, snap: snapshot.Snapshot | None = None):
+    """(plan, commands, vectors) of one probe; a snapshot start needs the state's snapshot."""
     st = spec.state
     window = spec.window_s if spec.window_s is not None else reference_window_s(spec, ctx.th)
     plan = waves.constraint_plan(
         st.kind, offset_s, related_slew_s=spec.related_slew_s, constrained_slew_s=spec.constrained_slew_s,
         load_f=spec.load_f, th=ctx.th, d_edge=st.edge, start_q_high=st.start_q_high, window_s=window,
-        tmax_s=spec.tmax, place_for_s=spec.place_for_s)
-    commands = _tran(ctx, st.pin, plan.clk, plan.d, spec.load_f, plan.tstop, plan.tmax, st.side + st.held)
+        tmax_s=spec.tmax, place_for_s=spec.place_for_s, from_snapshot=spec.start == "snapshot")
+    if spec.start == "snapshot":
+        if snap is None:
+            raise MeasureError(f"{st.kind} {st.name}: a snapshot start without the state's snapshot")
+        first = snap.commands()
+    else:
+        first = snapshot.idle_commands()
+    commands = first + _tran(ctx, st.pin, plan.clk, plan.d, spec.load_f, plan.tstop, plan.tmax, st.side + st.held)
     return plan, commands, _vectors(ctx, st.pin)
 
 
 def probe(ctx: Context, session, cache, spec: ProbeSpec, offset_s: float) -> dict:
     st = spec.state
-    plan, commands, names = probe_step(ctx, spec, offset_s)
+    snap = take_snapshot(ctx, session, cache, st, spec.load_f) if spec.start == "snapshot" else None
+    plan, commands, names = probe_step(ctx, spec, offset_s, snap)
     return ctx.run(session, cache, commands, names,
                    lambda w: measure_probe(w, plan, st.kind, st.edge, st.start_q_high, st.captured_high,
                                            ctx.th, names),
@@ -276,12 +315,12 @@ class PointResult:
 
 def solve_point(ctx: Context, session, cache, pin: str, kind: str, edge: str, related_slew_s: float,
                 constrained_slew_s: float, load_f: float, *, warm: dict | None = None,
-                tmax_s: float | None = None) -> PointResult:
+                tmax_s: float | None = None, start: str = "snapshot") -> PointResult:
     """Every state of one constraint point from the cell's next_state; warm maps a state's name to its
     (centre, half-width)."""
     out = []
     for st in states.constraint_states(ctx.cell, pin, kind, edge):
-        spec = ProbeSpec(st, related_slew_s, constrained_slew_s, load_f, tmax_s=tmax_s)
+        spec = ProbeSpec(st, related_slew_s, constrained_slew_s, load_f, tmax_s=tmax_s, start=start)
         out.append(search(ctx, session, cache, spec, warm=(warm or {}).get(st.name)))
     return PointResult(kind, pin, edge, out)
 

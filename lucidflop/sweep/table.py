@@ -134,6 +134,15 @@ def predict(at: float, line: dict[float, float]) -> tuple[float, float] | None:
     return warm_start([(p, line[p]) for p in near], at)
 
 
+def take_snapshots(ctx: Context, session, cache, keys: list[TableKey], load_f: float) -> int:
+    """The snapshot of every state of the tables (architecture section 2, "Probe start"), run once
+    before their columns so that each worker reads them from the cache; the number of histories."""
+    for key in keys:
+        for st in states.constraint_states(ctx.cell, key.pin, key.kind, key.edge):
+            flop.take_snapshot(ctx, session, cache, st, load_f)
+    return len(ctx.snapshots)
+
+
 def column_references(ctx: Context, session, cache, key: TableKey, related_s: float, ref_constrained_s: float,
                       load_f: float) -> tuple[dict[str, flop.Reference], dict[str, dict]]:
     """Each state's reference for one column, and its record."""

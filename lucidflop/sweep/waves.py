@@ -144,20 +144,41 @@ def capture_settle_s(load_f: float) -> float:
     return 0.3e-9 + 20e-9 * (load_f / 1e-12)
 
 
+# Probe start from a snapshot of the state's history (architecture section 2, "Probe start"): the
+# setters hold every inner node until PIN_UNTIL_S, their enable is exactly 0 from RELEASED_S, and the
+# tested edges start no earlier than EDGES_FROM_S.
+PIN_UNTIL_S = 2e-12
+RELEASED_S = 5e-12
+EDGES_FROM_S = 10e-12
+
+
 @dataclass(frozen=True)
 class ConstraintPlan:
     """One probe of a flop's constraint against a rising clock edge at t_clk.
 
-    The first clock edge E1 captures the starting Q; the tested pin then takes its old level and makes
-    the tested transition at t_clk - offset (setup: offset = delta, positive before CLK) or t_clk + offset
-    (hold: offset = eta, positive after CLK). The tested edge comes QUIET_S after the first one, or as
-    early as the offset of `place_for` allows where that is later."""
+    From the history: the first clock edge E1 captures the starting Q; the tested pin then takes its old
+    level and makes the tested transition at t_clk - offset (setup: offset = delta, positive before CLK)
+    or t_clk + offset (hold: offset = eta, positive after CLK). The tested edge comes QUIET_S after the
+    first one, or as early as the offset of `place_for` allows where that is later. From a snapshot:
+    CLK low and the tested pin at its old level from t = 0, the inner nodes pinned to the history's end,
+    and the tested edges from EDGES_FROM_S on."""
 
     clk: list[tuple[float, float]]
     d: list[tuple[float, float]]
     t_clk: float
     t_d: float
     t_ready: float  # start of the tested edges: Q must sit at its rail here
+    tstop: float
+    tmax: float
+
+
+@dataclass(frozen=True)
+class HistoryPlan:
+    """The history of a state: the first capture on fast ramps, the tested pin's move to its old level,
+    and the quiet time; the snapshot is every inner node's voltage at tstop."""
+
+    clk: list[tuple[float, float]]
+    d: list[tuple[float, float]]
     tstop: float
     tmax: float
 
@@ -171,9 +192,49 @@ def lead_s(kind: str, offset_s: float) -> float:
     raise MeasureError(f"kind must be setup or hold, got {kind!r}")
 
 
+@dataclass(frozen=True)
+class _Preamble:
+    clk: list[Edge]  # E1 rise and fall
+    d: list[Edge]  # the tested pin's move to its old level, if any
+    clk_from: float  # CLK may start its tested edge from here
+    d_free: float  # the tested pin may start its tested edge from here
+    quiet_end: float  # the tested clock edge's threshold time comes no earlier
+
+
+def _preamble(d_edge: str, start_q_high: bool, load_f: float, th: Thresholds) -> _Preamble:
+    fast = max(ramp_s(PREAMBLE_SLEW_S, th, "rise"), ramp_s(PREAMBLE_SLEW_S, th, "fall"))
+    settle = capture_settle_s(load_f)
+    e1 = 50e-12 + fast
+    e1_fall = e1 + fast + settle
+    clk_low = e1_fall + fast
+    old_high = d_edge == "fall"
+    move = start_q_high != old_high
+    d_free = clk_low + 50e-12 + (fast + 50e-12 if move else 0.0)
+    d_edges = []
+    if move:
+        way = "fall" if start_q_high else "rise"
+        f = th.input_rise if way == "rise" else 1.0 - th.input_fall
+        d_edges.append(Edge(clk_low + 50e-12 + f * ramp_s(PREAMBLE_SLEW_S, th, way), way, PREAMBLE_SLEW_S))
+    return _Preamble([Edge(e1, "rise", PREAMBLE_SLEW_S), Edge(e1_fall, "fall", PREAMBLE_SLEW_S)], d_edges,
+                     max(clk_low + CLK_LOW_S, d_free), d_free, max(e1 + 2 * (fast + settle), e1 + QUIET_S))
+
+
+def history_plan(d_edge: str, start_q_high: bool, load_f: float, th: Thresholds, tmax_s: float) -> HistoryPlan:
+    """The history run of a state; a probe from its snapshot is a history probe less this part."""
+    if d_edge not in ("rise", "fall"):
+        raise MeasureError(f"d_edge must be rise or fall, got {d_edge!r}")
+    pre = _preamble(d_edge, start_q_high, load_f, th)
+    return HistoryPlan(pwl(False, pre.clk, th), pwl(start_q_high, pre.d, th), history_end_s(pre), tmax_s)
+
+
+def history_end_s(pre: _Preamble) -> float:
+    """Where a snapshot is taken: the quiet time after the first capture is over and D is free."""
+    return on_grid(max(pre.quiet_end, pre.clk_from))
+
+
 def constraint_plan(kind: str, offset_s: float, *, related_slew_s: float, constrained_slew_s: float,
                     load_f: float, th: Thresholds, d_edge: str, start_q_high: bool, window_s: float,
-                    tmax_s: float, place_for_s: float | None = None) -> ConstraintPlan:
+                    tmax_s: float, place_for_s: float | None = None, from_snapshot: bool = False) -> ConstraintPlan:
     """d_edge is the tested transition ('rise': 0 -> 1); window_s runs from the later of the two edges."""
     lead = lead_s(kind, offset_s)
     place = lead if place_for_s is None else lead_s(kind, place_for_s)
@@ -184,30 +245,18 @@ def constraint_plan(kind: str, offset_s: float, *, related_slew_s: float, constr
         raise MeasureError(f"window {window_s!r} s and tmax {tmax_s!r} s must be positive")
     rr = ramp_s(related_slew_s, th, "rise")
     rd = max(ramp_s(constrained_slew_s, th, "rise"), ramp_s(constrained_slew_s, th, "fall"))
-    fast = max(ramp_s(PREAMBLE_SLEW_S, th, "rise"), ramp_s(PREAMBLE_SLEW_S, th, "fall"))
-    settle = capture_settle_s(load_f)
+    if from_snapshot:
+        clk_edges, d_edges, d_high, origin = [], [], d_edge == "fall", 0.0
+    else:
+        pre = _preamble(d_edge, start_q_high, load_f, th)
+        clk_edges, d_edges, d_high = list(pre.clk), list(pre.d), start_q_high
+        origin = history_end_s(pre)
 
-    # first edge and its capture, on fast ramps
-    e1 = 50e-12 + fast
-    e1_fall = e1 + fast + settle
-    clk_low = e1_fall + fast
-    old_high = d_edge == "fall"
-    move = start_q_high != old_high
-    d_free = clk_low + 50e-12 + (fast + 50e-12 if move else 0.0)
-
-    # tested edges as early as the placing offset allows; CLK stays low at least 100 ps and until D is free
-    clk_from = max(clk_low + CLK_LOW_S, d_free)
-    t_clk = max(e1 + 2 * (fast + settle), e1 + QUIET_S, clk_from + th.input_rise * rr, d_free + rd + place)
-    clk = pwl(False, [Edge(e1, "rise", PREAMBLE_SLEW_S), Edge(e1_fall, "fall", PREAMBLE_SLEW_S),
-                      Edge(t_clk, "rise", related_slew_s)], th)
+    # the tested edges from EDGES_FROM_S after the snapshot's time, as early as the placing offset allows
+    t_clk = origin + EDGES_FROM_S + max(th.input_rise * rr, rd + place)
+    clk = pwl(False, clk_edges + [Edge(t_clk, "rise", related_slew_s)], th)
     t_d = t_clk - lead
-    d_edges = []
-    if move:
-        way = "fall" if start_q_high else "rise"
-        f = th.input_rise if way == "rise" else 1.0 - th.input_fall
-        d_edges.append(Edge(clk_low + 50e-12 + f * ramp_s(PREAMBLE_SLEW_S, th, way), way, PREAMBLE_SLEW_S))
-    d_edges.append(Edge(t_d, d_edge, constrained_slew_s))
-    d = pwl(start_q_high, d_edges, th)
+    d = pwl(d_high, d_edges + [Edge(t_d, d_edge, constrained_slew_s)], th)
     t_ready = min(clk[-2][0], d[-2][0])
     tstop = on_grid(max(t_clk, t_d + ramp_s(constrained_slew_s, th, d_edge)) + window_s)
     return ConstraintPlan(clk, d, t_clk, t_d, t_ready, tstop, tmax_s)

@@ -280,3 +280,20 @@ def test_a_kit_ngspice_or_netlist_other_than_the_measured_one_fails(monkeypatch,
         with pytest.raises(rerun.RerunError, match=message):
             rerun._check_inputs({**fig, "inputs": {**fig["inputs"]}}, ROOT)
         monkeypatch.setitem(same, key, fig["inputs"]["kit_fingerprint" if key == "fingerprint" else "ngspice"])
+
+
+def test_figures_from_another_probe_start_fail(monkeypatch):
+    from lucidflop import build, kit
+
+    fig = _committed()
+    monkeypatch.setattr(kit, "fingerprint", lambda section: fig["inputs"]["kit_fingerprint"])
+    monkeypatch.setattr(rerun, "ngspice_version", lambda: fig["inputs"]["ngspice"])
+    monkeypatch.setattr(kit, "file_digest", lambda p: fig["inputs"]["netlists_sha256"]["sky130_fd_sc_hd__dfxtp_1"])
+    assert fig["inputs"]["probe_start"] == build.probe_start()
+    rerun._check_inputs(fig, ROOT)
+    for other in ({"start": "history", "state_age_s": 2e-9}, {"start": "snapshot", "state_age_s": 4e-9}, None):
+        inputs = {k: v for k, v in fig["inputs"].items() if k != "probe_start"}
+        if other is not None:
+            inputs["probe_start"] = other
+        with pytest.raises(rerun.RerunError, match="probes started"):
+            rerun._check_inputs({**fig, "inputs": inputs}, ROOT)

@@ -17,10 +17,10 @@ def _wave(points, n=200001):
 
 
 def _plan(kind, offset, d_edge="rise", start_q_high=False, *, load=0.5e-15, related=10e-12, constrained=10e-12,
-          window=1e-9, tmax=2e-12, place_for=None):
+          window=1e-9, tmax=2e-12, place_for=None, from_snapshot=False):
     return waves.constraint_plan(kind, offset, related_slew_s=related, constrained_slew_s=constrained,
                                  load_f=load, th=TH, d_edge=d_edge, start_q_high=start_q_high, window_s=window,
-                                 tmax_s=tmax, place_for_s=place_for)
+                                 tmax_s=tmax, place_for_s=place_for, from_snapshot=from_snapshot)
 
 
 def _signed_offset(plan, kind, d_edge):
@@ -80,20 +80,27 @@ def test_constraint_plan_puts_d_at_the_signed_offset(kind, offset, d_edge):
         assert np.all(d[(t2 <= p.t_ready) & (t2 >= p.d[-3][0])] == old)
 
 
-def test_offsets_that_fit_the_quiet_time_share_the_tested_edge():
-    # the same history for every near probe: the tested edge sits QUIET_S after the first one
-    plans = [_plan("setup", x) for x in (-300e-12, 20e-12, 800e-12)] + [_plan("hold", x) for x in (-300e-12, 0.0)]
-    e1 = plans[0].clk[1][0] + 0.5 * (plans[0].clk[2][0] - plans[0].clk[1][0])
-    assert len({p.t_clk for p in plans}) == 1
-    assert plans[0].t_clk == pytest.approx(e1 + waves.QUIET_S, abs=2e-15)
+@pytest.mark.parametrize("kind,offset", [("setup", -300e-12), ("setup", 20e-12), ("setup", 800e-12),
+                                          ("hold", -300e-12), ("hold", 0.0), ("hold", 40e-12)])
+@pytest.mark.parametrize("d_edge", ["rise", "fall"])
+def test_a_history_probe_is_the_snapshot_probe_after_the_history(kind, offset, d_edge):
+    for start_q_high in (False, True):
+        hist = _plan(kind, offset, d_edge, start_q_high, constrained=1.5e-9, window=3e-9)
+        snap = _plan(kind, offset, d_edge, start_q_high, constrained=1.5e-9, window=3e-9, from_snapshot=True)
+        end = waves.history_plan(d_edge, start_q_high, 0.5e-15, TH, 2e-12).tstop
+        assert hist.t_clk - end == pytest.approx(snap.t_clk, abs=2e-15)
+        assert hist.t_d - end == pytest.approx(snap.t_d, abs=2e-15)
+        assert hist.tstop - end == pytest.approx(snap.tstop, abs=2e-15)
+        e1 = hist.clk[1][0] + 0.5 * (hist.clk[2][0] - hist.clk[1][0])
+        assert end >= e1 + waves.QUIET_S - 1e-15
 
 
-def test_a_lead_past_the_quiet_time_moves_the_edge_and_a_late_d_moves_the_end():
+def test_a_lead_moves_the_edge_and_a_late_d_moves_the_end():
     near, far = _plan("setup", 20e-12), _plan("setup", 2.5e-9)
     assert near.t_clk < far.t_clk and near.tstop < far.tstop
-    # hold's far offset puts D after CLK, so only the end moves out
+    # hold's far offset puts D after CLK: CLK comes no later, the end moves out
     near, far = _plan("hold", 0.0), _plan("hold", 800e-12)
-    assert near.t_clk == far.t_clk and near.tstop < far.tstop
+    assert far.t_clk <= near.t_clk and near.tstop < far.tstop
 
 
 @pytest.mark.parametrize("kind,offset,place_for", [("setup", 20e-12, 2.5e-9), ("hold", -20e-12, -2.5e-9)])

@@ -11,7 +11,8 @@ two netlists, the kit's plain SPICE and the Magic extraction that `signoff extra
 `setup_rising` and `hold_rising` tables (`rise_constraint`, `fall_constraint`), each point solved in
 every state of the cell's next_state. `lucidflop setup` (both rules) and `lucidflop hold` solve single
 points. `lucidflop check unseen` holds each constraint table against direct searches at fixed points off
-its grid. `lucidflop check mapping` has Yosys map a small design of ours with each written library.
+its grid, and `lucidflop check start` holds the snapshot that every constraint probe starts from against
+the whole history it stands for. `lucidflop check mapping` has Yosys map a small design of ours with each written library.
 CI does not rebuild the libraries: `lucidflop lib --from-figures --rerun` solves a fixed sample of
 their committed figures again and writes each Liberty afresh from the figures. Everything not built
 yet stands in `signoff/pending` with its reason.
@@ -23,8 +24,8 @@ The machine needs `$PDK_ROOT` (holding `sky130A`), Python 3.11 or newer, ngspice
     make lib     # the main job: venv, `signoff extract`, both libraries into lib/extracted and lib/plain
     make test    # the tests: venv, then pytest (unit tests and the ngspice tests of tests/ngspice)
 
-`make check` runs the project's gates on the committed libraries (`check unseen` on both netlists, `check
-mapping` on each Liberty file). CI runs `bash .ci/run`: install, `make test`, extract, `make rebuild` (the
+`make check` runs the project's gates (`check unseen` on both netlists, `check start`, `check mapping` on
+each Liberty file). CI runs `bash .ci/run`: install, `make test`, extract, `make rebuild` (the
 fixed sample of tests/cases/sample.toml solved again on both netlists and each Liberty written afresh
 into build/lib), both signoff runs, `lucidflop check unseen` on both netlists, the Yosys mapping check
 on every Liberty file under lib/, `signoff/pending`, with each stage's CPU time and their total, and
@@ -57,6 +58,7 @@ equal copies (`signoff lock` compares them).
     lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json [--out DIR]
     lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json --rerun tests/cases/sample.toml --out DIR
     lucidflop check unseen --netlist plain|extracted [--workers N]
+    lucidflop check start [--netlist plain|extracted] [--workers N]
     lucidflop check mapping --lib LIB [--design tests/cases/mapping/shift4.v --top shift4]
     lucidflop estimate build/records/unseen-plain.json build/records/unseen-extracted.json
     lucidflop pending [--check]
@@ -105,6 +107,14 @@ larger, and compares the table's bilinear value (OpenSTA's lookup) with it: each
 |table - direct| must be within `unseen_abs_ps` of `spec/gates.toml` (3 ps). It prints a row a point and
 exits 1 on a miss. Each search starts from the table's value +-8 ps and widens by doubling until its
 bracket holds; the answer is the bracket's passing end either way.
+
+`check start` guards the probe start, which the unseen-point gate cannot see: its direct searches start
+from the same snapshots as the tables, so a wrong snapshot would cancel there (design review T7). It
+solves a fixed list of pairs (lucidflop/checks/start.py: setup rise of dfxtp_1 with Q starting high, at
+(0.01, 0.01) and (1.5, 1.5) ns, on each netlist, 0.5 fF) twice, cold: from the state's snapshot, and
+with the whole history run before the same probe. Each pair's two values must agree within 0.2 ps
+(architecture section 2). It prints each pair with the transients and CPU seconds of both searches
+and writes build/records/start.json; a pair past the limit exits 1.
 
 `check mapping` runs our Yosys script (lucidflop/sta/map.ys: `synth`, `dfflibmap`, `abc` once the library
 holds combinational cells, `stat`) on the design, here a 4-bit shift register. It fails when Yosys exits
@@ -162,36 +172,47 @@ comes with `make lib` in the same commit, and its note says what moved and by ho
   once a column (related slew), at the smallest constrained slew. Warm starts interpolate between the nearest solved points on either side in the
   column (half-width the larger of 2 ps and a tenth of their difference), else in the row, else
   extrapolate as above.
-- The committed tables (runs lib-473183902b0c plain and lib-92c52bfdbac9 extracted, which read every
-  step from the cache filled by builds lib-58ea4e09c3e1 and lib-2aa38c588a94 of the same measurement
-  code, 4 workers each, the two builds side by side on the 8-core machine): every table reached 9x9 (105 points measured a
-  table); the worst measured midpoint is 1.43 to 1.58 ps on the plain netlist and 1.58 to 2.25 ps on
+- The committed tables (runs lib-5f50b0095704 plain and lib-61328895510c extracted, 4 workers each, the
+  two builds side by side on the 8-core machine): every table reached 9x9 (105 points measured a
+  table); the worst measured midpoint is 1.44 to 1.58 ps on the plain netlist and 1.57 to 2.25 ps on
   the extracted one, with 5 to 16 midpoints a table still past 1 ps where both axes were full (each
-  listed in the library's comment header). A point took 10.0 (extracted) and 10.6 (plain)
-  transients on average over all its states, its column's references apart: 7.4 and 7.9 where the
-  search started from an interpolation, 29.6 and 30.1 at the 36 shipped points where every state is
-  searched in full (17 to 47). Build CPU: 47.5 CPU-min plain and 53.3 CPU-min extracted, delays and
-  capacitances included, against 37 and 40 before the shipped points were searched in every state
-  (runs lib-bed72b7b5898, lib-423192c37a8c). That change moved four plain points by at most
-  0.028 ps and no extracted one. `lucidflop check unseen` on them: worst |table - direct| 0.12, 0.87,
-  0.18 and 0.66 ps (plain; setup rise, setup fall, hold rise, hold fall) and 0.95, 0.25, 0.20 and
-  0.25 ps (extracted), against 3 ps. Signoff 1.6c records the constraint tables at 26.93% (plain) and
-  11.37% (extracted) from the kit's at the median, a goal with no bound; the kit's constraint
-  definitions differ from ours.
+  listed in the library's comment header). A point took 10.0 (extracted) and 10.6 (plain) transients
+  on average over all its states, its column's references apart; a state whose search started from an
+  interpolation took 6.4 and 6.7, and the 36 shipped points, where every state is searched in full,
+  29.7 and 30.2 (17 to 47). Build CPU: 37.2 CPU-min plain and 43.2 CPU-min extracted (11.0 and
+  12.5 min wall), delays and capacitances included, against 47.5 and 53.3 with every probe running its
+  state's history (builds lib-58ea4e09c3e1, lib-2aa38c588a94). Against those tables (runs
+  lib-473183902b0c, lib-92c52bfdbac9) the snapshot start moved the plain hold fall table by up to
+  0.58 ps, plain hold rise by 0.21 ps, and every other table by 0.18 ps or less; no delay moved. The
+  history probes placed their tested edges as late as long ramps needed, so they saw an older state
+  there, and the plain netlist's stack charge still drifts with the state's age (see Probe start).
+  `lucidflop check unseen` on them: worst |table - direct| RUN_UNSEEN. Signoff 1.6c records the
+  constraint tables at RUN_MEDIAN from the kit's at the median, a goal with no bound; the kit's
+  constraint definitions differ from ours.
 - References: `clk_q_ref` where two far offsets agree to 0.1 ps. A state whose Q stays takes the clk-Q
   of the failing capture below the floor. A probe's window then reaches at least twice that reference
   past the later edge, so a probe whose Q is still between the 10% bands there counts as failing. In a
   reference or delay run such an output is an error.
-- Probe stimulus: the first clock edge and the first D move, which only set the starting state, ramp at
-  10 ps, and Q must sit within 1% of its rail before the tested edges. The tested clock edge comes at
-  least 2 ns after the first one, later only where an offset needs the room (the far offsets at slews of
-  0.5 ns and more), so the probes near the edge share one history. Some inner nodes settle for
-  nanoseconds after the first capture and the D move: with the tested edge as early as the offsets
-  allowed, extracted dfxtp_1's setup rise with Q starting high came out 7.0 ps against 34.5 ps with the
-  tested edge 4 ns after the first one (`make bench-quiet`, run bench-quiet-5f27904de1cb, 10 ps slews,
-  0.5 fF). From 2 ns every state of the extracted netlist was within 0.07 ps of its value at 4 ns, while
-  two Q-still states of the plain netlist (setup fall and hold fall, Q low) still moved 0.31 and 0.25 ps
-  between 2 and 4 ns.
+- Probe start: each state of a cell (and Q load) has one history, run once and cached like any step:
+  the first clock edge captures the starting Q and D moves to its old level, both on 10 ps ramps, and
+  the run stops 2 ns after that clock edge. The voltage of every inner node of the instance there (the
+  nodes of the netlist's subcircuit that are no port, 11 on dfxtp_1) is the state's snapshot. A probe
+  starts with CLK low and D at its old level, and each inner node held to its snapshot value by a
+  setter, a B-source `i = 1m * v(lf_en) * (v(target) - v(node))` whose enable is 1 until 2 ps and
+  exactly 0 from 5 ps; its tested edges start at 10 ps, later only where an offset needs the room, and
+  Q must sit within 1% of its rail before them. The DC operating point alone is not the history's
+  state: the stack nodes between two off transistors keep charge from the capture (a_592_47# of the
+  plain dfxtp_1 differs by more than 0.2 V between the snapshots of Q high and Q low, as
+  tests/ngspice/test_snapshot_plain.py asserts). `make bench-snapshot` (run
+  bench-snapshot-7c4a5dfb829e) solved every dfxtp_1 table at its first grid point and at (0.5 ns,
+  0.5 ns) on both netlists from the snapshot and after the whole history, each probe the same but for
+  its start: every state agreed within 0.001 ps. Idle setters (enable 0) move clk-Q by less than
+  0.001 ps (tests/ngspice/test_snapshot_plain.py). Some states still drift with the state's age: from 2 to 32 ns
+  the plain netlist's setup fall and hold fall with Q starting low moved 0.88 and 0.78 ps and the
+  extracted netlist's 0.25 and 0.32 ps, every other state 0.22 ps or less (`make bench-quiet`, run
+  bench-quiet-d30c6dfaeb89, 10 ps slews, 0.5 fF). The tables hold the state 2 ns after its capture at
+  every slew. Before the snapshot start a tested edge as early as the offsets allowed gave extracted
+  dfxtp_1's setup rise with Q starting high 7.0 ps against 34.5 ps (run bench-quiet-5f27904de1cb).
 - PWL corners and tstop are on a 1 fs grid, because ngspice-45 stopped with "Timestep too small" at a
   corner between femtoseconds. A step that ngspice stops at its own tstop runs once more with tstop
   1 ps later (the readout keeps the plan's window); every other failure raises.
@@ -219,39 +240,58 @@ and at (0.5 ns, 0.5 ns), every state, first cold on an empty cache and then warm
 prediction of the two neighbouring points on the diagonal (0.01, 0.255 and 0.5 ns). It prints the
 transients of each state (reference + search), CPU seconds per point and per transient, and the CPU of
 one probe as a cached step (tran, wrdata, read, destroy) against ngspice's own `rusage time` for the
-same bare `tran`. `make bench-tmax` and `make bench-quiet` run the halving and the quiet-time ladder
-above. None of them is a test and none runs in CI.
+same bare `tran`, then runs `make bench-snapshot`. `make bench-snapshot` solves every dfxtp_1 table
+(setup and hold, rise and fall) at its first grid point and at (0.5 ns, 0.5 ns) on both netlists, 0.5 fF,
+cold on an empty cache, once from each state's snapshot and once after its whole history, and prints
+each state's value both ways, its transients and its CPU seconds. `make bench-tmax` and `make
+bench-quiet` run the halving and the quiet-time ladder above. None of them is a test and none runs in
+CI.
 
-Figures of run bench-0d30c1b34e92 (8-core machine, 4 workers, nothing else running). Transients are
-reference + search a state, each state searched in full; CPU seconds are this process and its ngspice,
-the model load (8.5 to 9.5 s a session) apart.
+Figures of run bench-snapshot-7c4a5dfb829e (8-core machine, 4 workers, beside run bench-quiet-d30c6dfaeb89
+on 4 more). CPU seconds are this process and its ngspice, the model loads apart; a point's histories
+took 0.6 to 1.0 CPU-s more, once for all its points.
+
+| netlist | point | search transients a state | CPU-s a state, snapshot | CPU-s a state, history |
+|---|---|---|---|---|
+| plain | first grid point (0.01, 0.01) ns | 15 to 18 | 2.30 to 2.78 | 8.16 to 10.19 |
+| plain | (0.5, 0.5) ns | 20 to 24 | 9.34 to 12.09 | 17.28 to 21.96 |
+| extracted | first grid point (0.01, 0.01) ns | 12 to 18 | 2.58 to 4.16 | 7.76 to 10.46 |
+| extracted | (0.5, 0.5) ns | 18 to 24 | 10.15 to 13.39 | 16.12 to 22.17 |
+
+Both starts ran the very same probes and every state's value agreed within 0.001 ps. The snapshot cut a
+state's CPU to 0.26 to 0.46 of the history's at 10 ps slews and to 0.52 to 0.67 at 0.5 ns, where the
+tested ramps are more of the probe. The budget of architecture section 8, 3 CPU-s a state at 10 ps
+slews, was met on the plain netlist and missed on the extracted one (7 of its 8 states); the cold
+searches took up to 24 transients against 16. Both misses stand in `signoff/pending`.
+
+Figures of run bench-1cb994a870e7 (8-core machine, 4 workers, nothing else running), every probe from
+its state's snapshot. Transients are reference + search a state, each state searched in full; CPU
+seconds are this process and its ngspice, the model loads of the two decks (probes and histories,
+17.1 to 19.0 s a worker) apart.
 
 | point | state | value (ps) | cold | warm | CPU s cold | CPU s a transient |
 |---|---|---|---|---|---|---|
-| setup rise (0.01, 0.01) ns | Q=0 toggles | 35.41 | 2 + 16 | 2 + 9 | 7.46 | 0.415 |
-| | Q=1 still | 23.90 | 2 + 18 | 2 + 11 | 7.61 | 0.381 |
-| setup rise (0.5, 0.5) ns | Q=0 toggles | 76.04 | 2 + 20 | 2 + 11 | 11.40 | 0.518 |
-| | Q=1 still | 67.48 | 2 + 22 | 2 + 12 | 12.12 | 0.505 |
-| hold rise (0.01, 0.01) ns | Q=0 still | -29.60 | 2 + 18 | 2 + 11 | 9.58 | 0.479 |
-| | Q=1 toggles | -20.57 | 2 + 17 | 2 + 11 | 9.39 | 0.494 |
-| hold rise (0.5, 0.5) ns | Q=0 still | -72.12 | 2 + 24 | 2 + 12 | 16.68 | 0.642 |
-| | Q=1 toggles | -63.59 | 2 + 21 | 2 + 10 | 14.84 | 0.645 |
+| setup rise (0.01, 0.01) ns | Q=0 toggles | 35.38 | 2 + 17 | 2 + 9 | 3.60 | 0.190 |
+| | Q=1 still | 23.90 | 2 + 18 | 2 + 11 | 3.04 | 0.152 |
+| setup rise (0.5, 0.5) ns | Q=0 toggles | 76.04 | 2 + 20 | 2 + 11 | 10.52 | 0.478 |
+| | Q=1 still | 67.54 | 2 + 22 | 2 + 12 | 10.69 | 0.446 |
+| hold rise (0.01, 0.01) ns | Q=0 still | -29.60 | 2 + 18 | 2 + 11 | 3.54 | 0.177 |
+| | Q=1 toggles | -20.57 | 2 + 17 | 2 + 11 | 3.18 | 0.168 |
+| hold rise (0.5, 0.5) ns | Q=0 still | -72.12 | 2 + 24 | 2 + 12 | 12.57 | 0.484 |
+| | Q=1 toggles | -63.68 | 2 + 20 | 2 + 10 | 10.78 | 0.490 |
 
-The searches of the toggling states, which close by false position on their clk-Q margin, took 1 to 2
-transients fewer than the halving of run bench-e01b8ed802bc (2 + 18 to 22 cold, 2 + 11 to 12 warm);
-the Q-still states, which still halve, took as many. The state whose Q toggles set setup and hold at
-all four points. A cold point costs 15.1 to 31.5 CPU s, or 24.5 to 40.0 s with its model load, against
-58.9 s for one setup point (one state, both rules) before issue 7 (`lucidflop setup` of the previous
-code at (0.01 ns, 0.01 ns), 1.3 fF: 32 transients of 5.1 ns at 1 ps). A step cost 1.02 to 1.05 times
+A cold point costs 6.7 to 23.4 CPU s, or 24.3 to 42.5 s with the two model loads, against 15.1 to
+31.5 s (24.5 to 40.0 s with one load) after each state's whole history in run bench-0d30c1b34e92, and
+58.9 s for one setup point (one state, both rules) before issue 7. A step cost 1.11 to 1.28 times
 ngspice's own analysis time for the same bare `tran` (the solved probe of the Q=1 state, ten
-interleaved repeats). Three goals were set: at most 10 warm search transients a state (missed: 9 to
-12, because the extrapolation from two diagonal neighbours 16 to 28 ps apart sets the half-width), at
-most 15 CPU s a point with its model load (missed; the 2 ns quiet time before the tested edge doubled
-the transient at 10 ps slews), and at most 1.2 times the bare `tran` (met). In a table build a point
+interleaved repeats): the step's own work (wrdata, read, destroy) weighs more in a 0.37 ns probe than
+in one that ran the whole history first (1.02 to 1.05 in run bench-0d30c1b34e92). All three goals were missed: at most 10 warm search transients
+a state (9 to 12, because the extrapolation from two diagonal neighbours 16 to 28 ps apart sets the
+half-width), at most 15 CPU s a point with its model load (the second deck's load counts here once a
+worker), and at most 1.2 times the bare `tran` (1.28 and 1.21 at 10 ps slews). In a table build a point
 costs less than here: one state is searched and each other one probed once at its value, the
-references are shared by the column, and most searches start from an interpolation (7.4 to 7.9
-transients a point on average over all its states in runs lib-bed72b7b5898 and lib-423192c37a8c). The
-misses stand in `signoff/pending` as `lucidflop:budget:` rows.
+references are shared by the column, the model loads are paid once a worker, and most searches start
+from an interpolation. The misses stand in `signoff/pending` as `lucidflop:budget:` rows.
 
 doc/design_review.rst holds the design review's findings (R1-R11, the second reading's S1-S6, T1-T10 and
 the faults found while building), each with its severity, fix and the test or run that covers it.
