@@ -27,14 +27,17 @@ The machine needs `$PDK_ROOT` (holding `sky130A`), Python 3.11 or newer, ngspice
 `make check` runs the project's gates (`check unseen` on both netlists, `check start`, `check mapping` on
 each Liberty file). CI runs `bash .ci/run`: install, `make test`, extract, `make rebuild` (the
 fixed sample of tests/cases/sample.toml solved again on both netlists and each Liberty written afresh
-into build/lib), both signoff runs, `lucidflop check unseen` on both netlists, the Yosys mapping check
-on every Liberty file under lib/, `signoff/pending`, with each stage's CPU time and their total, and
-last the `lucidflop estimate` of the unseen-point gate for the six central cells. On a clean clone with
-2 workers pinned to two cores by `taskset` (commit 584c72f) it took 8.5 min and 12.2 CPU-min: tests
-3.2, the sample re-run 3.2 (1.8 min wall), signoff 0.4, the unseen-point gate 2.4 and 2.6 CPU-min.
-The whole rebuild it replaces took 95.5 CPU-min and 49.0 min of a 55.7 min run (commit ba558d4). At
-that run's 9.4 CPU-s a state solve, the unseen-point gate on every table of the six central cells
-would take 29.5 CPU-min a netlist.
+into build/lib), both signoff runs, `lucidflop check unseen` on both netlists, `lucidflop check start`,
+the Yosys mapping check on every Liberty file under lib/, `signoff/pending`, with each stage's CPU time
+and their total, and last the `lucidflop estimate` of the unseen-point gate for the six central cells.
+On a clean clone with 2 workers pinned to two cores by `taskset` (commit 55986fb) it took 11.5 min and
+17.6 CPU-min: tests 3.8, the sample re-run 4.0 (2.1 min wall), signoff 0.4, the unseen-point gate 2.3
+and 2.8, the probe start pairs 3.9 CPU-min. The whole rebuild it replaces took 80.4 CPU-min on the
+8-core machine (runs lib-5f50b0095704 and lib-61328895510c). The unseen-point gate took 9.4 CPU-s a
+state solve, as with every probe running its history: its points lie off the grid near the long
+slews, where the tested ramps are most of a probe, and each worker loads a second deck for the
+histories. At that rate the gate on every table of the six central cells would take 29.4 CPU-min a
+netlist.
 
 ## Sign-off
 
@@ -186,9 +189,11 @@ comes with `make lib` in the same commit, and its note says what moved and by ho
   0.58 ps, plain hold rise by 0.21 ps, and every other table by 0.18 ps or less; no delay moved. The
   history probes placed their tested edges as late as long ramps needed, so they saw an older state
   there, and the plain netlist's stack charge still drifts with the state's age (see Probe start).
-  `lucidflop check unseen` on them: worst |table - direct| RUN_UNSEEN. Signoff 1.6c records the
-  constraint tables at RUN_MEDIAN from the kit's at the median, a goal with no bound; the kit's
-  constraint definitions differ from ours.
+  `lucidflop check unseen` on them (CI of commit 55986fb): worst |table - direct| 0.12, 0.87, 0.17
+  and 0.66 ps (plain; setup rise, setup fall, hold rise, hold fall) and 0.92, 0.25, 0.20 and 0.25 ps
+  (extracted), against 3 ps. Signoff 1.6c records the constraint tables at 26.93% (plain) and 11.37%
+  (extracted) from the kit's at the median, a goal with no bound; the kit's constraint definitions
+  differ from ours.
 - References: `clk_q_ref` where two far offsets agree to 0.1 ps. A state whose Q stays takes the clk-Q
   of the failing capture below the floor. A probe's window then reaches at least twice that reference
   past the later edge, so a probe whose Q is still between the 10% bands there counts as failing. In a
