@@ -64,8 +64,11 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        ``tests/unit/test_measure_classify.py::test_clock_gate_pass_and_the_runt_pulse``,
        ``tests/unit/test_measure_classify.py::test_still_pass_low_and_high``,
        ``tests/unit/test_cells.py::test_dfxtp_arcs_and_criteria``,
-       ``tests/unit/test_flop_measure.py::test_a_still_probe_sees_a_glitch_and_an_unsettled_end``
-     - built for the criteria; the latch and clock gate cells are not built yet (build step 3)
+       ``tests/unit/test_flop_measure.py::test_a_still_probe_sees_a_glitch_and_an_unsettled_end``,
+       ``tests/unit/test_clear.py::test_removal_holds_q_within_ten_percent_of_the_cleared_rail``,
+       ``tests/ngspice/test_dfrtp_plain.py::test_the_search_agrees_with_a_dense_sweep``
+     - built for the criteria and dfrtp_4's removal (issue 9); the latch and clock gate cells are not
+       built yet (build step 3)
    * - R5
      - Device tables keyed by (model, W, L) give seven 0.42/0.15 pfets of the extraction one set of
        junctions, about 15% of the slave node's capacitance.
@@ -232,8 +235,10 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        written from the committed figures by ``lib --from-figures``, with no simulation.
      - ``tests/unit/test_cache_portable.py::test_a_copy_of_the_project_hits_every_entry``,
        ``tests/unit/test_cache_portable.py::test_readout_digest_follows_the_readout_alone``,
-       ``tests/unit/test_from_figures.py::test_the_figures_write_the_committed_library_byte_for_byte``
-     - built (issues 7 and 8); the fault itself comes with dfrtp_4 (issue 9)
+       ``tests/unit/test_from_figures.py::test_the_figures_write_the_committed_library_byte_for_byte``,
+       ``tests/unit/test_faults.py::test_the_clk_q_swap_swaps_exactly_dfrtp_4_clk_q``; signoff's faults
+       check on ``dfrtp4_clkq_swap``, whose build writes the extracted library from the committed figures
+     - built (issues 7, 8 and 9)
    * - T5
      - CLK falling reopens dlxtp_1 and forces GCLK low, so no tau_s sweep exists there, and a latch MC
        sample's far-offset clk_q_ref is about -210 ps.
@@ -248,9 +253,9 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        triple it.
      - medium: CI past its 60 minutes at build step 9
      - CI prints, from ``cells.toml``, the gate's CPU for every table of the six central cells at the
-       CPU a state solve took in that run (38 tables, 94 state solves for one point of each). The plan
+       CPU a state solve took in that run (38 tables, 96 state solves for one point of each). The plan
        runs the gate on every table at tt and on a fixed list at ss and ff; those corners are not built.
-     - ``tests/unit/test_estimate.py::test_the_six_central_cells_give_38_tables_and_94_state_solves_a_point``,
+     - ``tests/unit/test_estimate.py::test_the_six_central_cells_give_38_tables_and_96_state_solves_a_point``,
        ``tests/unit/test_estimate.py::test_the_estimate_takes_the_measured_cpu_of_a_state_solve``;
        the ``lucidflop estimate`` line of ``.ci/run``'s summary
      - built (issues 15 and 16). From a snapshot a state solve took 2.0 (plain) and 3.0 (extracted)

@@ -21,13 +21,16 @@ from .liberty import FF, Cell, Library, PgPin, Pin, Table, Timing, read_cell_gri
 from .liberty import read_lef_size, write_library
 from .records import atomic_write, run_id
 from .spice import Cache, Pool, kept_session, ngspice_version, run_jobs, sources_digest, worker_count
-from .sweep import capacitance, flop, grid, table, waves
+from .sweep import capacitance, flop, grid, pulse, states, table, waves
 from .sweep.context import PACKAGE, Context
 
-DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_TABLES = flop.ARC_TABLES["rising_edge"]
 DELAY_LIMIT_PCT = 2.0
-CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
+# constraint timing types and the constrained pin's transitions they hold
+CONSTRAINT_TYPES = {"setup_rising": ("rise", "fall"), "hold_rising": ("rise", "fall"),
+                    "recovery_rising": ("rise",), "removal_rising": ("rise",)}
 CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
+PULSE_VARIABLES = ("related_pin_transition",)
 NS, PF, PS = 1e-9, 1e-12, 1e-12
 
 
@@ -58,7 +61,8 @@ class Job:
     netlist_kind: str
     corner: str
     root: str
-    items: tuple  # delay: ((slew_s, load_f), ...); cap: (pin,); snapshots: (load_f, keys); column: see run_job
+    items: tuple  # delay: (timing_type, ((slew_s, load_f), ...)); cap: (pin,); snapshots: (load_f, keys);
+    # column: see run_job
 
 
 def _context(job: Job) -> Context:
@@ -71,11 +75,15 @@ def run_job(job: Job, run_dir: Path):
     # one model load a worker for the whole run (spice.pool.kept_session)
     s = kept_session((ctx.tran_deck(), str(run_dir)), lambda: ctx.session(run_dir, f"lib_{job.netlist_kind}"))
     if job.kind == "delay":
-        return [flop.delay_point(ctx, s, cache, slew, load) for slew, load in job.items]
+        timing_type, points = job.items
+        return [flop.arc_point(ctx, s, cache, timing_type, slew, load) for slew, load in points]
     if job.kind == "cap":
         pc = capacitance.pin_capacitance(ctx, s, cache, job.items[0])
         return {"pin": pc.pin, "rise_f": pc.rise_f, "fall_f": pc.fall_f,
                 "per_state": [[st, r, f] for st, r, f in pc.per_state]}
+    if job.kind == "pulse":
+        kinds, slew_s, load_f = job.items
+        return pulse_point(ctx, s, cache, kinds, slew_s, load_f)
     if job.kind == "snapshots":
         load_f, keys = job.items
         return table.take_snapshots(ctx, s, cache, [table.TableKey(*k) for k in keys], load_f)
@@ -97,7 +105,7 @@ def _chunks(items: list, n: int) -> list[list]:
 def delay_grid(cell: cells.Cell, arc: cells.Arc, shipped: Path) -> tuple[list[float], list[float]]:
     grids = read_cell_grids(shipped, cell.name)
     found = set()
-    for t in DELAY_TABLES:
+    for t in flop.ARC_TABLES[arc.timing_type]:
         key = (arc.pin, arc.related_pin, arc.timing_type, t)
         if key not in grids:
             raise BuildError(f"the shipped library has no {t} grid for {cell.name} {arc.name}")
@@ -110,39 +118,48 @@ def delay_grid(cell: cells.Cell, arc: cells.Arc, shipped: Path) -> tuple[list[fl
 
 
 def constraint_keys(c: cells.Cell) -> list[tuple[cells.Arc, table.TableKey]]:
-    """(arc, table) of every setup_rising and hold_rising table the catalogue gives the cell."""
+    """(arc, table) of every built constraint table the catalogue gives the cell."""
     out = []
     for a in c.arcs:
-        if a.timing_type in CONSTRAINT_TYPES:
+        if a.timing_type in CONSTRAINT_TYPES and a.status == "built":
             kind = a.timing_type.split("_")[0]
-            out += [(a, table.TableKey(a.pin, kind, edge)) for edge in ("rise", "fall")]
+            out += [(a, table.TableKey(a.pin, kind, edge)) for edge in CONSTRAINT_TYPES[a.timing_type]]
     return out
 
 
 def _measure_delays(c: cells.Cell, netlist_kind: str, corner_name: str, root: Path, pool: Pool,
-                    arc: cells.Arc, shipped: Path) -> list[dict]:
-    """The arc's record, a record for each point of its dense delay grid, and each input's capacitance."""
-    x_ns, y_pf = delay_grid(c, arc, shipped)
-    points = [(s, l) for s in grid.dense_axis(x_ns) for l in grid.dense_axis(y_pf)]
-    chunks = _chunks(points, pool.workers)
-    jobs = [Job("delay", c.name, netlist_kind, corner_name, str(root), tuple((s * NS, l * PF) for s, l in ch))
-            for ch in chunks]
-    jobs += [Job("cap", c.name, netlist_kind, corner_name, str(root), (p,)) for p in c.inputs]
-    results = run_jobs(run_job, jobs, desc=f"{c.name} {netlist_kind} delays", pool=pool)
-    measured = {pt: r for ch, res in zip(chunks, results) for pt, r in zip(ch, res)}
-    arc_id = {"cell": c.name, "pin": arc.pin, "related_pin": arc.related_pin}
-    out = [{"record": "delay_arc", **arc_id, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
-            "index_1_ns": x_ns, "index_2_pf": y_pf}]
-    out += [delay_record(arc_id, s, l, measured[(s, l)]) for s, l in points]
-    caps = {r["pin"]: r for r in results[len(chunks):]}
-    out += [{"record": "capacitance", "cell": c.name, "pin": p, "rise_f": caps[p]["rise_f"],
-             "fall_f": caps[p]["fall_f"], "per_side_state": caps[p]["per_state"]} for p in c.inputs]
+                    arcs: list[cells.Arc], shipped: Path) -> list[dict]:
+    """A record for each arc and each point of its dense delay grid, and each input's capacitance."""
+    jobs, slots = [], []
+    for arc in arcs:
+        x_ns, y_pf = delay_grid(c, arc, shipped)
+        points = [(s, l) for s in grid.dense_axis(x_ns) for l in grid.dense_axis(y_pf)]
+        for ch in _chunks(points, pool.workers):
+            jobs.append(Job("delay", c.name, netlist_kind, corner_name, str(root),
+                            (arc.timing_type, tuple((s * NS, l * PF) for s, l in ch))))
+            slots.append((arc, ch))
+    caps = [Job("cap", c.name, netlist_kind, corner_name, str(root), (p,)) for p in c.inputs]
+    results = run_jobs(run_job, jobs + caps, desc=f"{c.name} {netlist_kind} delays", pool=pool)
+    out = []
+    for arc in arcs:
+        x_ns, y_pf = delay_grid(c, arc, shipped)
+        measured = {pt: r for (a, ch), res in zip(slots, results) if a is arc for pt, r in zip(ch, res)}
+        arc_id = {"cell": c.name, "pin": arc.pin, "related_pin": arc.related_pin}
+        out.append({"record": "delay_arc", **arc_id, "timing_type": arc.timing_type,
+                    "timing_sense": arc.timing_sense, "index_1_ns": x_ns, "index_2_pf": y_pf})
+        out += [delay_record(arc_id, s, l, measured[(s, l)])
+                for s in grid.dense_axis(x_ns) for l in grid.dense_axis(y_pf)]
+    got = {r["pin"]: r for r in results[len(jobs):]}
+    out += [{"record": "capacitance", "cell": c.name, "pin": p, "rise_f": got[p]["rise_f"],
+             "fall_f": got[p]["fall_f"], "per_side_state": got[p]["per_state"]} for p in c.inputs]
     return out
 
 
 def delay_record(arc_id: dict, related_ns: float, load_pf: float, measured: dict) -> dict:
+    """The figures of one delay point: each table the arc measured, in ns."""
+    tables = sorted(k[:-2] for k in measured if k.endswith("_s"))
     return {"record": "delay", **arc_id, "related_ns": related_ns, "load_pf": load_pf,
-            **{f"{t}_ns": measured[f"{t}_s"] / NS for t in DELAY_TABLES}}
+            **{f"{t}_ns": measured[f"{t}_s"] / NS for t in tables}}
 
 
 def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, root: Path, pool: Pool,
@@ -216,6 +233,65 @@ def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, roo
     return out
 
 
+# pulse kinds of each min_pulse_width table: a clock's pulse capturing either D, a clear's low pulse
+PULSE_TABLES = {("clock", "rise_constraint"): ("clk_high", "clk_high_q_fall"),
+                ("clock", "fall_constraint"): ("clk_low", "clk_low_q_fall"),
+                ("clear", "fall_constraint"): ("clear_low",)}
+
+
+def pulse_keys(c: cells.Cell) -> list[tuple[cells.Arc, str, tuple[str, ...]]]:
+    """(arc, table, pulse kinds) of every built min_pulse_width table; the table takes the widest kind."""
+    out = []
+    for a in c.arcs:
+        if a.timing_type != "min_pulse_width" or a.status != "built":
+            continue
+        if c.pins.get(a.pin) == "clock":
+            role = "clock"
+        elif a.pin == states.clear_pin(c):
+            role = "clear"
+        else:
+            raise BuildError(f"{c.name}: no pulse kind measures min_pulse_width of {a.pin}")
+        out += [(a, table, kinds) for (r, table), kinds in PULSE_TABLES.items() if r == role]
+    return out
+
+
+def pulse_figures(r: pulse.PulseResult) -> dict:
+    return {"value_ps": r.value_s / PS, "ramp_limited": r.ramp_limited, "w_min_ps": r.w_min_s / PS,
+            "fail_ps": None if r.fail_width_s is None else r.fail_width_s / PS,
+            "clk_q_ref_ps": None if r.clk_q_ref_s is None else r.clk_q_ref_s / PS, "probes": r.probes}
+
+
+def pulse_point(ctx: Context, session, cache, kinds: tuple[str, ...], slew_s: float, load_f: float) -> dict:
+    """Every kind of one min_pulse_width point, and the widest, which the table takes."""
+    each = {k: pulse_figures(pulse.min_pulse_width(ctx, session, cache, k, slew_s, load_f)) for k in kinds}
+    worst = max(kinds, key=lambda k: each[k]["value_ps"])
+    return {"value_ps": each[worst]["value_ps"], "kind": worst, "ramp_limited": each[worst]["ramp_limited"],
+            "probes": sum(e["probes"] for e in each.values()), "kinds": each}
+
+
+def _measure_pulses(c: cells.Cell, netlist_kind: str, corner_name: str, root: Path, pool: Pool,
+                    shipped: Path, load_pf: float) -> list[dict]:
+    """A pulse_table record of every min_pulse_width table and a pulse record of each of its points."""
+    grids = read_cell_grids(shipped, c.name)
+    tabs, jobs, slots = [], [], []
+    for arc, table_name, kinds in pulse_keys(c):
+        g = (arc.pin, arc.related_pin, arc.timing_type, table_name)
+        if g not in grids or grids[g][1] is not None:
+            raise BuildError(f"the shipped library has no one-axis {table_name} grid of {c.name} {arc.pin} "
+                             "min_pulse_width")
+        tid = {"cell": c.name, "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+               "table": table_name}
+        tabs.append({"record": "pulse_table", **tid, "kinds": list(kinds), "load_pf": load_pf,
+                     "index_1_ns": list(grids[g][0])})
+        for x in grids[g][0]:
+            jobs.append(Job("pulse", c.name, netlist_kind, corner_name, str(root), (kinds, x * NS, load_pf * PF)))
+            slots.append((tid, x))
+    if not jobs:
+        return []
+    results = run_jobs(run_job, jobs, desc=f"{c.name} {netlist_kind} pulse widths", pool=pool)
+    return tabs + [{"record": "pulse", **tid, "related_ns": x, **r} for (tid, x), r in zip(slots, results)]
+
+
 def reference_record(tid: dict, related_ns: float, constrained_ns: float, state: str, r: dict) -> dict:
     return {"record": "reference", **tid, "related_ns": related_ns, "constrained_ns": constrained_ns,
             "state": state, **r}
@@ -229,11 +305,14 @@ def measure_cell(name: str, netlist_kind: str, corner_name: str, root: Path, poo
     ctx.netlist  # a missing extraction fails here, in the parent, with its one line
     shipped = kit.shipped_liberty(corner_name)
     arcs = [a for a in c.delay_arcs() if a.status == "built"]
-    if len(arcs) != 1 or arcs[0].timing_type != "rising_edge":
-        raise BuildError(f"{name}: this build writes one rising_edge arc, the catalogue has {len(arcs)}")
-    delays = _measure_delays(c, netlist_kind, corner_name, root, pool, arcs[0], shipped)
-    load_pf = delays[0]["index_2_pf"][0]  # constraints drive the first load index
+    unknown = [a.name for a in arcs if a.timing_type not in flop.ARC_TABLES]
+    if not arcs or arcs[0].timing_type != "rising_edge" or unknown:
+        raise BuildError(f"{name}: this build writes a rising_edge arc first and then clear arcs; the catalogue "
+                         f"has {[a.timing_type for a in arcs]}")
+    delays = _measure_delays(c, netlist_kind, corner_name, root, pool, arcs, shipped)
+    load_pf = delays[0]["index_2_pf"][0]  # constraints drive the clock arc's first load index
     constraints = _measure_constraints(c, netlist_kind, corner_name, root, pool, shipped, load_pf)
+    constraints += _measure_pulses(c, netlist_kind, corner_name, root, pool, shipped, load_pf)
     w_um, h_um = read_lef_size(kit.lef(), name)
     netlist = (str(ctx.netlist.relative_to(root)) if ctx.netlist.is_relative_to(root) else
                f"$PDK_ROOT/{ctx.netlist.relative_to(kit.pdk_root())}")
@@ -272,10 +351,10 @@ class Decided:
     """One cell's tables as today's rules choose them from its figures."""
 
     cell: dict
-    delay_arc: dict
-    delays: dict[str, grid.Chosen]  # by table name
+    arcs: list[tuple[dict, dict[str, grid.Chosen]]]  # (delay_arc record, its tables by name), clock arc first
     capacitance: dict[str, dict]
     constraints: list[tuple[dict, table.Refined]]  # (constraint_table record, refinement)
+    pulses: list[tuple[dict, list[dict]]] = field(default_factory=list)  # (pulse_table, its points by index)
     unused: dict[tuple, int] = field(default_factory=dict)  # measured points today's rule did not ask for
 
 
@@ -287,13 +366,15 @@ def _one(rs: list[dict], what: str) -> dict:
 
 def _delays(fig: dict, name: str, arc: dict) -> dict[str, grid.Chosen]:
     dx, dy = grid.dense_axis(arc["index_1_ns"]), grid.dense_axis(arc["index_2_pf"])
-    at = {(r["related_ns"], r["load_pf"]): r for r in figures.of(fig, "delay", name)}
+    at = {(r["related_ns"], r["load_pf"]): r for r in figures.of(fig, "delay", name)
+          if (r["pin"], r["related_pin"]) == (arc["pin"], arc["related_pin"])}
     lacking = [(s, l) for s in dx for l in dy if (s, l) not in at]
     if lacking or len(at) != len(dx) * len(dy):
-        raise BuildError(f"{name}: the figures' delay points are not the dense grid of the shipped index "
-                         f"(lacking {lacking[:3]}, {len(at)} records for {len(dx) * len(dy)} points)")
+        raise BuildError(f"{name} {arc['related_pin']}->{arc['pin']}: the figures' delay points are not the dense "
+                         f"grid of the shipped index (lacking {lacking[:3]}, {len(at)} records for "
+                         f"{len(dx) * len(dy)} points)")
     out = {}
-    for t in sorted(DELAY_TABLES):  # the order the writer's templates were first written in
+    for t in sorted(flop.ARC_TABLES[arc["timing_type"]]):  # the order the writer's templates were first written in
         dense = np.array([[at[(s, l)][f"{t}_ns"] for l in dy] for s in dx])
         out[t] = grid.choose(dense, dx, dy, limit_pct=DELAY_LIMIT_PCT)
     return out
@@ -319,11 +400,23 @@ def _constraint(fig: dict, tab: dict) -> tuple[table.Refined, int]:
     return refined, len(set(values) - asked)
 
 
+def _pulse_points(fig: dict, tab: dict) -> list[dict]:
+    """The pulse records of a min_pulse_width table, one a shipped index point, in index order."""
+    tid = figures.table_id(tab)
+    at = {r["related_ns"]: r for r in figures.of(fig, "pulse") if figures.table_id(r) == tid}
+    if sorted(at) != sorted(tab["index_1_ns"]):
+        raise BuildError(f"{' '.join(tid)}: the figures hold pulse widths at {sorted(at)} ns, the table's index "
+                         f"is {tab['index_1_ns']}")
+    return [at[x] for x in tab["index_1_ns"]]
+
+
 def decide(fig: dict) -> list[Decided]:
     out = []
     for c in figures.of(fig, "cell"):
         name = c["cell"]
-        arc = _one(figures.of(fig, "delay_arc", name), f"{name} delay_arc")
+        arcs = figures.of(fig, "delay_arc", name)
+        if not arcs or arcs[0]["timing_type"] != "rising_edge":
+            raise BuildError(f"figures of {name} hold no clock arc first among {len(arcs)} delay_arc records")
         caps = {r["pin"]: r for r in figures.of(fig, "capacitance", name)}
         cons, unused = [], {}
         for tab in figures.of(fig, "constraint_table", name):
@@ -331,7 +424,8 @@ def decide(fig: dict) -> list[Decided]:
             cons.append((tab, refined))
             if n:
                 unused[figures.table_id(tab)] = n
-        out.append(Decided(c, arc, _delays(fig, name, arc), caps, cons, unused))
+        out.append(Decided(c, [(arc, _delays(fig, name, arc)) for arc in arcs], caps, cons, unused=unused,
+                           pulses=[(tab, _pulse_points(fig, tab)) for tab in figures.of(fig, "pulse_table", name)]))
     return out
 
 
@@ -353,24 +447,32 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
         f"(fingerprint {inputs['kit_fingerprint'][:16]}), {inputs['ngspice']}, {corner.vdd} V, {corner.temp_c:g} C.",
         "Every number is measured by lucidflop's own ngspice runs; the shipped header gives the units, "
         "thresholds, slew derate, operating conditions and index points only.",
-        "Driver: a straight ramp whose 20-80% time is the index slew. Delays from CLK 50% to Q's last "
-        "50% crossing; transitions 20-80%.",
+        "Driver: a straight ramp whose 20-80% time is the index slew. Delays from the related pin's 50% "
+        "to Q's last 50% crossing; transitions 20-80%.",
         f"The figures it is written from are in {name}.json beside it: `lucidflop lib --from-figures` "
         "decides each grid again from them and writes this file with no simulation.",
     ]
     for d in decided:
         b = d.cell
         out.append(f"{b['cell']}: netlist {b['netlist']} (sha256 {b['netlist_sha256'][:16]}).")
-        for t in DELAY_TABLES:
-            ch = d.delays[t]
-            added = _added(ch.added_1, ch.added_2)
-            worst = round(ch.worst.pct, 3) if ch.worst else None
-            out.append(
-                f"  {t}: shipped points{', added ' + '; '.join(added) if added else ''}; worst midpoint "
-                f"{worst}% from bilinear"
-                + (f"; {len(ch.misses)} midpoints still past {DELAY_LIMIT_PCT}% (axes full)" if ch.misses else "")
-            )
+        for arc, delays in d.arcs:
+            lead = "" if arc["timing_type"] == "rising_edge" else f"{arc['related_pin']}->{arc['pin']} "
+            for t in flop.ARC_TABLES[arc["timing_type"]]:
+                ch = delays[t]
+                added = _added(ch.added_1, ch.added_2)
+                worst = round(ch.worst.pct, 3) if ch.worst else None
+                out.append(
+                    f"  {lead}{t}: shipped points{', added ' + '; '.join(added) if added else ''}; worst midpoint "
+                    f"{worst}% from bilinear"
+                    + (f"; {len(ch.misses)} midpoints still past {DELAY_LIMIT_PCT}% (axes full)" if ch.misses else "")
+                )
+        catalogue = cells.get(b["cell"])
         for tab, k in d.constraints:
+            why = catalogue.left_out(netlist_kind, tab["pin"], tab["related_pin"], tab["timing_type"])
+            if why:
+                out.append(f"  {tab['pin']} {tab['timing_type']} {tab['table']}: measured, left out of this "
+                           f"library: {why}")
+                continue
             added = _added([round(x, 6) for x in k.added_1], [round(x, 6) for x in k.added_2])
             worst = k.worst_midpoint_ps
             unchecked = len(k.unchecked_1) + len(k.unchecked_2)
@@ -387,26 +489,40 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
                 f"  Constraints: Q loaded by {d.constraints[0][0]['load_pf']:g} pF; each point solved in every "
                 "state of next_state and the larger written; 10% clk-Q pushout for a state whose Q toggles, Q "
                 "within 10% of its rail for one whose Q stays; each bracket closed to 0.1 ps.")
-        out.append("  Not in this file yet: min_pulse_width, leakage_power, internal_power.")
+        for tab, points in d.pulses:
+            limited = [f"{r['related_ns']:g}" for r in points if r["ramp_limited"]]
+            out.append(
+                f"  {tab['pin']} min_pulse_width {tab['table']}: each point the narrowest pulse that "
+                + ("still captures either D with at most 10% clk-Q pushout, the wider of the two"
+                   if tab["kinds"] != ["clear_low"] else "clears Q within 10% of its rail")
+                + ", bisected to 0.1 ps"
+                + (f"; at {', '.join(limited)} ns the two ramps back to back already pass" if limited else ""))
+        out.append("  Not in this file yet: " + ("" if d.pulses else "min_pulse_width, ") + "leakage_power, internal_power.")
     return out
 
 
-def _cell_from_figures(d: Decided) -> Cell:
+def _cell_from_figures(d: Decided, netlist_kind: str) -> Cell:
     c = cells.get(d.cell["cell"])
-    arc = d.delay_arc
-    tables = {t: ch.table for t, ch in d.delays.items()}
-    timing = Timing(related_pin=arc["related_pin"], timing_type=arc["timing_type"],
-                    timing_sense=arc["timing_sense"], tables=tables,
-                    variables=("input_net_transition", "total_output_net_capacitance"))
+    delay_timings: dict[str, list[Timing]] = {}
+    for arc, delays in d.arcs:
+        delay_timings.setdefault(arc["pin"], []).append(Timing(
+            related_pin=arc["related_pin"], timing_type=arc["timing_type"], timing_sense=arc["timing_sense"],
+            tables={t: ch.table for t, ch in delays.items()},
+            variables=("input_net_transition", "total_output_net_capacitance")))
     constraint_timings: dict[str, list[Timing]] = {}
     grouped: dict[tuple[str, str, str], dict[str, Table]] = {}
     for tab, k in d.constraints:
+        if c.left_out(netlist_kind, tab["pin"], tab["related_pin"], tab["timing_type"]):
+            continue
         t = Table(index_1=k.index_1, index_2=k.index_2, values=[[v * PS / NS for v in row] for row in k.values])
+        grouped.setdefault((tab["pin"], tab["related_pin"], tab["timing_type"]), {})[tab["table"]] = t
+    for tab, points in d.pulses:
+        t = Table(index_1=list(tab["index_1_ns"]), index_2=None, values=[r["value_ps"] * PS / NS for r in points])
         grouped.setdefault((tab["pin"], tab["related_pin"], tab["timing_type"]), {})[tab["table"]] = t
     for (pin, related, ttype), tabs in grouped.items():
         constraint_timings.setdefault(pin, []).append(
             Timing(related_pin=related, timing_type=ttype, timing_sense=None, tables=tabs,
-                   variables=CONSTRAINT_VARIABLES))
+                   variables=PULSE_VARIABLES if ttype == "min_pulse_width" else CONSTRAINT_VARIABLES))
     pins = []
     for p, role in c.pins.items():
         if role == "output":
@@ -419,8 +535,7 @@ def _cell_from_figures(d: Decided) -> Cell:
                         rise_capacitance=cap["rise_f"] / PF, fall_capacitance=cap["fall_f"] / PF,
                         timings=constraint_timings.get(p, [])))
     for p in c.outputs:
-        pins.append(Pin(name=p, direction="output", function=c.functions[p],
-                        timings=[timing] if p == arc["pin"] else []))
+        pins.append(Pin(name=p, direction="output", function=c.functions[p], timings=delay_timings.get(p, [])))
     ff = FF(iq=c.ff["iq"], iqn=c.ff["iqn"], clocked_on=c.ff["clocked_on"], next_state=c.ff["next_state"],
             clear=c.ff.get("clear"), preset=c.ff.get("preset"))
     return Cell(name=c.name, area=d.cell["area_um2"], pg_pins=[PgPin(**p) for p in c.pg_pins], pins=pins, ff=ff)
@@ -432,7 +547,7 @@ def write_from_figures(fig: dict, out_dir: Path) -> tuple[Path, list[Decided]]:
     try:
         decided = decide(fig)
         header = read_header(kit.shipped_liberty(fig["inputs"]["corner"]))
-        lib = Library(name=fig["library"], header=header, cells=[_cell_from_figures(d) for d in decided],
+        lib = Library(name=fig["library"], header=header, cells=[_cell_from_figures(d, fig["inputs"]["netlist"]) for d in decided],
                       comments=_comments(fig, decided))
     except (KeyError, TypeError, ValueError) as exc:
         raise BuildError(f"figures lack or garble {exc!s}") from exc

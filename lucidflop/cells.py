@@ -27,7 +27,7 @@ _CELL_KEYS = {
 }
 _ARC_KEYS = {
     "pin", "related_pin", "timing_type", "timing_sense", "criterion", "also", "status", "step",
-    "side_states",
+    "side_states", "left_out",
 }
 
 
@@ -46,6 +46,7 @@ class Arc:
     status: str = "planned"
     step: int | None = None
     side_states: str | None = None
+    left_out: tuple[tuple[str, str], ...] = ()  # (netlist kind, why): measured, but not written there
 
     @property
     def is_constraint(self) -> bool:
@@ -98,6 +99,13 @@ class Cell:
             f"{self.name} has no {kind} arc {related}:{constrained}; its constraint arcs: {', '.join(have)}"
         )
 
+    def left_out(self, netlist_kind: str, pin: str, related_pin: str, timing_type: str) -> str | None:
+        """Why a built table is not written to the library of this netlist, or None."""
+        for a in self.arcs:
+            if (a.pin, a.related_pin, a.timing_type) == (pin, related_pin, timing_type):
+                return dict(a.left_out).get(netlist_kind)
+        return None
+
     def delay_arcs(self) -> list[Arc]:
         return [a for a in self.arcs if not a.is_constraint]
 
@@ -129,7 +137,10 @@ def _parse_cell(name: str, raw: dict, defaults: dict) -> Cell:
     for a in raw["arcs"]:
         unknown = set(a) - _ARC_KEYS
         _check(not unknown, f"{name}: arc with unknown keys {sorted(unknown)}")
-        arc = Arc(**a)
+        left = a.get("left_out", {})
+        _check(isinstance(left, dict) and all(isinstance(v, str) and v for v in left.values()),
+               f"{name}: left_out maps a netlist kind to its reason")
+        arc = Arc(**{**a, "left_out": tuple(sorted(left.items()))})
         _check(arc.pin in pins and arc.related_pin in pins, f"{name}: arc {arc.name} names a pin it lacks")
         _check(
             arc.timing_type in DELAY_TYPES | CONSTRAINT_TYPES,

@@ -225,10 +225,12 @@ def _print_decided(decided) -> None:
 
     for d in decided:
         name = d.cell["cell"]
-        for t, ch in d.delays.items():
-            worst = round(ch.worst.pct, 3) if ch.worst else None
-            print(f"  {name} CLK->Q {t}: {len(ch.table.index_1)}x{len(ch.table.index_2)}, worst midpoint "
-                  f"{worst}% from bilinear, {len(ch.misses)} past {DELAY_LIMIT_PCT:g}%")
+        for arc, delays in d.arcs:
+            for t, ch in delays.items():
+                worst = round(ch.worst.pct, 3) if ch.worst else None
+                print(f"  {name} {arc['related_pin']}->{arc['pin']} {t}: {len(ch.table.index_1)}x"
+                      f"{len(ch.table.index_2)}, worst midpoint {worst}% from bilinear, {len(ch.misses)} past "
+                      f"{DELAY_LIMIT_PCT:g}%")
         for tab, k in d.constraints:
             w = k.worst_midpoint_ps
             print(f"  {name} {tab['pin']} {tab['timing_type']} {tab['table']}: {len(k.index_1)}x{len(k.index_2)}, "

@@ -14,14 +14,16 @@ REQUIRED = {
     "cell": ("cell", "area_um2", "netlist", "netlist_sha256"),
     "capacitance": ("cell", "pin", "rise_f", "fall_f", "per_side_state"),
     "delay_arc": ("cell", "pin", "related_pin", "timing_type", "timing_sense", "index_1_ns", "index_2_pf"),
-    "delay": ("cell", "pin", "related_pin", "related_ns", "load_pf", "cell_rise_ns", "cell_fall_ns",
-              "rise_transition_ns", "fall_transition_ns"),
+    "delay": ("cell", "pin", "related_pin", "related_ns", "load_pf", "cell_fall_ns", "fall_transition_ns"),
     "constraint_table": ("cell", "pin", "related_pin", "timing_type", "table", "kind", "edge", "load_pf",
                          "index_1_ns", "index_2_ns"),
     "reference": ("cell", "pin", "related_pin", "timing_type", "table", "related_ns", "constrained_ns", "state",
                   "clk_q_ref_ps", "offset_ps", "window_ps", "probes"),
     "constraint": ("cell", "pin", "related_pin", "timing_type", "table", "related_ns", "constrained_ns",
                    "value_ps", "state", "all_states_searched", "states"),
+    "pulse_table": ("cell", "pin", "related_pin", "timing_type", "table", "kinds", "load_pf", "index_1_ns"),
+    "pulse": ("cell", "pin", "related_pin", "timing_type", "table", "related_ns", "value_ps", "kind",
+              "ramp_limited", "probes", "kinds"),
     "rerun": ("sample", "run_id", "points"),
 }
 HEADER = ("format", "generator", "inputs", "library", "run_id")

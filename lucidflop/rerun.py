@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells, figures, kit
-from .build import delay_record, probe_start
+from .build import delay_record, probe_start, pulse_point
 from .errors import LucidflopError
 from .records import run_id
 from .spice import Cache, kept_session, ngspice_version, run_jobs
@@ -17,10 +17,10 @@ from .sweep.context import Context
 
 TOLERANCE_PS = 0.1
 NS, PF, PS = 1e-9, 1e-12, 1e-12
-DELAY_FIGURES = ("cell_rise_ns", "cell_fall_ns", "rise_transition_ns", "fall_transition_ns")
 
 _DELAY_KEYS = {"netlist", "cell", "pin", "related_pin", "related_ns", "load_pf"}
 _CONSTRAINT_KEYS = {"netlist", "cell", "pin", "related_pin", "timing_type", "table", "related_ns", "constrained_ns"}
+_PULSE_KEYS = {"netlist", "cell", "pin", "related_pin", "table", "related_ns"}
 _RARE_KEYS = {"netlist", "rule"}
 
 
@@ -32,7 +32,7 @@ class RerunError(LucidflopError):
 
 @dataclass(frozen=True)
 class Entry:
-    kind: str  # 'delay' | 'constraint'
+    kind: str  # 'delay' | 'constraint' | 'pulse'
     netlist: str
     cell: str
     pin: str
@@ -40,9 +40,11 @@ class Entry:
     timing_type: str | None
     table: str | None
     related_ns: float
-    second: float  # load_pf of a delay point, constrained_ns of a constraint point
+    second: float  # load_pf of a delay point, constrained_ns of a constraint point, 0 for a pulse width
 
     def __str__(self) -> str:
+        if self.kind == "pulse":
+            return f"{self.cell} {self.pin} min_pulse_width {self.table} at {self.related_ns:g} ns"
         if self.kind == "delay":
             return f"{self.cell} {self.related_pin}->{self.pin} delay at ({self.related_ns:g} ns, {self.second:g} pF)"
         return (f"{self.cell} {self.pin} {self.timing_type} {self.table} at ({self.related_ns:g} ns, "
@@ -66,12 +68,12 @@ def read_sample(path: Path) -> Sample:
         raw = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
         raise RerunError(f"sample {path}: {exc}") from exc
-    unknown = set(raw) - {"delay", "constraint", "rare"}
+    unknown = set(raw) - {"delay", "constraint", "pulse", "rare"}
     if unknown or not raw.get("delay") and not raw.get("constraint"):
-        raise RerunError(f"sample {path}: holds [[delay]], [[constraint]] and [[rare]] lists only, and at least "
-                         f"one point (found {sorted(raw)})")
+        raise RerunError(f"sample {path}: holds [[delay]], [[constraint]], [[pulse]] and [[rare]] lists only, and "
+                         f"at least one point (found {sorted(raw)})")
     entries = []
-    for kind, keys in (("delay", _DELAY_KEYS), ("constraint", _CONSTRAINT_KEYS)):
+    for kind, keys in (("delay", _DELAY_KEYS), ("constraint", _CONSTRAINT_KEYS), ("pulse", _PULSE_KEYS)):
         rows = raw.get(kind, [])
         if not isinstance(rows, list):
             raise RerunError(f"sample {path}: {kind} must be a [[{kind}]] list")
@@ -81,10 +83,11 @@ def read_sample(path: Path) -> Sample:
                 raise RerunError(f"{where} must hold exactly {sorted(keys)}")
             if r["netlist"] not in kit.NETLISTS:
                 raise RerunError(f"{where}: netlist {r['netlist']!r} is neither of {', '.join(kit.NETLISTS)}")
+            second = {"delay": "load_pf", "constraint": "constrained_ns"}.get(kind)
             entries.append(Entry(
                 kind, r["netlist"], str(r["cell"]), str(r["pin"]), str(r["related_pin"]),
-                r.get("timing_type"), r.get("table"), _number(r["related_ns"], where),
-                _number(r["load_pf"] if kind == "delay" else r["constrained_ns"], where)))
+                "min_pulse_width" if kind == "pulse" else r.get("timing_type"), r.get("table"),
+                _number(r["related_ns"], where), 0.0 if second is None else _number(r[second], where)))
     rules = []
     for n, r in enumerate(raw.get("rare", []), 1):
         where = f"sample {path}: rare {n}"
@@ -109,6 +112,12 @@ def _find(fig: dict, e: Entry) -> dict:
         if not rs:
             raise RerunError(f"sample names {e}, but the figures hold no {e.related_pin}->{e.pin} delays of {e.cell}")
         found = [r for r in rs if _same(r["related_ns"], e.related_ns) and _same(r["load_pf"], e.second)]
+    elif e.kind == "pulse":
+        tid = (e.cell, e.pin, e.related_pin, e.timing_type, e.table)
+        if not any(figures.table_id(t) == tid for t in figures.of(fig, "pulse_table", e.cell)):
+            raise RerunError(f"sample names {e}, but the figures hold no such table")
+        found = [r for r in figures.of(fig, "pulse", e.cell)
+                 if figures.table_id(r) == tid and _same(r["related_ns"], e.related_ns)]
     else:
         tid = (e.cell, e.pin, e.related_pin, e.timing_type, e.table)
         if not any(figures.table_id(t) == tid for t in figures.of(fig, "constraint_table", e.cell)):
@@ -181,7 +190,7 @@ class Job:
     root: str
     entry: Entry
     committed: dict
-    table_record: dict | None  # the constraint_table of a constraint point
+    table_record: dict  # the constraint_table of a constraint point, the delay_arc of a delay point
 
 
 def run_job(job: Job, run_dir: Path) -> dict:
@@ -190,9 +199,13 @@ def run_job(job: Job, run_dir: Path) -> dict:
     cache = Cache.of_project(Path(job.root))
     s = kept_session((ctx.tran_deck(), str(run_dir)), lambda: ctx.session(run_dir, f"rerun_{job.netlist_kind}"))
     c = job.committed
+    if e.kind == "pulse":
+        tab = job.table_record
+        got = pulse_point(ctx, s, cache, tuple(tab["kinds"]), c["related_ns"] * NS, tab["load_pf"] * PF)
+        return {"point": {**{k: c[k] for k in ("record", *figures.TABLE_KEYS, "related_ns")}, **got}}
     if e.kind == "delay":
         # the build's own arithmetic: slew and load from the grid's numbers
-        got = flop.delay_point(ctx, s, cache, c["related_ns"] * NS, c["load_pf"] * PF)
+        got = flop.arc_point(ctx, s, cache, job.table_record["timing_type"], c["related_ns"] * NS, c["load_pf"] * PF)
         arc_id = {k: c[k] for k in ("cell", "pin", "related_pin")}
         return {"point": delay_record(arc_id, c["related_ns"], c["load_pf"], got)}
     tab = job.table_record
@@ -268,7 +281,9 @@ def compare_references(point: str, committed: dict[str, dict], fresh: dict[str, 
 
 
 def compare_delay(point: str, committed: dict, fresh: dict) -> list[Row]:
-    return [Row(point, f[:-3], committed[f], fresh[f], unit="ns") for f in DELAY_FIGURES]
+    """Each table figure of a delay point (cell_rise_ns, ...), the committed record's and the re-run's."""
+    names = sorted(k for k in set(committed) | set(fresh) if k.endswith("_ns") and k != "related_ns")
+    return [Row(point, f[:-3], committed.get(f), fresh.get(f), unit="ns") for f in names]
 
 
 def _column_references(fig: dict, r: dict, tab: dict) -> dict[str, dict]:
@@ -303,9 +318,10 @@ def rerun(fig: dict, sample_path: Path, root: Path | None = None,
     figures.check(fig)
     chosen = select(fig, read_sample(sample_path))
     _check_inputs(fig, root)
-    tables = {figures.table_id(t): t for t in figures.of(fig, "constraint_table")}
+    tables = {figures.table_id(t): t for t in figures.of(fig, "constraint_table") + figures.of(fig, "pulse_table")}
+    arcs = {(a["cell"], a["pin"], a["related_pin"]): a for a in figures.of(fig, "delay_arc")}
     jobs = [Job(fig["inputs"]["netlist"], fig["inputs"]["corner"], str(root), e, rec,
-                tables.get(figures.table_id(rec)) if e.kind == "constraint" else None)
+                arcs[(e.cell, e.pin, e.related_pin)] if e.kind == "delay" else tables[figures.table_id(rec)])
             for e, _, rec in chosen if rec is not None]
     results = run_jobs(run_job, jobs, workers=workers, desc=f"re-run {fig['inputs']['netlist']} sample")
     records = list(fig["records"])
@@ -313,7 +329,12 @@ def rerun(fig: dict, sample_path: Path, root: Path | None = None,
     rows: list[Row] = []
     for job, res in zip(jobs, results):
         name, c = str(job.entry), job.committed
-        if job.entry.kind == "delay":
+        if job.entry.kind == "pulse":
+            old, new = c["kinds"], res["point"]["kinds"]
+            rows += [Row(name, k, old.get(k, {}).get("value_ps"), new.get(k, {}).get("value_ps"),
+                         probes=(old.get(k, {}).get("probes"), new.get(k, {}).get("probes")))
+                     for k in sorted(set(old) | set(new))]
+        elif job.entry.kind == "delay":
             rows += compare_delay(name, c, res["point"])
         else:
             committed_refs = _column_references(fig, c, job.table_record)

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import itertools
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -32,27 +31,11 @@ class Table:
     states: int
 
 
-def _release_states(c: cells.Cell, pin: str) -> int:
-    """Recovery and removal: assignments of next_state's inputs whose capture differs from the value
-    the asynchronous pin forces."""
-    ff = c.ff
-    forced = False if "clear" in ff else True
-    names = sorted(states._names(ff["next_state"]) - {ff["iq"], ff.get("iqn")})
-    n = 0
-    for levels in itertools.product((False, True), repeat=len(names)):
-        values = dict(zip(names, levels))
-        values[ff["iq"]] = forced
-        if ff.get("iqn"):
-            values[ff["iqn"]] = not forced
-        n += states.evaluate(ff["next_state"], values) != forced
-    return n
-
-
 def tables_of(c: cells.Cell) -> list[Table]:
     """Every constraint table the catalogue gives the cell and the states each point is solved in.
 
-    Flops count from next_state (sweep.states). Recovery and removal have one table, the release of the
-    asynchronous pin. A latch counts both starting levels of Q, as the flops do. A clock gate has one
+    Flops count from sweep.states: setup and hold from next_state; recovery and removal, one table each,
+    the release of the clear after a clocked and after an idle-clock history. A latch counts both starting levels of Q, as the flops do. A clock gate has one
     state: the old GATE level sets GCLK's before the edge.
     """
     out = []
@@ -62,10 +45,8 @@ def tables_of(c: cells.Cell) -> list[Table]:
             continue
         edges = ("rise",) if kind in ("recovery", "removal") else ("rise", "fall")
         for edge in edges:
-            if c.state_group == "ff" and kind in ("setup", "hold"):
+            if c.state_group == "ff":
                 n = len(states.constraint_states(c, a.pin, kind, edge))
-            elif c.state_group == "ff":
-                n = _release_states(c, a.pin)
             elif c.state_group == "latch":
                 n = 2
             elif c.state_group == "statetable":

@@ -232,7 +232,10 @@ def run(netlist_kind: str, corner: str = "tt_025C_1v80", root: Path | None = Non
         gates_path: Path = GATES, workers: int | None = None) -> tuple[list[Row], Limits]:
     root = (root or Path.cwd()).resolve()
     limits = read_limits(root / gates_path)
-    points = read_points(root / points_path)
+    # a table left out of this netlist's library has no points here (cells.toml left_out)
+    points = [p for p in read_points(root / points_path)
+              if not cells.get(p.table.cell).left_out(netlist_kind, p.table.pin, p.table.related_pin,
+                                                       p.table.timing_type)]
     lib_path, fig_path = library_paths(netlist_kind, corner, root)
     if not lib_path.is_file():
         raise UnseenError(f"{lib_path}: no such library")

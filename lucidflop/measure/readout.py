@@ -283,6 +283,18 @@ def measure_delay(w: dict[str, np.ndarray], plan, th: Thresholds, names) -> dict
     return out
 
 
+def measure_clear(w: dict[str, np.ndarray], plan, th: Thresholds, names) -> dict:
+    """cell_fall and fall_transition (s) of Q after the clear pin's fall; Q must start high and end low."""
+    vclear, vq = w[names[1]], w[names[2]]
+    tw, cw, qw = _window(w["time"], vclear, vq, t0=plan.t_ready, t1=plan.tstop)
+    if classify(qw[0], th.vdd, expect_high=True) != "captured":
+        raise MeasureError(f"Q is not high before the clear ({qw[0]:.4g} V)")
+    if classify(qw[-1], th.vdd, expect_high=False) != "captured":
+        raise MeasureError(f"Q did not clear within the window ({qw[-1]:.4g} V)")
+    t_clear = t50_input(tw, cw, th, "fall")
+    return {"cell_fall_s": t_last50(tw, qw, th) - t_clear, "fall_transition_s": transition(tw, qw, th, "fall")}
+
+
 READY_PCT = 1.0  # starting Q's band before the tested edges, % of VDD
 
 
@@ -342,6 +354,8 @@ def measure_snapshot(w: dict[str, np.ndarray], q_name: str, nodes, vectors, star
                      th: Thresholds) -> dict:
     """Every inner node's voltage at the end of a state's history, and Q's. Q more than READY_PCT of
     VDD off its starting rail there, or a voltage that is not finite, raises."""
+    if len(nodes) != len(vectors):
+        raise MeasureError(f"{len(nodes)} nodes for {len(vectors)} vectors")
     q_end = float(w[q_name][-1])
     if rail(q_end, th.vdd, READY_PCT / 100.0) != ("high" if start_q_high else "low"):
         raise MeasureError(

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from ..measure import MeasureError, Thresholds, ff_pass, find_edge, pushout_limit, rule_a, rule_a_offsets
-from ..measure.readout import measure_delay, measure_probe, measure_snapshot
+from ..measure.readout import measure_clear, measure_delay, measure_probe, measure_snapshot
 from . import snapshot, states, waves
 from .context import Context, node
 
@@ -67,10 +67,41 @@ def delay_point(ctx: Context, session, cache, related_slew_s: float, load_f: flo
                 tmax: float | None = None) -> dict:
     plan = waves.delay_plan(related_slew_s, load_f, ctx.th, tmax=tmax)
     data = ctx.cell.pin_of_role("data")
-    commands = snapshot.idle_commands() + _tran(ctx, data, plan.clk, plan.d, load_f, plan.tstop, plan.tmax)
+    released = states.released_levels(ctx.cell)
+    commands = snapshot.idle_commands() + _tran(ctx, data, plan.clk, plan.d, load_f, plan.tstop, plan.tmax,
+                                                released)
     names = _vectors(ctx, data)
     return ctx.run(session, cache, commands, names, lambda w: measure_delay(w, plan, ctx.th, names),
                    readout=f"measure_delay {plan!r} {names}")
+
+
+def clear_point(ctx: Context, session, cache, related_slew_s: float, load_f: float,
+                tmax: float | None = None) -> dict:
+    """cell_fall and fall_transition of the clear arc: Q captured high, then the clear pin falls."""
+    clear = states.clear_pin(ctx.cell)
+    plan = waves.clear_plan(related_slew_s, load_f, ctx.th, tmax=tmax)
+    data = ctx.cell.pin_of_role("data")
+    commands = snapshot.idle_commands() + _tran(ctx, clear, plan.clk, plan.clear, load_f, plan.tstop, plan.tmax,
+                                                ((data, True),))
+    names = _vectors(ctx, clear)
+    return ctx.run(session, cache, commands, names, lambda w: measure_clear(w, plan, ctx.th, names),
+                   readout=f"measure_clear {plan!r} {names}")
+
+
+# tables of each delay arc, by timing_type, and the sweep that measures them
+ARC_TABLES = {
+    "rising_edge": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+    "clear": ("cell_fall", "fall_transition"),
+}
+
+
+def arc_point(ctx: Context, session, cache, timing_type: str, related_slew_s: float, load_f: float,
+              tmax: float | None = None) -> dict:
+    if timing_type == "rising_edge":
+        return delay_point(ctx, session, cache, related_slew_s, load_f, tmax=tmax)
+    if timing_type == "clear":
+        return clear_point(ctx, session, cache, related_slew_s, load_f, tmax=tmax)
+    raise MeasureError(f"no sweep measures a {timing_type} arc")
 
 
 # ---------------------------------------------------------------------------------- constraints
@@ -124,7 +155,7 @@ def reference_window_s(spec: ProbeSpec, th: Thresholds) -> float:
 def history_step(ctx: Context, st: states.State, load_f: float):
     """(plan, commands) of the history run of a state: its snapshot is the run's last point."""
     plan = waves.history_plan(st.edge, st.start_q_high, load_f, ctx.th,
-                              constraint_tmax_s(waves.PREAMBLE_SLEW_S, waves.PREAMBLE_SLEW_S))
+                              constraint_tmax_s(waves.PREAMBLE_SLEW_S, waves.PREAMBLE_SLEW_S), st.clock_idle)
     return plan, snapshot.idle_commands() + _tran(ctx, st.pin, plan.clk, plan.d, load_f, plan.tstop, plan.tmax,
                                                    st.side + st.held)
 
@@ -152,7 +183,8 @@ def probe_step(ctx: Context, spec: ProbeSpec, offset_s: float, snap: snapshot.Sn
     plan = waves.constraint_plan(
         st.kind, offset_s, related_slew_s=spec.related_slew_s, constrained_slew_s=spec.constrained_slew_s,
         load_f=spec.load_f, th=ctx.th, d_edge=st.edge, start_q_high=st.start_q_high, window_s=window,
-        tmax_s=spec.tmax, place_for_s=spec.place_for_s, from_snapshot=spec.start == "snapshot")
+        tmax_s=spec.tmax, place_for_s=spec.place_for_s, from_snapshot=spec.start == "snapshot",
+        clock_idle=st.clock_idle)
     if spec.start == "snapshot":
         if snap is None:
             raise MeasureError(f"{st.kind} {st.name}: a snapshot start without the state's snapshot")

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from ..measure.errors import MeasureError
 
 KINDS = ("setup", "hold")
+ASYNC_KINDS = ("recovery", "removal")  # an asynchronous pin released against the clock
 EDGES = {"rise": (False, True), "fall": (True, False)}  # (old, new) level
 
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([0-9]+)|([!'&*|+^()]))")
@@ -23,6 +24,8 @@ class State:
     side: tuple[tuple[str, bool], ...]
     held: tuple[tuple[str, bool], ...]
     captured_high: bool
+    clock_idle: bool = False  # history: an asynchronous clear held from t = 0 with no clock edge
+
 
     @property
     def q_moves(self) -> bool:
@@ -34,7 +37,7 @@ class State:
 
     @property
     def name(self) -> str:
-        return _state_name(dict(self.side), self.start_q_high)
+        return _state_name(dict(self.side), self.start_q_high) + (" clock idle" if self.clock_idle else "")
 
 
 # Liberty boolean functions
@@ -215,7 +218,51 @@ def make_state(cell, pin: str, kind: str, edge: str, start_q_high: bool, side: d
     return state
 
 
+def clear_pin(cell) -> str:
+    """The active-low input of the clear in the ff group: `!RESET_B` gives RESET_B."""
+    expr = ((cell.ff or {}).get("clear") or "").replace(" ", "")
+    pins = [p for p in cell.inputs if expr == f"!{p}"]
+    if len(pins) != 1:
+        raise MeasureError(f"{cell.name}: clear {expr!r} is not one active-low input")
+    return pins[0]
+
+
+def released_levels(cell) -> tuple[tuple[str, bool], ...]:
+    """The level of each asynchronous pin (clear, preset) that releases them all, e.g. (("RESET_B", True),)."""
+    return tuple(sorted(_plan(cell, cell.pin_of_role("data"), "setup", "rise")[1].items()))
+
+
+def release_states(cell, pin: str, kind: str, edge: str) -> list[State]:
+    """The states of recovery or removal of an active-low clear: the clear held from the history on,
+    Q cleared, D high, and the clear released (rising) against the clock. The history clocks once while
+    the clear holds, or (clock idle) holds it from t = 0 with no clock edge, as after power-up; the
+    larger constraint is written. Recovery passes where the clock captures D (Q toggles), removal where
+    Q stays cleared."""
+    if kind not in ASYNC_KINDS:
+        raise MeasureError(f"constraint kind {kind!r} is neither recovery nor removal")
+    ff = cell.ff
+    if not ff:
+        raise MeasureError(f"{cell.name} is no edge-triggered flop (state group {cell.state_group})")
+    if ff.get("preset"):
+        raise MeasureError(f"{cell.name}: recovery and removal against a preset are not built")
+    if ff.get("clear", "").replace(" ", "") != f"!{pin}":
+        raise MeasureError(f"{pin} of {cell.name} is not its active-low clear ({ff.get('clear')!r})")
+    if edge != "rise":
+        raise MeasureError(f"{cell.name} {kind} {pin}: an active-low clear is released by a rise, not a {edge}")
+    data = cell.pin_of_role("data")
+    names = _names(ff["next_state"])
+    if data not in names:
+        raise MeasureError(f"{cell.name}: next_state {ff['next_state']!r} does not name its data pin {data}")
+    side = tuple(sorted({data: True, **{n: False for n in names - {data, ff["iq"], ff.get("iqn")}}}.items()))
+    if not evaluate(ff["next_state"], {**dict(side), ff["iq"]: False, **({ff["iqn"]: True} if ff.get("iqn") else {})}):
+        raise MeasureError(f"{cell.name}: D high does not capture a 1, so its release has no bracket")
+    return [State(pin=pin, kind=kind, edge=edge, start_q_high=False, side=side, held=(),
+                  captured_high=kind == "recovery", clock_idle=idle) for idle in (False, True)]
+
+
 def constraint_states(cell, pin: str, kind: str, edge: str) -> list[State]:
+    if kind in ASYNC_KINDS:
+        return release_states(cell, pin, kind, edge)
     side_pins, held = _plan(cell, pin, kind, edge)
     states = []
     for levels in itertools.product((False, True), repeat=len(side_pins)):

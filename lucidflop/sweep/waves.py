@@ -125,6 +125,33 @@ def delay_plan(related_slew_s: float, load_f: float, th: Thresholds, d_slew_s: f
     return DelayPlan(clk, d, e2, e3, half, on_grid(e3 + half), tmax_s(load_f) if tmax is None else tmax)
 
 
+@dataclass(frozen=True)
+class ClearPlan:
+    """One transient measuring an asynchronous clear: E1 captures D = 1 on fast ramps, CLK falls, and
+    the clear pin falls at t_clear. Q must be high from t_ready on."""
+
+    clk: list[tuple[float, float]]
+    clear: list[tuple[float, float]]
+    t_clear: float
+    t_ready: float
+    tstop: float
+    tmax: float
+
+
+def clear_plan(related_slew_s: float, load_f: float, th: Thresholds, tmax: float | None = None) -> ClearPlan:
+    fast = max(ramp_s(PREAMBLE_SLEW_S, th, "rise"), ramp_s(PREAMBLE_SLEW_S, th, "fall"))
+    rf = ramp_s(related_slew_s, th, "fall")
+    settle = settle_s(load_f)
+    e1 = 50e-12 + fast
+    e1_fall = e1 + fast + settle
+    t_ready = e1_fall + fast
+    t_clear = t_ready + rf + settle
+    clk = pwl(False, [Edge(e1, "rise", PREAMBLE_SLEW_S), Edge(e1_fall, "fall", PREAMBLE_SLEW_S)], th)
+    clear = pwl(True, [Edge(t_clear, "fall", related_slew_s)], th)
+    return ClearPlan(clk, clear, t_clear, t_ready, on_grid(t_clear + rf + settle),
+                     tmax_s(load_f) if tmax is None else tmax)
+
+
 # The first clock edge and the first D move only set the starting state, so they ramp at the smallest
 # index slew whatever the tested slews are; that keeps a probe at 1.5 ns slews from spending 5 ns on them.
 PREAMBLE_SLEW_S = 10e-12
@@ -185,11 +212,11 @@ class HistoryPlan:
 
 def lead_s(kind: str, offset_s: float) -> float:
     """How far the tested pin's edge lies before the clock edge (50% to 50%)."""
-    if kind == "setup":
+    if kind in ("setup", "recovery"):
         return offset_s
-    if kind == "hold":
+    if kind in ("hold", "removal"):
         return -offset_s
-    raise MeasureError(f"kind must be setup or hold, got {kind!r}")
+    raise MeasureError(f"kind must be setup, hold, recovery or removal, got {kind!r}")
 
 
 @dataclass(frozen=True)
@@ -201,7 +228,8 @@ class _Preamble:
     quiet_end: float  # the tested clock edge's threshold time comes no earlier
 
 
-def _preamble(d_edge: str, start_q_high: bool, load_f: float, th: Thresholds) -> _Preamble:
+def _preamble(d_edge: str, start_q_high: bool, load_f: float, th: Thresholds,
+              clock_idle: bool = False) -> _Preamble:
     fast = max(ramp_s(PREAMBLE_SLEW_S, th, "rise"), ramp_s(PREAMBLE_SLEW_S, th, "fall"))
     settle = capture_settle_s(load_f)
     e1 = 50e-12 + fast
@@ -215,15 +243,18 @@ def _preamble(d_edge: str, start_q_high: bool, load_f: float, th: Thresholds) ->
         way = "fall" if start_q_high else "rise"
         f = th.input_rise if way == "rise" else 1.0 - th.input_fall
         d_edges.append(Edge(clk_low + 50e-12 + f * ramp_s(PREAMBLE_SLEW_S, th, way), way, PREAMBLE_SLEW_S))
-    return _Preamble([Edge(e1, "rise", PREAMBLE_SLEW_S), Edge(e1_fall, "fall", PREAMBLE_SLEW_S)], d_edges,
-                     max(clk_low + CLK_LOW_S, d_free), d_free, max(e1 + 2 * (fast + settle), e1 + QUIET_S))
+    # an idle clock leaves Q to an asynchronous clear held from t = 0, as after power-up
+    clk = [] if clock_idle else [Edge(e1, "rise", PREAMBLE_SLEW_S), Edge(e1_fall, "fall", PREAMBLE_SLEW_S)]
+    return _Preamble(clk, d_edges, max(clk_low + CLK_LOW_S, d_free), d_free,
+                     max(e1 + 2 * (fast + settle), e1 + QUIET_S))
 
 
-def history_plan(d_edge: str, start_q_high: bool, load_f: float, th: Thresholds, tmax_s: float) -> HistoryPlan:
+def history_plan(d_edge: str, start_q_high: bool, load_f: float, th: Thresholds, tmax_s: float,
+                 clock_idle: bool = False) -> HistoryPlan:
     """The history run of a state; a probe from its snapshot is a history probe less this part."""
     if d_edge not in ("rise", "fall"):
         raise MeasureError(f"d_edge must be rise or fall, got {d_edge!r}")
-    pre = _preamble(d_edge, start_q_high, load_f, th)
+    pre = _preamble(d_edge, start_q_high, load_f, th, clock_idle)
     return HistoryPlan(pwl(False, pre.clk, th), pwl(start_q_high, pre.d, th), history_end_s(pre), tmax_s)
 
 
@@ -234,7 +265,8 @@ def history_end_s(pre: _Preamble) -> float:
 
 def constraint_plan(kind: str, offset_s: float, *, related_slew_s: float, constrained_slew_s: float,
                     load_f: float, th: Thresholds, d_edge: str, start_q_high: bool, window_s: float,
-                    tmax_s: float, place_for_s: float | None = None, from_snapshot: bool = False) -> ConstraintPlan:
+                    tmax_s: float, place_for_s: float | None = None, from_snapshot: bool = False,
+                    clock_idle: bool = False) -> ConstraintPlan:
     """d_edge is the tested transition ('rise': 0 -> 1); window_s runs from the later of the two edges."""
     lead = lead_s(kind, offset_s)
     place = lead if place_for_s is None else lead_s(kind, place_for_s)
@@ -248,7 +280,7 @@ def constraint_plan(kind: str, offset_s: float, *, related_slew_s: float, constr
     if from_snapshot:
         clk_edges, d_edges, d_high, origin = [], [], d_edge == "fall", 0.0
     else:
-        pre = _preamble(d_edge, start_q_high, load_f, th)
+        pre = _preamble(d_edge, start_q_high, load_f, th, clock_idle)
         clk_edges, d_edges, d_high = list(pre.clk), list(pre.d), start_q_high
         origin = history_end_s(pre)
 

@@ -57,6 +57,178 @@ table = "fall_constraint"
 related_ns = 0.5
 constrained_ns = 0.5
 
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "Q"
+related_pin = "CLK"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "Q"
+related_pin = "CLK"
+related_ns = 1.5
+load_pf = 0.551157
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "Q"
+related_pin = "RESET_B"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "Q"
+related_pin = "RESET_B"
+related_ns = 1.5
+load_pf = 0.551157
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "RESET_B"
+related_pin = "CLK"
+timing_type = "recovery_rising"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "RESET_B"
+related_pin = "CLK"
+timing_type = "removal_rising"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[pulse]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "CLK"
+related_pin = "CLK"
+table = "rise_constraint"
+related_ns = 0.01
+
+[[pulse]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "CLK"
+related_pin = "CLK"
+table = "rise_constraint"
+related_ns = 0.5
+
+[[pulse]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "CLK"
+related_pin = "CLK"
+table = "fall_constraint"
+related_ns = 0.01
+
+[[pulse]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "CLK"
+related_pin = "CLK"
+table = "fall_constraint"
+related_ns = 0.5
+
+[[pulse]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "CLK"
+related_pin = "CLK"
+table = "rise_constraint"
+related_ns = 0.01
+
+[[pulse]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "CLK"
+related_pin = "CLK"
+table = "rise_constraint"
+related_ns = 0.5
+
+[[pulse]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "CLK"
+related_pin = "CLK"
+table = "fall_constraint"
+related_ns = 0.01
+
+[[pulse]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "CLK"
+related_pin = "CLK"
+table = "fall_constraint"
+related_ns = 0.5
+
+[[pulse]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "RESET_B"
+related_pin = "RESET_B"
+table = "fall_constraint"
+related_ns = 0.01
+
+[[pulse]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+pin = "RESET_B"
+related_pin = "RESET_B"
+table = "fall_constraint"
+related_ns = 0.5
+
 # rare branches, picked from the figures
 [[rare]]
 netlist = "extracted"
@@ -122,6 +294,38 @@ timing_type = "hold_rising"
 table = "fall_constraint"
 related_ns = 0.5
 constrained_ns = 0.5
+
+[[pulse]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "CLK"
+related_pin = "CLK"
+table = "rise_constraint"
+related_ns = 0.01
+
+[[pulse]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "CLK"
+related_pin = "CLK"
+table = "rise_constraint"
+related_ns = 0.5
+
+[[pulse]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "CLK"
+related_pin = "CLK"
+table = "fall_constraint"
+related_ns = 0.01
+
+[[pulse]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "CLK"
+related_pin = "CLK"
+table = "fall_constraint"
+related_ns = 0.5
 
 # rare branches, picked from the figures
 [[rare]]

@@ -13,7 +13,7 @@ def test_catalogue_holds_the_fourteen_cells_and_every_state_group():
     cs = cells.load()
     assert len(cs) == 14
     assert {c.state_group for c in cs.values()} == {"ff", "latch", "statetable", "combinational"}
-    assert [n for n, c in cs.items() if c.status == "built"] == ["sky130_fd_sc_hd__dfxtp_1"]
+    assert [n for n, c in cs.items() if c.status == "built"] == ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"]
 
 
 def test_pins_equal_the_kit_netlist_ports():
@@ -61,3 +61,12 @@ def test_constraint_criteria_match_the_states_of_next_state():
             kind = arc.timing_type.split("_")[0]
             found = {st.criterion for edge in ("rise", "fall") for st in states.constraint_states(cell, arc.pin, kind, edge)}
             assert found == {arc.criterion, arc.also} - {None}, f"{cell.name} {arc.pin} {kind}"
+
+
+def test_left_out_maps_a_netlist_to_its_reason(tmp_path):
+    text = cells.CATALOGUE.read_text()
+    assert "left_out = { plain = " in text
+    bad = tmp_path / "cells.toml"
+    bad.write_text(text.replace('left_out = { plain = "', 'left_out = { plain = 3, extracted = "'))
+    with pytest.raises(cells.CatalogueError, match="left_out maps a netlist kind to its reason"):
+        cells.load(bad)

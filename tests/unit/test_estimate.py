@@ -12,13 +12,13 @@ from lucidflop.cli import main
 GATES = Path(__file__).resolve().parents[2] / "spec" / "gates.toml"
 
 
-def test_the_six_central_cells_give_38_tables_and_94_state_solves_a_point():
+def test_the_six_central_cells_give_38_tables_and_96_state_solves_a_point():
     counts = {n: estimate.tables_of(cells.get(n)) for n in estimate.CENTRAL}
     assert {n[len("sky130_fd_sc_hd__"):]: (len(t), sum(x.states for x in t)) for n, t in counts.items()} == {
-        "dfxtp_1": (4, 8), "dfrtp_4": (6, 10), "sdfxtp_1": (12, 48), "edfxtp_1": (8, 16),
+        "dfxtp_1": (4, 8), "dfrtp_4": (6, 12), "sdfxtp_1": (12, 48), "edfxtp_1": (8, 16),
         "dlxtp_1": (4, 8), "dlclkp_1": (4, 4)}
     rec = [t for t in counts["sky130_fd_sc_hd__dfrtp_4"] if t.timing_type.startswith(("recovery", "removal"))]
-    assert [(t.pin, t.table, t.states) for t in rec] == [("RESET_B", "rise_constraint", 1)] * 2
+    assert [(t.pin, t.table, t.states) for t in rec] == [("RESET_B", "rise_constraint", 2)] * 2
 
 
 def _record(tmp_path, name, netlist, solves, cpu_s, probes=200, run=200):
@@ -34,9 +34,9 @@ def test_the_estimate_takes_the_measured_cpu_of_a_state_solve(tmp_path, capsys):
     tables, per_solve, cpu_min = estimate.estimate(recs, gates=GATES)
     assert per_solve == pytest.approx(10.0)  # 320 CPU-s over 32 solves
     assert estimate.points_per_table(GATES) == 2
-    assert cpu_min == pytest.approx(2 * 94 * 10.0 / 60.0)
+    assert cpu_min == pytest.approx(2 * 96 * 10.0 / 60.0)
     assert main(["estimate", str(tmp_path / "a.json"), str(tmp_path / "b.json")]) == 0
-    assert "31.3 CPU-min a netlist" in capsys.readouterr().out
+    assert "32.0 CPU-min a netlist" in capsys.readouterr().out
 
 
 def test_a_run_taken_mostly_from_the_cache_is_refused(tmp_path):

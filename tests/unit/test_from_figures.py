@@ -93,3 +93,49 @@ def test_a_measured_point_missing_from_the_figures_fails(tmp_path, kind, at):
     with pytest.raises(build.BuildError, match=message):
         build.write_from_figures(fig, tmp_path)
     assert not list(tmp_path.iterdir())
+
+
+def test_pulse_tables_take_a_clocks_pulses_capturing_either_d_and_a_clears_one():
+    from dataclasses import replace
+
+    from lucidflop import cells
+    from lucidflop.build import BuildError, pulse_keys
+
+    dfr = cells.get("sky130_fd_sc_hd__dfrtp_4")
+    assert [(a.pin, t, k) for a, t, k in pulse_keys(dfr)] == [
+        ("CLK", "rise_constraint", ("clk_high", "clk_high_q_fall")),
+        ("CLK", "fall_constraint", ("clk_low", "clk_low_q_fall")),
+        ("RESET_B", "fall_constraint", ("clear_low",))]
+    odd = replace(dfr, arcs=dfr.arcs + (replace(dfr.arcs[-1], pin="D", related_pin="D"),))
+    with pytest.raises(BuildError, match="no pulse kind measures min_pulse_width of D"):
+        pulse_keys(odd)
+
+
+def test_a_pulse_table_missing_a_point_fails():
+    from lucidflop.build import BuildError, _pulse_points
+
+    tab = {"cell": "c", "pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
+           "table": "rise_constraint", "index_1_ns": [0.01, 0.5, 1.5]}
+    points = [{**{k: tab[k] for k in ("cell", "pin", "related_pin", "timing_type", "table")}, "record": "pulse",
+               "related_ns": x, "value_ps": 100.0 + x} for x in (1.5, 0.01, 0.5)]
+    fig = {"records": points}
+    assert [r["related_ns"] for r in _pulse_points(fig, tab)] == [0.01, 0.5, 1.5]
+    fig = {"records": points[:2]}
+    with pytest.raises(BuildError, match="pulse widths at"):
+        _pulse_points(fig, tab)
+
+
+def test_a_table_left_out_of_a_netlist_is_measured_but_not_written_there():
+    from lucidflop import cells
+
+    why = cells.get("sky130_fd_sc_hd__dfrtp_4").left_out("plain", "RESET_B", "CLK", "recovery_rising")
+    assert why and "unseen-point gate" in why
+    for netlist, written in (("plain", False), ("extracted", True)):
+        path = ROOT / f"lib/{netlist}/lucidflop_{netlist}_tt_025C_1v80"
+        text = read_text(path.with_suffix(".lib"))
+        g = find_cell_text(text, "sky130_fd_sc_hd__dfrtp_4", netlist)
+        types = {t.simple("timing_type") for p in g.subgroups("pin") for t in p.subgroups("timing")}
+        assert ("recovery_rising" in types) is written
+        assert ("left out of this library" in text) is not written
+        fig = figures.read(path.with_suffix(".json"))
+        assert any(r["timing_type"] == "recovery_rising" for r in figures.of(fig, "constraint_table"))

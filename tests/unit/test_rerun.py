@@ -40,14 +40,26 @@ def test_the_sample_names_the_fixed_points_of_every_cell_of_the_library(netlist)
     fig = _committed(netlist)
     chosen = rerun.select(fig, rerun.read_sample(SAMPLE))
     listed = [(e, rec) for e, why, rec in chosen if why == "listed"]
+    # every cell on the extracted netlist, dfxtp_1 on the plain one (architecture section 8)
+    sampled = {"extracted": figures.cells_of(fig), "plain": ["sky130_fd_sc_hd__dfxtp_1"]}[netlist]
     for arc in figures.of(fig, "delay_arc"):
+        if arc["cell"] not in sampled:
+            continue
         dx, dy = grid.dense_axis(arc["index_1_ns"]), grid.dense_axis(arc["index_2_pf"])
-        got = {(rec["related_ns"], rec["load_pf"]) for e, rec in listed if e.kind == "delay" and e.cell == arc["cell"]}
-        assert got == {(dx[0], dy[0]), (dx[-1], dy[-1])}, arc["cell"]
+        got = {(rec["related_ns"], rec["load_pf"]) for e, rec in listed
+               if e.kind == "delay" and (e.cell, e.related_pin) == (arc["cell"], arc["related_pin"])}
+        assert got == {(dx[0], dy[0]), (dx[-1], dy[-1])}, (arc["cell"], arc["related_pin"])
     for tab in figures.of(fig, "constraint_table"):
+        if tab["cell"] not in sampled:
+            continue
         got = [rec for e, rec in listed if e.kind == "constraint" and figures.table_id(rec) == figures.table_id(tab)]
         assert [(r["related_ns"], r["constrained_ns"]) for r in got] == [CENTRE], figures.table_id(tab)
         assert got[0]["all_states_searched"]  # every state has its own value there
+    for tab in figures.of(fig, "pulse_table"):
+        if tab["cell"] not in sampled:
+            continue
+        got = [rec["related_ns"] for e, rec in listed if e.kind == "pulse" and figures.table_id(rec) == figures.table_id(tab)]
+        assert got == tab["index_1_ns"][:2], figures.table_id(tab)  # the first point and the centre
 
 
 @pytest.mark.parametrize("netlist", sorted(LIBS))
@@ -189,7 +201,8 @@ def test_a_state_moved_past_a_tenth_of_a_picosecond_fails_the_rerun(monkeypatch,
     _stand_in(monkeypatch, committed)
     new, rows, chosen = rerun.rerun(moved, SAMPLE, ROOT)
     points = [e for e, why in chosen if e is not None and "listed already" not in why]
-    assert len(rows) == 4 * len(points)  # four figures a delay point; two references and two states
+    # four figures a delay point; two references and two states a constraint point; two kinds a pulse width
+    assert len(rows) == sum({"delay": 4, "constraint": 4, "pulse": 2}[e.kind] for e in points)
     if ok:
         rerun.check_rows(rows)
         assert _centre(new) == _centre(committed)  # the re-run's value is put in place
@@ -215,8 +228,9 @@ def test_a_moved_reference_or_delay_fails_the_rerun(monkeypatch):
     committed = _committed()
     for kind, field, move in (("reference", "clk_q_ref_ps", 0.2), ("delay", "cell_fall_ns", 0.0002)):
         moved = copy.deepcopy(committed)
-        rec = ([r for r in figures.of(moved, kind) if r["related_ns"] == 0.5][-1] if kind == "reference"
-               else figures.of(moved, kind)[-1])  # a sampled column's reference; the last delay point
+        # a sampled column's reference and the last delay point, of the cell sampled on both netlists
+        mine = figures.of(moved, kind, "sky130_fd_sc_hd__dfxtp_1")
+        rec = [r for r in mine if r["related_ns"] == 0.5][-1] if kind == "reference" else mine[-1]
         rec[field] += move
         _stand_in(monkeypatch, committed)
         _, rows, _ = rerun.rerun(moved, SAMPLE, ROOT)

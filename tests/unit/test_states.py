@@ -75,7 +75,9 @@ def test_make_state_rejects_agreeing_captures_and_wrong_side():
 
 def test_wrong_kind_edge_and_pin_fail():
     dff = cells.get("sky130_fd_sc_hd__dfxtp_1")
-    with pytest.raises(MeasureError, match="kind 'recovery'"):
+    with pytest.raises(MeasureError, match="kind 'early'"):
+        constraint_states(dff, "D", "early", "rise")
+    with pytest.raises(MeasureError, match="D of sky130_fd_sc_hd__dfxtp_1 is not its active-low clear"):
         constraint_states(dff, "D", "recovery", "rise")
     with pytest.raises(MeasureError, match="edge 'rising'"):
         constraint_states(dff, "D", "setup", "rising")
@@ -114,3 +116,30 @@ def test_garbled_and_unknown_functions_fail():
             evaluate(garbled, {"a": True, "b": True, "c": True})
     with pytest.raises(MeasureError, match="names z"):
         evaluate("a | z", {"a": True})
+
+
+def test_recovery_and_removal_release_the_clear_against_the_clock():
+    rff = cells.get("sky130_fd_sc_hd__dfrtp_4")
+    recs = constraint_states(rff, "RESET_B", "recovery", "rise")
+    rems = constraint_states(rff, "RESET_B", "removal", "rise")
+    for sts in (recs, rems):
+        assert [st.name for st in sts] == ["D=1 Q=0", "D=1 Q=0 clock idle"]
+        assert [st.clock_idle for st in sts] == [False, True]
+        for st in sts:
+            assert (st.pin, st.edge, st.start_q_high, st.side, st.held) == ("RESET_B", "rise", False, (("D", True),), ())
+    assert all(st.q_moves and st.criterion == "ff_pushout" for st in recs)
+    assert all(not st.q_moves and st.criterion == "q_still" for st in rems)
+
+
+def test_a_release_that_is_no_active_low_clear_fails():
+    rff = cells.get("sky130_fd_sc_hd__dfrtp_4")
+    with pytest.raises(MeasureError, match="released by a rise, not a fall"):
+        constraint_states(rff, "RESET_B", "recovery", "fall")
+    with pytest.raises(MeasureError, match="D of .* is not its active-low clear"):
+        constraint_states(rff, "D", "removal", "rise")
+    preset = replace(rff, ff={**rff.ff, "preset": "!SET_B"})
+    with pytest.raises(MeasureError, match="against a preset are not built"):
+        constraint_states(preset, "RESET_B", "recovery", "rise")
+    high = replace(rff, ff={**rff.ff, "clear": "RESET_B"})
+    with pytest.raises(MeasureError, match="not its active-low clear"):
+        constraint_states(high, "RESET_B", "recovery", "rise")

@@ -17,10 +17,11 @@ def _wave(points, n=200001):
 
 
 def _plan(kind, offset, d_edge="rise", start_q_high=False, *, load=0.5e-15, related=10e-12, constrained=10e-12,
-          window=1e-9, tmax=2e-12, place_for=None, from_snapshot=False):
+          window=1e-9, tmax=2e-12, place_for=None, from_snapshot=False, clock_idle=False):
     return waves.constraint_plan(kind, offset, related_slew_s=related, constrained_slew_s=constrained,
                                  load_f=load, th=TH, d_edge=d_edge, start_q_high=start_q_high, window_s=window,
-                                 tmax_s=tmax, place_for_s=place_for, from_snapshot=from_snapshot)
+                                 tmax_s=tmax, place_for_s=place_for, from_snapshot=from_snapshot,
+                                 clock_idle=clock_idle)
 
 
 def _signed_offset(plan, kind, d_edge):
@@ -126,9 +127,9 @@ def test_constraint_plan_refuses_a_window_or_step_that_is_not_positive(window, t
 
 def test_constraint_plan_refuses_an_unknown_kind():
     with pytest.raises(MeasureError, match="kind"):
-        _plan("removal", 0.0)
+        _plan("early", 0.0)
     with pytest.raises(MeasureError, match="kind"):
-        _plan("recovery", 0.0, place_for=0.0)
+        _plan("late", 0.0, place_for=0.0)
 
 
 @pytest.mark.parametrize("kind,offset", [("setup", 20e-12), ("setup", 800e-12), ("hold", 0.0), ("hold", -500e-12)])
@@ -183,3 +184,18 @@ def test_every_pwl_corner_and_tstop_sits_on_the_femtosecond_grid():
         d = waves.delay_plan(0.0230506e-9, 0.00131045e-12, TH)
         for t in [x[0] for x in p.clk + p.d + d.clk + d.d] + [p.tstop, d.tstop]:
             assert abs(t / 1e-15 - round(t / 1e-15)) < 1e-6
+
+
+@pytest.mark.parametrize("release,like", [("recovery", "setup"), ("removal", "hold")])
+def test_a_release_is_placed_as_setup_or_hold(release, like):
+    for offset in (-40e-12, 30e-12):
+        assert _plan(release, offset, from_snapshot=True) == _plan(like, offset, from_snapshot=True)
+
+
+def test_an_idle_clock_history_has_no_clock_edge_before_the_tested_one():
+    idle = waves.history_plan("rise", False, 0.5e-15, TH, 2e-12, clock_idle=True)
+    clocked = waves.history_plan("rise", False, 0.5e-15, TH, 2e-12)
+    assert [v for _, v in idle.clk] == [0.0] * len(idle.clk) and len(clocked.clk) == 5
+    assert idle.tstop == clocked.tstop and idle.d == clocked.d
+    probe = _plan("removal", 100e-12, clock_idle=True)
+    assert len(probe.clk) == 3  # the tested edge alone

@@ -5,17 +5,20 @@ and Yosys read, setup by two rules, and (in later build steps) metastability con
 Carlo and OpenSTA paths replayed in ngspice. Every number comes from lucidflop's own ngspice runs on the
 kit under `$PDK_ROOT`; no table is copied from a shipped library.
 
-Built now (architecture build steps 1 and 2, first part): `sky130_fd_sc_hd__dfxtp_1` at `tt_025C_1v80` on
-two netlists, the kit's plain SPICE and the Magic extraction that `signoff extract` writes; CLK->Q
-`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`, pin capacitances, and the D
-`setup_rising` and `hold_rising` tables (`rise_constraint`, `fall_constraint`), each point solved in
-every state of the cell's next_state. `lucidflop setup` (both rules) and `lucidflop hold` solve single
-points. `lucidflop check unseen` holds each constraint table against direct searches at fixed points off
-its grid, and `lucidflop check start` holds the snapshot that every constraint probe starts from against
-the whole history it stands for. `lucidflop check mapping` has Yosys map a small design of ours with each written library.
-CI does not rebuild the libraries: `lucidflop lib --from-figures --rerun` solves a fixed sample of
-their committed figures again and writes each Liberty afresh from the figures. Everything not built
-yet stands in `signoff/pending` with its reason.
+Built now (architecture build steps 1 and 2, first and third parts): `sky130_fd_sc_hd__dfxtp_1` and
+`sky130_fd_sc_hd__dfrtp_4` at `tt_025C_1v80` on two netlists, the kit's plain SPICE and the Magic
+extraction that `signoff extract` writes; CLK->Q `cell_rise`, `cell_fall`, `rise_transition`,
+`fall_transition`, dfrtp_4's RESET_B->Q `clear` arc (`cell_fall`, `fall_transition`), pin capacitances,
+the D `setup_rising` and `hold_rising` tables (`rise_constraint`, `fall_constraint`), each point solved
+in every state of the cell's next_state, and dfrtp_4's RESET_B `recovery_rising` and `removal_rising`
+tables, and the `min_pulse_width` of CLK (both cells) and RESET_B. `lucidflop setup` (both rules) and
+`lucidflop hold` solve single points. `lucidflop check unseen` holds each constraint table against
+direct searches at fixed points off its grid, and `lucidflop check start` holds the snapshot that every
+constraint probe starts from against the whole history it stands for. `lucidflop check mapping` has
+Yosys map a small design of ours with each written library. CI does not rebuild the libraries:
+`lucidflop lib --from-figures --rerun` solves a fixed sample of their committed figures again and writes
+each Liberty afresh from the figures. Everything not built yet stands in `signoff/pending` with its
+reason.
 
 ## Set up a fresh machine
 
@@ -87,9 +90,10 @@ simulation (byte-equal on the committed files); a rule that asks for a point the
 and names it.
 
 `lib --from-figures FILE --rerun tests/cases/sample.toml` first solves a fixed sample of the figures
-again with today's code: on the extracted netlist the first and the last point of every cell's delay
-grid and the shipped centre point (0.5 ns, 0.5 ns) of every constraint table, on the plain netlist the
-same for dfxtp_1, and, by the sample's `[[rare]]` rules, the record with the widest bracket that had
+again with today's code: on the extracted netlist the first and the last point of every delay grid of
+every cell, the shipped centre point (0.5 ns, 0.5 ns) of every constraint table, and the first point
+and the centre (0.01 and 0.5 ns) of every min_pulse_width table, on the plain netlist the same for
+dfxtp_1, and, by the sample's `[[rare]]` rules, the record with the widest bracket that had
 to widen and the first record whose search met an unsettled probe. A delay point is measured as it was
 built; a constraint point measures its column's references again and starts each state's search from
 its recorded warm start, so unchanged code repeats the very same probes. Every state's value, each
@@ -161,6 +165,27 @@ comes with `make lib` in the same commit, and its note says what moved and by ho
   Q stays has no margin (Q keeps its rail within millivolts or toggles in full) and halves. A warm
   start takes the linear prediction of the state's two neighbouring points, half-width the larger of
   8 ps and their difference, and widens by doubling up to the full range.
+- The clear arc of dfrtp_4 (RESET_B->Q `clear`, `positive_unate`: `cell_fall` and `fall_transition` on
+  the shipped 7x7 grid and its added points): a clock edge on 10 ps ramps captures D = 1, CLK falls, and
+  RESET_B falls at the index slew; the delay runs from RESET_B's 50% to Q's last 50% crossing. Every other
+  sweep of dfrtp_4 holds RESET_B high (released).
+- Recovery and removal of dfrtp_4 (`recovery_rising`, `removal_rising`, `rise_constraint`; index_1 the
+  CLK slew, index_2 the RESET_B slew): the state holds RESET_B low from its history on, with D high, so Q
+  is cleared, and releases RESET_B (rising) against CLK rising. Recovery is how far the release must
+  lead CLK (50% to 50%) for the clock to capture D = 1 with at most 10% clk-Q pushout against its own
+  clk_q_ref; removal is how far the release must lag CLK for Q to stay within 10% of 0 V. Each point is
+  solved in two states that differ in their history: a clock edge while RESET_B holds, 2 ns before the
+  tested edges, and RESET_B held from t = 0 with the clock idle, as after power-up; the larger is
+  written, as for the states of next_state. Both are searched and refined as the setup and hold tables
+  are.
+- min_pulse_width (one axis, the pulsed pin's own slew; Q loaded by the first load index): CLK's
+  `rise_constraint` is the narrowest high pulse after which the flop still captures the new D with at
+  most 10% clk-Q pushout against a pulse 2 ns wider, its `fall_constraint` the narrowest low pulse whose
+  rising edge still does so, each the wider of capturing a 1 and capturing a 0, and RESET_B's `fall_constraint` the narrowest low pulse that clears Q to
+  within 10% of 0 V. The width runs between the pulse's two 50% crossings, its edges ramp at the index
+  slew, and it is bisected to 0.1 ps from the narrowest width the two ramps allow (back to back), which
+  is the answer where it passes already; each probe runs its own history (a capture and 2 ns of quiet
+  time), and its steps' cache key holds the digest of the pulse readout.
 - Constraint tables (`setup_rising`, `hold_rising`; `rise_constraint` and `fall_constraint`; Q loaded by
   the first load index, 0.0005 pF): the grid starts from the shipped 3x3 points (0.01, 0.5, 1.5 ns).
   Round 1 measures every index point, every midpoint on every line and every cell centre; a later round
@@ -194,6 +219,23 @@ comes with `make lib` in the same commit, and its note says what moved and by ho
   (extracted), against 3 ps. Signoff 1.6c records the constraint tables at 26.93% (plain) and 11.37%
   (extracted) from the kit's at the median, a goal with no bound; the kit's constraint definitions
   differ from ours.
+- dfrtp_4 (runs lib-beef031dc67c plain and lib-a67c5e7938e8 extracted, the same builds as dfxtp_1's
+  tables above, which they read from the cache): every constraint table reached 9x9 (105 points measured a
+  table), its worst measured midpoint 1.43 to 2.64 ps. `lucidflop check unseen` on them: worst
+  |table - direct| 0.20, 0.81, 0.19 and 0.60 ps on the plain netlist (D setup rise, setup fall, hold rise,
+  hold fall), 1.50 ps removal, and 5.23 ps recovery at (1.3, 1.4) ns, past 3 ps, so the plain library
+  leaves dfrtp_4's `recovery_rising` out (cells.toml `left_out`; the figures keep it and the library's
+  comment header names the error); on the extracted netlist 0.88, 0.27, 0.78, 1.07, 2.61 (recovery) and
+  1.44 ps (removal). Signoff 1.6c judged every arc of both cells (40 items extracted, 39 plain) and
+  recorded the kit's medians at 3.57% (extracted) and 20.80% (plain) for delays and slews, 8.98% and
+  32.21% for the constraints. With only the history that clocks once while RESET_B holds, removal came
+  out 427 ps at (0.255, 1.0) ns on the plain netlist, where signoff's run from RESET_B held at t = 0
+  still failed at 449 ps; the clock-idle history fails up to about 500 ps there, so both histories are
+  solved now.
+- min_pulse_width at 0.01 ns (the same runs): CLK high 96.4 ps (dfxtp_1) and 119.3 ps (dfrtp_4), CLK
+  low 128.0 and 125.1 ps, RESET_B low 251.7 ps on the plain netlist; 161.6, 193.9, 234.4, 234.3 and
+  345.5 ps on the extracted one. Capturing a 0 set the low pulses and dfrtp_4's plain high pulse. At
+  0.5 and 1.5 ns the two ramps back to back (833.3 and 2500 ps) already pass every kind.
 - References: `clk_q_ref` where two far offsets agree to 0.1 ps. A state whose Q stays takes the clk-Q
   of the failing capture below the floor. A probe's window then reaches at least twice that reference
   past the later edge, so a probe whose Q is still between the 10% bands there counts as failing. In a
