@@ -34,8 +34,12 @@ def test_the_committed_list_holds_no_gate_and_every_planned_cell_and_fault():
     for name, c in cells.load().items():
         if c.status != "built":
             assert f"lucidflop:cell:{name}" in keys, name
+    planted = (ROOT / "signoff" / "extracted.toml").read_text()
     for fault in ("slave_pair_length", "tau_ns_for_ps", "dfrtp4_clkq_swap", "correlate_best_for_worst"):
-        assert f"lucidflop:fault:{fault}" in keys
+        # a fault stands on the list until signoff's configuration plants its patch, never both
+        patch = f'patch = "tests/faults/{fault}.patch"'
+        assert (f"lucidflop:fault:{fault}" in keys) != (patch in planted), fault
+        assert patch not in planted or (ROOT / "tests" / "faults" / f"{fault}.patch").is_file()
     for cfg in ("extracted", "plain"):
         for corner in ("ss_100C_1v60", "ff_n40C_1v95"):
             assert f"{cfg}:liberty:{corner}/present" in keys
