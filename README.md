@@ -33,14 +33,14 @@ fixed sample of tests/cases/sample.toml solved again on both netlists and each L
 into build/lib), both signoff runs, `lucidflop check unseen` on both netlists, `lucidflop check start`,
 the Yosys mapping check on every Liberty file under lib/, `signoff/pending`, with each stage's CPU time
 and their total, and last the `lucidflop estimate` of the unseen-point gate for the six central cells.
-On a clean clone with 2 workers pinned to two cores by `taskset` (commit 55986fb) it took 11.5 min and
-17.6 CPU-min: tests 3.8, the sample re-run 4.0 (2.1 min wall), signoff 0.4, the unseen-point gate 2.3
-and 2.8, the probe start pairs 3.9 CPU-min. The whole rebuild it replaces took 80.4 CPU-min on the
-8-core machine (runs lib-5f50b0095704 and lib-61328895510c). The unseen-point gate took 9.4 CPU-s a
-state solve, as with every probe running its history: its points lie off the grid near the long
-slews, where the tested ramps are most of a probe, and each worker loads a second deck for the
-histories. At that rate the gate on every table of the six central cells would take 29.4 CPU-min a
-netlist.
+On a clean clone with 2 workers pinned to two cores by `taskset` (commit 6d92d2f) it took 22.8 min and
+36.9 CPU-min: tests 5.8, the sample re-run 11.3 (5.8 min wall), signoff 1.1 with the fault, the
+unseen-point gate 6.1 (plain) and 8.3 CPU-min (extracted), the probe start pairs 3.8 CPU-min. The
+whole rebuild it replaces took 80.4 CPU-min for dfxtp_1 alone on the 8-core machine (runs
+lib-5f50b0095704 and lib-61328895510c). The unseen-point gate took 11.4 CPU-s a state solve: its
+points lie off the grid near the long slews, where the tested ramps are most of a probe, dfrtp_4's
+larger netlist costs more a probe, and each worker loads a second deck for the histories. At that rate
+the gate on every table of the six central cells would take 36.5 CPU-min a netlist.
 
 ## Sign-off
 
@@ -51,6 +51,11 @@ signed off. `SIGNOFF OPEN` means all that failed stands in `signoff/pending`.
     signoff extract signoff/extracted.toml sky130_fd_sc_hd__dfxtp_1   # build/extracted/CELL.spice
     signoff run signoff/extracted.toml
     signoff run signoff/plain.toml
+
+signoff/extracted.toml plants the fault `dfrtp4_clkq_swap` (tests/faults/dfrtp4_clkq_swap.patch, a
+deliberate test bug): its build writes the extracted library again from the committed figures, with the
+writer's CLK->Q `cell_rise` and `cell_fall` of dfrtp_4 swapped, and signoff's faults check must see
+its arcs check fail on that arc (it did, on CLK->Q fall, in the run before commit 8b75f42).
 
 `signoff/*.limits.toml` and `spec/gates.toml` are the specification's locked files; the project keeps
 equal copies (`signoff lock` compares them).
@@ -113,7 +118,7 @@ points fails). At each point it searches every state of next_state with its own 
 larger, and compares the table's bilinear value (OpenSTA's lookup) with it: each table's worst
 |table - direct| must be within `unseen_abs_ps` of `spec/gates.toml` (3 ps). It prints a row a point and
 exits 1 on a miss. Each search starts from the table's value +-8 ps and widens by doubling until its
-bracket holds; the answer is the bracket's passing end either way.
+bracket holds; the answer is the bracket's passing end either way. A table that cells.toml leaves out of a netlist's library (`left_out`, with the error that left it out) has no points on that netlist.
 
 `check start` guards the probe start, which the unseen-point gate cannot see: its direct searches start
 from the same snapshots as the tables, so a wrong snapshot would cancel there (design review T7). It
