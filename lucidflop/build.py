@@ -497,7 +497,8 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
                    if tab["kinds"] != ["clear_low"] else "clears Q within 10% of its rail")
                 + ", bisected to 0.1 ps"
                 + (f"; at {', '.join(limited)} ns the two ramps back to back already pass" if limited else ""))
-        out.append("  Not in this file yet: " + ("" if d.pulses else "min_pulse_width, ") + "leakage_power, internal_power.")
+        missing = ("" if d.pulses else "min_pulse_width, ") + "leakage_power, internal_power."
+        out.append(f"  Not in this file yet: {missing}")
     return out
 
 
@@ -547,7 +548,8 @@ def write_from_figures(fig: dict, out_dir: Path) -> tuple[Path, list[Decided]]:
     try:
         decided = decide(fig)
         header = read_header(kit.shipped_liberty(fig["inputs"]["corner"]))
-        lib = Library(name=fig["library"], header=header, cells=[_cell_from_figures(d, fig["inputs"]["netlist"]) for d in decided],
+        netlist_kind = fig["inputs"]["netlist"]
+        lib = Library(name=fig["library"], header=header, cells=[_cell_from_figures(d, netlist_kind) for d in decided],
                       comments=_comments(fig, decided))
     except (KeyError, TypeError, ValueError) as exc:
         raise BuildError(f"figures lack or garble {exc!s}") from exc

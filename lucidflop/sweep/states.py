@@ -26,7 +26,6 @@ class State:
     captured_high: bool
     clock_idle: bool = False  # history: an asynchronous clear held from t = 0 with no clock edge
 
-
     @property
     def q_moves(self) -> bool:
         return self.start_q_high != self.captured_high
@@ -254,7 +253,8 @@ def release_states(cell, pin: str, kind: str, edge: str) -> list[State]:
     if data not in names:
         raise MeasureError(f"{cell.name}: next_state {ff['next_state']!r} does not name its data pin {data}")
     side = tuple(sorted({data: True, **{n: False for n in names - {data, ff["iq"], ff.get("iqn")}}}.items()))
-    if not evaluate(ff["next_state"], {**dict(side), ff["iq"]: False, **({ff["iqn"]: True} if ff.get("iqn") else {})}):
+    cleared = {ff["iq"]: False, **({ff["iqn"]: True} if ff.get("iqn") else {})}
+    if not evaluate(ff["next_state"], {**dict(side), **cleared}):
         raise MeasureError(f"{cell.name}: D high does not capture a 1, so its release has no bracket")
     return [State(pin=pin, kind=kind, edge=edge, start_q_high=False, side=side, held=(),
                   captured_high=kind == "recovery", clock_idle=idle) for idle in (False, True)]
