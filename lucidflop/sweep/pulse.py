@@ -27,17 +27,12 @@ D_LEAD_S = 50e-12  # least time between a preamble edge's end and the next edge'
 
 # plans
 
-def ramp_fraction(direction: str, th: Thresholds) -> float:
-    """Share of a ramp's 0-100% time before it crosses the input threshold."""
-    return th.input_rise if direction == "rise" else 1.0 - th.input_fall
-
-
 def min_width_s(kind: str, slew_s: float, th: Thresholds) -> float:
     """The narrowest pulse of the tested slew: its two ramps back to back, 50% crossing to 50% crossing."""
     spec = pulse_kind(kind)
     r1 = waves.ramp_s(slew_s, th, spec.first)
     r2 = waves.ramp_s(slew_s, th, spec.second)
-    return (1.0 - ramp_fraction(spec.first, th)) * r1 + ramp_fraction(spec.second, th) * r2
+    return (1.0 - waves.ramp_fraction(spec.first, th)) * r1 + waves.ramp_fraction(spec.second, th) * r2
 
 
 @dataclass(frozen=True)
@@ -102,7 +97,7 @@ def pulse_plan(kind: str, slew_s: float, width_s: float, load_f: float, th: Thre
     d_ramp = waves.ramp_s(waves.PREAMBLE_SLEW_S, th, d_way)
 
     def d_edge_from(t: float) -> waves.Edge:
-        return waves.Edge(t + ramp_fraction(d_way, th) * d_ramp, d_way, waves.PREAMBLE_SLEW_S)
+        return waves.Edge(t + waves.ramp_fraction(d_way, th) * d_ramp, d_way, waves.PREAMBLE_SLEW_S)
 
     capture = [waves.Edge(e1, "rise", waves.PREAMBLE_SLEW_S), waves.Edge(e1_fall, "fall", waves.PREAMBLE_SLEW_S)]
     if spec.pin == "clock" and spec.first == "rise":
@@ -122,7 +117,7 @@ def pulse_plan(kind: str, slew_s: float, width_s: float, load_f: float, th: Thre
     clk, clear = (preamble + corners, None) if spec.pin == "clock" else (preamble, [(0.0, th.vdd)] + corners)
     d_level = th.vdd if d_high else 0.0
     d = waves.pwl(d_high, d_edges, th) if d_edges else [(0.0, d_level), (1.0, d_level)]
-    t_first = start + ramp_fraction(spec.first, th) * waves.ramp_s(slew_s, th, spec.first)
+    t_first = start + waves.ramp_fraction(spec.first, th) * waves.ramp_s(slew_s, th, spec.first)
     tstop = waves.on_grid(corners[-1][0] + waves.settle_s(load_f) + 2 * CLK_Q_BOUND_S)
     return PulsePlan(kind, clk, d, clear, width_s, t_first, t_first + width_s, start, tstop, tmax)
 

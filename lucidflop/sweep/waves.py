@@ -23,6 +23,11 @@ def ramp_s(slew_s: float, th: Thresholds, direction: str) -> float:
     return slew_s * th.slew_derate / (hi - lo)
 
 
+def ramp_fraction(direction: str, th: Thresholds) -> float:
+    """Share of a ramp's 0-100% time before it crosses the input threshold."""
+    return th.input_rise if direction == "rise" else 1.0 - th.input_fall
+
+
 @dataclass(frozen=True)
 class Edge:
     t_th: float  # time at which the ramp crosses the input threshold
@@ -33,7 +38,7 @@ class Edge:
 def edge_span(e: Edge, th: Thresholds) -> tuple[float, float]:
     """(start, end) of the ramp of edge e."""
     r = ramp_s(e.slew_s, th, e.direction)
-    f = th.input_rise if e.direction == "rise" else 1.0 - th.input_fall
+    f = ramp_fraction(e.direction, th)
     start = e.t_th - f * r
     return start, start + r
 
@@ -241,7 +246,7 @@ def _preamble(d_edge: str, start_q_high: bool, load_f: float, th: Thresholds,
     d_edges = []
     if move:
         way = "fall" if start_q_high else "rise"
-        f = th.input_rise if way == "rise" else 1.0 - th.input_fall
+        f = ramp_fraction(way, th)
         d_edges.append(Edge(clk_low + 50e-12 + f * ramp_s(PREAMBLE_SLEW_S, th, way), way, PREAMBLE_SLEW_S))
     # an idle clock leaves Q to an asynchronous clear held from t = 0, as after power-up
     clk = [] if clock_idle else [Edge(e1, "rise", PREAMBLE_SLEW_S), Edge(e1_fall, "fall", PREAMBLE_SLEW_S)]

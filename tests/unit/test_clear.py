@@ -42,25 +42,16 @@ def test_cell_fall_runs_from_the_clear_to_q():
     assert got["fall_transition_s"] == pytest.approx(0.6 * 60 * PS, abs=0.05 * PS)
 
 
-@pytest.mark.parametrize("q_end,ok", [(0.1 * 1.8 - 0.002, True), (0.1 * 1.8 + 0.002, False)])
-def test_q_must_end_within_ten_percent_of_its_rail(q_end, ok):
+@pytest.mark.parametrize("end,volts,ok,message", [
+    ("q_end", 0.1 * 1.8 - 0.002, True, None), ("q_end", 0.1 * 1.8 + 0.002, False, "did not clear"),
+    ("q_start", 0.9 * 1.8 + 0.002, True, None), ("q_start", 0.9 * 1.8 - 0.002, False, "not high before the clear")])
+def test_q_must_start_and_end_within_ten_percent_of_its_rails(end, volts, ok, message):
     plan = waves.clear_plan(0.01e-9, 0.5e-15, TH)
-    w = _clear_waves(plan, q_end=q_end)
+    w = _clear_waves(plan, **{end: volts})
     if ok:
         assert measure_clear(w, plan, TH, NAMES)["cell_fall_s"] > 0
     else:
-        with pytest.raises(MeasureError, match="did not clear"):
-            measure_clear(w, plan, TH, NAMES)
-
-
-@pytest.mark.parametrize("q_start,ok", [(0.9 * 1.8 + 0.002, True), (0.9 * 1.8 - 0.002, False)])
-def test_q_must_start_within_ten_percent_of_the_high_rail(q_start, ok):
-    plan = waves.clear_plan(0.01e-9, 0.5e-15, TH)
-    w = _clear_waves(plan, q_start=q_start)
-    if ok:
-        assert measure_clear(w, plan, TH, NAMES)["cell_fall_s"] > 0
-    else:
-        with pytest.raises(MeasureError, match="not high before the clear"):
+        with pytest.raises(MeasureError, match=message):
             measure_clear(w, plan, TH, NAMES)
 
 
