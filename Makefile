@@ -3,7 +3,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 LF := $(VENV)/bin/lucidflop
-CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
+CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1
 SAMPLE := tests/cases/sample.toml
 
 .PHONY: venv extract lib rebuild test check signoff ci bench bench-snapshot bench-tmax bench-quiet

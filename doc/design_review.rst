@@ -173,9 +173,11 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        the unseen-point gate.
      - Run hold-ba005916c3f2 (the pair above);
        ``tests/unit/test_flop_search.py::test_worst_of_takes_the_larger_in_either_order``,
-       ``tests/ngspice/test_dfxtp_plain.py::test_every_state_of_next_state_is_solved_and_the_larger_kept``
-     - built: setup and hold of every constraint point are solved in each state from next_state (issue 7);
-       the side pins of sdfxtp_1 and edfxtp_1 are not built yet (issue 10)
+       ``tests/ngspice/test_dfxtp_plain.py::test_every_state_of_next_state_is_solved_and_the_larger_kept``,
+       ``tests/unit/test_table_point.py::test_the_largest_of_the_four_sce_states_is_written_wherever_it_stands``,
+       ``tests/ngspice/test_sce_second_plain.py`` (SCE setup in its two states against a deck of its own)
+     - built: every constraint point is solved in each state from next_state (issue 7), sdfxtp_1's D, SCD
+       and SCE and edfxtp_1's D and DE with their side pins (issue 10)
    * - S5
      - dlxtp_1's clk-Q against GATE falling stops moving only where it equals the GATE-to-Q delay less
        the deck's pulse width, so a T0 built on it depends on the deck.
@@ -225,8 +227,10 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - ``tests/unit/test_states.py::test_enable_states_skip_d_equal_to_q``,
        ``tests/unit/test_states.py::test_make_state_rejects_agreeing_captures_and_wrong_side``,
        ``tests/unit/test_states.py::test_dfxtp_d_has_one_state_per_starting_q``,
-       ``tests/unit/test_flop_search.py::test_solve_point_searches_every_state_and_names_the_worst``
-     - built (issue 7)
+       ``tests/unit/test_flop_search.py::test_solve_point_searches_every_state_and_names_the_worst``,
+       ``tests/unit/test_states.py::test_every_arc_of_the_scan_and_enable_flops_has_the_states_of_its_function``,
+       ``tests/unit/test_states.py::test_the_named_side_states_of_the_scan_and_enable_flops``
+     - built (issues 7 and 10)
    * - T4
      - The cache key held absolute paths, so the swap fault's copy of the project missed every dfrtp_4
        step and characterised the cell inside CI.
@@ -423,3 +427,42 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        ``make bench-quiet`` (run bench-quiet-d30c6dfaeb89), ``make bench-snapshot`` (run
        bench-snapshot-7c4a5dfb829e)
      - built
+   * - F11
+     - A state's history loaded its starting Q by clocking the tested pin at that level, which only works
+       where the pin passes straight to Q. For edfxtp_1's DE (D=1, Q=0) DE low keeps the old Q and DE high
+       captures 1, and for sdfxtp_1's SCE (D=1, SCD=0, Q=0) SCE low captures 1.
+     - high: a history that starts from the wrong Q
+     - ``states.first_capture`` picks the levels of the first capture from next_state (for either old Q),
+       fewest moved pins first; every pin held elsewhere moves to its state's level right after the clock
+       falls. The snapshot readout refuses a Q off its rail.
+     - ``tests/unit/test_states.py::test_first_capture_loads_the_starting_q_from_either_old_q``,
+       ``tests/unit/test_states.py::test_first_capture_moves_the_fewest_pins``,
+       ``tests/unit/test_waves.py::test_history_moves_the_side_pins_held_elsewhere_with_the_tested_pin``
+     - built (issue 10)
+   * - F12
+     - A session keeps each source's last PWL, while the cache keys a step by its own commands. A step of
+       sdfxtp_1 that set only CLK and D would have run with SCE as the step before left it, and its
+       cached result would stand for other sessions.
+     - high: a cached figure that depends on the job order
+     - ``Context.run`` refuses a step that leaves any input of the cell unset, before ngspice.
+     - ``tests/unit/test_context_run.py::test_a_step_that_leaves_an_input_unset_fails_before_ngspice``
+     - built (issue 10)
+   * - F13
+     - edfxtp_1's extracted DE setup rise (D=0, Q=1) is 348 ps at 10 ps slews, past the far offset
+       of 333 ps (both ramps plus 300 ps), so the search had no passing end.
+     - medium: a table that cannot be built
+     - Where far fails, the search probes the reference offsets beyond it (0.5 ns apart) and closes the
+       bracket from far; where far passes nothing changes, so the committed cells repeat their probes.
+     - ``tests/unit/test_measure_search.py::test_an_edge_past_far_is_found_from_the_offsets_beyond``,
+       ``tests/unit/test_measure_search.py::test_offsets_beyond_are_left_alone_while_far_passes``
+     - built (issue 10)
+   * - F14
+     - ngspice-45 stopped with "Timestep too small" at the end of a 1.5 ns CLK ramp, a PWL corner on the
+       1 fs grid (edfxtp_1 plain, D hold rise, 0.255 ns related slew, corner 2.9201 ns, tmax 2 ps), and
+       the library build stopped with it.
+     - medium: a build stops at an arbitrary point
+     - A step stopped at one of its own PWL corners runs once more with its largest step halved (1 ps
+       moved no figure by 0.1 ps against 2 ps in run bench-tmax-9e54a7aced28); any other failure raises.
+     - ``tests/unit/test_context_run.py::test_a_stop_at_a_pwl_corner_gives_the_step_with_half_the_largest_step``,
+       ``tests/unit/test_context_run.py::test_run_retries_a_corner_stop_once_with_half_the_step``
+     - built (issue 10)

@@ -17,7 +17,7 @@ import numpy as np
 
 from . import __version__, cells, figures, kit
 from .errors import LucidflopError
-from .liberty import FF, Cell, Library, PgPin, Pin, Table, Timing, read_cell_grids, read_header
+from .liberty import FF, Cell, Library, PgPin, Pin, Table, TestCell, TestPin, Timing, read_cell_grids, read_header
 from .liberty import read_lef_size, write_library
 from .records import atomic_write, run_id
 from .spice import Cache, Pool, kept_session, ngspice_version, run_jobs, sources_digest, worker_count
@@ -156,10 +156,16 @@ def _measure_delays(c: cells.Cell, netlist_kind: str, corner_name: str, root: Pa
 
 
 def delay_record(arc_id: dict, related_ns: float, load_pf: float, measured: dict) -> dict:
-    """The figures of one delay point: each table the arc measured, in ns."""
+    """The figures of one delay point: each table the arc measured, in ns; where the cell has more than
+    one data path (flop.delay_point), each path's own figures and the path that set each table."""
     tables = sorted(k[:-2] for k in measured if k.endswith("_s"))
-    return {"record": "delay", **arc_id, "related_ns": related_ns, "load_pf": load_pf,
-            **{f"{t}_ns": measured[f"{t}_s"] / NS for t in tables}}
+    rec = {"record": "delay", **arc_id, "related_ns": related_ns, "load_pf": load_pf,
+           **{f"{t}_ns": measured[f"{t}_s"] / NS for t in tables}}
+    if "side_states" in measured:
+        rec["slowest"] = dict(sorted(measured["slowest"].items()))
+        rec["side_states"] = {name: {f"{k[:-2]}_ns": v / NS for k, v in sorted(fig.items()) if k.endswith("_s")}
+                              for name, fig in sorted(measured["side_states"].items())}
+    return rec
 
 
 def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, root: Path, pool: Pool,
@@ -467,6 +473,12 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
                     + (f"; {len(ch.misses)} midpoints still past {DELAY_LIMIT_PCT}% (axes full)" if ch.misses else "")
                 )
         catalogue = cells.get(b["cell"])
+        paths = [states.path_name(*pt) for pt in states.data_paths(catalogue)]
+        if len(paths) > 1:
+            out.append(f"  CLK->Q: each table's figure at each point is the slowest of the data paths "
+                       f"{', '.join(paths)} (side levels held, the named pin toggling).")
+        if catalogue.test_cell:
+            out.append("  test_cell: the cell with its scan enable low, scan pins by signal_type.")
         for tab, k in d.constraints:
             why = catalogue.left_out(netlist_kind, tab["pin"], tab["related_pin"], tab["timing_type"])
             if why:
@@ -539,7 +551,25 @@ def _cell_from_figures(d: Decided, netlist_kind: str) -> Cell:
         pins.append(Pin(name=p, direction="output", function=c.functions[p], timings=delay_timings.get(p, [])))
     ff = FF(iq=c.ff["iq"], iqn=c.ff["iqn"], clocked_on=c.ff["clocked_on"], next_state=c.ff["next_state"],
             clear=c.ff.get("clear"), preset=c.ff.get("preset"))
-    return Cell(name=c.name, area=d.cell["area_um2"], pg_pins=[PgPin(**p) for p in c.pg_pins], pins=pins, ff=ff)
+    return Cell(name=c.name, area=d.cell["area_um2"], pg_pins=[PgPin(**p) for p in c.pg_pins], pins=pins, ff=ff,
+                test_cell=test_cell(c) if c.test_cell else None)
+
+
+SIGNAL_TYPES = {"scan_in": "test_scan_in", "scan_enable": "test_scan_enable", "output": "test_scan_out"}
+
+
+def test_cell(c: cells.Cell) -> TestCell:
+    """The cell with scan off (its next_state with every scan_enable pin low is its first data path's
+    pin: D for sdfxtp_1), and its scan pins named by signal_type."""
+    pin, side = states.data_paths(c)[0]
+    scan_enable = [p for p, r in c.pins.items() if r == "scan_enable"]
+    if not scan_enable or any(dict(side).get(p, True) for p in scan_enable):
+        raise BuildError(f"{c.name}: a test_cell needs a scan_enable pin held low on the data path {pin}")
+    ff = FF(iq=c.ff["iq"], iqn=c.ff["iqn"], clocked_on=c.ff["clocked_on"], next_state=pin,
+            clear=c.ff.get("clear"), preset=c.ff.get("preset"))
+    pins = [TestPin(name=p, direction="output" if r == "output" else "input", function=c.functions.get(p),
+                    signal_type=SIGNAL_TYPES.get(r)) for p, r in sorted(c.pins.items())]
+    return TestCell(ff=ff, pins=pins)
 
 
 def write_from_figures(fig: dict, out_dir: Path) -> tuple[Path, list[Decided]]:

@@ -281,9 +281,15 @@ def compare_references(point: str, committed: dict[str, dict], fresh: dict[str, 
 
 
 def compare_delay(point: str, committed: dict, fresh: dict) -> list[Row]:
-    """Each table figure of a delay point (cell_rise_ns, ...), the committed record's and the re-run's."""
+    """Each table figure of a delay point (cell_rise_ns, ...), the committed record's and the re-run's,
+    and each data path's own where the cell has more than one."""
     names = sorted(k for k in set(committed) | set(fresh) if k.endswith("_ns") and k != "related_ns")
-    return [Row(point, f[:-3], committed.get(f), fresh.get(f), unit="ns") for f in names]
+    rows = [Row(point, f[:-3], committed.get(f), fresh.get(f), unit="ns") for f in names]
+    old, new = committed.get("side_states", {}), fresh.get("side_states", {})
+    for path in sorted(set(old) | set(new)):
+        a, b = old.get(path, {}), new.get(path, {})
+        rows += [Row(point, f"{f[:-3]} {path}", a.get(f), b.get(f), unit="ns") for f in sorted(set(a) | set(b))]
+    return rows
 
 
 def _column_references(fig: dict, r: dict, tab: dict) -> dict[str, dict]:

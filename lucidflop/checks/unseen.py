@@ -3,9 +3,12 @@ points off its grid (architecture section 6; the limits of spec/gates.toml [cons
 
 The points are fixed in a committed file (tests/cases/unseen/points.toml), a given number a table, off
 the grid in both axes and inside its range, at least one inside the last interval of both axes. At each
-point every state of next_state is searched (rule B, bisection to 0.1 ps) with its own reference at
-that point and the larger kept; the table's value is OpenSTA's bilinear lookup. A table passes when its
-worst |table - direct| is within unseen_abs_ps. Anything that can't be read or run fails.
+point every state of next_state gets its own reference at that point and the largest constraint over
+the states is found as the build finds it (sweep.table.solve_point): the states whose Q toggles first,
+searched by rule B to 0.1 ps from the table's value; each later state is probed once at the larger
+value so far and searched only where it fails there, since passing there puts its own constraint at or
+below it. The table's value is OpenSTA's bilinear lookup. A table passes when its worst
+|table - direct| is within unseen_abs_ps. Anything that can't be read or run fails.
 """
 
 from __future__ import annotations
@@ -19,7 +22,7 @@ from ..errors import LucidflopError
 from ..liberty import Table, interp2
 from ..liberty.parse import find_cell_text, floats, read_text
 from ..spice import Cache, kept_session, run_jobs
-from ..sweep import flop
+from ..sweep import table
 from ..sweep.context import Context
 
 GATES = Path("spec/gates.toml")
@@ -169,21 +172,17 @@ def run_job(job: Job, run_dir: Path) -> dict:
     ctx = Context(c, kit.corner(job.corner), job.netlist_kind, Path(job.root))
     cache = Cache.of_project(Path(job.root))
     s = kept_session((ctx.tran_deck(), str(run_dir)), lambda: ctx.session(run_dir, f"unseen_{job.netlist_kind}"))
-    kind = p.table.timing_type.split("_")[0]
-    edge = p.table.table.split("_")[0]
-    warm = {st: (job.table_s, WARM_HALF_S) for st in _state_names(c, p.table.pin, kind, edge)}
+    key = table.TableKey(p.table.pin, p.table.timing_type.split("_")[0], p.table.table.split("_")[0])
+    related_s, constrained_s = p.related_ns * NS, p.constrained_ns * NS
     steps = s.steps
-    res = flop.solve_point(ctx, s, cache, p.table.pin, kind, edge, p.related_ns * NS, p.constrained_ns * NS,
-                           job.load_f, warm=warm)
-    w = res.worst
-    return {"direct_ps": w.value_s / PS, "state": w.state.name, "transients_run": s.steps - steps,
-            "states": {r.state.name: {"value_ps": r.value_s / PS, "clk_q_ref_ps": r.clk_q_ref_s / PS,
-                                      "probes": r.probes + r.reference_probes} for r in res.results}}
-
-
-def _state_names(c: cells.Cell, pin: str, kind: str, edge: str) -> list[str]:
-    from ..sweep import states
-    return [st.name for st in states.constraint_states(c, pin, kind, edge)]
+    refs, ref_records = table.column_references(ctx, s, cache, key, related_s, constrained_s, job.load_f)
+    warm = {name: (job.table_s, WARM_HALF_S) for name in refs}
+    res = table.solve_point(ctx, s, cache, key, related_s, constrained_s, job.load_f, refs, warm)
+    return {"direct_ps": res["value_ps"], "state": res["state"], "transients_run": s.steps - steps,
+            "states": {st["state"]: {**{k: st[k] for k in ("value_ps", "at_most_ps") if k in st},
+                                     "clk_q_ref_ps": ref_records[st["state"]]["clk_q_ref_ps"],
+                                     "probes": st["probes"] + ref_records[st["state"]]["probes"]}
+                       for st in res["states"]}}
 
 
 @dataclass
@@ -192,7 +191,7 @@ class Row:
     table_ps: float
     direct_ps: float
     state: str
-    solves: int = 1  # states searched at the point
+    solves: int = 1  # states at the point, searched or probed once at the larger value
     probes: int = 0  # their probes, references included
     transients_run: int = 0  # of those, the ones not found in the cache
 

@@ -97,6 +97,26 @@ class Statetable:
 
 
 @dataclass
+class TestPin:
+    __test__ = False  # not a pytest class
+
+    name: str
+    direction: str
+    function: str | None = None
+    signal_type: str | None = None  # test_scan_in, test_scan_enable, test_scan_out, ...
+
+
+@dataclass
+class TestCell:
+    """test_cell () { ff ...; pin ...; }: the cell's function with scan off, its scan pins by signal_type."""
+
+    __test__ = False
+
+    ff: FF
+    pins: list[TestPin]
+
+
+@dataclass
 class Cell:
     name: str
     area: float
@@ -105,6 +125,7 @@ class Cell:
     ff: FF | None = None
     latch: Latch | None = None
     statetable: Statetable | None = None
+    test_cell: TestCell | None = None
     # simple attributes written as they are, e.g. ("clock_gating_integrated_cell", "latch_posedge")
     extra_attrs: list[tuple[str, str | float]] = field(default_factory=list)
     comment: str | None = None

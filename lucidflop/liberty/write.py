@@ -355,7 +355,46 @@ def _cell_text(cell: Cell, voltage_names: set[str]) -> list[str]:
         raise LibertyError(f"{c}: a pin and a pg_pin share a name: {sorted(set(pin_names) & pg_names)}")
     for pin in cell.pins:
         out += _pin_text(cell, pin, pg_names, set(pin_names))
+    if cell.test_cell is not None:
+        out += _test_cell_text(cell, set(pin_names))
     out.append(f"{i1}}}")
+    return out
+
+
+SIGNAL_TYPES = {"test_scan_in", "test_scan_in_inverted", "test_scan_out", "test_scan_out_inverted",
+                "test_scan_enable", "test_scan_enable_inverted", "test_scan_clock", "test_scan_clock_a",
+                "test_scan_clock_b", "test_clock"}
+
+
+def _test_cell_text(cell: Cell, pin_names: set[str]) -> list[str]:
+    """The test_cell group (Liberty Reference Manual, cell group, test_cell): an ff and the pins."""
+    i2, i3, i4 = IND * 2, IND * 3, IND * 4
+    c, t = cell.name, cell.test_cell
+    if cell.ff is None:
+        raise LibertyError(f"{c}: a test_cell on a cell with no ff group")
+    names = [p.name for p in t.pins]
+    if len(set(names)) != len(names) or not set(names) <= pin_names:
+        raise LibertyError(f"{c}: test_cell pins {names} repeat or name no pin of the cell")
+    if not any(p.signal_type for p in t.pins):
+        raise LibertyError(f"{c}: test_cell has no pin with a signal_type")
+    out = [f"{i2}test_cell () {{", f"{i3}ff ({q(t.ff.iq, c)}, {q(t.ff.iqn, c)}) {{"]
+    for attr in ("clocked_on", "next_state", "clear", "preset"):
+        v = getattr(t.ff, attr)
+        if v is not None:
+            out.append(f"{IND * 4}{attr} : {q(v, c + ' test_cell ff ' + attr)} ;")
+    out.append(f"{i3}}}")
+    for p in t.pins:
+        if p.direction not in ("input", "output"):
+            raise LibertyError(f"{c}: test_cell pin {p.name} direction {p.direction!r}")
+        if p.signal_type is not None and p.signal_type not in SIGNAL_TYPES:
+            raise LibertyError(f"{c}: test_cell pin {p.name} signal_type {p.signal_type!r}")
+        out += [f"{i3}pin ({q(p.name, c)}) {{", f"{i4}direction : {q(p.direction, c)} ;"]
+        if p.function is not None:
+            out.append(f"{i4}function : {q(p.function, c + ' test_cell function')} ;")
+        if p.signal_type is not None:
+            out.append(f"{i4}signal_type : {q(p.signal_type, c)} ;")
+        out.append(f"{i3}}}")
+    out.append(f"{i2}}}")
     return out
 
 

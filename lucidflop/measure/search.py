@@ -168,7 +168,7 @@ def _close(prober: _Prober, fail: float, passed: float, resolution: float, max_s
 
 
 def find_edge(probe, *, far, floor, first_step=16e-12, resolution=0.1e-12, max_bisect=40,
-              warm=None, warm_half=8e-12) -> SearchResult:
+              warm=None, warm_half=8e-12, beyond=()) -> SearchResult:
     """Smallest passing offset of `probe` (offset in s -> True when it passes), to `resolution`.
 
     Cold start: `far` must pass; then probe far - s, far - 3s, far - 7s, ... (a doubling step, s =
@@ -179,6 +179,9 @@ def find_edge(probe, *, far, floor, first_step=16e-12, resolution=0.1e-12, max_b
     the failing end is sought below by doubling down to `floor`. Then bisect the bracket to
     `resolution` in ceil(log2(bracket / resolution)) probes, at most max_bisect; where the probe gives
     margins, close it by false position in at most max_bisect probes.
+
+    beyond: increasing offsets past `far`, probed in turn only where `far` itself fails (a cell whose
+    edge lies past the usual far offset); the first that passes closes the bracket with `far` failing.
     """
     far_s = _checks.number("far", far)
     floor_s = _checks.number("floor", floor)
@@ -190,9 +193,26 @@ def find_edge(probe, *, far, floor, first_step=16e-12, resolution=0.1e-12, max_b
     half = _checks.positive("warm_half", warm_half)
     prober = _Prober(probe)
 
+    further = [_checks.number("beyond", b) for b in beyond]
+    if any(not b > a for a, b in zip([far_s] + further, further)):
+        raise MeasureError(f"offsets beyond far must increase from {far_s * 1e12:.6g} ps")
+
+    def past_far(widened: int = 0) -> SearchResult | None:
+        """far has failed: the bracket from it to the first passing offset beyond, else None."""
+        fail = far_s
+        for k, b in enumerate(further, 1):
+            if prober(b):
+                return _bisect(prober, fail, b, res, nmax, widened=widened + k)
+            fail = b
+        return None
+
     if warm is None:
         if not prober(far_s):
-            raise MeasureError(f"the far offset {far_s * 1e12:.6g} ps fails: no passing end to start from")
+            found = past_far()
+            if found is not None:
+                return found
+            raise MeasureError(f"the far offset {far_s * 1e12:.6g} ps fails: no passing end to start from"
+                               + (f" (nor {len(further)} beyond it)" if further else ""))
         passed, k = far_s, 1
         while True:
             x = max(far_s - (2.0 ** k - 1.0) * step, floor_s)
@@ -211,9 +231,12 @@ def find_edge(probe, *, far, floor, first_step=16e-12, resolution=0.1e-12, max_b
         fail, k = up, 1
         while True:
             if up == far_s:
+                found = past_far(k)
+                if found is not None:
+                    return found
                 raise MeasureError(
                     f"the far offset {far_s * 1e12:.6g} ps fails: no passing end in the search range "
-                    f"{_range_text(floor_s, far_s)}"
+                    f"{_range_text(floor_s, far_s)}" + (f" (nor {len(further)} beyond it)" if further else "")
                 )
             up = min(w + half * 2.0 ** k, far_s)
             if prober(up):

@@ -15,8 +15,8 @@ from ..errors import LucidflopError
 from ..liberty.parse import Group, parse_file
 from . import render
 
-DESIGN = Path("tests/cases/mapping/shift4.v")
-TOP = "shift4"
+DESIGN = Path("tests/cases/mapping/registers.v")
+TOP = "registers"
 STATE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 REGISTER_GROUPS = ("ff", "latch", "ff_bank", "latch_bank")
 FLOP_PREFIXES = ("$_DFF", "$_SDFF", "$_DLATCH", "$_ALDFF")

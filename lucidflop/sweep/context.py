@@ -12,7 +12,7 @@ from pathlib import Path
 
 from .. import cells, decks, kit
 from ..liberty import Header, read_header, thresholds
-from ..measure import Thresholds
+from ..measure import MeasureError, Thresholds
 from ..spice import Cache, NgspiceError, Session, cached_step, ngspice_version, sources_digest
 from . import snapshot
 
@@ -119,21 +119,60 @@ class Context:
 
     def run(self, session: Session, cache: Cache, commands: list[str], vectors: list[str], measure, *,
             readout: str):
+        unset = unset_inputs(self.cell, commands)
+        if unset:
+            raise MeasureError(f"{self.cell.name}: a step leaves {', '.join(unset)} as the step before set "
+                               "it (its result would depend on the session, not on its commands)")
         try:
             value = cached_step(session, cache, self.key_parts, commands, vectors, measure, readout=readout)
         except NgspiceError as exc:
-            longer = past_tstop_trap(exc, commands)
-            if longer is None:
+            again = past_tstop_trap(exc, commands) or corner_trap(exc, commands)
+            if again is None:
                 raise
-            value = cached_step(session, cache, self.key_parts, longer, vectors, measure, readout=readout)
+            value = cached_step(session, cache, self.key_parts, again, vectors, measure, readout=readout)
         if self.on_step is not None:
             self.on_step()
         return value
 
 
+def unset_inputs(c: cells.Cell, commands: list[str]) -> list[str]:
+    """The inputs whose source no command of a step sets: every step sets them all, since a session
+    keeps each source's last PWL and the cache keys a step by its own commands."""
+    return [p for p in c.inputs if not any(cmd.startswith(f"alter @v{node(p)}[pwl] ") for cmd in commands)]
+
+
 _TOO_SMALL = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 _TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$")
 TSTOP_RETRY_S = 1e-12
+
+
+_PWL = re.compile(r"^alter @v\w+\[pwl\] = \[ (.*) \]$")
+
+
+def corner_trap(exc: NgspiceError, commands: list[str]) -> list[str] | None:
+    """The commands again with the tran's largest step halved, when ngspice stopped with "Timestep too
+    small" at a PWL corner of the step; else None.
+
+    ngspice-45 stopped so at the end of a 1.5 ns CLK ramp (edfxtp_1 plain, D hold rise, corner 2.9201 ns
+    on the 1 fs grid, tmax 2 ps) and ran the same stimulus at 1 ps. bench-tmax moved no figure by 0.1 ps
+    between 2 ps and 1 ps, so the halved step stands for this one step, and the cache keeps it under its
+    own commands.
+    """
+    found = _TOO_SMALL.search(exc.what)
+    tran = _TRAN.match(commands[-1]) if commands else None
+    if found is None or tran is None:
+        return None
+    at = float(found.group(1))
+    corners = []
+    for cmd in commands:
+        pwl = _PWL.match(cmd)
+        if pwl:
+            numbers = pwl.group(1).split()
+            corners += [float(t) for t in numbers[0::2]]
+    if not any(abs(t - at) <= 1e-5 * at for t in corners):  # ngspice prints the time to 6 digits
+        return None
+    half = float(tran.group(1)) / 2
+    return list(commands[:-1]) + [f"tran {half:.3e} {tran.group(2)} 0 {half:.3e}"]
 
 
 def past_tstop_trap(exc: NgspiceError, commands: list[str]) -> list[str] | None:

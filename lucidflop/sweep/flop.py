@@ -47,9 +47,12 @@ def _levels(ctx: Context, levels) -> list[str]:
 
 
 def _tran(ctx: Context, pin: str, clk_pwl, d_pwl, load_f: float, tstop: float, tmax: float,
-          levels=()) -> list[str]:
+          levels=(), sides=()) -> list[str]:
+    """sides: (pin, PWL) of side pins that move in a history; levels hold the others."""
     clk, d, q = _pins(ctx, pin)
-    return _levels(ctx, levels) + [
+    moving = {p for p, _ in sides}
+    return _levels(ctx, [(p, high) for p, high in levels if p not in moving]) + [
+        f"alter @v{node(p)}[pwl] = {waves.pwl_vector(points)}" for p, points in sides] + [
         f"alter @v{clk}[pwl] = {waves.pwl_vector(clk_pwl)}",
         f"alter @v{d}[pwl] = {waves.pwl_vector(d_pwl)}",
         f"alter cload_{q} = {load_f:.6e}",
@@ -63,16 +66,40 @@ def _vectors(ctx: Context, pin: str) -> list[str]:
 
 # --------------------------------------------------------------------------------------- delays
 
-def delay_point(ctx: Context, session, cache, related_slew_s: float, load_f: float,
-                tmax: float | None = None) -> dict:
+def delay_path(ctx: Context, session, cache, related_slew_s: float, load_f: float, pin: str, side,
+               tmax: float | None = None) -> dict:
+    """CLK->Q through one data path (states.data_paths): PIN rises and falls, its side pins held."""
     plan = waves.delay_plan(related_slew_s, load_f, ctx.th, tmax=tmax)
-    data = ctx.cell.pin_of_role("data")
     released = states.released_levels(ctx.cell)
-    commands = snapshot.idle_commands() + _tran(ctx, data, plan.clk, plan.d, load_f, plan.tstop, plan.tmax,
-                                                released)
-    names = _vectors(ctx, data)
+    commands = snapshot.idle_commands() + _tran(ctx, pin, plan.clk, plan.d, load_f, plan.tstop, plan.tmax,
+                                                released + tuple(side))
+    names = _vectors(ctx, pin)
     return ctx.run(session, cache, commands, names, lambda w: measure_delay(w, plan, ctx.th, names),
                    readout=f"measure_delay {plan!r} {names}")
+
+
+def delay_point(ctx: Context, session, cache, related_slew_s: float, load_f: float,
+                tmax: float | None = None) -> dict:
+    """CLK->Q of every data path; with more than one, each table takes the slowest path's figure, and
+    side_states holds each path's own and slowest names the path that set each table."""
+    paths = states.data_paths(ctx.cell)
+    each = {states.path_name(pin, side): delay_path(ctx, session, cache, related_slew_s, load_f, pin, side, tmax)
+            for pin, side in paths}
+    if len(each) == 1:
+        return next(iter(each.values()))
+    return slowest_path(each)
+
+
+def slowest_path(each: dict[str, dict]) -> dict:
+    """Each table's largest figure over the paths (a tie goes to the first name in sorted order)."""
+    keys = set.intersection(*(set(v) for v in each.values()))
+    out, slowest = {}, {}
+    for key in sorted(k for k in keys if k.endswith("_s")):
+        name = min(each, key=lambda n: (-each[n][key], n))
+        out[key], slowest[key[:-2]] = each[name][key], name
+    if not out:
+        raise MeasureError(f"the data paths {sorted(each)} share no delay figure")
+    return {**out, "slowest": slowest, "side_states": each}
 
 
 def clear_point(ctx: Context, session, cache, related_slew_s: float, load_f: float,
@@ -155,9 +182,10 @@ def reference_window_s(spec: ProbeSpec, th: Thresholds) -> float:
 def history_step(ctx: Context, st: states.State, load_f: float):
     """(plan, commands) of the history run of a state: its snapshot is the run's last point."""
     plan = waves.history_plan(st.edge, st.start_q_high, load_f, ctx.th,
-                              constraint_tmax_s(waves.PREAMBLE_SLEW_S, waves.PREAMBLE_SLEW_S), st.clock_idle)
+                              constraint_tmax_s(waves.PREAMBLE_SLEW_S, waves.PREAMBLE_SLEW_S), st.clock_idle,
+                              st.first_pin_high, st.first_side)
     return plan, snapshot.idle_commands() + _tran(ctx, st.pin, plan.clk, plan.d, load_f, plan.tstop, plan.tmax,
-                                                   st.side + st.held)
+                                                   st.side + st.held, plan.sides)
 
 
 def take_snapshot(ctx: Context, session, cache, st: states.State, load_f: float) -> snapshot.Snapshot:
@@ -184,14 +212,17 @@ def probe_step(ctx: Context, spec: ProbeSpec, offset_s: float, snap: snapshot.Sn
         st.kind, offset_s, related_slew_s=spec.related_slew_s, constrained_slew_s=spec.constrained_slew_s,
         load_f=spec.load_f, th=ctx.th, d_edge=st.edge, start_q_high=st.start_q_high, window_s=window,
         tmax_s=spec.tmax, place_for_s=spec.place_for_s, from_snapshot=spec.start == "snapshot",
-        clock_idle=st.clock_idle)
+        clock_idle=st.clock_idle, first_pin_high=st.first_pin_high, first_side=st.first_side)
+    sides = ()
     if spec.start == "snapshot":
         if snap is None:
             raise MeasureError(f"{st.kind} {st.name}: a snapshot start without the state's snapshot")
         first = snap.commands()
     else:
         first = snapshot.idle_commands()
-    commands = first + _tran(ctx, st.pin, plan.clk, plan.d, spec.load_f, plan.tstop, plan.tmax, st.side + st.held)
+        sides = history_step(ctx, st, spec.load_f)[0].sides  # the same preamble from t = 0
+    commands = first + _tran(ctx, st.pin, plan.clk, plan.d, spec.load_f, plan.tstop, plan.tmax, st.side + st.held,
+                             sides)
     return plan, commands, _vectors(ctx, st.pin)
 
 
@@ -213,6 +244,12 @@ def ramps_s(spec: ProbeSpec, th: Thresholds) -> float:
 
 def far_s(spec: ProbeSpec, th: Thresholds) -> float:
     return ramps_s(spec, th) + MARGIN_S
+
+
+def beyond_s(spec: ProbeSpec, th: Thresholds) -> tuple[float, ...]:
+    """Offsets past far, probed only where far fails: the reference offsets after the first. edfxtp_1's
+    extracted netlist failed at far (333 ps at 10 ps slews) for D setup fall and DE setup rise."""
+    return tuple(far_s(spec, th) + k * REF_SPACING_S for k in range(1, REF_TRIES))
 
 
 def floor_s(spec: ProbeSpec, th: Thresholds) -> float:
@@ -326,7 +363,8 @@ def search(ctx: Context, session, cache, spec: ProbeSpec, *, warm: tuple[float, 
         return row.passed, row.margin
 
     kw = {} if warm is None else {"warm": warm[0], "warm_half": warm[1]}
-    res = find_edge(passes, far=far_s(spec, ctx.th), floor=floor_s(spec, ctx.th), **kw)
+    res = find_edge(passes, far=far_s(spec, ctx.th), floor=floor_s(spec, ctx.th), beyond=beyond_s(spec, ctx.th),
+                    **kw)
     at = [r for r in rows if r.offset_s == res.value and r.passed]
     return ConstraintResult(spec.state, spec.state.criterion, res.value, ref,
                             at[-1].clk_q_s if at and spec.q_moves else None, len(rows), len(ref_rows),

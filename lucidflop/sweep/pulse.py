@@ -145,9 +145,10 @@ def probe_step(ctx: Context, plan: PulsePlan, load_f: float) -> tuple[list[str],
     c = ctx.cell
     if c.state_group != "ff":
         raise MeasureError(f"{c.name} is a {c.state_group} cell; min_pulse_width here serves state group ff")
-    clock, data, q = c.pin_of_role("clock"), c.pin_of_role("data"), c.outputs[0]
+    clock, q = c.pin_of_role("clock"), c.outputs[0]
+    data, side = states.data_paths(c)[0]  # D straight to Q: sdfxtp_1 with SCD=0 SCE=0, edfxtp_1 with DE=1
     clear = states.clear_pin(c) if plan.clear is not None else None
-    levels = [(p, high) for p, high in states.released_levels(c) if p != clear]
+    levels = [(p, high) for p, high in states.released_levels(c) + side if p != clear]
     commands = snapshot.idle_commands()
     commands += [_pwl_command(p, [(0.0, ctx.th.vdd if high else 0.0), (1.0, ctx.th.vdd if high else 0.0)])
                  for p, high in levels]

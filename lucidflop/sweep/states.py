@@ -25,6 +25,10 @@ class State:
     held: tuple[tuple[str, bool], ...]
     captured_high: bool
     clock_idle: bool = False  # history: an asynchronous clear held from t = 0 with no clock edge
+    # history: the tested pin's level at the first capture (None: start_q_high, the pin passes straight
+    # to Q) and the side pins held elsewhere then, which move to their levels with the tested pin
+    first_pin_high: bool | None = None
+    first_side: tuple[tuple[str, bool], ...] = ()
 
     @property
     def q_moves(self) -> bool:
@@ -191,15 +195,80 @@ def _captures(cell, pin, edge, start_q_high, side, held) -> tuple[bool, bool]:
     return tuple(evaluate(cell.ff["next_state"], {**values, pin: level}) for level in EDGES[edge])
 
 
+def _loads(cell, pin: str, level: bool, side: dict, held: dict, q_high: bool) -> bool:
+    """The first capture with these levels sets Q to q_high whatever Q held before."""
+    ff = cell.ff
+    for iq in (False, True):
+        values = {**side, **held, pin: level, ff["iq"]: iq}
+        if ff.get("iqn"):
+            values[ff["iqn"]] = not iq
+        if evaluate(ff["next_state"], values) != q_high:
+            return False
+    return True
+
+
+def first_capture(cell, pin: str, edge: str, start_q_high: bool, side: dict[str, bool],
+                  held: dict[str, bool]) -> tuple[bool | None, tuple[tuple[str, bool], ...]]:
+    """The levels at a history's first capture that set Q to start_q_high: (None, ()) where the tested
+    pin at start_q_high does it with the state's side levels (it passes straight to Q), else the pin's
+    level and the side pins held elsewhere, fewest moves first, the tested pin's own move before a side
+    pin's. Enable pins need this: DE low keeps Q, so D=1 with Q=0 is loaded through DE=1, D=0."""
+    if _loads(cell, pin, start_q_high, side, held, start_q_high):
+        return None, ()
+    old = EDGES[edge][0]
+    names = sorted(side)
+    found = []
+    for level in (old, not old):
+        for levels in itertools.product((False, True), repeat=len(names)):
+            trial = dict(zip(names, levels))
+            if _loads(cell, pin, level, trial, held, start_q_high):
+                moved = tuple((n, trial[n]) for n in names if trial[n] != side[n])
+                found.append((len(moved) + (level != old), len(moved), moved, level))
+    if not found:
+        raise MeasureError(f"{cell.name} {pin}: no first capture sets Q={int(start_q_high)} with "
+                           f"{_state_name(side, start_q_high)}")
+    _, _, moved, level = min(found)
+    return level, moved
+
+
 def _state(cell, pin, kind, edge, start_q_high, side, held) -> State | None:
     old, new = _captures(cell, pin, edge, start_q_high, side, held)
     if old == new:
         return None
+    first_pin, first_side = first_capture(cell, pin, edge, start_q_high, side, held)
     return State(
         pin=pin, kind=kind, edge=edge, start_q_high=start_q_high,
         side=tuple(sorted(side.items())), held=tuple(sorted(held.items())),
         captured_high=new if kind == "setup" else old,
+        first_pin_high=first_pin, first_side=first_side,
     )
+
+
+def data_paths(cell) -> list[tuple[str, tuple[tuple[str, bool], ...]]]:
+    """(pin, side levels) under which next_state is that data or scan-in pin whatever Q holds: the
+    paths a CLK->Q delay is measured through, D's first. dfxtp_1: D alone; edfxtp_1: D with DE=1;
+    sdfxtp_1: D with SCE=0 and SCD at either level, SCD with SCE=1 and D at either level."""
+    ff = cell.ff
+    if not ff:
+        raise MeasureError(f"{cell.name} is no edge-triggered flop (state group {cell.state_group})")
+    held = dict(released_levels(cell))
+    names = _names(ff["next_state"]) - {ff["iq"], ff.get("iqn")} - set(held)
+    roles = ("data", "scan_in")
+    out = []
+    for pin in sorted((p for p in cell.inputs if cell.pins[p] in roles and p in names),
+                      key=lambda p: (roles.index(cell.pins[p]), p)):
+        others = sorted(names - {pin})
+        for levels in itertools.product((False, True), repeat=len(others)):
+            side = dict(zip(others, levels))
+            if all(_loads(cell, pin, v, side, held, v) for v in (False, True)):
+                out.append((pin, tuple(sorted(side.items()))))
+    if not out:
+        raise MeasureError(f"{cell.name}: no side levels pass a data pin straight to Q ({ff['next_state']!r})")
+    return out
+
+
+def path_name(pin: str, side: tuple[tuple[str, bool], ...]) -> str:
+    return " ".join([pin] + [f"{p}={int(v)}" for p, v in side])
 
 
 def make_state(cell, pin: str, kind: str, edge: str, start_q_high: bool, side: dict[str, bool]) -> State:

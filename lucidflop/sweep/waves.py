@@ -213,6 +213,7 @@ class HistoryPlan:
     d: list[tuple[float, float]]
     tstop: float
     tmax: float
+    sides: tuple[tuple[str, list[tuple[float, float]]], ...] = ()  # side pins held elsewhere at E1
 
 
 def lead_s(kind: str, offset_s: float) -> float:
@@ -231,36 +232,53 @@ class _Preamble:
     clk_from: float  # CLK may start its tested edge from here
     d_free: float  # the tested pin may start its tested edge from here
     quiet_end: float  # the tested clock edge's threshold time comes no earlier
+    d_first_high: bool = False  # the tested pin's level at E1
+    sides: tuple[tuple[str, bool, Edge], ...] = ()  # (pin, level at E1, its move to the state's level)
 
 
 def _preamble(d_edge: str, start_q_high: bool, load_f: float, th: Thresholds,
-              clock_idle: bool = False) -> _Preamble:
+              clock_idle: bool = False, first_pin_high: bool | None = None,
+              first_side: tuple[tuple[str, bool], ...] = ()) -> _Preamble:
+    """E1 captures start_q_high: the tested pin at that level (first_pin_high None), or at
+    first_pin_high with the side pins of first_side at their given levels; after E1 every pin that was
+    elsewhere moves to its state's level at once (states.first_capture)."""
     fast = max(ramp_s(PREAMBLE_SLEW_S, th, "rise"), ramp_s(PREAMBLE_SLEW_S, th, "fall"))
     settle = capture_settle_s(load_f)
     e1 = 50e-12 + fast
     e1_fall = e1 + fast + settle
     clk_low = e1_fall + fast
     old_high = d_edge == "fall"
-    move = start_q_high != old_high
-    d_free = clk_low + 50e-12 + (fast + 50e-12 if move else 0.0)
-    d_edges = []
-    if move:
-        way = "fall" if start_q_high else "rise"
-        f = ramp_fraction(way, th)
-        d_edges.append(Edge(clk_low + 50e-12 + f * ramp_s(PREAMBLE_SLEW_S, th, way), way, PREAMBLE_SLEW_S))
+    first = start_q_high if first_pin_high is None else first_pin_high
+    move = first != old_high
+    d_free = clk_low + 50e-12 + (fast + 50e-12 if move or first_side else 0.0)
+
+    def move_from(high: bool) -> Edge:
+        way = "fall" if high else "rise"
+        return Edge(clk_low + 50e-12 + ramp_fraction(way, th) * ramp_s(PREAMBLE_SLEW_S, th, way), way,
+                    PREAMBLE_SLEW_S)
+
+    d_edges = [move_from(first)] if move else []
+    sides = tuple((p, high, move_from(high)) for p, high in first_side)
     # an idle clock leaves Q to an asynchronous clear held from t = 0, as after power-up
     clk = [] if clock_idle else [Edge(e1, "rise", PREAMBLE_SLEW_S), Edge(e1_fall, "fall", PREAMBLE_SLEW_S)]
     return _Preamble(clk, d_edges, max(clk_low + CLK_LOW_S, d_free), d_free,
-                     max(e1 + 2 * (fast + settle), e1 + QUIET_S))
+                     max(e1 + 2 * (fast + settle), e1 + QUIET_S), first, sides)
+
+
+def first_sides(pre: _Preamble, th: Thresholds) -> list[tuple[str, list[tuple[float, float]]]]:
+    """(pin, PWL) of each side pin held elsewhere at E1: its level there, then its move."""
+    return [(p, pwl(high, [edge], th)) for p, high, edge in pre.sides]
 
 
 def history_plan(d_edge: str, start_q_high: bool, load_f: float, th: Thresholds, tmax_s: float,
-                 clock_idle: bool = False) -> HistoryPlan:
+                 clock_idle: bool = False, first_pin_high: bool | None = None,
+                 first_side: tuple[tuple[str, bool], ...] = ()) -> HistoryPlan:
     """The history run of a state; a probe from its snapshot is a history probe less this part."""
     if d_edge not in ("rise", "fall"):
         raise MeasureError(f"d_edge must be rise or fall, got {d_edge!r}")
-    pre = _preamble(d_edge, start_q_high, load_f, th, clock_idle)
-    return HistoryPlan(pwl(False, pre.clk, th), pwl(start_q_high, pre.d, th), history_end_s(pre), tmax_s)
+    pre = _preamble(d_edge, start_q_high, load_f, th, clock_idle, first_pin_high, first_side)
+    return HistoryPlan(pwl(False, pre.clk, th), pwl(pre.d_first_high, pre.d, th), history_end_s(pre), tmax_s,
+                       tuple(first_sides(pre, th)))
 
 
 def history_end_s(pre: _Preamble) -> float:
@@ -271,7 +289,8 @@ def history_end_s(pre: _Preamble) -> float:
 def constraint_plan(kind: str, offset_s: float, *, related_slew_s: float, constrained_slew_s: float,
                     load_f: float, th: Thresholds, d_edge: str, start_q_high: bool, window_s: float,
                     tmax_s: float, place_for_s: float | None = None, from_snapshot: bool = False,
-                    clock_idle: bool = False) -> ConstraintPlan:
+                    clock_idle: bool = False, first_pin_high: bool | None = None,
+                    first_side: tuple[tuple[str, bool], ...] = ()) -> ConstraintPlan:
     """d_edge is the tested transition ('rise': 0 -> 1); window_s runs from the later of the two edges."""
     lead = lead_s(kind, offset_s)
     place = lead if place_for_s is None else lead_s(kind, place_for_s)
@@ -285,8 +304,8 @@ def constraint_plan(kind: str, offset_s: float, *, related_slew_s: float, constr
     if from_snapshot:
         clk_edges, d_edges, d_high, origin = [], [], d_edge == "fall", 0.0
     else:
-        pre = _preamble(d_edge, start_q_high, load_f, th, clock_idle)
-        clk_edges, d_edges, d_high = list(pre.clk), list(pre.d), start_q_high
+        pre = _preamble(d_edge, start_q_high, load_f, th, clock_idle, first_pin_high, first_side)
+        clk_edges, d_edges, d_high = list(pre.clk), list(pre.d), pre.d_first_high
         origin = history_end_s(pre)
 
     # the tested edges from EDGES_FROM_S after the snapshot's time, as early as the placing offset allows

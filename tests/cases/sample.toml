@@ -229,6 +229,66 @@ related_pin = "RESET_B"
 table = "fall_constraint"
 related_ns = 0.5
 
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+related_ns = 1.5
+load_pf = 0.162974
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+related_ns = 1.5
+load_pf = 0.171214
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[pulse]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "CLK"
+related_pin = "CLK"
+table = "rise_constraint"
+related_ns = 0.01
+
 # rare branches, picked from the figures
 [[rare]]
 netlist = "extracted"
@@ -326,6 +386,58 @@ pin = "CLK"
 related_pin = "CLK"
 table = "fall_constraint"
 related_ns = 0.5
+
+[[delay]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+related_ns = 1.5
+load_pf = 0.162974
+
+[[constraint]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[delay]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "Q"
+related_pin = "CLK"
+related_ns = 1.5
+load_pf = 0.171214
+
+[[constraint]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "DE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
 
 # rare branches, picked from the figures
 [[rare]]

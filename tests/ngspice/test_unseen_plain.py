@@ -10,7 +10,7 @@ from lucidflop import cells, kit
 from lucidflop.checks import unseen
 from lucidflop.liberty import interp2
 from lucidflop.spice import Cache
-from lucidflop.sweep import flop, states
+from lucidflop.sweep import flop, states, table
 from lucidflop.sweep.context import Context
 
 pytestmark = pytest.mark.ngspice
@@ -45,7 +45,13 @@ def test_setup_rise_at_an_unseen_point_against_a_1_ps_sweep(tmp_path):
                 row = flop.judge(ctx, s, cache, spec, res.reference, off)
                 # the sweep's pass/fail edge is the state's own bisection answer, to 1 ps
                 assert row.passed == (off >= res.value_s), (st.name, k, off / PS, res.value_s / PS)
-    table_ps = interp2(rise, p.related_ns, p.constrained_ns) * NS / PS
+        # the gate's own answer: later states probed once at the larger value, searched only where they fail
+        table_ps = interp2(rise, p.related_ns, p.constrained_ns) * NS / PS
+        key = table.TableKey(p.table.pin, "setup", "rise")
+        refs, _ = table.column_references(ctx, s, cache, key, rs, cs, load)
+        warm = {name: (table_ps * PS, unseen.WARM_HALF_S) for name in refs}
+        gate = table.solve_point(ctx, s, cache, key, rs, cs, load, refs, warm)
+        assert abs(gate["value_ps"] - direct / PS) <= 0.2
     assert abs(table_ps - direct / PS) <= 3.0
     # the fall table at the same point is another number: a swap would miss
     assert abs(interp2(fall, p.related_ns, p.constrained_ns) * NS / PS - direct / PS) > 3.0

@@ -17,8 +17,8 @@ from lucidflop.sweep.context import Context
 
 DFX = "sky130_fd_sc_hd__dfxtp_1"
 STEPS = [
-    ["alter @vclk[pwl] = [ 0 0 1n 0 1.01n 1.8 ]", "tran 2p 1.5n"],
-    ["alter @vclk[pwl] = [ 0 0 1n 0 1.02n 1.8 ]", "tran 2p 1.5n"],
+    ["alter @vd[pwl] = [ 0 0 1 0 ]", "alter @vclk[pwl] = [ 0 0 1n 0 1.01n 1.8 ]", "tran 2p 1.5n"],
+    ["alter @vd[pwl] = [ 0 0 1 0 ]", "alter @vclk[pwl] = [ 0 0 1n 0 1.02n 1.8 ]", "tran 2p 1.5n"],
 ]
 VECTORS = ["v(q)"]
 PARTS = {"ngspice": "ngspice-45", "kit": "k" * 64, "measure": "m" * 64}

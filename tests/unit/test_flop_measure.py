@@ -6,7 +6,7 @@ import pytest
 from lucidflop import cells
 from lucidflop.measure import MeasureError, Thresholds
 from lucidflop.measure.readout import measure_delay, measure_probe
-from lucidflop.sweep import waves
+from lucidflop.sweep import flop, waves
 from lucidflop.sweep.states import make_state
 
 TH = Thresholds(vdd=1.8)
@@ -159,3 +159,19 @@ def test_delay_point_measure_and_its_failures():
     assert r["fall_transition_s"] == pytest.approx(0.6 * 20e-12, rel=1e-2)
     with pytest.raises(MeasureError, match="did not settle|starting rail"):
         measure_delay(_waves(plan, lambda t: np.zeros_like(t)), plan, TH, NAMES)
+
+
+# -- the slowest data path of a delay point ---------------------------------------------------------------
+def test_each_table_takes_its_slowest_path_in_both_orders():
+    a = {"cell_rise_s": 171e-12, "cell_fall_s": 150e-12, "rise_transition_s": 14.8e-12}
+    b = {"cell_rise_s": 168e-12, "cell_fall_s": 150.2e-12, "rise_transition_s": 14.7e-12}
+    for each in ({"D SCD=0 SCE=0": a, "SCD D=0 SCE=1": b}, {"SCD D=0 SCE=1": b, "D SCD=0 SCE=0": a}):
+        got = flop.slowest_path(each)
+        assert got["cell_rise_s"] == 171e-12 and got["cell_fall_s"] == 150.2e-12
+        assert got["slowest"] == {"cell_rise": "D SCD=0 SCE=0", "cell_fall": "SCD D=0 SCE=1",
+                                  "rise_transition": "D SCD=0 SCE=0"}
+        assert got["side_states"] == each
+    tie = flop.slowest_path({"b": {"cell_rise_s": 1.0}, "a": {"cell_rise_s": 1.0}})
+    assert tie["slowest"] == {"cell_rise": "a"}
+    with pytest.raises(MeasureError, match="share no delay figure"):
+        flop.slowest_path({"a": {"cell_rise_s": 1.0}, "b": {"cell_fall_s": 1.0}})

@@ -136,6 +136,19 @@ def test_a_table_left_out_of_a_netlist_is_measured_but_not_written_there():
         g = find_cell_text(text, "sky130_fd_sc_hd__dfrtp_4", netlist)
         types = {t.simple("timing_type") for p in g.subgroups("pin") for t in p.subgroups("timing")}
         assert ("recovery_rising" in types) is written
-        assert ("left out of this library" in text) is not written
+        assert ("RESET_B recovery_rising rise_constraint: measured, left out of this library" in text) is not written
         fig = figures.read(path.with_suffix(".json"))
         assert any(r["timing_type"] == "recovery_rising" for r in figures.of(fig, "constraint_table"))
+
+
+def test_the_scan_and_enable_tables_that_missed_are_left_out_of_their_netlist_alone():
+    from lucidflop import cells
+
+    for cell, pin, gone in (("sky130_fd_sc_hd__sdfxtp_1", "SCE", "plain"), ("sky130_fd_sc_hd__edfxtp_1", "DE", "extracted")):
+        assert "unseen-point gate" in cells.get(cell).left_out(gone, pin, "CLK", "setup_rising")
+        for netlist in ("plain", "extracted"):
+            text = read_text(ROOT / f"lib/{netlist}/lucidflop_{netlist}_tt_025C_1v80.lib")
+            g = find_cell_text(text, cell, netlist)
+            (p,) = [p for p in g.subgroups("pin") if p.args[0] == pin]
+            types = {t.simple("timing_type") for t in p.subgroups("timing")}
+            assert types == ({"hold_rising"} if netlist == gone else {"setup_rising", "hold_rising"}), (cell, netlist)

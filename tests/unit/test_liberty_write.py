@@ -19,7 +19,7 @@ import pytest
 
 from lucidflop.liberty.header import read_cell_grids, read_header
 from lucidflop.liberty.interp import interp2
-from lucidflop.liberty.model import FF, Cell, Latch, Library, PgPin, Pin, Statetable, Table, Timing
+from lucidflop.liberty.model import FF, Cell, Latch, Library, PgPin, Pin, Statetable, Table, TestCell, TestPin, Timing
 from lucidflop.liberty.parse import LibertyError, floats, parse_file
 from lucidflop.liberty.write import render_library, write_library
 
@@ -457,3 +457,45 @@ def test_one_row_table_parses_back(tmp_path):
     write_library(build_library(c), p)
     i1, i2, vals, tpl = written_tables(cell_group(p)[1])[("Q", "CLK", "rising_edge", "cell_rise")]
     assert (i1, i2, vals, tpl) == ([0.05], [0.001, 0.01, 0.1], [[0.2, 0.25, 0.61]], "del_1_1_3")
+
+
+# -- test_cell of a scan flop ---------------------------------------------------------------------------
+def _scan_library(signal_type="test_scan_in") -> Library:
+    lib = build_library()
+    cell = lib.cells[0]
+    cell.name = "test_sdff_1"
+    cell.ff = FF("IQ", "IQ_N", "CLK", "(D&!SCE) | (SCD&SCE)")
+    cell.pins += [Pin("SCD", "input", 0.0017), Pin("SCE", "input", 0.0033)]
+    cell.test_cell = TestCell(FF("IQ", "IQ_N", "CLK", "D"), [
+        TestPin("CLK", "input"), TestPin("D", "input"), TestPin("Q", "output", "IQ", "test_scan_out"),
+        TestPin("SCD", "input", signal_type=signal_type), TestPin("SCE", "input", signal_type="test_scan_enable")])
+    return lib
+
+
+def test_test_cell_is_written_and_read_by_opensta_and_yosys(tmp_path):
+    p = tmp_path / "s.lib"
+    write_library(_scan_library(), p)
+    (cell,) = [g for g in parse_file(p).subgroups("cell") if g.args == ("test_sdff_1",)]
+    (test,) = cell.subgroups("test_cell")
+    (ff,) = test.subgroups("ff")
+    assert ff.simple("next_state") == "D" and cell.subgroups("ff")[0].simple("next_state") == "(D&!SCE) | (SCD&SCE)"
+    assert {p.args[0]: p.simple("signal_type") for p in test.subgroups("pin")} == {
+        "CLK": None, "D": None, "Q": "test_scan_out", "SCD": "test_scan_in", "SCE": "test_scan_enable"}
+    (tmp_path / "run.tcl").write_text(f"read_liberty s.lib\nreport_lib_cell {LIB_NAME}/test_sdff_1\n")
+    rc, out = run_tool("sta", ["-no_init", "-no_splash", "-exit", "run.tcl"], tmp_path)
+    assert rc == 0 and warnings_in(out) == [], out
+    rc, out = run_tool("yosys", ["-p", "read_liberty -lib s.lib"], tmp_path)
+    assert rc == 0 and warnings_in(out) == [], out
+
+
+@pytest.mark.parametrize("mutate, message", [
+    (lambda lib: setattr(lib.cells[0].test_cell.pins[3], "signal_type", "scan_in"), "signal_type 'scan_in'"),
+    (lambda lib: setattr(lib.cells[0].test_cell.pins[3], "name", "SCX"), "name no pin of the cell"),
+    (lambda lib: setattr(lib.cells[0].test_cell, "pins", lib.cells[0].test_cell.pins[:2]), "no pin with a signal_type"),
+    (lambda lib: setattr(lib.cells[0], "ff", None), "test_cell on a cell with no ff"),
+])
+def test_a_garbled_test_cell_fails(tmp_path, mutate, message):
+    lib = _scan_library()
+    mutate(lib)
+    with pytest.raises(LibertyError, match=message):
+        render_library(lib)

@@ -1,4 +1,5 @@
-"""Yosys maps shift4 onto each committed library; a library, log or stat file that is wrong must fail."""
+"""Yosys maps the register design onto each committed library; a library, log or stat file that is wrong
+must fail."""
 
 import os
 import subprocess
@@ -14,6 +15,8 @@ from lucidflop.sta import ScriptError, mapping, render
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "mapping"
 SHIFT4 = CASES / "shift4.v"
+REGISTERS = CASES / "registers.v"
+DFR, EDF = "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__edfxtp_1"
 NO_FLOP = CASES / "no_flop.lib"
 DFX = "sky130_fd_sc_hd__dfxtp_1"
 LIBRARIES = [ROOT / "lib/extracted/lucidflop_extracted_tt_025C_1v80.lib",
@@ -25,6 +28,31 @@ CLEAN_LOG = """3. Executing DFFLIBMAP pass (mapping DFF/DLATCH cells to sequenti
     unmapped dff/dlatch cell: $_DFF_N_
     \\sky130_fd_sc_hd__dfxtp_1 _DFF_P_ (.CLK( C), .D( D), .Q( Q));
 """
+
+
+@pytest.mark.parametrize("liberty", LIBRARIES, ids=lambda p: p.parent.name)
+def test_committed_library_maps_the_cleared_and_enabled_registers(liberty, tmp_path):
+    result = mapping.run(liberty, REGISTERS, "registers", tmp_path)
+    assert result.cells == {DFX: 4, DFR: 1, EDF: 1}
+    assert dict(result.registers) == {"stages[0]": DFX, "stages[1]": DFX, "stages[2]": DFX, "stages[3], q": DFX,
+                                      "cleared": DFR, "held": EDF}
+
+
+def test_a_library_without_the_enable_flop_leaves_the_enabled_register(tmp_path):
+    # the committed library less edfxtp_1: dfflibmap splits the enable into a flop and a $_MUX_, and the
+    # library has no gate for the mux
+    text = LIBRARIES[1].read_text()
+    start = text.index(f'cell ("{EDF}")')
+    depth, k = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            break
+        k += 1
+    less = tmp_path / "less.lib"
+    less.write_text(text[:start] + text[k + 1:])
+    with pytest.raises(mapping.MappingError, match=r"unmapped cell \$_MUX_"):
+        mapping.run(less, REGISTERS, "registers", tmp_path / "runs")
 
 
 @pytest.mark.parametrize("liberty", LIBRARIES, ids=lambda p: p.parent.name)

@@ -341,3 +341,36 @@ def test_a_cold_search_records_its_bracket_and_no_widening():
     assert res.widened == 0
     fail, passed = res.bracket
     assert fail < edge <= passed and passed - fail > 10 * PS
+
+
+# -- offsets beyond far ---------------------------------------------------------------------------------
+@pytest.mark.parametrize("warm", [None, (300 * PS, 8 * PS)])
+def test_an_edge_past_far_is_found_from_the_offsets_beyond(warm):
+    probes = []
+
+    def probe(offset):
+        probes.append(offset)
+        return offset >= 348.25 * PS
+
+    kw = {} if warm is None else {"warm": warm[0], "warm_half": warm[1]}
+    res = find_edge(probe, far=333 * PS, floor=-333 * PS, beyond=(833 * PS, 1333 * PS), **kw)
+    check_result(res, 348.25 * PS)
+    assert 1333 * PS not in probes and res.bracket[1] == 833 * PS
+
+
+def test_offsets_beyond_are_left_alone_while_far_passes():
+    probes = []
+
+    def probe(offset):
+        probes.append(offset)
+        return offset >= 100 * PS
+
+    find_edge(probe, far=333 * PS, floor=-333 * PS, beyond=(833 * PS,))
+    assert 833 * PS not in probes
+
+
+def test_no_pass_beyond_far_fails_and_beyond_must_increase():
+    with pytest.raises(MeasureError, match=r"far offset 333 ps fails.*nor 2 beyond"):
+        find_edge(edge_probe(2000 * PS), far=333 * PS, floor=-333 * PS, beyond=(833 * PS, 1333 * PS))
+    with pytest.raises(MeasureError, match="beyond far must increase"):
+        find_edge(edge_probe(0.0), far=333 * PS, floor=-333 * PS, beyond=(300 * PS,))

@@ -40,19 +40,26 @@ def test_the_sample_names_the_fixed_points_of_every_cell_of_the_library(netlist)
     fig = _committed(netlist)
     chosen = rerun.select(fig, rerun.read_sample(SAMPLE))
     listed = [(e, rec) for e, why, rec in chosen if why == "listed"]
-    # every cell on the extracted netlist, dfxtp_1 on the plain one (architecture section 8)
-    sampled = {"extracted": figures.cells_of(fig), "plain": ["sky130_fd_sc_hd__dfxtp_1"]}[netlist]
+    # every cell on the extracted netlist, dfxtp_1 on the plain one (architecture section 8); of the scan
+    # and enable flops, the delays of both netlists and one constraint table each (a point costs four and
+    # two states there)
+    sampled = {"extracted": ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"],
+               "plain": ["sky130_fd_sc_hd__dfxtp_1"]}[netlist]
+    one_table = {"sky130_fd_sc_hd__sdfxtp_1": "SCE", "sky130_fd_sc_hd__edfxtp_1": "DE" if netlist == "plain" else "D"}
     for arc in figures.of(fig, "delay_arc"):
-        if arc["cell"] not in sampled:
+        if arc["cell"] not in sampled + list(one_table):
             continue
         dx, dy = grid.dense_axis(arc["index_1_ns"]), grid.dense_axis(arc["index_2_pf"])
         got = {(rec["related_ns"], rec["load_pf"]) for e, rec in listed
                if e.kind == "delay" and (e.cell, e.related_pin) == (arc["cell"], arc["related_pin"])}
         assert got == {(dx[0], dy[0]), (dx[-1], dy[-1])}, (arc["cell"], arc["related_pin"])
     for tab in figures.of(fig, "constraint_table"):
-        if tab["cell"] not in sampled:
-            continue
         got = [rec for e, rec in listed if e.kind == "constraint" and figures.table_id(rec) == figures.table_id(tab)]
+        picked = tab["cell"] in sampled or (one_table.get(tab["cell"]) == tab["pin"]
+                                            and (tab["timing_type"], tab["table"]) == ("setup_rising", "rise_constraint"))
+        if not picked:
+            assert got == [], figures.table_id(tab)
+            continue
         assert [(r["related_ns"], r["constrained_ns"]) for r in got] == [CENTRE], figures.table_id(tab)
         assert got[0]["all_states_searched"]  # every state has its own value there
     for tab in figures.of(fig, "pulse_table"):
@@ -186,6 +193,23 @@ def _stand_in(monkeypatch, committed):
     monkeypatch.setattr(rerun, "_check_inputs", lambda fig, root: None)
 
 
+def _rows_of(fig, chosen) -> int:
+    """Four figures a delay point and four a data path where it has several; a reference and a value a
+    state of a constraint point; a kind a pulse width."""
+    n = 0
+    for e, why in chosen:
+        if e is None or "listed already" in why:
+            continue
+        rec = rerun._find(fig, e)
+        if e.kind == "delay":
+            n += 4 + 4 * len(rec.get("side_states", {}))
+        elif e.kind == "constraint":
+            n += 2 * len(rec["states"])
+        else:
+            n += len(rec["kinds"])
+    return n
+
+
 def _centre(fig, timing_type="setup_rising", table="rise_constraint"):
     return next(r for r in figures.of(fig, "constraint") if r["timing_type"] == timing_type
                 and r["table"] == table and (r["related_ns"], r["constrained_ns"]) == CENTRE)
@@ -200,9 +224,7 @@ def test_a_state_moved_past_a_tenth_of_a_picosecond_fails_the_rerun(monkeypatch,
     s["value_ps"] += move_ps
     _stand_in(monkeypatch, committed)
     new, rows, chosen = rerun.rerun(moved, SAMPLE, ROOT)
-    points = [e for e, why in chosen if e is not None and "listed already" not in why]
-    # four figures a delay point; two references and two states a constraint point; two kinds a pulse width
-    assert len(rows) == sum({"delay": 4, "constraint": 4, "pulse": 2}[e.kind] for e in points)
+    assert len(rows) == _rows_of(committed, chosen)
     if ok:
         rerun.check_rows(rows)
         assert _centre(new) == _centre(committed)  # the re-run's value is put in place
@@ -311,3 +333,15 @@ def test_figures_from_another_probe_start_fail(monkeypatch):
             inputs["probe_start"] = other
         with pytest.raises(rerun.RerunError, match="probes started"):
             rerun._check_inputs({**fig, "inputs": inputs}, ROOT)
+
+
+def test_a_moved_data_path_of_a_delay_point_fails_though_the_slowest_holds():
+    committed = {"cell_rise_ns": 0.171, "related_ns": 0.01, "slowest": {"cell_rise": "a"},
+                 "side_states": {"a": {"cell_rise_ns": 0.171}, "b": {"cell_rise_ns": 0.168}}}
+    fresh = copy.deepcopy(committed)
+    assert all(r.ok for r in rerun.compare_delay("p", committed, fresh))
+    fresh["side_states"]["b"]["cell_rise_ns"] += 0.0002
+    bad = [r for r in rerun.compare_delay("p", committed, fresh) if not r.ok]
+    assert [r.what for r in bad] == ["cell_rise b"]
+    del fresh["side_states"]["b"]
+    assert [r.what for r in rerun.compare_delay("p", committed, fresh) if not r.ok] == ["cell_rise b"]

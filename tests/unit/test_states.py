@@ -1,5 +1,6 @@
 """Constraint states from next_state, and the Liberty function parser under them."""
 
+import itertools
 from dataclasses import replace
 from pathlib import Path
 
@@ -7,7 +8,9 @@ import pytest
 
 from lucidflop import cells
 from lucidflop.measure import MeasureError
-from lucidflop.sweep.states import State, constraint_states, evaluate, make_state
+from lucidflop.sweep.states import (
+    State, _names, constraint_states, data_paths, evaluate, make_state, path_name,
+)
 
 CASES = Path(__file__).parents[1] / "cases" / "cells"
 
@@ -143,3 +146,92 @@ def test_a_release_that_is_no_active_low_clear_fails():
     high = replace(rff, ff={**rff.ff, "clear": "RESET_B"})
     with pytest.raises(MeasureError, match="not its active-low clear"):
         constraint_states(high, "RESET_B", "recovery", "rise")
+
+
+# -- side states of the scan and enable flops ----------------------------------------------------------
+SCAN_ENABLE = {"sky130_fd_sc_hd__sdfxtp_1": ("D", "SCD", "SCE"), "sky130_fd_sc_hd__edfxtp_1": ("D", "DE")}
+
+
+def _oracle(cell, pin, kind, edge):
+    """Every (side levels, Q) whose two captures differ, from next_state alone."""
+    ff = cell.ff
+    names = sorted(_names(ff["next_state"]) - {pin, ff["iq"]})
+    old, new = (False, True) if edge == "rise" else (True, False)
+    out = []
+    for levels in itertools.product((False, True), repeat=len(names)):
+        side = dict(zip(names, levels))
+        for q in (False, True):
+            at = [evaluate(ff["next_state"], {**side, ff["iq"]: q, pin: v}) for v in (old, new)]
+            if at[0] != at[1]:
+                out.append((tuple(sorted(side.items())), q, at[1] if kind == "setup" else at[0]))
+    return out
+
+
+@pytest.mark.parametrize("name", sorted(SCAN_ENABLE))
+def test_every_arc_of_the_scan_and_enable_flops_has_the_states_of_its_function(name):
+    cell = cells.get(name)
+    for pin in SCAN_ENABLE[name]:
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                got = [(s.side, s.start_q_high, s.captured_high) for s in constraint_states(cell, pin, kind, edge)]
+                assert got == _oracle(cell, pin, kind, edge), (pin, kind, edge)
+
+
+def test_the_named_side_states_of_the_scan_and_enable_flops():
+    sdff, edff = cells.get("sky130_fd_sc_hd__sdfxtp_1"), cells.get("sky130_fd_sc_hd__edfxtp_1")
+    assert {s.name for s in constraint_states(sdff, "D", "setup", "rise")} == {
+        "SCD=0 SCE=0 Q=0", "SCD=0 SCE=0 Q=1", "SCD=1 SCE=0 Q=0", "SCD=1 SCE=0 Q=1"}
+    assert {s.name for s in constraint_states(sdff, "SCD", "hold", "fall")} == {
+        "D=0 SCE=1 Q=0", "D=0 SCE=1 Q=1", "D=1 SCE=1 Q=0", "D=1 SCE=1 Q=1"}
+    assert {s.name for s in constraint_states(edff, "D", "setup", "fall")} == {"DE=1 Q=0", "DE=1 Q=1"}
+    assert {s.name for s in constraint_states(edff, "DE", "hold", "fall")} == {"D=0 Q=1", "D=1 Q=0"}
+    # an edge that does not matter there: SCE high hides D, DE low keeps Q, D equal to Q
+    for cell, pin, side, q in ((sdff, "D", {"SCD": True, "SCE": True}, False), (edff, "D", {"DE": False}, False),
+                               (edff, "DE", {"D": False}, False), (sdff, "SCE", {"D": True, "SCD": True}, True)):
+        with pytest.raises(MeasureError, match="no bracket"):
+            make_state(cell, pin, "setup", "rise", q, side)
+
+
+def test_first_capture_loads_the_starting_q_from_either_old_q():
+    for name, pins in SCAN_ENABLE.items():
+        cell = cells.get(name)
+        ff = cell.ff
+        for pin in pins:
+            for kind, edge in itertools.product(("setup", "hold"), ("rise", "fall")):
+                for st in constraint_states(cell, pin, kind, edge):
+                    level = st.start_q_high if st.first_pin_high is None else st.first_pin_high
+                    first = {**dict(st.side), **dict(st.first_side), pin: level}
+                    for iq in (False, True):
+                        assert evaluate(ff["next_state"], {**first, ff["iq"]: iq}) == st.start_q_high, st
+
+
+def test_first_capture_moves_the_fewest_pins():
+    sdff, edff = cells.get("sky130_fd_sc_hd__sdfxtp_1"), cells.get("sky130_fd_sc_hd__edfxtp_1")
+    by = {s.name: s for s in constraint_states(edff, "DE", "setup", "rise")}
+    assert (by["D=1 Q=0"].first_pin_high, by["D=1 Q=0"].first_side) == (True, (("D", False),))
+    assert (by["D=0 Q=1"].first_pin_high, by["D=0 Q=1"].first_side) == (True, (("D", True),))
+    by = {s.name: s for s in constraint_states(sdff, "SCE", "setup", "rise")}
+    assert (by["D=1 SCD=0 Q=0"].first_pin_high, by["D=1 SCD=0 Q=0"].first_side) == (True, ())
+    assert (by["D=1 SCD=0 Q=1"].first_pin_high, by["D=1 SCD=0 Q=1"].first_side) == (False, ())
+    assert (by["D=0 SCD=1 Q=0"].first_pin_high, by["D=0 SCD=1 Q=0"].first_side) == (None, ())
+    assert all(s.first_pin_high is None and s.first_side == ()
+               for s in constraint_states(cells.get("sky130_fd_sc_hd__dfxtp_1"), "D", "setup", "rise"))
+
+
+def test_a_q_that_no_first_capture_can_load_fails():
+    sticky = cells.load(CASES / "sticky_flop.toml")["test_sticky_flop"]
+    with pytest.raises(MeasureError, match="no first capture sets Q=0"):
+        constraint_states(sticky, "D", "setup", "rise")
+
+
+def test_data_paths_of_each_flop():
+    names = {n: [path_name(*p) for p in data_paths(cells.get(n))] for n in (
+        "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__sdfxtp_1",
+        "sky130_fd_sc_hd__edfxtp_1")}
+    assert names == {
+        "sky130_fd_sc_hd__dfxtp_1": ["D"], "sky130_fd_sc_hd__dfrtp_4": ["D"],
+        "sky130_fd_sc_hd__sdfxtp_1": ["D SCD=0 SCE=0", "D SCD=1 SCE=0", "SCD D=0 SCE=1", "SCD D=1 SCE=1"],
+        "sky130_fd_sc_hd__edfxtp_1": ["D DE=1"]}
+    sticky = cells.load(CASES / "sticky_flop.toml")["test_sticky_flop"]
+    with pytest.raises(MeasureError, match="no side levels pass a data pin straight to Q"):
+        data_paths(sticky)

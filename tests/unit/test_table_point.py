@@ -83,3 +83,24 @@ def test_a_point_solved_again_from_its_recorded_starts_repeats_the_same_probes(m
     second, calls_again = _solve(monkeypatch, edges, again_warm, full=first["all_states_searched"])
     assert calls_again == calls
     assert second == first
+
+
+# -- the four SCE states of sdfxtp_1 ----------------------------------------------------------------------
+SDF = cells.get("sky130_fd_sc_hd__sdfxtp_1")
+SCE_STATES = ("D=0 SCD=1 Q=0", "D=0 SCD=1 Q=1", "D=1 SCD=0 Q=0", "D=1 SCD=0 Q=1")
+
+
+@pytest.mark.parametrize("full", [False, True])
+@pytest.mark.parametrize("largest", SCE_STATES)
+def test_the_largest_of_the_four_sce_states_is_written_wherever_it_stands(monkeypatch, largest, full):
+    edges = {name: 30.0 + 5.0 * k for k, name in enumerate(SCE_STATES)}
+    edges[largest] = 90.0
+    probe, _ = _stand_in(edges)
+    monkeypatch.setattr(flop, "probe", probe)
+    ctx = SimpleNamespace(cell=SDF, th=TH)
+    refs = {n: flop.Reference(150 * PS, 40 * PS, (400 if n in ("D=0 SCD=1 Q=0", "D=1 SCD=0 Q=1") else -400) * PS)
+            for n in SCE_STATES}
+    rec = table.solve_point(ctx, None, None, table.TableKey("SCE", "setup", "rise"), 10e-12, 10e-12, 0.5e-15,
+                            refs, {}, full=full)
+    assert rec["state"] == largest and 90.0 <= rec["value_ps"] <= 90.1
+    assert sorted(s["state"] for s in rec["states"]) == list(SCE_STATES)

@@ -199,3 +199,21 @@ def test_an_idle_clock_history_has_no_clock_edge_before_the_tested_one():
     assert idle.tstop == clocked.tstop and idle.d == clocked.d
     probe = _plan("removal", 100e-12, clock_idle=True)
     assert len(probe.clk) == 3  # the tested edge alone
+
+
+# -- a first capture through other levels --------------------------------------------------------------
+def test_history_moves_the_side_pins_held_elsewhere_with_the_tested_pin():
+    plain = waves.history_plan("rise", False, 0.5e-15, TH, 2e-12)
+    loaded = waves.history_plan("rise", False, 0.5e-15, TH, 2e-12, first_pin_high=True, first_side=(("D", False),))
+    assert plain.sides == () and plain.d == [(0.0, 0.0)]  # the tested pin already sits at its old level
+    # DE starts high, D low: E1 loads Q=0; then DE falls to its old level and D rises, at once
+    assert loaded.d[0][1] == TH.vdd and loaded.d[-1][1] == 0.0
+    ((pin, d_points),) = loaded.sides
+    assert pin == "D" and d_points[0][1] == 0.0 and d_points[-1][1] == TH.vdd
+    assert d_points[1][0] == loaded.d[1][0]  # both ramps start together
+    assert loaded.tstop >= plain.tstop
+    # the probe from the whole history places its preamble the same way
+    probe = waves.constraint_plan("setup", 0.1e-9, related_slew_s=10e-12, constrained_slew_s=10e-12, load_f=0.5e-15,
+                                  th=TH, d_edge="rise", start_q_high=False, window_s=1e-9, tmax_s=2e-12,
+                                  first_pin_high=True, first_side=(("D", False),))
+    assert probe.d[:3] == loaded.d[:3]

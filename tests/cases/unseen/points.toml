@@ -204,3 +204,403 @@ table = "rise_constraint"
 related_ns = 1.3
 constrained_ns = 1.4
 last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 0.3
+constrained_ns = 0.7
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+related_ns = 0.7
+constrained_ns = 0.3
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_ns = 0.3
+constrained_ns = 0.7
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 0.7
+constrained_ns = 0.3
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 0.3
+constrained_ns = 0.7
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+related_ns = 0.7
+constrained_ns = 0.3
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_ns = 0.3
+constrained_ns = 0.7
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 0.7
+constrained_ns = 0.3
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 0.3
+constrained_ns = 0.7
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+related_ns = 0.7
+constrained_ns = 0.3
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_ns = 0.3
+constrained_ns = 0.7
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 0.7
+constrained_ns = 0.3
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 0.3
+constrained_ns = 0.7
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+related_ns = 0.7
+constrained_ns = 0.3
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_ns = 0.3
+constrained_ns = 0.7
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 0.7
+constrained_ns = 0.3
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "DE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 0.3
+constrained_ns = 0.7
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "DE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "DE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+related_ns = 0.7
+constrained_ns = 0.3
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "DE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "DE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_ns = 0.3
+constrained_ns = 0.7
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "DE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "DE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 0.7
+constrained_ns = 0.3
+last_interval = false
+
+[[point]]
+cell = "sky130_fd_sc_hd__edfxtp_1"
+pin = "DE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 1.3
+constrained_ns = 1.4
+last_interval = true

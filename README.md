@@ -5,20 +5,21 @@ and Yosys read, setup by two rules, and (in later build steps) metastability con
 Carlo and OpenSTA paths replayed in ngspice. Every number comes from lucidflop's own ngspice runs on the
 kit under `$PDK_ROOT`; no table is copied from a shipped library.
 
-Built now (architecture build steps 1 and 2, first and third parts): `sky130_fd_sc_hd__dfxtp_1` and
-`sky130_fd_sc_hd__dfrtp_4` at `tt_025C_1v80` on two netlists, the kit's plain SPICE and the Magic
-extraction that `signoff extract` writes; CLK->Q `cell_rise`, `cell_fall`, `rise_transition`,
-`fall_transition`, dfrtp_4's RESET_B->Q `clear` arc (`cell_fall`, `fall_transition`), pin capacitances,
-the D `setup_rising` and `hold_rising` tables (`rise_constraint`, `fall_constraint`), each point solved
-in every state of the cell's next_state, and dfrtp_4's RESET_B `recovery_rising` and `removal_rising`
-tables, and the `min_pulse_width` of CLK (both cells) and RESET_B. `lucidflop setup` (both rules) and
-`lucidflop hold` solve single points. `lucidflop check unseen` holds each constraint table against
-direct searches at fixed points off its grid, and `lucidflop check start` holds the snapshot that every
-constraint probe starts from against the whole history it stands for. `lucidflop check mapping` has
-Yosys map a small design of ours with each written library. CI does not rebuild the libraries:
-`lucidflop lib --from-figures --rerun` solves a fixed sample of their committed figures again and writes
-each Liberty afresh from the figures. Everything not built yet stands in `signoff/pending` with its
-reason.
+Built now (architecture build steps 1 and 2): `sky130_fd_sc_hd__dfxtp_1`, `sky130_fd_sc_hd__dfrtp_4`,
+the scan flop `sky130_fd_sc_hd__sdfxtp_1` and the enable flop `sky130_fd_sc_hd__edfxtp_1` at
+`tt_025C_1v80` on two netlists, the kit's plain SPICE and the Magic extraction that `signoff extract`
+writes; CLK->Q `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` (the slowest data path
+where a cell has several), dfrtp_4's RESET_B->Q `clear` arc (`cell_fall`, `fall_transition`), pin
+capacitances, the `setup_rising` and `hold_rising` tables (`rise_constraint`, `fall_constraint`) of D,
+SCD, SCE and DE, each point solved in every state of the cell's next_state, dfrtp_4's RESET_B
+`recovery_rising` and `removal_rising` tables, the `min_pulse_width` of CLK (every cell) and RESET_B,
+and sdfxtp_1's `test_cell` group. `lucidflop setup` (both rules) and `lucidflop hold` solve single
+points. `lucidflop check unseen` holds each constraint table against direct searches at fixed points
+off its grid, and `lucidflop check start` holds the snapshot that every constraint probe starts from
+against the whole history it stands for. `lucidflop check mapping` has Yosys map a small design of ours
+with each written library. CI does not rebuild the libraries: `lucidflop lib --from-figures --rerun`
+solves a fixed sample of their committed figures again and writes each Liberty afresh from the
+figures. Everything not built yet stands in `signoff/pending` with its reason.
 
 ## Set up a fresh machine
 
@@ -70,7 +71,7 @@ equal copies (`signoff lock` compares them).
     lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json --rerun tests/cases/sample.toml --out DIR
     lucidflop check unseen --netlist plain|extracted [--workers N]
     lucidflop check start [--netlist plain|extracted] [--workers N]
-    lucidflop check mapping --lib LIB [--design tests/cases/mapping/shift4.v --top shift4]
+    lucidflop check mapping --lib LIB [--design tests/cases/mapping/registers.v --top registers]
     lucidflop estimate build/records/unseen-plain.json build/records/unseen-extracted.json
     lucidflop pending [--check]
     lucidflop cells
@@ -96,9 +97,11 @@ and names it.
 
 `lib --from-figures FILE --rerun tests/cases/sample.toml` first solves a fixed sample of the figures
 again with today's code: on the extracted netlist the first and the last point of every delay grid of
-every cell, the shipped centre point (0.5 ns, 0.5 ns) of every constraint table, and the first point
-and the centre (0.01 and 0.5 ns) of every min_pulse_width table, on the plain netlist the same for
-dfxtp_1, and, by the sample's `[[rare]]` rules, the record with the widest bracket that had
+every cell, the shipped centre point (0.5 ns, 0.5 ns) of every constraint table of dfxtp_1 and
+dfrtp_4, and the first point and the centre (0.01 and 0.5 ns) of their min_pulse_width tables, on the
+plain netlist the same for dfxtp_1; of sdfxtp_1 and edfxtp_1, on both netlists, the first and last
+delay points and the centre of one table each (SCE setup rise, and DE setup rise plain or D setup rise
+extracted), and edfxtp_1's first CLK pulse width on the extracted netlist; and, by the sample's `[[rare]]` rules, the record with the widest bracket that had
 to widen and the first record whose search met an unsettled probe. A delay point is measured as it was
 built; a constraint point measures its column's references again and starts each state's search from
 its recorded warm start, so unchanged code repeats the very same probes. Every state's value, each
@@ -114,8 +117,11 @@ six central cells in lucidflop/cells.toml at this run's CPU a state solve (desig
 `check unseen` reads the committed library's constraint tables and the fixed points of
 `tests/cases/unseen/points.toml` (two a table, off the grid in both axes, one inside the last interval of
 both axes; a points file that names a grid point, a point outside the grid, or a table without its two
-points fails). At each point it searches every state of next_state with its own reference and keeps the
-larger, and compares the table's bilinear value (OpenSTA's lookup) with it: each table's worst
+points fails). At each point every state of next_state gets its own reference there, and the largest
+constraint over the states is found as the build finds it: the states whose Q toggles are searched
+first, and each later state is probed once at the larger value so far and searched only where it fails
+there (passing there puts its own constraint at or below it). The table's bilinear value (OpenSTA's
+lookup) is compared with that answer: each table's worst
 |table - direct| must be within `unseen_abs_ps` of `spec/gates.toml` (3 ps). It prints a row a point and
 exits 1 on a miss. Each search starts from the table's value +-8 ps and widens by doubling until its
 bracket holds; the answer is the bracket's passing end either way. A table that cells.toml leaves out of a netlist's library (`left_out`, with the error that left it out) has no points on that netlist.
@@ -129,7 +135,9 @@ with the whole history run before the same probe. Each pair's two values must ag
 and writes build/records/start.json; a pair past the limit exits 1.
 
 `check mapping` runs our Yosys script (lucidflop/sta/map.ys: `synth`, `dfflibmap`, `abc` once the library
-holds combinational cells, `stat`) on the design, here a 4-bit shift register. It fails when Yosys exits
+holds combinational cells, `stat`) on the design, here a 4-bit shift register with a fifth register
+cleared asynchronously and a sixth loaded through an enable (tests/cases/mapping/registers.v), which
+Yosys maps to dfxtp_1, dfrtp_4 and edfxtp_1. It fails when Yosys exits
 non-zero or prints a warning or an error, or when an internal cell such as `$_DFF_P_` is left unmapped, and
 prints the count of each library cell, the area that `stat` reports, and the library cell of each register.
 
@@ -183,6 +191,19 @@ comes with `make lib` in the same commit, and its note says what moved and by ho
   tested edges, and RESET_B held from t = 0 with the clock idle, as after power-up; the larger is
   written, as for the states of next_state. Both are searched and refined as the setup and hold tables
   are.
+- Scan and enable flops. sdfxtp_1's D, SCD and SCE and edfxtp_1's D and DE take their states from
+  next_state like dfxtp_1's D: D of sdfxtp_1 with SCE=0 and SCD at either level, SCD with SCE=1 and D
+  at either level, SCE with (D, SCD) = (0, 1) or (1, 0), D of edfxtp_1 with DE=1, and DE with D=1 and
+  Q=0 or D=0 and Q=1, each with every starting Q under which the two captures differ (four states a
+  point for sdfxtp_1, two for edfxtp_1). Each point's record names the state that set it. Where the
+  tested pin does not pass straight to Q, the history loads the starting Q through other levels (DE
+  high with D at Q's level, then D and DE move to the state's levels after the clock falls; SCE at its
+  new level where SCD holds Q's level), chosen from next_state with the fewest moved pins. CLK->Q is
+  measured through every data path (D with SCE=0 and SCD at either level, SCD with SCE=1 and D at
+  either level; D with DE=1) and each table takes the slowest path's figure; the figures keep every
+  path. The min_pulse_width probes hold the first of those paths (SCE=0 and SCD=0, or DE=1). The search
+  probes the reference offsets beyond the far offset where the far offset fails (edfxtp_1's extracted
+  DE setup rise reaches about 348 ps at 10 ps slews).
 - min_pulse_width (one axis, the pulsed pin's own slew; Q loaded by the first load index): CLK's
   `rise_constraint` is the narrowest high pulse after which the flop still captures the new D with at
   most 10% clk-Q pushout against a pulse 2 ns wider, its `fall_constraint` the narrowest low pulse whose
@@ -237,6 +258,22 @@ comes with `make lib` in the same commit, and its note says what moved and by ho
   out 427 ps at (0.255, 1.0) ns on the plain netlist, where signoff's run from RESET_B held at t = 0
   still failed at 449 ps; the clock-idle history fails up to about 500 ps there, so both histories are
   solved now.
+- sdfxtp_1 and edfxtp_1 (runs lib-5c3d49dd12a4 plain and lib-f95d060d128e extracted, which took
+  dfxtp_1 and dfrtp_4 from the cache unchanged): every constraint table reached 9x9 (105 to 111 points
+  measured a table), its worst measured midpoint 1.19 to 3.70 ps. At the first grid point the plain
+  SCE setup rise is 173.33 ps, set by D=1 SCD=0 Q=1 (the other states 131.52, 75.58 and 55.15 ps), and
+  the plain DE setup rise 192.26 ps, set by D=0 Q=1 (73.92 ps with D=1 Q=0); the figures name the state
+  at every point. `lucidflop check unseen` on them: on the plain netlist every new table within
+  0.83 ps but DE hold rise (2.81 ps) and SCE setup rise (3.28 ps at (0.3, 0.7) ns, past 3 ps, so the
+  plain library leaves sdfxtp_1's SCE `setup_rising` out); on the extracted netlist within 1.44 ps but
+  DE setup rise (3.16 ps at (1.3, 1.4) ns, so the extracted library leaves edfxtp_1's DE
+  `setup_rising` out). Both stand in `signoff/pending` with their errors. Signoff 1.6c judged every arc
+  of the four cells (85 items extracted, 84 plain) and recorded the kit's medians at 4.50% (extracted)
+  and 21.65% (plain) for delays and slews, 9.96% and 24.62% for the constraints. CLK->Q of the four
+  data paths of sdfxtp_1 lies within 0.6 ps of each other at every point measured (0.54 ps the most,
+  extracted cell_rise at 0.01 ns). The builds took
+  about 477 (extracted) and 407 CPU-min (plain, stopped once by F14 of doc/design_review.rst and resumed
+  from the cache) on the 8-core machine with 4 workers each, 128 and 113 min wall.
 - min_pulse_width at 0.01 ns (the same runs): CLK high 96.4 ps (dfxtp_1) and 119.3 ps (dfrtp_4), CLK
   low 128.0 and 125.1 ps, RESET_B low 251.7 ps on the plain netlist; 161.6, 193.9, 234.4, 234.3 and
   345.5 ps on the extracted one. Capturing a 0 set the low pulses and dfrtp_4's plain high pulse. At
