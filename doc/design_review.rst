@@ -266,8 +266,12 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        CPU-s at 10 ps slews and 22.7 and 28.9 CPU-s at 1.5 ns, against 8.0 to 8.9 and 33.6 to 38.7
        after the whole history (run start-2fe1c64f6aec). The plan's 3 CPU-s holds at 10 ps only: the
        gate's own points, near the long slews, took 9.4 CPU-s a solve in CI (commit 55986fb) and 11.4
-       with dfrtp_4 (commit 6d92d2f), 36.5 CPU-min a netlist for the six central cells, which stands in
-       ``signoff/pending`` (``lucidflop:budget:unseen_gate_cpu``)
+       with dfrtp_4 (commit 6d92d2f), 36.5 CPU-min a netlist for the six central cells. Since issue 10 the
+       gate solves each point as the build does (a later state probed once at the larger value, searched
+       only where it fails there; ``tests/ngspice/test_unseen_plain.py`` holds that answer to the full
+       search within 0.2 ps): 7.0 CPU-s a state with sdfxtp_1 and edfxtp_1 (CI of commit a6dbdcd),
+       22.4 CPU-min a netlist for the six central cells, which stands in ``signoff/pending``
+       (``lucidflop:budget:unseen_gate_cpu``)
    * - T7
      - The unseen-point gate starts its direct runs from the same snapshot as the tables, so a fault in
        the probe start cancels there; an MC sample that keeps the nominal history keeps nominal charge.

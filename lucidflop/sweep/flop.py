@@ -248,7 +248,7 @@ def far_s(spec: ProbeSpec, th: Thresholds) -> float:
 
 def beyond_s(spec: ProbeSpec, th: Thresholds) -> tuple[float, ...]:
     """Offsets past far, probed only where far fails: the reference offsets after the first. edfxtp_1's
-    extracted netlist failed at far (333 ps at 10 ps slews) for D setup fall and DE setup rise."""
+    extracted DE setup rise (D=0, Q=1) failed at far, 333 ps at 10 ps slews; its edge lies at 348 ps."""
     return tuple(far_s(spec, th) + k * REF_SPACING_S for k in range(1, REF_TRIES))
 
 

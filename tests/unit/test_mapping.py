@@ -14,7 +14,6 @@ from lucidflop.sta import ScriptError, mapping, render
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "mapping"
-SHIFT4 = CASES / "shift4.v"
 REGISTERS = CASES / "registers.v"
 DFR, EDF = "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__edfxtp_1"
 NO_FLOP = CASES / "no_flop.lib"
@@ -34,6 +33,9 @@ CLEAN_LOG = """3. Executing DFFLIBMAP pass (mapping DFF/DLATCH cells to sequenti
 def test_committed_library_maps_the_cleared_and_enabled_registers(liberty, tmp_path):
     result = mapping.run(liberty, REGISTERS, "registers", tmp_path)
     assert result.cells == {DFX: 4, DFR: 1, EDF: 1}
+    area = {c.args[0]: float(c.simple("area")) for c in parse_file(liberty).subgroups("cell")}
+    # stat prints the area with six decimals
+    assert result.area == pytest.approx(4 * area[DFX] + area[DFR] + area[EDF], abs=5e-7)
     assert dict(result.registers) == {"stages[0]": DFX, "stages[1]": DFX, "stages[2]": DFX, "stages[3], q": DFX,
                                       "cleared": DFR, "held": EDF}
 
@@ -55,50 +57,39 @@ def test_a_library_without_the_enable_flop_leaves_the_enabled_register(tmp_path)
         mapping.run(less, REGISTERS, "registers", tmp_path / "runs")
 
 
-@pytest.mark.parametrize("liberty", LIBRARIES, ids=lambda p: p.parent.name)
-def test_committed_library_maps_every_register(liberty, tmp_path):
-    result = mapping.run(liberty, SHIFT4, "shift4", tmp_path)
-    (cell,) = [c for c in parse_file(liberty).subgroups("cell") if c.args[0] == DFX]
-    assert result.cells == {DFX: 4}
-    # stat prints the area with six decimals
-    assert result.area == pytest.approx(4 * float(cell.simple("area")), abs=5e-7)
-    assert [name for _, name in result.registers] == [DFX] * 4
-    assert result.registers[0][0] == "stages[0]"
-
-
 def test_library_without_flop_names_the_unmapped_flop(tmp_path):
     with pytest.raises(mapping.MappingError, match=r"no_flop\.lib: .*unmapped flop \$_DFF_P_"):
-        mapping.run(NO_FLOP, SHIFT4, "shift4", tmp_path)
+        mapping.run(NO_FLOP, REGISTERS, "registers", tmp_path)
 
 
 def test_garbled_library_fails_with_exit_1(tmp_path):
     garbled = tmp_path / "garbled.lib"
     garbled.write_text('library ("nokit_garbled") {\n    cell ("nokit_inv") {\n        area 3.5 ;\n    }\n}\n')
     with pytest.raises(LucidflopError, match="garbled.lib:3"):
-        mapping.run(garbled, SHIFT4, "shift4", tmp_path / "runs")
+        mapping.run(garbled, REGISTERS, "registers", tmp_path / "runs")
     r = subprocess.run([sys.executable, "-m", "lucidflop.cli", "check", "mapping", "--lib", str(garbled),
-                        "--design", str(SHIFT4)], capture_output=True, text=True, cwd=tmp_path)
+                        "--design", str(REGISTERS)], capture_output=True, text=True, cwd=tmp_path)
     assert r.returncode == 1 and "garbled.lib:3" in r.stderr
 
 
 def test_missing_files_fail(tmp_path):
     with pytest.raises(mapping.MappingError, match="missing Liberty file"):
-        mapping.run(tmp_path / "nokit.lib", SHIFT4, "shift4", tmp_path)
+        mapping.run(tmp_path / "nokit.lib", REGISTERS, "registers", tmp_path)
     with pytest.raises(mapping.MappingError, match="missing design file"):
-        mapping.run(LIBRARIES[0], tmp_path / "nokit.v", "shift4", tmp_path)
+        mapping.run(LIBRARIES[0], tmp_path / "nokit.v", "registers", tmp_path)
 
 
 def test_missing_yosys_is_one_line_and_exit_2(tmp_path):
     env = {**os.environ, "PATH": str(tmp_path)}
     r = subprocess.run([sys.executable, "-m", "lucidflop.cli", "check", "mapping", "--lib", str(LIBRARIES[0]),
-                        "--design", str(SHIFT4)], capture_output=True, text=True, env=env, cwd=tmp_path)
+                        "--design", str(REGISTERS)], capture_output=True, text=True, env=env, cwd=tmp_path)
     assert r.returncode == 2
     assert r.stderr.strip() == "lucidflop: missing tool: yosys is not on PATH"
 
 
 def test_log_warning_or_error_fails():
     mapping.check_log(CLEAN_LOG, Path("x.lib"))
-    warned = CLEAN_LOG + "Warning: wire '\\stages' is assigned in a block at shift4.v:10.9-10.35.\n"
+    warned = CLEAN_LOG + "Warning: wire '\\stages' is assigned in a block at registers.v:14.9-14.35.\n"
     with pytest.raises(mapping.MappingError, match="x.lib: .*first: Warning: wire"):
         mapping.check_log(warned, Path("x.lib"))
     with pytest.raises(mapping.MappingError, match="ERROR: Module"):
@@ -106,15 +97,15 @@ def test_log_warning_or_error_fails():
 
 
 def test_abc_line_only_for_a_library_with_gates():
-    flops_only = mapping.script(parse_file(LIBRARIES[1]), LIBRARIES[1], SHIFT4, "shift4")
-    with_gate = mapping.script(parse_file(NO_FLOP), NO_FLOP, SHIFT4, "shift4")
+    flops_only = mapping.script(parse_file(LIBRARIES[1]), LIBRARIES[1], REGISTERS, "registers")
+    with_gate = mapping.script(parse_file(NO_FLOP), NO_FLOP, REGISTERS, "registers")
     assert "abc" not in flops_only
     assert f'\nabc -liberty "{NO_FLOP}"\n' in with_gate
-    assert f'dfflibmap -liberty "{NO_FLOP}"' in with_gate and "synth -top shift4" in with_gate
+    assert f'dfflibmap -liberty "{NO_FLOP}"' in with_gate and "synth -top registers" in with_gate
     with pytest.raises(ScriptError, match=r"missing \['abc'\]"):
-        render("map", design=SHIFT4, top="shift4", liberty=NO_FLOP)
+        render("map", design=REGISTERS, top="registers", liberty=NO_FLOP)
     with pytest.raises(ScriptError, match=r"unused \['corner'\]"):
-        render("map", design=SHIFT4, top="shift4", liberty=NO_FLOP, abc="", corner="tt")
+        render("map", design=REGISTERS, top="registers", liberty=NO_FLOP, abc="", corner="tt")
 
 
 def test_internal_cell_left_in_stat_fails(tmp_path):

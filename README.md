@@ -34,14 +34,15 @@ fixed sample of tests/cases/sample.toml solved again on both netlists and each L
 into build/lib), both signoff runs, `lucidflop check unseen` on both netlists, `lucidflop check start`,
 the Yosys mapping check on every Liberty file under lib/, `signoff/pending`, with each stage's CPU time
 and their total, and last the `lucidflop estimate` of the unseen-point gate for the six central cells.
-On a clean clone with 2 workers pinned to two cores by `taskset` (commit 6d92d2f) it took 22.8 min and
-36.9 CPU-min: tests 5.8, the sample re-run 11.3 (5.8 min wall), signoff 1.1 with the fault, the
-unseen-point gate 6.1 (plain) and 8.3 CPU-min (extracted), the probe start pairs 3.8 CPU-min. The
-whole rebuild it replaces took 80.4 CPU-min for dfxtp_1 alone on the 8-core machine (runs
-lib-5f50b0095704 and lib-61328895510c). The unseen-point gate took 11.4 CPU-s a state solve: its
-points lie off the grid near the long slews, where the tested ramps are most of a probe, dfrtp_4's
-larger netlist costs more a probe, and each worker loads a second deck for the histories. At that rate
-the gate on every table of the six central cells would take 36.5 CPU-min a netlist.
+On a clean clone with 2 workers pinned to two cores by `taskset` (commit a6dbdcd) it took 36.1 min and
+64.7 CPU-min: tests 6.8, the sample re-run 14.5 (7.5 min wall), signoff 2.7 with the fault, the
+unseen-point gate 17.5 (plain) and 18.5 CPU-min (extracted), the probe start pairs 4.3 CPU-min. The
+whole rebuild it replaces took about 880 CPU-min for the four cells on the 8-core machine, the plain
+build with its stopped first attempt (runs
+lib-5c3d49dd12a4 and lib-f95d060d128e). The unseen-point gate took 7.0 CPU-s a state: its points lie
+off the grid near the long slews, where the tested ramps are most of a probe, and each worker loads a
+second deck for the histories. At that rate the gate on every table of the six central cells would
+take 22.4 CPU-min a netlist.
 
 ## Sign-off
 
