@@ -555,7 +555,7 @@ def _cell_from_figures(d: Decided, netlist_kind: str) -> Cell:
                 test_cell=test_cell(c) if c.test_cell else None)
 
 
-SIGNAL_TYPES = {"scan_in": "test_scan_in", "scan_enable": "test_scan_enable", "output": "test_scan_out"}
+SCAN_SIGNALS = {"scan_in": "test_scan_in", "scan_enable": "test_scan_enable", "output": "test_scan_out"}
 
 
 def test_cell(c: cells.Cell) -> TestCell:
@@ -568,7 +568,7 @@ def test_cell(c: cells.Cell) -> TestCell:
     ff = FF(iq=c.ff["iq"], iqn=c.ff["iqn"], clocked_on=c.ff["clocked_on"], next_state=pin,
             clear=c.ff.get("clear"), preset=c.ff.get("preset"))
     pins = [TestPin(name=p, direction="output" if r == "output" else "input", function=c.functions.get(p),
-                    signal_type=SIGNAL_TYPES.get(r)) for p, r in sorted(c.pins.items())]
+                    signal_type=SCAN_SIGNALS.get(r)) for p, r in sorted(c.pins.items())]
     return TestCell(ff=ff, pins=pins)
 
 

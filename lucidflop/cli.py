@@ -425,17 +425,9 @@ def cmd_check_mapping(a: argparse.Namespace) -> int:
     return 0
 
 
-def mapping_design() -> Path:
-    from .sta import mapping
-    return mapping.DESIGN
-
-
-def mapping_top() -> str:
-    from .sta import mapping
-    return mapping.TOP
-
-
 def parser() -> argparse.ArgumentParser:
+    from .sta import mapping
+
     p = argparse.ArgumentParser(prog="lucidflop", description=__doc__.split("\n")[0])
     sub = p.add_subparsers(dest="verb", required=True)
     for verb, fn, text in (("setup", cmd_setup, "setup by both rules at one point, with the offset sweep"),
@@ -471,8 +463,8 @@ def parser() -> argparse.ArgumentParser:
     checks = ck.add_subparsers(dest="check", required=True)
     mp = checks.add_parser("mapping", help="Yosys maps a small design onto the library; no internal cell may stay")
     mp.add_argument("--lib", required=True, help="the Liberty file")
-    mp.add_argument("--design", default=str(mapping_design()))
-    mp.add_argument("--top", default=mapping_top())
+    mp.add_argument("--design", default=str(mapping.DESIGN))
+    mp.add_argument("--top", default=mapping.TOP)
     mp.set_defaults(fn=cmd_check_mapping)
     un = checks.add_parser("unseen", help="constraint tables against direct searches at fixed off-grid points")
     un.add_argument("--netlist", required=True, choices=list(kit.NETLISTS))

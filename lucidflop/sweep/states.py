@@ -187,24 +187,22 @@ def _plan(cell, pin: str, kind: str, edge: str) -> tuple[list[str], dict[str, bo
     return side, held
 
 
+def _next(cell, levels: dict[str, bool], q_high: bool) -> bool:
+    """next_state with these input levels and Q at q_high."""
+    values = {**levels, cell.ff["iq"]: q_high}
+    if cell.ff.get("iqn"):
+        values[cell.ff["iqn"]] = not q_high
+    return evaluate(cell.ff["next_state"], values)
+
+
 def _captures(cell, pin, edge, start_q_high, side, held) -> tuple[bool, bool]:
     """next_state with PIN at its old level, then at its new level."""
-    values = {**side, **held, cell.ff["iq"]: start_q_high}
-    if cell.ff.get("iqn"):
-        values[cell.ff["iqn"]] = not start_q_high
-    return tuple(evaluate(cell.ff["next_state"], {**values, pin: level}) for level in EDGES[edge])
+    return tuple(_next(cell, {**side, **held, pin: level}, start_q_high) for level in EDGES[edge])
 
 
 def _loads(cell, pin: str, level: bool, side: dict, held: dict, q_high: bool) -> bool:
     """The first capture with these levels sets Q to q_high whatever Q held before."""
-    ff = cell.ff
-    for iq in (False, True):
-        values = {**side, **held, pin: level, ff["iq"]: iq}
-        if ff.get("iqn"):
-            values[ff["iqn"]] = not iq
-        if evaluate(ff["next_state"], values) != q_high:
-            return False
-    return True
+    return all(_next(cell, {**side, **held, pin: level}, iq) == q_high for iq in (False, True))
 
 
 def first_capture(cell, pin: str, edge: str, start_q_high: bool, side: dict[str, bool],
