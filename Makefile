@@ -1,4 +1,4 @@
-# Thin targets (architecture section 5). The README's two commands: `make lib` (the main job) and `make test`.
+# The README's two commands: `make lib` (the main job) and `make test`.
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -6,7 +6,7 @@ LF := $(VENV)/bin/lucidflop
 CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1
 SAMPLE := tests/cases/sample.toml
 
-.PHONY: venv extract lib rebuild test check signoff ci bench bench-snapshot bench-tmax bench-quiet
+.PHONY: venv extract lib rebuild test check signoff ci bench bench-snapshot bench-tmax bench-quiet bench-retry
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,7 +29,8 @@ rebuild: venv extract
 	$(LF) lib --from-figures lib/extracted/lucidflop_extracted_tt_025C_1v80.json --rerun $(SAMPLE) --out build/lib/extracted
 	$(LF) lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json --rerun $(SAMPLE) --out build/lib/plain
 
-test: venv
+# the ngspice tests read the extracted netlists too
+test: venv extract
 	$(PY) -m pytest -q tests
 
 # benchmarks, not tests: a constraint point's cost, both probe starts, and the runs that chose tmax and quiet time
@@ -46,6 +47,10 @@ bench-tmax: venv
 
 bench-quiet: venv extract
 	$(PY) -m lucidflop.bench quiet
+
+# the CI sample solved again with each change of the "Timestep too small" ladder made to every step
+bench-retry: venv extract
+	$(PY) -m lucidflop.bench retry
 
 # the project's gates: constraint tables at unseen points, the probe start, Yosys mapping
 check: venv extract

@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan of lucidflop went through one design review (findings R1 to R11), a second reading of the plan
-(S1 to S6), a review of the changed plan (T1 to T5) and a review of the CI sample and the snapshot
-probe start (T6 to T10). Building the first cell found three more faults
-(F1 to F3), the run of case S2 found a fourth (F4), the benchmarks of issue 7 four more (F5 to F8),
-the first constraint tables one more (F9), and the snapshot probe start one more (F10).
+lucidflop's design went through one design review (findings R1 to R11), a second reading (S1 to S6), a
+review of the changed design (T1 to T5), a review of the CI sample and the snapshot probe start (T6 to
+T10), and a fourth review after the flop family landed, with the findings of second simulations of the
+latch, the clock gate, the metastable tails and mismatch Monte Carlo (U1 to U22).
+Building the first cell found three more faults (F1 to F3), the run of case S2 found a fourth (F4), the
+benchmarks of issue 7 four more (F5 to F8), the first constraint tables one more (F9), the snapshot probe
+start one more (F10), and the scan and enable flops four more (F11 to F14).
 Each row below gives the failing case, how much it matters, what was done, and the test or run that
 covers it. A row whose part is not built yet names the issue or build step that brings it, and the part
 stands in ``signoff/pending`` until then.
@@ -91,7 +93,8 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - Grids keep the shipped points and add one where a measured midpoint misses by more than 1 ps
        (constraints) or 2% (delays), at most 9 an axis; constraint points are warm-started from solved
        neighbours and each state's clk_q_ref is measured once a column. ``lucidflop check unseen``
-       holds every constraint table against direct searches at two fixed off-grid points (3 ps).
+       holds every constraint table against direct searches at three off-grid points placed by a rule
+       (U2, U10) and against every point its build measured off the grid (U1), within 3 ps.
      - ``tests/unit/test_grid.py::test_a_miss_just_past_the_limit_adds_a_point_and_one_just_inside_does_not``,
        ``tests/unit/test_table_refine.py::test_a_bent_table_gains_points_until_every_measured_midpoint_is_within_1_ps``,
        ``tests/unit/test_table_refine.py::test_the_worse_interval_is_split_first_in_either_order``,
@@ -257,14 +260,14 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        triple it.
      - medium: CI past its 60 minutes at build step 9
      - CI prints, from ``cells.toml``, the gate's CPU for every table of the six central cells at the
-       CPU a state solve took in that run (38 tables, 96 state solves for one point of each). The plan
-       runs the gate on every table at tt and on a fixed list at ss and ff; those corners are not built.
+       CPU a state solve took in that run (38 tables, 96 state solves for one point of each). The gate is
+       to run on every table at tt and on a fixed list at ss and ff; those corners are not built.
      - ``tests/unit/test_estimate.py::test_the_six_central_cells_give_38_tables_and_96_state_solves_a_point``,
        ``tests/unit/test_estimate.py::test_the_estimate_takes_the_measured_cpu_of_a_state_solve``;
        the ``lucidflop estimate`` line of ``.ci/run``'s summary
      - built (issues 15 and 16). From a snapshot a state solve took 2.0 (plain) and 3.0 (extracted)
        CPU-s at 10 ps slews and 22.7 and 28.9 CPU-s at 1.5 ns, against 8.0 to 8.9 and 33.6 to 38.7
-       after the whole history (run start-2fe1c64f6aec). The plan's 3 CPU-s holds at 10 ps only: the
+       after the whole history (run start-2fe1c64f6aec). The budget of 3 CPU-s holds at 10 ps only: the
        gate's own points, near the long slews, took 9.4 CPU-s a solve in CI (commit 55986fb) and 11.4
        with dfrtp_4 (commit 6d92d2f), 36.5 CPU-min a netlist for the six central cells. Since issue 10 the
        gate solves each point as the build does (a later state probed once at the larger value, searched
@@ -387,11 +390,12 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        (extracted, setup rise, Q=1, tstop 5.443333 ns), while tstops of 5.443, 5.4433, 5.44334 and
        5.444 ns ran the same stimulus.
      - medium: a sweep stops at an arbitrary point
-     - A step stopped at its own tstop runs once more with tstop 1 ps later; the readout keeps the
-       plan's window, and any other failure raises.
-     - ``tests/unit/test_context_run.py::test_run_retries_once_past_the_trap_and_stores_the_longer_run``,
-       ``tests/unit/test_context_run.py::test_other_failures_are_not_retried``
-     - built
+     - A step stopped at its own tstop ran once more with tstop 1 ps later. The ladder of U4 replaced
+       that retry: a trap at the tstop takes the same changes as one anywhere else, and any other
+       failure raises.
+     - ``tests/unit/test_context_run.py::test_the_ladder_runs_in_its_fixed_order_and_records_the_change``,
+       ``tests/unit/test_context_run.py::test_any_other_failure_raises_at_once``
+     - built (the ladder with issue 22)
    * - F8
      - With each probe's tested edge as early as its offset allowed, the probes of one point saw
        different histories, and inner nodes were still settling from the first capture and the D move:
@@ -465,8 +469,197 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        1 fs grid (edfxtp_1 plain, D hold rise, 0.255 ns related slew, corner 2.9201 ns, tmax 2 ps), and
        the library build stopped with it.
      - medium: a build stops at an arbitrary point
-     - A step stopped at one of its own PWL corners runs once more with its largest step halved (1 ps
-       moved no figure by 0.1 ps against 2 ps in run bench-tmax-9e54a7aced28); any other failure raises.
-     - ``tests/unit/test_context_run.py::test_a_stop_at_a_pwl_corner_gives_the_step_with_half_the_largest_step``,
-       ``tests/unit/test_context_run.py::test_run_retries_a_corner_stop_once_with_half_the_step``
-     - built (issue 10)
+     - A step stopped at one of its own PWL corners ran once more with its largest step halved. The
+       ladder of U4 replaced that retry and the one past the tstop: it takes every trap wherever it stops.
+     - ``tests/unit/test_context_run.py::test_the_ladder_runs_in_its_fixed_order_and_records_the_change``,
+       ``tests/unit/test_context_run.py::test_the_largest_step_is_halved_or_quartered_and_the_stimulus_kept``
+     - built (issue 10; the ladder with issue 22)
+   * - U1
+     - Three written tables missed 3 ps at midpoints that their own build had measured and left off the
+       grid, because both axes were full at 9 points (plain sdfxtp_1 SCE hold rise 3.70 ps at (0.5,
+       0.194) ns, plain edfxtp_1 DE setup fall 3.05 ps at (0.875, 0.5) ns, extracted edfxtp_1 DE hold
+       rise 3.30 ps at (1.5, 0.439) ns), and ``check unseen`` passed them at its two fixed points.
+     - high: a table off by more than the gate passes CI
+     - ``check unseen`` also reads every constraint point that the build measured off the written grid
+       from the figures, with no simulation, and holds it to 3 ps like a fixed point; its output names
+       each table's worst such point. The library and its figures must come from one run.
+     - ``tests/unit/test_check_unseen.py::test_the_figures_file_with_a_point_past_the_limit_fails_and_one_inside_passes``,
+       ``tests/unit/test_check_unseen.py::test_off_grid_figure_points_are_held_and_grid_points_are_not``,
+       ``tests/unit/test_check_unseen.py::test_figures_of_another_run_fail``,
+       ``tests/unit/test_figures.py::test_a_record_at_odds_with_its_states_fails_naming_it``;
+       the ``check unseen`` stages of ``.ci/run``
+     - built (issue 22)
+   * - U2
+     - In a random draw of off-grid points (seed 20261220) the worst errors lay at the smallest slews
+       (plain sdfxtp_1 D setup fall 2.66 ps at (0.0162, 0.0456) ns), where no fixed point went.
+     - medium: the weakest region of every table went unchecked
+     - A third fixed point a table, 0.3 into the first interval of both axes (spec/gates.toml).
+     - ``tests/unit/test_check_unseen.py::test_rule_points_of_a_refined_table_lie_in_the_first_middle_and_last_intervals``,
+       ``tests/unit/test_check_unseen.py::test_a_rule_of_two_fractions_against_three_points_a_table_fails``;
+       the ``check unseen`` stages of ``.ci/run`` solve it on every table
+     - built (issue 22)
+   * - U3
+     - The tables of U1 had full axes with measured midpoints past 3 ps, and splitting every interval
+       past 1 ps up to 13 points would double every build.
+     - medium: tables that cannot meet the gate
+     - An axis of 9 points or more splits only where a measured point misses by more than 1.5 ps (U8),
+       up to 13 points; delay and slew axes stay at 9.
+     - ``tests/unit/test_table_refine.py::test_an_axis_of_9_points_splits_past_1_5_ps_only``,
+       ``tests/unit/test_table_refine.py::test_an_axis_of_8_points_still_splits_past_1_ps``,
+       ``tests/unit/test_table_refine.py::test_an_axis_stops_at_13_points_and_lists_what_still_misses``;
+       the libraries of runs lib-05f776dc79e0 (plain) and lib-090d61d8c048 (extracted)
+     - built (issue 22)
+   * - U4
+     - "Timestep too small" stopped probes away from the three cases the old retries covered: extracted
+       dfrtp_4 D hold rise at (1.1049, 1.4139) ns, 0.5 fF, stopped at 5.94375 ns with a 2 ps step and at
+       3.54475 ns with 1 ps; RESET_B recovery rise at (1.3662, 1.0157) ns stopped at 7.11117 ns and, at
+       1 ps, at its tstop.
+     - medium: a build or a gate stops at an arbitrary point
+     - One ladder wherever the trap stops: the tested edge 1 fs later, the largest step halved, the
+       largest step quartered, in that order, then a raise. The change is recorded in the figures and in
+       the cache under the step's own commands, so a re-run repeats it. A replay of the two stopped
+       steps alone (a one-off script, not kept) ran the first through with its D edge 1 fs later and the
+       second at 0.5 ps. Each change, made to every step of the CI sample, moved no figure by more than
+       0.09 ps against the committed figures of commit 91aada5 (run bench-retry-6e539a83a20d: 0.0018 ps
+       the 1 fs move, 0.080 ps the halved step, 0.090 ps the quartered one).
+     - ``tests/ngspice/test_trap_extracted.py::test_a_reference_that_stopped_is_measured_after_one_change``,
+       ``tests/ngspice/test_trap_extracted.py::test_a_point_of_hold_rise_near_the_last_interval_is_solved_in_every_state``,
+       ``tests/unit/test_context_run.py::test_the_ladder_runs_in_its_fixed_order_and_records_the_change``,
+       ``tests/unit/test_context_run.py::test_a_step_stopped_under_every_change_raises_naming_each``;
+       ``make bench-retry`` (run bench-retry-6e539a83a20d)
+     - built (issue 22)
+   * - U5
+     - OpenSTA mixes two libraries that define the same cell without a word: ours read first gave every
+       number from the kit's, the kit's read first gave a table our library leaves out from the kit's.
+     - medium: a timing report of the wrong library
+     - The path and mapping cells make our library enough for pipe3 and for Yosys's glue, and one Tcl file
+       shows the read order for designs that also need kit cells.
+     - pipe3 timed in CI on the extracted library alone, with no warning
+     - not built yet (issue 25)
+   * - U6
+     - A retry inside a metastability sweep moves delta0 far more than the tail offsets, and a change
+       made for one step could stay in the session for the next.
+     - medium: a wrong tau, or a figure that depends on the step before it
+     - Every step sets its integration method (``option method=trap``) and its largest step in its own
+       commands, so a change ends with its step and is part of its cache key; a constraint record that
+       met the ladder joins the re-run's rare branches. The restart of a metastability sweep after a
+       trap comes with ``lucidflop tau``.
+     - ``tests/unit/test_context_run.py::test_every_step_sets_its_method_first_and_keeps_its_own_tran``,
+       ``tests/unit/test_context_run.py::test_a_cache_hit_repeats_the_change_and_its_record_without_the_stopped_step``,
+       ``tests/unit/test_rerun.py::test_the_first_record_that_met_the_ladder_in_grid_order``,
+       ``tests/unit/test_rerun.py::test_a_re_run_must_meet_the_very_changes_its_record_names``
+     - built for the constraint steps (issue 22); the metastability sweeps not built yet (issue 26)
+   * - U7
+     - The unseen-point stage was costed at 25 CPU-min for three points a table on 38 tables and both
+       netlists; at 2.5 CPU-s a first-interval solve and 4 to 6 for the others it is 33 to 39.
+     - medium: CI past its 60 minutes at build step 9
+     - CI prints each stage's CPU, and ``lucidflop estimate`` prices the gate on the six central cells
+       with the CPU that this run's first, inside and last points took apart.
+     - ``tests/unit/test_estimate.py::test_the_estimate_takes_the_measured_cpu_of_a_state_solve``;
+       the stage summary and the estimate of ``.ci/run`` (CI of issue 22)
+     - built (issue 22)
+   * - U8
+     - Past 9 points a 2 ps split rule leaves a cell whose two edge midpoints miss by 1.7 ps with one sign
+       about 3.4 ps off at its centre, and a state change inside a cell misses by more than its
+       midpoints show.
+     - medium: a table off by more than the gate between measured points
+     - Past 9 points an interval splits where a measured point misses by more than 1.5 ps, and a cell
+       whose four corners were set by different states has its centre measured and kept in the figures.
+     - ``tests/unit/test_table_refine.py::test_an_axis_of_9_points_splits_past_1_5_ps_only``,
+       ``tests/unit/test_table_refine.py::test_the_centre_of_a_cell_with_two_states_at_its_corners_is_measured``,
+       ``tests/unit/test_table_refine.py::test_one_state_everywhere_measures_no_extra_centre``
+     - built (issue 22)
+   * - U9
+     - With our library alone, a left-out arc drops OpenSTA's checks and paths without a word.
+     - medium: a timing report that misses a check
+     - Every arc that cells.toml gives a built cell is written or listed in ``signoff/pending``; the
+       pipe3 check and correlate fail, naming the arc, when a mapped cell lacks one.
+     - a library with one arc of a pipe3 cell removed fails the pipe3 check
+     - not built yet (issue 25)
+   * - U10
+     - Fixed points given as coordinates leave their intervals after a split, or land on the grid.
+     - medium: the gate checks other regions than it claims
+     - The points are a rule on the written grid, at fractions that halving never reaches (0.3 into the
+       first interval, 0.3 into the interval holding each axis's middle, 0.7 into the last interval);
+       the gate computes them and spec/gates.toml holds the fractions.
+     - ``tests/unit/test_check_unseen.py::test_rule_points_of_a_refined_table_lie_in_the_first_middle_and_last_intervals``,
+       ``tests/unit/test_check_unseen.py::test_a_middle_on_a_grid_point_takes_the_interval_that_starts_there``,
+       ``tests/unit/test_check_unseen.py::test_a_rule_point_on_the_grid_fails``
+     - built (issue 22)
+   * - U11
+     - An open latch remembers the level it held before its window opened: plain dlxtp_1 setup fall at
+       (0.01, 0.01) ns is 39.3 ps after holding 1 and 34.1 ps after holding 0.
+     - high: a latch table 5 ps too small
+     - The states of a latch and a clock gate take both held levels, each with its own history.
+     - an ngspice test at (0.01, 0.01) ns on plain dlxtp_1 setup fall
+     - not built yet (issue 24)
+   * - U12
+     - The clock gate's hold of a pulse may depend on how long CLK stays high.
+     - medium: a table that depends on the deck
+     - The pulse rule judges the rise delay and the full swing; a second CLK high time is run once.
+     - that point at two CLK high times within 0.1 ps
+     - not built yet (issue 24)
+   * - U13
+     - Q's 50% crossing stops moving while the master still hangs (dfxtp_1 D falling), so a 50%-timed
+       tail gives tau 40.9 ps against 45.9 to 46.5 ps.
+     - high: a wrong tau
+     - Tails are timed at Q's last exit from the 10% band.
+     - tau of plain dfxtp_1 for D rising and falling within 3%
+     - not built yet (issue 26)
+   * - U14
+     - The tail still bends past the knee; a fit from clk_q_ref + 2 tau gave 44.92 ps.
+     - medium: MTBF off by 1.5 times
+     - Tail points start at tail_ref + 4 tau and span at least 8 tau.
+     - a synthetic tail with a bend fitted within 1% of its deep slope
+     - not built yet (issue 26)
+   * - U15
+     - Halving tmax from 1 ps moved extracted dfrtp_4's T0 by 5.5%, the own solver's whole tolerance.
+     - medium: a tau gate that proves little
+     - The sweep's tmax is the largest whose halving moves tau under 0.5% and T0 under 1%, recorded.
+     - the recorded halving run
+     - not built yet (issue 26)
+   * - U16
+     - The 90% level is undefined on a side whose Q sags and comes back.
+     - medium: the two solvers disagree on a whole term of T0
+     - A point's time is when Q last leaves the 10% band; a point inside the band has no excursion.
+     - synthetic tails with sags of 0.17, 0.20 and 1.0 V
+     - not built yet (issue 26)
+   * - U17
+     - The own solver's step was never held to the convergence rule.
+     - medium: a healthy tau gate fails
+     - Both solvers take the largest step of 1, 0.5, 0.25 and 0.125 ps whose halving moves tau under
+       0.5% and T0 under 1%.
+     - the recorded halving runs of both solvers
+     - not built yet (issues 26 and build step 6)
+   * - U18
+     - Nothing checks a held-level snapshot against its full history.
+     - medium: a start fault passes every gate
+     - CI's snapshot-against-history pairs run both held levels of each latch and statetable cell.
+     - each held level's snapshot against its history within 0.2 ps
+     - not built yet (issue 24)
+   * - U19
+     - A 50% reference under a 90% tail carries Q's 50-to-90% time into t_r.
+     - medium: T0 1.56 times too large
+     - tail_ref is timed at the tail's level for every state group.
+     - a synthetic tail whose transition doubles keeps T0 within 1%
+     - not built yet (issue 26)
+   * - U20
+     - Held levels, the tmax search and the metastability re-run were missing from the budgets.
+     - medium: CI past its 60 minutes
+     - The budgets hold their rows; the metastability re-run starts delta0 from the committed value.
+     - CI's stage summary and estimate
+     - not built yet (issues 24 and 26)
+   * - U21
+     - Three ngspice behaviours make a Monte Carlo sample wrong without an error: the draw at load
+       belongs to no seed, ``.option seed`` fixes every draw, and ``reset`` drops every ``alter``.
+     - high: plausible, wrong sigmas
+     - Nothing runs before the first ``setseed`` and ``reset``; no deck carries ``.option seed``; the
+       sources and setters are set again after every ``reset``.
+     - two samples of one seed in two processes equal to the last digit
+     - not built yet (build step 7)
+   * - U22
+     - A 60-sample sigma scattered 27% from the single-device shifts by chance.
+     - medium: a second-method check that fails a healthy run
+     - The 30% bound is judged against the 200-sample run, with each sigma's 95% interval printed.
+     - the report's interval for the held-out case's sample count
+     - not built yet (build step 7)

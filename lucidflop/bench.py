@@ -1,4 +1,4 @@
-"""Benchmarks of a constraint point (`make bench`) and the halving runs that choose tmax (`make bench-tmax`)."""
+"""Benchmarks: a constraint point, both probe starts, and the runs that chose tmax, the quiet time and the retry ladder."""
 
 from __future__ import annotations
 
@@ -338,7 +338,7 @@ def bench_quiet(out: Path, workers: int | None) -> int:
 
 # ------------------------------------------------------------------- snapshot against history start
 
-COLD_TRANSIENTS_PER_POINT = 16  # architecture section 8, search transients a state
+COLD_TRANSIENTS_PER_POINT = 16  # budget, search transients a state
 SNAPSHOT_CPU_PER_STATE_S = 3.0  # at 10 ps slews, from a snapshot
 START_LOAD_F = 0.5 * FF  # the constraint tables' load: the first load index
 
@@ -424,7 +424,7 @@ def bench_snapshot(out: Path, workers: int | None) -> int:
          worst_cpu10 <= SNAPSHOT_CPU_PER_STATE_S),
     ]
     print(f"largest |snapshot - history| {worst_diff:.3f} ps")
-    print("budgets (architecture section 8):")
+    print("budgets:")
     for name, figure, limit, ok in goals:
         print(f"  {name:<44} {figure:>8} (budget <= {limit:g})  {'met' if ok else 'missed'}")
     report = {"run_id": rid, "inputs": inputs, "rows": rows, "largest_diff_ps": worst_diff,
@@ -434,14 +434,60 @@ def bench_snapshot(out: Path, workers: int | None) -> int:
     return 0
 
 
+# ------------------------------------------------------------- the "Timestep too small" ladder
+
+SAMPLE = Path("tests/cases/sample.toml")
+
+
+def bench_retry(out: Path, workers: int | None, libs: Path = Path("lib")) -> int:
+    """The committed sample solved again with each change of the ladder made to every step, against
+    the committed figures: each change must move no figure by more than the re-run's 0.1 ps."""
+    from . import figures, rerun
+    from .sweep.context import LADDER
+
+    rows, report = [], []
+    for netlist in kit.NETLISTS:
+        path = libs / netlist / f"lucidflop_{netlist}_{CORNER}.json"
+        fig = figures.read(path)
+        for change in (None, *LADDER):
+            t0 = time.process_time()
+            _, got, _ = rerun.rerun(fig, SAMPLE, workers=workers, force=change)
+            moves = [r for r in got if r.move_ps is not None]
+            worst = max(moves, key=lambda r: r.move_ps, default=None)
+            bad = [r for r in got if not r.ok]
+            rows.append((netlist, change or "none", len(moves), worst, len(bad)))
+            report.append({"netlist": netlist, "change": change, "figures": len(moves), "off": len(bad),
+                           "worst_move_ps": None if worst is None else worst.move_ps,
+                           "worst": None if worst is None else f"{worst.point}, {worst.what}",
+                           "off_rows": [f"{r.point}, {r.what}: {r.committed} then {r.fresh}" for r in bad],
+                           "parent_cpu_s": round(time.process_time() - t0, 1)})
+    inputs = {"figures": [str(libs / n) for n in kit.NETLISTS], "sample": SAMPLE.read_text(), "ladder": LADDER,
+              "code_sha256": code_digest()}
+    rid = run_id("bench-retry", inputs)
+    print(f"make bench-retry: run {rid}; the sample of {SAMPLE} solved again with each change made to every "
+          f"step, against the committed figures (limit {rerun.TOLERANCE_PS:g} ps)")
+    print(f"  {'netlist':10} {'change':14} {'figures':>7} {'largest move ps':>15} {'off':>4}  where")
+    for netlist, change, n, worst, off in rows:
+        move = "-" if worst is None else f"{worst.move_ps:.4f}"
+        where = "" if worst is None else f"{worst.point}, {worst.what}"
+        print(f"  {netlist:10} {change:14} {n:7d} {move:>15} {off:4d}  {where}")
+    atomic_write(out / f"{rid}.json", json.dumps({"run_id": rid, "inputs": inputs, "rows": report}, indent=1,
+                                                 sort_keys=True, default=str) + "\n")
+    print(f"report: {out / (rid + '.json')}")
+    return 0 if all(off == 0 for *_, off in rows) else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lucidflop.bench")
-    ap.add_argument("what", choices=["point", "tmax", "quiet", "snapshot"])
+    ap.add_argument("what", choices=["point", "tmax", "quiet", "snapshot", "retry"])
     ap.add_argument("--out", default="build/bench")
     ap.add_argument("--workers", type=int, default=None)
+    ap.add_argument("--libs", default="lib", help="retry: the folder holding NETLIST/ figures")
     a = ap.parse_args(argv)
     workers = worker_count(a.workers)
     try:
+        if a.what == "retry":
+            return bench_retry(Path(a.out), workers, Path(a.libs))
         run = {"point": bench_point, "tmax": bench_tmax, "quiet": bench_quiet, "snapshot": bench_snapshot}[a.what]
         return run(Path(a.out), workers)
     except LucidflopError as exc:

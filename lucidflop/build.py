@@ -76,14 +76,17 @@ def run_job(job: Job, run_dir: Path):
     s = kept_session((ctx.tran_deck(), str(run_dir)), lambda: ctx.session(run_dir, f"lib_{job.netlist_kind}"))
     if job.kind == "delay":
         timing_type, points = job.items
-        return [flop.arc_point(ctx, s, cache, timing_type, slew, load) for slew, load in points]
+        return [with_retries(ctx, lambda: flop.arc_point(ctx, s, cache, timing_type, slew, load))
+                for slew, load in points]
     if job.kind == "cap":
-        pc = capacitance.pin_capacitance(ctx, s, cache, job.items[0])
-        return {"pin": pc.pin, "rise_f": pc.rise_f, "fall_f": pc.fall_f,
-                "per_state": [[st, r, f] for st, r, f in pc.per_state]}
+        def cap():
+            pc = capacitance.pin_capacitance(ctx, s, cache, job.items[0])
+            return {"pin": pc.pin, "rise_f": pc.rise_f, "fall_f": pc.fall_f,
+                    "per_state": [[st, r, f] for st, r, f in pc.per_state]}
+        return with_retries(ctx, cap)
     if job.kind == "pulse":
         kinds, slew_s, load_f = job.items
-        return pulse_point(ctx, s, cache, kinds, slew_s, load_f)
+        return with_retries(ctx, lambda: pulse_point(ctx, s, cache, kinds, slew_s, load_f))
     if job.kind == "snapshots":
         load_f, keys = job.items
         return table.take_snapshots(ctx, s, cache, [table.TableKey(*k) for k in keys], load_f)
@@ -92,6 +95,13 @@ def run_job(job: Job, run_dir: Path):
         return table.solve_column(ctx, s, cache, table.TableKey(pin, kind, edge), related_s, list(ys), load_f,
                                   ref_y, list(known), list(rows), full=full)
     raise BuildError(f"unknown job kind {job.kind}")
+
+
+def with_retries(ctx: Context, measure) -> dict:
+    """measure()'s figures, with the ladder's changes that its steps needed where there were any."""
+    before = len(ctx.retries)
+    out = measure()
+    return {**out, "retries": ctx.retries[before:]} if len(ctx.retries) > before else out
 
 
 def _chunks(items: list, n: int) -> list[list]:
@@ -151,7 +161,8 @@ def _measure_delays(c: cells.Cell, netlist_kind: str, corner_name: str, root: Pa
                 for s in grid.dense_axis(x_ns) for l in grid.dense_axis(y_pf)]
     got = {r["pin"]: r for r in results[len(jobs):]}
     out += [{"record": "capacitance", "cell": c.name, "pin": p, "rise_f": got[p]["rise_f"],
-             "fall_f": got[p]["fall_f"], "per_side_state": got[p]["per_state"]} for p in c.inputs]
+             "fall_f": got[p]["fall_f"], "per_side_state": got[p]["per_state"],
+             **({"retries": got[p]["retries"]} if "retries" in got[p] else {})} for p in c.inputs]
     return out
 
 
@@ -161,6 +172,8 @@ def delay_record(arc_id: dict, related_ns: float, load_pf: float, measured: dict
     tables = sorted(k[:-2] for k in measured if k.endswith("_s"))
     rec = {"record": "delay", **arc_id, "related_ns": related_ns, "load_pf": load_pf,
            **{f"{t}_ns": measured[f"{t}_s"] / NS for t in tables}}
+    if measured.get("retries"):
+        rec["retries"] = measured["retries"]
     if "side_states" in measured:
         rec["slowest"] = dict(sorted(measured["slowest"].items()))
         rec["side_states"] = {name: {f"{k[:-2]}_ns": v / NS for k, v in sorted(fig.items()) if k.endswith("_s")}
@@ -169,8 +182,9 @@ def delay_record(arc_id: dict, related_ns: float, load_pf: float, measured: dict
 
 
 def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, root: Path, pool: Pool,
-                         shipped: Path, load_pf: float) -> list[dict]:
-    """Every setup_rising and hold_rising table of the cell, their refinement rounds run together.
+                         shipped: Path, load_pf: float) -> tuple[list[dict], dict[str, list]]:
+    """Every setup_rising and hold_rising table of the cell, their refinement rounds run together, and
+    the ladder's changes that the states' histories needed.
 
     At the shipped index points every state is searched in full, so that the figures hold each state's
     own value where the CI sample solves them again (design review T10)."""
@@ -188,8 +202,8 @@ def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, roo
         asked[key] = next(runs[key])
         records[key], refs[key] = {}, {}
     every = tuple((key.pin, key.kind, key.edge) for _, key in keys)
-    run_jobs(run_job, [Job("snapshots", c.name, netlist_kind, corner_name, str(root), (load_pf * PF, every))],
-             desc=f"{c.name} {netlist_kind} snapshots", pool=pool)
+    histories = run_jobs(run_job, [Job("snapshots", c.name, netlist_kind, corner_name, str(root),
+                                       (load_pf * PF, every))], desc=f"{c.name} {netlist_kind} snapshots", pool=pool)
     while asked:
         jobs, slots = [], []
         for key, pts in asked.items():
@@ -217,7 +231,7 @@ def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, roo
             for y, r in zip(ys, res["points"]):  # the job solves its points in increasing y
                 r["related_ns"], r["constrained_ns"] = x, y  # the grid's own numbers, not x * NS / NS
                 records[key][(x, y)] = r
-                got[key][(x, y)] = r["value_ps"]
+                got[key][(x, y)] = (r["value_ps"], r["state"])
         nxt = {}
         for key in asked:
             try:
@@ -236,7 +250,7 @@ def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, roo
             for state, r in sorted(refs[key][x].items()):
                 out.append(reference_record(tid, x, i2[0], state, r))
         out += [{"record": "constraint", **tid, **records[key][p]} for p in sorted(records[key])]
-    return out
+    return out, histories[0]
 
 
 # pulse kinds of each min_pulse_width table: a clock's pulse capturing either D, a clear's low pulse
@@ -306,7 +320,7 @@ def reference_record(tid: dict, related_ns: float, constrained_ns: float, state:
 def measure_cell(name: str, netlist_kind: str, corner_name: str, root: Path, pool: Pool) -> list[dict]:
     c = cells.get(name)
     if c.status != "built" or c.state_group != "ff":
-        raise BuildError(f"{name} is not built yet (architecture build step {c.step}); see signoff/pending")
+        raise BuildError(f"{name} is not built yet (build step {c.step}); see signoff/pending")
     ctx = Context(c, kit.corner(corner_name), netlist_kind, root)
     ctx.netlist  # a missing extraction fails here, in the parent, with its one line
     shipped = kit.shipped_liberty(corner_name)
@@ -317,13 +331,15 @@ def measure_cell(name: str, netlist_kind: str, corner_name: str, root: Path, poo
                          f"has {[a.timing_type for a in arcs]}")
     delays = _measure_delays(c, netlist_kind, corner_name, root, pool, arcs, shipped)
     load_pf = delays[0]["index_2_pf"][0]  # constraints drive the clock arc's first load index
-    constraints = _measure_constraints(c, netlist_kind, corner_name, root, pool, shipped, load_pf)
+    constraints, history_retries = _measure_constraints(c, netlist_kind, corner_name, root, pool, shipped, load_pf)
     constraints += _measure_pulses(c, netlist_kind, corner_name, root, pool, shipped, load_pf)
     w_um, h_um = read_lef_size(kit.lef(), name)
     netlist = (str(ctx.netlist.relative_to(root)) if ctx.netlist.is_relative_to(root) else
                f"$PDK_ROOT/{ctx.netlist.relative_to(kit.pdk_root())}")
     cell = {"record": "cell", "cell": name, "area_um2": round(w_um * h_um, 6), "netlist": netlist,
             "netlist_sha256": kit.file_digest(ctx.netlist)}
+    if history_retries:
+        cell["history_retries"] = history_retries
     return [cell] + delays + constraints
 
 
@@ -336,13 +352,14 @@ def measure_library(netlist_kind: str, cell_names: list[str], corner_name: str, 
     corner = kit.corner(corner_name)
     if netlist_kind not in kit.NETLISTS:
         raise BuildError(f"--netlist {netlist_kind}: plain or extracted")
+    code = code_digest()  # of the code that measures, taken before the first step
     with Pool(worker_count(workers)) as pool:  # one model load a worker for the whole build
         records = [r for name in cell_names for r in measure_cell(name, netlist_kind, corner_name, root, pool)]
     inputs = {
         "netlist": netlist_kind, "cells": cell_names, "corner": corner_name,
         "kit_fingerprint": kit.fingerprint(corner.section),
         "netlists_sha256": {r["cell"]: r["netlist_sha256"] for r in records if r["record"] == "cell"},
-        "code_sha256": code_digest(),
+        "code_sha256": code,
         "ngspice": ngspice_version(),
         "probe_start": probe_start(),
     }
@@ -388,7 +405,7 @@ def _delays(fig: dict, name: str, arc: dict) -> dict[str, grid.Chosen]:
 
 def _constraint(fig: dict, tab: dict) -> tuple[table.Refined, int]:
     tid = figures.table_id(tab)
-    values = {(r["related_ns"], r["constrained_ns"]): r["value_ps"]
+    values = {(r["related_ns"], r["constrained_ns"]): (r["value_ps"], r["state"])
               for r in figures.of(fig, "constraint") if figures.table_id(r) == tid}
     asked: set = set()
 
@@ -401,8 +418,10 @@ def _constraint(fig: dict, tab: dict) -> tuple[table.Refined, int]:
         asked.update(points)
         return {p: values[p] for p in points}
 
-    # the limit is read at each call, so that a changed rule shows in the written grid
-    refined = table.refine(tab["index_1_ns"], tab["index_2_ns"], lookup, limit_ps=table.LIMIT_PS)
+    # the rule is read at each call, so that a changed rule shows in the written grid
+    refined = table.refine(tab["index_1_ns"], tab["index_2_ns"], lookup, limit_ps=table.LIMIT_PS,
+                           max_points=table.MAX_POINTS, limit_past_ps=table.LIMIT_PAST_PS,
+                           full_points=table.FULL_POINTS)
     return refined, len(set(values) - asked)
 
 
@@ -489,10 +508,11 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
             worst = k.worst_midpoint_ps
             unchecked = len(k.unchecked_1) + len(k.unchecked_2)
             out.append(
-                f"  {tab['pin']} {tab['timing_type']} {tab['table']}: shipped points"
-                f"{', added ' + '; '.join(added) if added else ''}; worst measured midpoint "
+                f"  {tab['pin']} {tab['timing_type']} {tab['table']}: {len(k.index_1)}x{len(k.index_2)}, shipped "
+                f"points{', added ' + '; '.join(added) if added else ''}; worst measured off-grid point "
                 f"{'none' if worst is None else f'{worst:.3f} ps'} from bilinear"
-                + (f"; {len(k.misses)} midpoints still past {table.LIMIT_PS:g} ps (axes full)" if k.misses else "")
+                + (f"; {len(k.misses)} measured points past {table.LIMIT_PS:g} ps" if k.misses else "")
+                + (f"; {len(k.state_centres)} centres of cells with two states measured" if k.state_centres else "")
                 + (f"; the midpoints of the {unchecked} intervals made by the last splits are not measured "
                    "(the axis was full)" if unchecked else "")
             )
@@ -500,7 +520,10 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
             out.append(
                 f"  Constraints: Q loaded by {d.constraints[0][0]['load_pf']:g} pF; each point solved in every "
                 "state of next_state and the larger written; 10% clk-Q pushout for a state whose Q toggles, Q "
-                "within 10% of its rail for one whose Q stays; each bracket closed to 0.1 ps.")
+                "within 10% of its rail for one whose Q stays; each bracket closed to 0.1 ps. An interval is "
+                f"split where a measured point misses by more than {table.LIMIT_PS:g} ps, from "
+                f"{table.FULL_POINTS} points an axis by more than {table.LIMIT_PAST_PS:g} ps, at most "
+                f"{table.MAX_POINTS}.")
         for tab, points in d.pulses:
             limited = [f"{r['related_ns']:g}" for r in points if r["ramp_limited"]]
             out.append(

@@ -1,4 +1,4 @@
-"""lucidflop command line: one sub-command per verb (architecture section 1).
+"""lucidflop command line: one sub-command per verb.
 
     lucidflop setup sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise
     lucidflop hold sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise
@@ -308,35 +308,55 @@ def cmd_check_unseen(a: argparse.Namespace) -> int:
     from .records import run_id, write_record
 
     cpu0 = _cpu_s()
-    rows, limits = unseen.run(a.netlist, a.corner, workers=a.workers)
+    res = unseen.run(a.netlist, a.corner, workers=a.workers)
     cpu_s = _cpu_s() - cpu0
+    rows, limit = res.rows, res.limits.abs_ps
+    verdicts = unseen.judge(rows, res.points)
     solves = sum(r.solves for r in rows)
     probes, ran = sum(r.probes for r in rows), sum(r.transients_run for r in rows)
-    print(f"unseen points, {a.netlist} netlist, {a.corner}: |table - direct| within {limits.abs_ps:g} ps "
-          f"(spec/gates.toml [constraints])")
-    print(f"{'table':52} {'related_ns':>10} {'constr_ns':>10} {'table_ps':>9} {'direct_ps':>9} {'err_ps':>7}  state")
+    by_point = {rule: {"state_solves": sum(r.solves for r in rows if r.point.rule == rule),
+                       "cpu_s": round(sum(r.cpu_s for r in rows if r.point.rule == rule), 1)}
+                for rule in res.limits.fractions}
+    print(f"unseen points, {a.netlist} netlist, {a.corner}, library run {res.run_id}: |table - measured| within "
+          f"{limit:g} ps (spec/gates.toml [constraints])")
+
+    # fixed points, solved directly
+    print(f"{'table':52} {'point':6} {'related_ns':>10} {'constr_ns':>10} {'table_ps':>9} {'direct_ps':>9} "
+          f"{'err_ps':>7}  state")
     for r in rows:
-        t = r.point.table
-        print(f"{t.pin + ' ' + t.timing_type + ' ' + t.table:52} {r.point.related_ns:10.4f} "
-              f"{r.point.constrained_ns:10.4f} {r.table_ps:9.3f} {r.direct_ps:9.3f} {r.error_ps:7.3f}  {r.state}")
-    worst = unseen.worst_rows(rows)
-    for tid, r in worst.items():
-        verdict = "pass" if r.error_ps <= limits.abs_ps else "MISS"
-        print(f"worst {tid}: {r.error_ps:.3f} ps  {verdict}")
-    missed = unseen.misses(rows, limits.abs_ps)
-    inputs = {"netlist": a.netlist, "corner": a.corner, "points": len(rows)}
+        t, p = r.point.table, r.point
+        print(f"{t.pin + ' ' + t.timing_type + ' ' + t.table:52} {p.rule:6} {p.related_ns:10.4f} "
+              f"{p.constrained_ns:10.4f} {r.table_ps:9.3f} {r.direct_ps:9.3f} {r.error_ps:7.3f}  {r.state}")
+
+    # worst of each table
+    for v in verdicts:
+        f, w = v.fixed, v.figure
+        print(f"{v.table}: {'PASS' if v.passed(limit) else 'FAIL'}")
+        print(f"  worst fixed point   {f.point.rule:6} ({f.point.related_ns:.4f}, {f.point.constrained_ns:.4f}) ns: "
+              f"table {f.table_ps:.3f} ps, direct {f.direct_ps:.3f} ps, error {f.error_ps:.3f} ps, {f.state}")
+        print(f"  worst figure point of {v.figure_points} off the grid ({w.related_ns:.4f}, {w.constrained_ns:.4f}) "
+              f"ns: table {w.table_ps:.3f} ps, measured {w.measured_ps:.3f} ps, error {w.error_ps:.3f} ps, {w.state}")
+
+    missed = unseen.misses(verdicts, limit)
+    inputs = {"netlist": a.netlist, "corner": a.corner, "library": res.run_id, "points": len(rows)}
     rid = run_id("unseen", inputs)
     path = Path(a.record) if a.record else Path("build/records") / f"unseen-{a.netlist}.json"
     write_record(path, "check unseen", rid, inputs, {
         "state_solves": solves, "probes": probes, "transients_run": ran, "cpu_s": round(cpu_s, 1),
-        "tables": len(worst), "worst_ps": {str(t): round(r.error_ps, 4) for t, r in worst.items()},
+        "by_point": by_point, "tables": len(verdicts),
+        "worst_ps": {str(v.table): round(v.fixed.error_ps, 4) for v in verdicts},
+        "figure_points": {str(v.table): {
+            "count": v.figure_points, "worst": {
+                "related_ns": v.figure.related_ns, "constrained_ns": v.figure.constrained_ns,
+                "table_ps": round(v.figure.table_ps, 4), "measured_ps": round(v.figure.measured_ps, 4),
+                "error_ps": round(v.figure.error_ps, 4), "state": v.figure.state}} for v in verdicts},
         "missed": len(missed)})
     print(f"{solves} state solves, {probes} probes ({ran} run, {probes - ran} from the cache) in "
           f"{cpu_s / 60:.2f} CPU-min; record {path}")
     if missed:
-        print(f"FAIL: {len(missed)} table(s) past {limits.abs_ps:g} ps")
+        print(f"FAIL: {len(missed)} table(s) past {limit:g} ps")
         return 1
-    print(f"PASS: {len(worst)} tables within {limits.abs_ps:g} ps")
+    print(f"PASS: {len(verdicts)} tables within {limit:g} ps")
     return 0
 
 
@@ -347,7 +367,7 @@ def cmd_check_start(a: argparse.Namespace) -> int:
     pairs = tuple(p for p in start.PAIRS if a.netlist in (None, p.netlist))
     rows = start.run(pairs, workers=a.workers)
     print(f"probe start: each pair solved from its snapshot and from its whole history, limit "
-          f"{start.LIMIT_PS:g} ps (architecture section 2, Probe start)")
+          f"{start.LIMIT_PS:g} ps (Method, Probe start)")
     print(f"{'pair':64} {'snapshot_ps':>11} {'history_ps':>10} {'diff_ps':>7}  transients and CPU-s, model loads apart "
           f"(snapshot; history)")
     for r in rows:
@@ -375,18 +395,25 @@ def cmd_estimate(a: argparse.Namespace) -> int:
     from .checks import estimate
 
     records = [estimate.read_record(Path(p)) for p in a.records]
-    tables, per_solve, cpu_min = estimate.estimate(records)
-    print(f"unseen-point gate on the six central cells of lucidflop/cells.toml, {estimate.points_per_table()} "
-          f"points a table (spec/gates.toml):")
+    tables, estimates = estimate.estimate(records)
+    rules = estimate.rule_points()
+    print(f"unseen-point gate on the six central cells of lucidflop/cells.toml, {len(rules)} points a table "
+          f"({', '.join(rules)}; spec/gates.toml):")
     print(f"  {'cell':28} {'tables':>6} {'states':>6}")
     for name in estimate.CENTRAL:
         ts = [t for t in tables if t.cell == name]
         print(f"  {name:28} {len(ts):6d} {sum(t.states for t in ts):6d}")
-    solves = sum(t.states for t in tables)
-    measured = ", ".join(f"{r.netlist} {r.state_solves} solves in {r.cpu_s / 60:.2f} CPU-min" for r in records)
-    print(f"  {len(tables)} tables, {solves} state solves for one point of each; at {per_solve:.1f} CPU-s a solve "
-          f"(this run: {measured})")
-    print(f"  estimate: {cpu_min:.1f} CPU-min a netlist at tt, {2 * cpu_min:.1f} for both netlists")
+    print(f"  {len(tables)} tables, {sum(t.states for t in tables)} state solves for one point of each")
+    for e in estimates:
+        rates = ", ".join(f"{rule} {e.per_solve_s[rule]:.1f}" for rule in rules)
+        how = "measured by rule point" if e.by_point else "the run's mean, the record has no CPU by rule point"
+        print(f"  {e.netlist}: CPU-s a state solve {rates} ({how}; this run: {e.state_solves} solves in "
+              f"{e.cpu_s / 60:.2f} CPU-min): {e.cpu_min:.1f} CPU-min at tt")
+    missing = [n for n in kit.NETLISTS if n not in {e.netlist for e in estimates}]
+    if missing:
+        print(f"  both netlists: no record of the {', '.join(missing)} netlist, so no total")
+    else:
+        print(f"  both netlists: {sum(e.cpu_min for e in estimates):.1f} CPU-min at tt")
     return 0
 
 
@@ -466,7 +493,8 @@ def parser() -> argparse.ArgumentParser:
     mp.add_argument("--design", default=str(mapping.DESIGN))
     mp.add_argument("--top", default=mapping.TOP)
     mp.set_defaults(fn=cmd_check_mapping)
-    un = checks.add_parser("unseen", help="constraint tables against direct searches at fixed off-grid points")
+    un = checks.add_parser("unseen", help="constraint tables against direct searches at fixed points by rule "
+                                         "and against every off-grid point of the figures")
     un.add_argument("--netlist", required=True, choices=list(kit.NETLISTS))
     un.add_argument("--corner", default="tt_025C_1v80")
     un.add_argument("--workers", type=int, help="pool size (default: $LUCIDFLOP_WORKERS or the cores)")

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+import math
 from pathlib import Path
 
 from .errors import LucidflopError
@@ -28,6 +29,7 @@ REQUIRED = {
 }
 HEADER = ("format", "generator", "inputs", "library", "run_id")
 TABLE_KEYS = ("cell", "pin", "related_pin", "timing_type", "table")
+SAME_PS = 1e-9
 
 
 class FiguresError(LucidflopError):
@@ -57,7 +59,49 @@ def check(fig, where: str = "figures") -> dict:
         lack = [k for k in REQUIRED[kind] if k not in r]
         if lack:
             raise FiguresError(f"{where}: {kind} record {n} lacks {', '.join(lack)}")
+        if kind == "constraint":
+            fault = constraint_fault(r)
+            if fault:
+                raise FiguresError(f"{where}: constraint record {n} ({r['cell']} {r['pin']} {r['timing_type']} "
+                                   f"{r['table']} at ({r['related_ns']}, {r['constrained_ns']}) ns): {fault}")
     return fig
+
+
+def _number(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def constraint_fault(r: dict) -> str | None:
+    """What makes a constraint record disagree with its own states, or None.
+
+    The record's value_ps must be the largest value_ps of its searched states and its state that
+    state's name; a state that passed at once (at_most_ps) must not lie above it."""
+    states = r["states"]
+    if not isinstance(states, list) or not states or not all(isinstance(st, dict) for st in states):
+        return "states is no list of states"
+    searched = []
+    for st in states:
+        name = st.get("state")
+        held = [k for k in ("value_ps", "at_most_ps") if k in st]
+        if not isinstance(name, str) or len(held) != 1:
+            return f"state {name!r} needs a name and exactly one of value_ps and at_most_ps"
+        if not _number(st[held[0]]):
+            return f"state {name} has {held[0]} {st[held[0]]!r}, no finite number"
+        if held == ["value_ps"]:
+            searched.append(st)
+    if not _number(r["value_ps"]):
+        return f"value_ps {r['value_ps']!r} is no finite number"
+    if not searched:
+        return "no state was searched"
+    largest = max(st["value_ps"] for st in searched)
+    if abs(r["value_ps"] - largest) > SAME_PS:
+        return f"value_ps {r['value_ps']} is not the largest searched state's {largest}"
+    if r["state"] not in [st["state"] for st in searched if abs(st["value_ps"] - largest) <= SAME_PS]:
+        return f"state {r['state']!r} is not the searched state that sets {largest} ps"
+    above = [st["state"] for st in states if "at_most_ps" in st and st["at_most_ps"] > r["value_ps"] + SAME_PS]
+    if above:
+        return f"state {', '.join(above)} passed at once at a value above the record's {r['value_ps']} ps"
+    return None
 
 
 def read(path: Path) -> dict:

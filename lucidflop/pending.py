@@ -1,6 +1,6 @@
 """signoff/pending: the one list of what is not met. Rows are `KEY  reason`; # starts a comment line.
 
-Accuracy gates never stand on it (architecture section 6): a row whose key is one of signoff's accuracy
+Accuracy gates never stand on it: a row whose key is one of signoff's accuracy
 checks (reference, arcs, logic, or a liberty item other than a part left out, `.../present`) or a
 project gate row (`lucidflop:gate:...`) fails CI. Parts of the specification that are not built yet
 stand as `lucidflop:KIND:ITEM` rows of other kinds, each with its reason.

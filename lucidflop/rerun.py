@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells, figures, kit
-from .build import delay_record, probe_start, pulse_point
+from .build import delay_record, probe_start, pulse_point, with_retries
 from .errors import LucidflopError
 from .records import run_id
 from .spice import Cache, kept_session, ngspice_version, run_jobs
@@ -153,7 +153,15 @@ def first_unsettled_probe(fig: dict) -> dict | None:
     return min(found, key=lambda r: (figures.table_id(r), r["related_ns"], r["constrained_ns"])) if found else None
 
 
-RULES = {"widest_widened_bracket": widest_widened_bracket, "first_unsettled_probe": first_unsettled_probe}
+def first_retried_step(fig: dict) -> dict | None:
+    """The least constraint record, by sorted (table id, related, constrained), one of whose states
+    needed a change of the "Timestep too small" ladder."""
+    found = [r for r in figures.of(fig, "constraint") if any(s.get("retries") for s in r["states"])]
+    return min(found, key=lambda r: (figures.table_id(r), r["related_ns"], r["constrained_ns"])) if found else None
+
+
+RULES = {"widest_widened_bracket": widest_widened_bracket, "first_unsettled_probe": first_unsettled_probe,
+         "first_retried_step": first_retried_step}
 
 
 def _entry_of(netlist: str, r: dict) -> Entry:
@@ -191,21 +199,24 @@ class Job:
     entry: Entry
     committed: dict
     table_record: dict  # the constraint_table of a constraint point, the delay_arc of a delay point
+    force: str | None = None  # a change of the ladder made to every step (make bench-retry)
 
 
 def run_job(job: Job, run_dir: Path) -> dict:
     e = job.entry
-    ctx = Context(cells.get(e.cell), kit.corner(job.corner), job.netlist_kind, Path(job.root))
+    ctx = Context(cells.get(e.cell), kit.corner(job.corner), job.netlist_kind, Path(job.root), force=job.force)
     cache = Cache.of_project(Path(job.root))
     s = kept_session((ctx.tran_deck(), str(run_dir)), lambda: ctx.session(run_dir, f"rerun_{job.netlist_kind}"))
     c = job.committed
     if e.kind == "pulse":
         tab = job.table_record
-        got = pulse_point(ctx, s, cache, tuple(tab["kinds"]), c["related_ns"] * NS, tab["load_pf"] * PF)
+        got = with_retries(ctx, lambda: pulse_point(ctx, s, cache, tuple(tab["kinds"]), c["related_ns"] * NS,
+                                                    tab["load_pf"] * PF))
         return {"point": {**{k: c[k] for k in ("record", *figures.TABLE_KEYS, "related_ns")}, **got}}
     if e.kind == "delay":
         # the build's own arithmetic: slew and load from the grid's numbers
-        got = flop.arc_point(ctx, s, cache, job.table_record["timing_type"], c["related_ns"] * NS, c["load_pf"] * PF)
+        got = with_retries(ctx, lambda: flop.arc_point(ctx, s, cache, job.table_record["timing_type"],
+                                                       c["related_ns"] * NS, c["load_pf"] * PF))
         arc_id = {k: c[k] for k in ("cell", "pin", "related_pin")}
         return {"point": delay_record(arc_id, c["related_ns"], c["load_pf"], got)}
     tab = job.table_record
@@ -237,17 +248,30 @@ class Row:
     fresh: float | None
     unit: str = "ps"
     probes: tuple[int | None, int | None] | None = None  # (committed, re-run) of a state's search
+    same: bool | None = None  # a row of the ladder's changes: whether the re-run met the committed ones
 
     @property
     def move_ps(self) -> float | None:
-        if self.committed is None or self.fresh is None:
+        if self.same is not None or self.committed is None or self.fresh is None:
             return None
         scale = 1e3 if self.unit == "ns" else 1.0
         return abs(self.fresh - self.committed) * scale
 
     @property
     def ok(self) -> bool:
+        if self.same is not None:
+            return self.same
         return self.move_ps is not None and self.move_ps <= TOLERANCE_PS
+
+
+def compare_retries(point: str, what: str, committed: dict | None, fresh: dict | None) -> list[Row]:
+    """A row where either record met the "Timestep too small" ladder: the re-run must meet the very
+    changes that the committed record names, in order."""
+    a = (committed or {}).get("retries", [])
+    b = (fresh or {}).get("retries", [])
+    if not a and not b:
+        return []
+    return [Row(point, f"{what} changes", len(a), len(b), unit="changes", same=a == b)]
 
 
 def _state_value(st: dict) -> tuple[str, float]:
@@ -269,6 +293,7 @@ def compare_constraint(point: str, committed: dict, fresh: dict) -> list[Row]:
         what = f"{name} ({ka or kb})" if ka == kb else f"{name} ({ka} then {kb})"
         rows.append(Row(point, what, va, vb if ka == kb else None,
                         probes=(a and a.get("probes"), b and b.get("probes"))))
+        rows += compare_retries(point, name, a, b)
     return rows
 
 
@@ -277,6 +302,7 @@ def compare_references(point: str, committed: dict[str, dict], fresh: dict[str, 
     for name in sorted(set(committed) | set(fresh)):
         a, b = committed.get(name), fresh.get(name)
         rows.append(Row(point, f"clk_q_ref {name}", a and a["clk_q_ref_ps"], b and b["clk_q_ref_ps"]))
+        rows += compare_retries(point, f"clk_q_ref {name}", a, b)
     return rows
 
 
@@ -285,6 +311,7 @@ def compare_delay(point: str, committed: dict, fresh: dict) -> list[Row]:
     and each data path's own where the cell has more than one."""
     names = sorted(k for k in set(committed) | set(fresh) if k.endswith("_ns") and k != "related_ns")
     rows = [Row(point, f[:-3], committed.get(f), fresh.get(f), unit="ns") for f in names]
+    rows += compare_retries(point, "delay", committed, fresh)
     old, new = committed.get("side_states", {}), fresh.get("side_states", {})
     for path in sorted(set(old) | set(new)):
         a, b = old.get(path, {}), new.get(path, {})
@@ -316,10 +343,11 @@ def _check_inputs(fig: dict, root: Path) -> None:
                              f"(sha256 {c['netlist_sha256'][:16]}); rebuild with make lib")
 
 
-def rerun(fig: dict, sample_path: Path, root: Path | None = None,
-          workers: int | None = None) -> tuple[dict, list[Row], list[tuple[Entry, str]]]:
+def rerun(fig: dict, sample_path: Path, root: Path | None = None, workers: int | None = None,
+          force: str | None = None) -> tuple[dict, list[Row], list[tuple[Entry, str]]]:
     """The figures with the sample's new values in place, the comparison rows (check_rows judges them),
-    and the points re-run with the reason each was taken."""
+    and the points re-run with the reason each was taken. force: a change of the ladder made to every
+    step (make bench-retry), whose rows then measure that change."""
     root = (root or Path.cwd()).resolve()
     figures.check(fig)
     chosen = select(fig, read_sample(sample_path))
@@ -327,7 +355,7 @@ def rerun(fig: dict, sample_path: Path, root: Path | None = None,
     tables = {figures.table_id(t): t for t in figures.of(fig, "constraint_table") + figures.of(fig, "pulse_table")}
     arcs = {(a["cell"], a["pin"], a["related_pin"]): a for a in figures.of(fig, "delay_arc")}
     jobs = [Job(fig["inputs"]["netlist"], fig["inputs"]["corner"], str(root), e, rec,
-                arcs[(e.cell, e.pin, e.related_pin)] if e.kind == "delay" else tables[figures.table_id(rec)])
+                arcs[(e.cell, e.pin, e.related_pin)] if e.kind == "delay" else tables[figures.table_id(rec)], force)
             for e, _, rec in chosen if rec is not None]
     results = run_jobs(run_job, jobs, workers=workers, desc=f"re-run {fig['inputs']['netlist']} sample")
     records = list(fig["records"])
@@ -340,6 +368,7 @@ def rerun(fig: dict, sample_path: Path, root: Path | None = None,
             rows += [Row(name, k, old.get(k, {}).get("value_ps"), new.get(k, {}).get("value_ps"),
                          probes=(old.get(k, {}).get("probes"), new.get(k, {}).get("probes")))
                      for k in sorted(set(old) | set(new))]
+            rows += compare_retries(name, "pulse", c, res["point"])
         elif job.entry.kind == "delay":
             rows += compare_delay(name, c, res["point"])
         else:
@@ -364,4 +393,5 @@ def check_rows(rows: list[Row]) -> None:
     if bad:
         lines = "; ".join(f"{r.point}, {r.what}: committed {r.committed}, re-run {r.fresh}" for r in bad[:6])
         raise RerunError(f"{len(bad)} re-run figures are off their committed values by more than "
-                         f"{TOLERANCE_PS:g} ps or changed kind: {lines}")
+                         f"{TOLERANCE_PS:g} ps, changed kind, or met other changes of the \"Timestep too small\" "
+                         f"ladder: {lines}")

@@ -1,1 +1,1 @@
-"""Gates that run on a written library (architecture section 6)."""
+"""Gates that run on a written library."""

@@ -65,6 +65,19 @@ class Measured:
     cpu_s: float
     probes: int
     transients_run: int
+    by_point: dict[str, tuple[int, float]]  # rule point -> (state solves, CPU-s); empty in an older record
+
+
+def _by_point(raw) -> dict[str, tuple[int, float]]:
+    out = {}
+    for rule, f in raw.items():
+        solves, cpu_s = f["state_solves"], f["cpu_s"]
+        if isinstance(solves, bool) or not isinstance(solves, int) or isinstance(cpu_s, (bool, str)):
+            raise ValueError(f"by_point {rule}: {solves!r} state solves in {cpu_s!r} CPU-s")
+        if solves < 1 or not float(cpu_s) > 0:
+            raise ValueError(f"by_point {rule}: {solves} state solves in {cpu_s} CPU-s")
+        out[rule] = (solves, float(cpu_s))
+    return out
 
 
 def read_record(path: Path) -> Measured:
@@ -73,10 +86,10 @@ def read_record(path: Path) -> Measured:
         rec = json.loads(Path(path).read_text())
         f = rec["figures"]
         m = Measured(rec["inputs"]["netlist"], int(f["state_solves"]), float(f["cpu_s"]), int(f["probes"]),
-                     int(f["transients_run"]))
-    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as exc:
+                     int(f["transients_run"]), _by_point(f.get("by_point", {})))
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as exc:
         raise EstimateError(f"{path}: no record of check unseen with state_solves, probes, transients_run "
-                            f"and cpu_s ({exc})") from exc
+                            f"and cpu_s, and by_point if any ({exc})") from exc
     if m.state_solves < 1 or not m.cpu_s > 0:
         raise EstimateError(f"{path}: {m.state_solves} state solves in {m.cpu_s} CPU-s")
     if 2 * m.transients_run < m.probes:
@@ -85,16 +98,46 @@ def read_record(path: Path) -> Measured:
     return m
 
 
+def rule_points(gates: Path = GATES) -> list[str]:
+    limits = read_limits(gates)
+    if len(limits.fractions) != limits.per_table:
+        raise EstimateError(f"{gates}: {len(limits.fractions)} rule points against unseen_points_per_table "
+                            f"{limits.per_table}")
+    return list(limits.fractions)
+
+
 def points_per_table(gates: Path = GATES) -> int:
-    return read_limits(gates).per_table
+    return len(rule_points(gates))
+
+
+@dataclass(frozen=True)
+class Estimate:
+    netlist: str
+    state_solves: int  # measured in its records
+    cpu_s: float
+    per_solve_s: dict[str, float]  # rule point -> CPU-s a state solve
+    by_point: bool  # False: one mean rate for every rule point
+    cpu_min: float  # the gate on the six central cells
 
 
 def estimate(records: list[Measured], names: tuple[str, ...] = CENTRAL,
-             gates: Path = GATES) -> tuple[list[Table], float, float]:
-    """(tables, CPU-s a state solve as measured, CPU-min of the gate on one netlist)."""
+             gates: Path = GATES) -> tuple[list[Table], list[Estimate]]:
+    """The tables and one estimate a netlist, at the CPU a state solve of each rule point where every
+    record of the netlist has it and at the mean of the netlist's solves where not."""
     if not records:
         raise EstimateError("no record of check unseen to take the CPU of a state solve from")
+    rules = rule_points(gates)
     tables = [t for n in names for t in tables_of(cells.get(n))]
-    per_solve = sum(r.cpu_s for r in records) / sum(r.state_solves for r in records)
-    solves = points_per_table(gates) * sum(t.states for t in tables)
-    return tables, per_solve, solves * per_solve / 60.0
+    solves_a_point = sum(t.states for t in tables)
+    out = []
+    for netlist in dict.fromkeys(r.netlist for r in records):
+        mine = [r for r in records if r.netlist == netlist]
+        solves, cpu_s = sum(r.state_solves for r in mine), sum(r.cpu_s for r in mine)
+        by_point = all(set(rules) <= set(r.by_point) for r in mine)
+        if by_point:
+            rate = {rule: sum(r.by_point[rule][1] for r in mine) / sum(r.by_point[rule][0] for r in mine)
+                    for rule in rules}
+        else:
+            rate = {rule: cpu_s / solves for rule in rules}
+        out.append(Estimate(netlist, solves, cpu_s, rate, by_point, solves_a_point * sum(rate.values()) / 60.0))
+    return tables, out

@@ -12,7 +12,7 @@ from ..sweep import flop, states
 from ..sweep.context import Context
 
 NS, PS, FF = 1e-9, 1e-12, 1e-15
-# |snapshot - history| of one state's constraint (architecture section 2, "Probe start")
+# |snapshot - history| of one state's constraint (Method, Probe start)
 LIMIT_PS = 0.2
 LOAD_F = 0.5 * FF  # the first load index of dfxtp_1, as its constraint tables
 

@@ -1,7 +1,7 @@
 """Waveform to stored numbers: crossings, classification and the readout of each kind of step.
 
 Everything a cached step stores comes from this module, so the cache key holds its digest alone
-(architecture section 4, "Cache"); fits and statistics on stored numbers live elsewhere.
+(Method, Result cache); fits and statistics on stored numbers live elsewhere.
 
 A crossing of `level` is a passage from strictly one side of it to strictly the other. Samples exactly
 at the level are passed through: a waveform that touches the level, or rests on it, and goes back has

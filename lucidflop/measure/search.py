@@ -1,15 +1,4 @@
-"""Signed-offset bracket search and bisection of a pass/fail edge (architecture section 2, "Bisection";
-design review R1).
-
-The offset axis is signed: setup's delta = t50(CLK) - t50(D), hold's eta = t50(D) - t50(CLK). On both,
-larger offsets pass and a small enough, possibly negative, offset fails. The search returns the smallest
-passing offset found, with the failing offset that brackets it. Every limit is a count of probes or the
-offset range [floor, far]; no bracket within the range is an error, never a default.
-
-A probe answers True or False, or (passed, margin): the signed distance from its criterion (the pushout
-limit less clk-Q), positive when it passes, None where a probe has none (Q did not move). With margins at both ends, the bracket closes by false position instead of
-halving; the answer is the same pass/fail bracket of at most `resolution`.
-"""
+"""Signed-offset search of a pass/fail edge (Method, Search and warm starts; design review R1)."""
 
 from dataclasses import dataclass, field
 from typing import Callable

@@ -1,6 +1,6 @@
 """The result cache: one JSON file of measured numbers per ngspice step.
 
-Key: sha256 over named parts (architecture section 4; design review S3 and T4):
+Key: sha256 over named parts (Method, Result cache; design review S3 and T4):
     text      the canonical step: deck text, commands and vectors, each file path replaced by the
               sha256 of that file's content, so a copy of the project in another folder hits and a new
               extraction misses (an MC step holds its `setseed N`)

@@ -63,7 +63,7 @@ def charge_point(ctx: Context, session, cache, pin: str, side: dict[str, bool]) 
     vectors = [f"v({node(pin)})", f"i(v{node(pin)})"]
     return ctx.run(session, cache, commands, vectors,
                    lambda w: measure_charge(w, th, vectors[0], vectors[1], fall_start),
-                   readout=f"measure_charge {vectors} fall_start={fall_start!r}")
+                   readout=f"measure_charge {vectors} fall_start={fall_start!r}", tested=node(pin))
 
 
 @dataclass

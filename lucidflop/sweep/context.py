@@ -13,7 +13,8 @@ from pathlib import Path
 from .. import cells, decks, kit
 from ..liberty import Header, read_header, thresholds
 from ..measure import MeasureError, Thresholds
-from ..spice import Cache, NgspiceError, Session, cached_step, ngspice_version, sources_digest
+from ..spice import Cache, NgspiceError, Session, cached_step, ngspice_version, sources_digest, step_key
+from ..spice.session import SETUP_COMMANDS
 from . import snapshot
 
 PACKAGE = Path(__file__).resolve().parents[1]
@@ -54,6 +55,9 @@ class Context:
     root: Path = field(default_factory=Path.cwd)
     on_step: Callable[[], None] | None = None  # progress hook, called after each step (hit or run)
     snapshots: dict = field(default_factory=dict, repr=False, compare=False)  # kept per history
+    force: str | None = None  # a change of LADDER made to every step from the start (make bench-retry)
+    retries: list = field(default_factory=list, repr=False, compare=False)  # changes the steps needed
+    history_retries: dict = field(default_factory=dict, repr=False, compare=False)  # by state, histories
 
     @cached_property
     def netlist(self) -> Path:
@@ -118,18 +122,19 @@ class Context:
         return Cache()
 
     def run(self, session: Session, cache: Cache, commands: list[str], vectors: list[str], measure, *,
-            readout: str):
+            readout: str, tested: str):
+        """A step's measured numbers. tested names the source (a node, e.g. 'd') whose last ramp the retry
+        ladder may move 1 fs. Every change the step needed is appended to self.retries."""
         unset = unset_inputs(self.cell, commands)
         if unset:
             raise MeasureError(f"{self.cell.name}: a step leaves {', '.join(unset)} as the step before set "
                                "it (its result would depend on the session, not on its commands)")
-        try:
-            value = cached_step(session, cache, self.key_parts, commands, vectors, measure, readout=readout)
-        except NgspiceError as exc:
-            again = past_tstop_trap(exc, commands) or corner_trap(exc, commands)
-            if again is None:
-                raise
-            value = cached_step(session, cache, self.key_parts, again, vectors, measure, readout=readout)
+        base = list(commands)
+        if self.force is not None:
+            base = changed(base, self.force, tested) or base  # a step with no edge to move runs as it is
+        value, change = run_ladder(session, cache, self.key_parts, base, vectors, measure, readout, tested)
+        if change is not None:
+            self.retries.append(change)
         if self.on_step is not None:
             self.on_step()
         return value
@@ -141,54 +146,117 @@ def unset_inputs(c: cells.Cell, commands: list[str]) -> list[str]:
     return [p for p in c.inputs if not any(cmd.startswith(f"alter @v{node(p)}[pwl] ") for cmd in commands)]
 
 
+# ---------------------------------------------------------------------------- "Timestep too small"
+
+# Every step sets its integration method and its largest step itself, so that a change made for one
+# step ends with it.
+METHOD = "option method=trap"
+
+# Changes of a step that ngspice-45 stopped with "Timestep too small", tried in this order; none moves
+# an edge by more than 1 fs. The trap has stopped probes at PWL corners, at the tstop and between
+# (extracted dfrtp_4 D hold rise at (1.1049, 1.4139) ns stopped at 5.94375 ns with 2 ps and at 3.54475 ns
+# with 1 ps, and cleared with the D edge 1 fs later; RESET_B recovery at (1.3662, 1.0157) ns stopped at
+# 7.11117 ns and at its tstop, and cleared at 0.5 ps).
+LADDER = ("edge_1fs", "tmax_half", "tmax_quarter")
 _TOO_SMALL = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 _TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$")
-TSTOP_RETRY_S = 1e-12
+_PWL = re.compile(r"^(alter @v(\w+)\[pwl\] = )\[ (.*) \]$")
+EDGE_MOVE_S = 1e-15
 
 
-_PWL = re.compile(r"^alter @v\w+\[pwl\] = \[ (.*) \]$")
+class TrapError(NgspiceError):
+    """ngspice stopped a step with "Timestep too small" under every change of the ladder."""
+
+    def __reduce__(self):
+        return (TrapError, (self.what, self.deck, self.log, self.tail))
 
 
-def corner_trap(exc: NgspiceError, commands: list[str]) -> list[str] | None:
-    """The commands again with the tran's largest step halved, when ngspice stopped with "Timestep too
-    small" at a PWL corner of the step; else None.
-
-    ngspice-45 stopped so at the end of a 1.5 ns CLK ramp (edfxtp_1 plain, D hold rise, corner 2.9201 ns
-    on the 1 fs grid, tmax 2 ps) and ran the same stimulus at 1 ps. bench-tmax moved no figure by 0.1 ps
-    between 2 ps and 1 ps, so the halved step stands for this one step, and the cache keeps it under its
-    own commands.
-    """
+def stopped_at(exc: NgspiceError) -> float | None:
+    """The time of a "Timestep too small" stop, None for any other failure."""
     found = _TOO_SMALL.search(exc.what)
+    return None if found is None else float(found.group(1))
+
+
+def _last_ramp_later(command: str, by_s: float) -> str | None:
+    m = _PWL.match(command)
+    numbers = [float(x) for x in m.group(3).split()]
+    t, v = numbers[0::2], numbers[1::2]
+    ramps = [k for k in range(1, len(v)) if v[k] != v[k - 1]]
+    if not ramps:
+        return None
+    first = ramps[-1] - 1
+    t = t[:first] + [x + by_s for x in t[first:]]
+    return m.group(1) + "[ " + " ".join(f"{a:.10e} {b:.6g}" for a, b in zip(t, v)) + " ]"
+
+
+def changed(commands: list[str], change: str, tested: str) -> list[str] | None:
+    """The step with one change of the ladder: its tested source's last ramp (and what follows it) 1 fs
+    later, or its largest step halved or quartered. None where the tested source holds one level, so
+    that there is no edge to move."""
     tran = _TRAN.match(commands[-1]) if commands else None
-    if found is None or tran is None:
-        return None
-    at = float(found.group(1))
-    corners = []
-    for cmd in commands:
-        pwl = _PWL.match(cmd)
-        if pwl:
-            numbers = pwl.group(1).split()
-            corners += [float(t) for t in numbers[0::2]]
-    if not any(abs(t - at) <= 1e-5 * at for t in corners):  # ngspice prints the time to 6 digits
-        return None
-    half = float(tran.group(1)) / 2
-    return list(commands[:-1]) + [f"tran {half:.3e} {tran.group(2)} 0 {half:.3e}"]
+    if tran is None:
+        raise MeasureError(f"a step ends with `tran TSTEP TSTOP 0 TMAX`, not {commands[-1:]!r}")
+    if change == "edge_1fs":
+        hits = [k for k, c in enumerate(commands) if (m := _PWL.match(c)) and m.group(2) == tested]
+        if len(hits) != 1:
+            raise MeasureError(f"the step sets the tested source v{tested} {len(hits)} times, not once")
+        moved = _last_ramp_later(commands[hits[0]], EDGE_MOVE_S)
+        if moved is None:
+            return None
+        out = list(commands)
+        out[hits[0]] = moved
+        return out
+    divide = {"tmax_half": 2.0, "tmax_quarter": 4.0}.get(change)
+    if divide is None:
+        raise MeasureError(f"no change {change!r} in the ladder {LADDER}")
+    step, stop = float(tran.group(1)) / divide, tran.group(2)
+    return list(commands[:-1]) + [f"tran {step:.3e} {stop} 0 {step:.3e}"]
 
 
-def past_tstop_trap(exc: NgspiceError, commands: list[str]) -> list[str] | None:
-    """The commands again with tstop 1 ps later, when ngspice stopped with "Timestep too small" at the
-    tstop itself; else None.
-
-    ngspice-45 stopped so on a few tstops out of some thousand probes (dfxtp_1 extracted, tstop
-    5.443333 ns) and ran the same stimulus to a tstop 1 ps on either side. Readouts end their windows at
-    the plan's own tstop, so the longer run measures the same window.
-    """
-    found = _TOO_SMALL.search(exc.what)
-    tran = _TRAN.match(commands[-1]) if commands else None
-    if found is None or tran is None:
-        return None
-    tstop = float(tran.group(2))
-    if abs(float(found.group(1)) - tstop) > 1e-5 * tstop:
-        return None
-    later = f"tran {tran.group(1)} {tstop + TSTOP_RETRY_S:.10e} 0 {tran.group(3)}"
-    return list(commands[:-1]) + [later]
+def run_ladder(session: Session, cache: Cache, key_parts: dict[str, str], commands: list[str],
+               vectors: list[str], measure, readout: str, tested: str) -> tuple[dict, dict | None]:
+    """(value, change) of a step: the step as given, else the first change of LADDER that ngspice runs
+    through, recorded as {'change', 'stopped_ns'}. The outcome is stored under the step's own commands,
+    so that a cache hit repeats the change and its record without running the stopped step again."""
+    if not commands or _TRAN.match(commands[-1]) is None:
+        raise MeasureError(f"a step ends with `tran TSTEP TSTOP 0 TMAX`, not {commands[-1:]!r}")
+    ladder_key = step_key(session.deck_text, [*SETUP_COMMANDS, METHOD, *commands], vectors, key_parts,
+                          f"retry ladder {LADDER} {readout}")
+    known = cache.get(ladder_key)
+    step = None if known is None else changed(commands, known["change"], tested)
+    if step is not None:
+        try:
+            value = cached_step(session, cache, key_parts, [METHOD, *step], vectors, measure, readout=readout)
+            return value, {"change": known["change"], "stopped_ns": list(known["stopped_ns"])}
+        except NgspiceError as exc:
+            if stopped_at(exc) is None:
+                raise
+            # the stored change no longer runs through: the ladder from its start
+    stops = []
+    try:
+        return cached_step(session, cache, key_parts, [METHOD, *commands], vectors, measure, readout=readout), None
+    except NgspiceError as exc:
+        at = stopped_at(exc)
+        if at is None:
+            raise
+        stops.append(round(at * 1e9, 9))
+        last = exc
+    for name in LADDER:
+        step = changed(commands, name, tested)
+        if step is None:
+            continue  # no edge to move: the next change
+        try:
+            again = [METHOD, *step]
+            value = cached_step(session, cache, key_parts, again, vectors, measure, readout=readout)
+        except NgspiceError as exc:
+            at = stopped_at(exc)
+            if at is None:
+                raise
+            stops.append(round(at * 1e9, 9))
+            last = exc
+            continue
+        change = {"change": name, "stopped_ns": stops}
+        cache.put(ladder_key, change)
+        return value, change
+    raise TrapError(f"{commands[-1]!r} stopped with \"Timestep too small\" at {stops} ns, as given and under "
+                    f"each change of {', '.join(LADDER)}", last.deck, last.log, last.tail)

@@ -75,7 +75,7 @@ def delay_path(ctx: Context, session, cache, related_slew_s: float, load_f: floa
                                                 released + tuple(side))
     names = _vectors(ctx, pin)
     return ctx.run(session, cache, commands, names, lambda w: measure_delay(w, plan, ctx.th, names),
-                   readout=f"measure_delay {plan!r} {names}")
+                   readout=f"measure_delay {plan!r} {names}", tested=_pins(ctx, pin)[0])
 
 
 def delay_point(ctx: Context, session, cache, related_slew_s: float, load_f: float,
@@ -112,7 +112,7 @@ def clear_point(ctx: Context, session, cache, related_slew_s: float, load_f: flo
                                                 ((data, True),))
     names = _vectors(ctx, clear)
     return ctx.run(session, cache, commands, names, lambda w: measure_clear(w, plan, ctx.th, names),
-                   readout=f"measure_clear {plan!r} {names}")
+                   readout=f"measure_clear {plan!r} {names}", tested=node(clear))
 
 
 # tables of each delay arc, by timing_type, and the sweep that measures them
@@ -197,9 +197,15 @@ def take_snapshot(ctx: Context, session, cache, st: states.State, load_f: float)
         q = _pins(ctx, st.pin)[2]
         nodes = ctx.inner_nodes
         vectors = [f"v({q})"] + [f"v({snapshot.inner(n)})" for n in nodes]
+        before = len(ctx.retries)
         value = ctx.run(ctx.history_session(session), cache, commands, vectors,
                         lambda w: measure_snapshot(w, vectors[0], nodes, vectors[1:], st.start_q_high, ctx.th),
-                        readout=f"measure_snapshot start_q_high={st.start_q_high} {nodes}")
+                        readout=f"measure_snapshot start_q_high={st.start_q_high} {nodes}",
+                        tested=_pins(ctx, st.pin)[0])  # the capturing clock: the tested pin may hold
+        # a history's changes belong to the history, not to the probe that first asked for it
+        if len(ctx.retries) > before:
+            ctx.history_retries[f"{st.kind} {st.pin} {st.edge} {st.name}"] = ctx.retries[before:]
+            del ctx.retries[before:]
         ctx.snapshots[memo] = snapshot.check(value, nodes, ctx.th.vdd)
     return ctx.snapshots[memo]
 
@@ -234,7 +240,7 @@ def probe(ctx: Context, session, cache, spec: ProbeSpec, offset_s: float) -> dic
                    lambda w: measure_probe(w, plan, st.kind, st.edge, st.start_q_high, st.captured_high,
                                            ctx.th, names),
                    readout=f"measure_probe {st.kind} {st.edge} start_q_high={st.start_q_high} "
-                           f"captured_high={st.captured_high} {plan!r} {names}")
+                           f"captured_high={st.captured_high} {plan!r} {names}", tested=node(st.pin))
 
 
 def ramps_s(spec: ProbeSpec, th: Thresholds) -> float:

@@ -1,11 +1,4 @@
-"""Index grids: the shipped points, with points added between where a measured midpoint misses.
-
-Architecture section 4 (Liberty): each cell's index grid holds its shipped points, with points added
-between them where a measured midpoint misses the interpolated value by more than 2% (delays, slews)
-or 1 ps (constraints), at most 9 points an axis. The table is measured on the dense grid (every
-shipped point and every midpoint, both axes); the added points are chosen greedily, worst miss first,
-and what still misses after an axis is full is reported, never hidden.
-"""
+"""Delay table grids: the shipped points and the midpoints added where one misses (Method, Delay tables)."""
 
 from __future__ import annotations
 

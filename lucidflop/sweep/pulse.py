@@ -167,8 +167,10 @@ def pulse_probe(ctx: Context, session, cache, kind: str, slew_s: float, width_s:
     plan = pulse_plan(kind, slew_s, width_s, load_f, ctx.th)
     commands, names = probe_step(ctx, plan, load_f)
     vectors = [n for n in names if n is not None]
+    pulsed = states.clear_pin(ctx.cell) if plan.clear is not None and kind == "clear_low" else \
+        ctx.cell.pin_of_role("clock")
     return ctx.run(session, cache, commands, vectors, lambda w: measure_pulse(w, plan, ctx.th, names),
-                   readout=f"measure_pulse {readout_digest()} {plan!r} {names}")
+                   readout=f"measure_pulse {readout_digest()} {plan!r} {names}", tested=node(pulsed))
 
 
 # the search

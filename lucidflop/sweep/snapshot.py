@@ -1,4 +1,4 @@
-"""Probe start: every inner node pinned at t = 0 to its state's history (architecture section 2)."""
+"""Probe start: every inner node pinned at t = 0 to its state's history (Method, Probe start)."""
 
 from __future__ import annotations
 

@@ -1,22 +1,10 @@
-"""Constraint tables of a flop: setup_rising and hold_rising, rise and fall constraint.
-
-Each point is solved in every state of the cell's next_state and the larger value is written (design
-review S4). A state whose Q toggles is searched in full first (its search closes by false position on
-the clk-Q margin); each other state is probed once at the larger value so far: if it passes there, its
-own constraint lies at or below it and the point is settled; if it fails, that state is searched too,
-from the failing offset up. The clk_q_ref of a state is measured once per related slew (column), at the
-smallest constrained slew, and reused by every point of the column. A search starts warm from solved
-neighbours: interpolated between the nearest on either side in the column, else in the row, else
-extrapolated from the two nearest. The grid holds the shipped index points, with points added where a
-measured midpoint misses bilinear interpolation by more than 1 ps, at most 9 an axis (architecture
-section 4; design review R7).
-"""
+"""Constraint tables of a flop: each point solved in every state of next_state, and the grid refined."""
 
 from __future__ import annotations
 
 import math
 from collections.abc import Callable, Generator
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -24,7 +12,12 @@ from ..measure import MeasureError, warm_between, warm_start
 from . import flop, grid, states
 from .context import Context
 
+# split an interval whose measured point misses by more than LIMIT_PS while its axis has fewer than
+# FULL_POINTS points, by more than LIMIT_PAST_PS up to MAX_POINTS
 LIMIT_PS = 1.0
+FULL_POINTS = 9
+LIMIT_PAST_PS = 1.5
+MAX_POINTS = 13
 NS, PS = 1e-9, 1e-12
 
 
@@ -85,12 +78,14 @@ def solve_point(ctx: Context, session, cache, key: TableKey, related_s: float, c
     records = []
     for st in sts:
         spec = flop.ProbeSpec(st, related_s, constrained_s, load_f)
+        before = len(ctx.retries)
         ref = refs[st.name]
         w = warm.get(st.name)
         if best is not None and not full:
             row = flop.judge(ctx, session, cache, spec, ref, best.value_s)
             if row.passed:
                 records.append({**_state_record(None, st, best.value_s, 1, w), "start": "one probe at the larger value"})
+                _note_retries(records[-1], ctx, before)
                 continue
             # fails at the larger value so far: its own edge lies above it (that probe is cached)
             half = max(OTHER_HALF_S, (w[0] - best.value_s) if w else 0.0)
@@ -100,6 +95,7 @@ def solve_point(ctx: Context, session, cache, key: TableKey, related_s: float, c
         else:
             res = flop.search(ctx, session, cache, spec, warm=w, ref=ref)
             records.append(_state_record(res, st, None, res.probes, w, w))
+        _note_retries(records[-1], ctx, before)
         if best is None or res.value_s > best.value_s:
             best = res
     return {
@@ -107,6 +103,12 @@ def solve_point(ctx: Context, session, cache, key: TableKey, related_s: float, c
         "value_ps": best.value_s / PS, "state": best.state.name, "all_states_searched": full,
         "states": sorted(records, key=lambda r: r["state"]),
     }
+
+
+def _note_retries(record: dict, ctx: Context, before: int) -> None:
+    """The changes of the "Timestep too small" ladder that the record's steps needed, in step order."""
+    if len(ctx.retries) > before:
+        record["retries"] = list(ctx.retries[before:])
 
 
 def _exact(records: list[dict], state: str) -> dict[float, float]:
@@ -134,13 +136,13 @@ def predict(at: float, line: dict[float, float]) -> tuple[float, float] | None:
     return warm_start([(p, line[p]) for p in near], at)
 
 
-def take_snapshots(ctx: Context, session, cache, keys: list[TableKey], load_f: float) -> int:
-    """The snapshot of every state of the tables (architecture section 2, "Probe start"), run once
-    before their columns so that each worker reads them from the cache; the number of histories."""
+def take_snapshots(ctx: Context, session, cache, keys: list[TableKey], load_f: float) -> dict[str, list]:
+    """The snapshot of every state of the tables, run once before their columns so that each worker
+    reads them from the cache; the ladder's changes that any history needed, by state."""
     for key in keys:
         for st in states.constraint_states(ctx.cell, key.pin, key.kind, key.edge):
             flop.take_snapshot(ctx, session, cache, st, load_f)
-    return len(ctx.snapshots)
+    return ctx.history_retries
 
 
 def column_references(ctx: Context, session, cache, key: TableKey, related_s: float, ref_constrained_s: float,
@@ -149,11 +151,13 @@ def column_references(ctx: Context, session, cache, key: TableKey, related_s: fl
     refs, ref_records = {}, {}
     for st in states.constraint_states(ctx.cell, key.pin, key.kind, key.edge):
         ref_rows: list[flop.Row] = []
+        before = len(ctx.retries)
         ref = flop.reference(ctx, session, cache, flop.ProbeSpec(st, related_s, ref_constrained_s, load_f),
                              ref_rows)
         refs[st.name] = ref
         ref_records[st.name] = {"clk_q_ref_ps": ref.clk_q_s / PS, "offset_ps": ref.offset_s / PS,
                                 "window_ps": ref.window_s / PS, "probes": len(ref_rows)}
+        _note_retries(ref_records[st.name], ctx, before)
     return refs, ref_records
 
 
@@ -200,12 +204,13 @@ class Refined:
     values: list[list[float]]  # ps, values[i][j] at (index_1[i], index_2[j])
     added_1: list[float]
     added_2: list[float]
-    worst_midpoint_ps: float | None  # largest |bilinear - measured| over the measured midpoints
-    misses: list[tuple[float, float, float]]  # (x, y, abs error ps) past the limit: the axis was full
+    worst_midpoint_ps: float | None  # largest |bilinear - measured| over the measured off-grid points
+    misses: list[tuple[float, float, float]]  # (x, y, abs error ps) of off-grid points past limit_ps
     rounds: int
     measured: int  # points measured in all
     unchecked_1: list[tuple[float, float]]  # intervals made when the axis became full: midpoints not measured
     unchecked_2: list[tuple[float, float]]
+    state_centres: list[tuple[float, float]] = field(default_factory=list)  # centres of two-state cells
 
 
 def _table(x_axis, y_axis, values) -> grid.Table:
@@ -216,12 +221,29 @@ def _table(x_axis, y_axis, values) -> grid.Table:
 SPLITS_PER_ROUND = 2  # an axis; the worst misses first, so that points go where the table bends most
 
 
-def _split(axis: list[float], wanted: dict[tuple[float, float], float], max_points: int) -> list[tuple[float, float]]:
-    """Split the worst wanted intervals of axis, at most SPLITS_PER_ROUND while it has room; those split
-    leave `wanted` and are returned."""
+@dataclass(frozen=True)
+class Rule:
+    """When an interval is split: past limit_ps while its axis has fewer than full_points points, past
+    limit_past_ps from there on, and never once the axis holds max_points."""
+
+    limit_ps: float = LIMIT_PS
+    full_points: int = FULL_POINTS
+    limit_past_ps: float = LIMIT_PAST_PS
+    max_points: int = MAX_POINTS
+
+    def limit(self, points: int) -> float:
+        return self.limit_ps if points < self.full_points else self.limit_past_ps
+
+    def room(self, points: int) -> bool:
+        return points < self.max_points
+
+
+def _split(axis: list[float], wanted: dict[tuple[float, float], float], rule: Rule) -> list[tuple[float, float]]:
+    """Split the worst wanted intervals of axis whose miss passes the axis's limit, at most
+    SPLITS_PER_ROUND while it has room; those split leave `wanted` and are returned."""
     done = []
-    for (a, b), _ in sorted(wanted.items(), key=lambda kv: (-kv[1], kv[0])):
-        if len(axis) >= max_points or len(done) == SPLITS_PER_ROUND:
+    for (a, b), err in sorted(wanted.items(), key=lambda kv: (-kv[1], kv[0])):
+        if not rule.room(len(axis)) or len(done) == SPLITS_PER_ROUND or not err > rule.limit(len(axis)):
             break
         axis.append((a + b) / 2)
         done.append((a, b))
@@ -230,11 +252,27 @@ def _split(axis: list[float], wanted: dict[tuple[float, float], float], max_poin
     return done
 
 
+def _two_state_cells(x_axis, y_axis, values, states) -> list[tuple[tuple, tuple]]:
+    """Cells whose four corners are measured and set by more than one state, centre not measured."""
+    out = []
+    for a, b in zip(x_axis, x_axis[1:]):
+        for c, d in zip(y_axis, y_axis[1:]):
+            corners = [(a, c), (a, d), (b, c), (b, d)]
+            if not all(k in values for k in corners) or ((a + b) / 2, (c + d) / 2) in values:
+                continue
+            if len({states.get(k) for k in corners} - {None}) > 1:
+                out.append(((a, b), (c, d)))
+    return out
+
+
 def refine(shipped_1: list[float], shipped_2: list[float],
            measure: Callable[[list[tuple[float, float]]], dict[tuple[float, float], float]],
-           limit_ps: float = LIMIT_PS, max_points: int = grid.MAX_POINTS) -> Refined:
-    """refine_rounds with a measure callback: measure(points) -> {(x, y): value_ps} (ns)."""
-    rounds = refine_rounds(shipped_1, shipped_2, limit_ps, max_points)
+           limit_ps: float = LIMIT_PS, max_points: int = MAX_POINTS, *, limit_past_ps: float = LIMIT_PAST_PS,
+           full_points: int = FULL_POINTS) -> Refined:
+    """refine_rounds with a measure callback: measure(points) -> {(x, y): value_ps} or
+    {(x, y): (value_ps, state)} (ns)."""
+    rounds = refine_rounds(shipped_1, shipped_2, limit_ps, max_points, limit_past_ps=limit_past_ps,
+                           full_points=full_points)
     need = next(rounds)
     while True:
         try:
@@ -244,24 +282,31 @@ def refine(shipped_1: list[float], shipped_2: list[float],
 
 
 def refine_rounds(shipped_1: list[float], shipped_2: list[float], limit_ps: float = LIMIT_PS,
-                  max_points: int = grid.MAX_POINTS) -> Generator[list, dict, Refined]:
+                  max_points: int = MAX_POINTS, *, limit_past_ps: float = LIMIT_PAST_PS,
+                  full_points: int = FULL_POINTS) -> Generator[list, dict, Refined]:
     """Choose a table's grid from the shipped index points.
 
     Round 1 measures the dense grid of the shipped points: every index point, every midpoint on every
-    line and every cell centre. A later round measures the grid points it lacks and the midpoints of
-    the intervals split in the round before, on the shipped lines of the other axis. An interval whose
-    midpoint misses bilinear interpolation by more than limit_ps is split there (a centre splits the
-    axis that leaves it the smaller error, both where neither is within the limit): the worst misses
-    seen so far first, SPLITS_PER_ROUND an axis a round, while the axis has fewer than max_points.
-    The intervals made by the splits that fill an axis are not checked (no split could follow); they
-    are returned as unchecked. Rounds end when nothing is split. A generator: it yields the points
-    (x, y) in ns that a round needs, takes {(x, y): value_ps} for them, and returns the Refined table."""
+    line and every cell centre. A later round measures the grid points it lacks, the midpoints of the
+    intervals split in the round before on the shipped lines of the other axis, and the centre of every
+    cell whose corners were set by more than one state. An interval whose measured point misses bilinear
+    interpolation by more than limit_ps is split there while its axis has fewer than full_points points,
+    and by more than limit_past_ps from there up to max_points (a centre splits the axis that leaves it
+    the smaller error, both where neither is within the limit): the worst misses seen so far first,
+    SPLITS_PER_ROUND an axis a round. The intervals made by the splits that fill an axis are not
+    checked; they are returned as unchecked. Rounds end when nothing is split and no two-state cell
+    waits for its centre. A generator: it yields the points (x, y) in ns that a round needs, takes
+    {(x, y): value_ps} or {(x, y): (value_ps, state)} for them, and returns the Refined table."""
+    rule = Rule(limit_ps, full_points, limit_past_ps, max_points)
     x_axis, y_axis = list(shipped_1), list(shipped_2)
     grid.dense_axis(x_axis), grid.dense_axis(y_axis)  # increasing, two points or more
     values: dict[tuple[float, float], float] = {}
+    states: dict[tuple[float, float], str | None] = {}
     new_x = list(zip(x_axis, x_axis[1:]))
     new_y = list(zip(y_axis, y_axis[1:]))
-    wx: dict[tuple[float, float], float] = {}  # intervals whose measured midpoint misses: worst miss
+    centres: list[tuple[tuple, tuple]] = []  # cells whose centre the next round measures
+    state_centres: list[tuple[float, float]] = []
+    wx: dict[tuple[float, float], float] = {}  # intervals whose measured point misses: worst miss
     wy: dict[tuple[float, float], float] = {}
     unchecked_x: list[tuple[float, float]] = []
     unchecked_y: list[tuple[float, float]] = []
@@ -276,10 +321,10 @@ def refine_rounds(shipped_1: list[float], shipped_2: list[float], limit_ps: floa
         for c, d in new_y:
             for x in (x_axis if first else shipped_1):
                 checks.append(((x, (c + d) / 2), None, (c, d)))
-        if first:
-            for a, b in new_x:
-                for c, d in new_y:
-                    checks.append((((a + b) / 2, (c + d) / 2), (a, b), (c, d)))
+        cells = [(ix, iy) for ix in new_x for iy in new_y] if first else centres
+        for (a, b), (c, d) in cells:
+            checks.append((((a + b) / 2, (c + d) / 2), (a, b), (c, d)))
+        state_centres += [p for p, ix, iy in checks if not first and ix is not None and iy is not None]
         want = [(x, y) for x in x_axis for y in y_axis] + [p for p, _, _ in checks]
         need = list(dict.fromkeys(p for p in want if p not in values))
         if need:
@@ -287,39 +332,46 @@ def refine_rounds(shipped_1: list[float], shipped_2: list[float], limit_ps: floa
             missing = [p for p in need if p not in got]
             if missing:
                 raise MeasureError(f"the measurement returned no value at {missing[:3]}")
-            values.update({p: float(got[p]) for p in need})
+            for p in need:
+                v = got[p]
+                value, state = (v[0], v[1]) if isinstance(v, tuple) else (v, None)
+                values[p], states[p] = float(value), state
         table = _table(x_axis, y_axis, values)
         for p, ix, iy in checks:
             err = abs(grid.interp2(table, *p) - values[p])
-            if err > limit_ps:
-                if ix is not None and iy is not None:
-                    # a centre: split the axis that leaves the smaller error there, both if neither will do
-                    (a, b), (c, d) = ix, iy
-                    v = values[p]
-                    left_x = abs((values[(p[0], c)] + values[(p[0], d)]) / 2 - v)
-                    left_y = abs((values[(a, p[1])] + values[(b, p[1])]) / 2 - v)
-                    if min(left_x, left_y) > limit_ps:
-                        wx[ix] = max(wx.get(ix, 0.0), err)
-                        wy[iy] = max(wy.get(iy, 0.0), err)
-                    elif left_x <= left_y:
-                        wx[ix] = max(wx.get(ix, 0.0), err)
-                    else:
-                        wy[iy] = max(wy.get(iy, 0.0), err)
-                elif ix is not None:
+            if err <= limit_ps:
+                continue
+            if ix is not None and iy is not None:
+                # a centre: split the axis that leaves the smaller error there, both if neither will do
+                (a, b), (c, d) = ix, iy
+                v = values[p]
+                left_x = abs((values[(p[0], c)] + values[(p[0], d)]) / 2 - v) if (p[0], c) in values and \
+                    (p[0], d) in values else math.inf
+                left_y = abs((values[(a, p[1])] + values[(b, p[1])]) / 2 - v) if (a, p[1]) in values and \
+                    (b, p[1]) in values else math.inf
+                if min(left_x, left_y) > limit_ps:
+                    wx[ix] = max(wx.get(ix, 0.0), err)
+                    wy[iy] = max(wy.get(iy, 0.0), err)
+                elif left_x <= left_y:
                     wx[ix] = max(wx.get(ix, 0.0), err)
                 else:
                     wy[iy] = max(wy.get(iy, 0.0), err)
-        sx = _split(x_axis, wx, max_points)
-        sy = _split(y_axis, wy, max_points)
-        if not sx and not sy:
-            break
+            elif ix is not None:
+                wx[ix] = max(wx.get(ix, 0.0), err)
+            else:
+                wy[iy] = max(wy.get(iy, 0.0), err)
+        sx = _split(x_axis, wx, rule)
+        sy = _split(y_axis, wy, rule)
         halves_x = [h for a, b in sx for h in ((a, (a + b) / 2), ((a + b) / 2, b))]
         halves_y = [h for c, d in sy for h in ((c, (c + d) / 2), ((c + d) / 2, d))]
         # a full axis can't be split again: the midpoints of its new intervals would only be reported
-        new_x = halves_x if len(x_axis) < max_points else []
-        new_y = halves_y if len(y_axis) < max_points else []
+        new_x = halves_x if rule.room(len(x_axis)) else []
+        new_y = halves_y if rule.room(len(y_axis)) else []
         unchecked_x += [h for h in halves_x if h not in new_x]
         unchecked_y += [h for h in halves_y if h not in new_y]
+        centres = _two_state_cells(x_axis, y_axis, values, states)
+        if not sx and not sy and not centres:
+            break
     table = _table(x_axis, y_axis, values)
     worst, misses = None, []
     for (x, y), v in sorted(values.items()):
@@ -333,4 +385,4 @@ def refine_rounds(shipped_1: list[float], shipped_2: list[float], limit_ps: floa
         index_1=x_axis, index_2=y_axis, values=table.values,
         added_1=[x for x in x_axis if x not in shipped_1], added_2=[y for y in y_axis if y not in shipped_2],
         worst_midpoint_ps=worst, misses=misses, rounds=rounds, measured=len(values),
-        unchecked_1=unchecked_x, unchecked_2=unchecked_y)
+        unchecked_1=unchecked_x, unchecked_2=unchecked_y, state_centres=state_centres)

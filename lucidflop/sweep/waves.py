@@ -176,7 +176,7 @@ def capture_settle_s(load_f: float) -> float:
     return 0.3e-9 + 20e-9 * (load_f / 1e-12)
 
 
-# Probe start from a snapshot of the state's history (architecture section 2, "Probe start"): the
+# Probe start from a snapshot of the state's history (Method, Probe start): the
 # setters hold every inner node until PIN_UNTIL_S, their enable is exactly 0 from RELEASED_S, and the
 # tested edges start no earlier than EDGES_FROM_S.
 PIN_UNTIL_S = 2e-12

@@ -298,6 +298,10 @@ rule = "widest_widened_bracket"
 netlist = "extracted"
 rule = "first_unsettled_probe"
 
+[[rare]]
+netlist = "extracted"
+rule = "first_retried_step"
+
 # plain netlist
 [[delay]]
 netlist = "plain"
@@ -447,3 +451,7 @@ rule = "widest_widened_bracket"
 [[rare]]
 netlist = "plain"
 rule = "first_unsettled_probe"
+
+[[rare]]
+netlist = "plain"
+rule = "first_retried_step"

@@ -1,7 +1,8 @@
 """An unseen point of the committed plain library against a second simulation: the setup rise table at
-its first unseen point, against a sweep of 1 ps steps around the direct answer in every state. Catches
+its inside rule point, against a sweep of 1 ps steps around the direct answer in every state. Catches
 a swapped rise and fall table, a sign error of the offset or a table off by more than the gate."""
 
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -20,14 +21,13 @@ PS, NS = 1e-12, 1e-9
 
 
 def test_setup_rise_at_an_unseen_point_against_a_1_ps_sweep(tmp_path):
-    lib, fig = unseen.library_paths("plain", "tt_025C_1v80", ROOT)
-    points = [p for p in unseen.read_points(ROOT / unseen.POINTS)
-              if p.table.timing_type == "setup_rising" and p.table.table == "rise_constraint"]
-    p = points[0]
-    tables = unseen.read_own_tables(lib, p.table.cell)
-    rise, fall = (tables[unseen.TableId(p.table.cell, p.table.pin, p.table.related_pin, "setup_rising", t)]
-                  for t in ("rise_constraint", "fall_constraint"))
-    load = unseen.loads_from_figures(fig)[p.table]
+    lib_path, fig_path = unseen.library_paths("plain", "tt_025C_1v80", ROOT)
+    limits = unseen.read_limits(ROOT / unseen.GATES)
+    library = unseen.read_library(lib_path)
+    tid = unseen.TableId("sky130_fd_sc_hd__dfxtp_1", "D", "CLK", "setup_rising", "rise_constraint")
+    rise, fall = library.tables[tid], library.tables[replace(tid, table="fall_constraint")]
+    p = next(p for p in unseen.rule_points(tid, rise, limits.fractions, limits.per_table) if p.rule == "inside")
+    load = unseen.loads_from_figures(unseen.read_figures(fig_path, library))[tid]
     c = cells.get(p.table.cell)
     ctx = Context(c, kit.corner("tt_025C_1v80"), "plain", ROOT)
     cache = Cache(tmp_path / "cache")

@@ -17,8 +17,8 @@ from lucidflop.sweep.context import Context
 
 DFX = "sky130_fd_sc_hd__dfxtp_1"
 STEPS = [
-    ["alter @vd[pwl] = [ 0 0 1 0 ]", "alter @vclk[pwl] = [ 0 0 1n 0 1.01n 1.8 ]", "tran 2p 1.5n"],
-    ["alter @vd[pwl] = [ 0 0 1 0 ]", "alter @vclk[pwl] = [ 0 0 1n 0 1.02n 1.8 ]", "tran 2p 1.5n"],
+    ["alter @vd[pwl] = [ 0 0 1 0 ]", "alter @vclk[pwl] = [ 0 0 1n 0 1.01n 1.8 ]", "tran 2p 1.5n 0 2p"],
+    ["alter @vd[pwl] = [ 0 0 1 0 ]", "alter @vclk[pwl] = [ 0 0 1n 0 1.02n 1.8 ]", "tran 2p 1.5n 0 2p"],
 ]
 VECTORS = ["v(q)"]
 PARTS = {"ngspice": "ngspice-45", "kit": "k" * 64, "measure": "m" * 64}
@@ -51,7 +51,7 @@ def project(root: Path, extra: str = "") -> Context:
 def run_all(ctx: Context, cache: Cache) -> Recorder:
     session = Recorder(ctx.tran_deck())
     for commands in STEPS:
-        assert ctx.run(session, cache, commands, VECTORS, final_v, readout="final_v") == {"v_q_final": 1.8}
+        assert ctx.run(session, cache, commands, VECTORS, final_v, readout="final_v", tested="d") == {"v_q_final": 1.8}
     return session
 
 

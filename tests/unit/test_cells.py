@@ -1,4 +1,4 @@
-"""The catalogue: all 14 cells of architecture section 3 load, match the kit's ports, and bad input fails."""
+"""The catalogue: all 14 cells load, match the kit's ports, and bad input fails."""
 
 from pathlib import Path
 
@@ -68,6 +68,6 @@ def test_left_out_maps_a_netlist_to_its_reason(tmp_path):
     text = cells.CATALOGUE.read_text()
     assert "left_out = { plain = " in text
     bad = tmp_path / "cells.toml"
-    bad.write_text(text.replace('left_out = { plain = "', 'left_out = { plain = 3, extracted = "'))
+    bad.write_text(text.replace('left_out = { plain = "', 'left_out = { plain = 3, extracted = "', 1))
     with pytest.raises(cells.CatalogueError, match="left_out maps a netlist kind to its reason"):
         cells.load(bad)

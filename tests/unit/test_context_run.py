@@ -1,4 +1,4 @@
-"""The one retry of a step that ngspice stopped at its own tstop (no ngspice)."""
+"""The retry ladder of a step that ngspice stopped with "Timestep too small" (no ngspice)."""
 
 from pathlib import Path
 
@@ -8,65 +8,147 @@ import pytest
 from lucidflop import cells, kit
 from lucidflop.measure import MeasureError
 from lucidflop.spice import Cache, NgspiceError
-from lucidflop.sweep.context import Context, corner_trap, past_tstop_trap, unset_inputs
+from lucidflop.sweep.context import LADDER, METHOD, Context, TrapError, changed, stopped_at, unset_inputs
 
-TRAN = "tran 2.000e-12 5.4433330000e-09 0 2.000e-12"
+TRAN = "tran 2.000e-12 9.7160000000e-09 0 2.000e-12"
+D_EDGE = "alter @vd[pwl] = [ 0.0000000000e+00 0 1.1882500000e-09 0 3.5447500000e-09 1.8 ]"
+CLK_EDGE = "alter @vclk[pwl] = [ 0.0000000000e+00 0 5.9437500000e-09 0 7.7852500000e-09 1.8 ]"
+STEP = [CLK_EDGE, D_EDGE, "alter cload_q = 5.000000e-16", TRAN]
 INPUTS = ["alter @vclk[pwl] = [ 0 0 1 0 ]", "alter @vd[pwl] = [ 0 0 1 0 ]"]
-AT_TSTOP = "'tran' failed: doAnalyses: TRAN:  Timestep too small; time = 5.44333e-09, timestep = 2.5e-24"
-MID_RUN = "'tran' failed: doAnalyses: TRAN:  Timestep too small; time = 1.69267e-09, timestep = 2.5e-24"
+STOP = ("'tran' failed: doAnalyses: TRAN:  Timestep too small; time = {t}, timestep = 2.5e-24: trouble with "
+        "node \"vreset_b#branch\" | tran simulation(s) aborted")
 
 
 def _error(what):
     return NgspiceError(what, Path("deck.sp"))
 
 
-def test_a_stop_at_tstop_gives_the_commands_with_tstop_1_ps_later():
-    got = past_tstop_trap(_error(AT_TSTOP), ["alter cload_q = 5e-16", TRAN])
-    assert got[0] == "alter cload_q = 5e-16"
-    assert got[1] == "tran 2.000e-12 5.4443330000e-09 0 2.000e-12"
-
-
-@pytest.mark.parametrize("what, commands", [
-    (MID_RUN, [TRAN]),
-    ("'tran' failed: tran simulation(s) aborted", [TRAN]),
-    (AT_TSTOP, ["alter cload_q = 5e-16"]),
-    (AT_TSTOP, []),
-])
-def test_other_failures_are_not_retried(what, commands):
-    assert past_tstop_trap(_error(what), commands) is None
-
-
 class FakeSession:
+    """Stops the first `stops` steps with "Timestep too small", or with `other`; records every step."""
+
     deck_text = "* fake\n.end\n"
 
-    def __init__(self, fail_first):
-        self.fail_first = fail_first
+    def __init__(self, stops=0, other=None):
+        self.stops = stops
+        self.other = other
         self.calls = []
 
     def step(self, commands, vectors):
         self.calls.append(list(commands))
-        if self.fail_first and len(self.calls) == 1:
-            raise _error(self.fail_first)
+        if self.other is not None:
+            raise _error(self.other)
+        if len(self.calls) <= self.stops:
+            raise _error(STOP.format(t=f"{len(self.calls)}.54475e-09"))
         t = np.linspace(0, 1e-9, 11)
         return {"time": t, vectors[0]: t}
 
 
-def _ctx():
-    return Context(cells.get("sky130_fd_sc_hd__dfxtp_1"), kit.corner("tt_025C_1v80"), "plain")
+def _ctx(**kw):
+    return Context(cells.get("sky130_fd_sc_hd__dfxtp_1"), kit.corner("tt_025C_1v80"), "plain", **kw)
 
 
-def test_run_retries_once_past_the_trap_and_stores_the_longer_run(tmp_path):
-    s = FakeSession(AT_TSTOP)
-    value = _ctx().run(s, Cache(tmp_path), INPUTS + [TRAN], ["v(q)"], lambda w: {"n": len(w["time"])}, readout="n")
-    assert value == {"n": 11}
-    assert [c[-1] for c in s.calls] == [TRAN, "tran 2.000e-12 5.4443330000e-09 0 2.000e-12"]
+def _run(ctx, s, cache_dir, steps=STEP):
+    return ctx.run(s, Cache(cache_dir), steps, ["v(q)"], lambda w: {"n": len(w["time"])}, readout="n", tested="d")
 
 
-def test_run_raises_any_other_failure(tmp_path):
-    s = FakeSession(MID_RUN)
-    with pytest.raises(NgspiceError, match="1.69267e-09"):
-        _ctx().run(s, Cache(tmp_path), INPUTS + [TRAN], ["v(q)"], lambda w: {"n": len(w["time"])}, readout="n")
+# -- the changes -------------------------------------------------------------------------------------------
+def test_the_tested_edge_moves_1_fs_later_and_nothing_else():
+    got = changed(STEP, "edge_1fs", "d")
+    assert got[0] == CLK_EDGE and got[2:] == STEP[2:]
+    assert got[1] == "alter @vd[pwl] = [ 0.0000000000e+00 0 1.1882510000e-09 0 3.5447510000e-09 1.8 ]"
+
+
+def test_only_the_last_ramp_of_a_source_with_several_moves():
+    pulse = "alter @vd[pwl] = [ 0 0 1e-09 0 1.1e-09 1.8 2e-09 1.8 2.1e-09 0 ]"
+    got = changed([pulse, TRAN], "edge_1fs", "d")[0]
+    assert got == ("alter @vd[pwl] = [ 0.0000000000e+00 0 1.0000000000e-09 0 1.1000000000e-09 1.8 "
+                   "2.0000010000e-09 1.8 2.1000010000e-09 0 ]")
+
+
+@pytest.mark.parametrize("change, tran", [("tmax_half", "tran 1.000e-12 9.7160000000e-09 0 1.000e-12"),
+                                          ("tmax_quarter", "tran 5.000e-13 9.7160000000e-09 0 5.000e-13")])
+def test_the_largest_step_is_halved_or_quartered_and_the_stimulus_kept(change, tran):
+    got = changed(STEP, change, "d")
+    assert got[:-1] == STEP[:-1] and got[-1] == tran
+
+
+@pytest.mark.parametrize("steps, change, tested, message", [
+    (STEP, "edge_1fs", "clear", "sets the tested source vclear 0 times"),
+    ([D_EDGE, D_EDGE, TRAN], "edge_1fs", "d", "2 times"),
+    (STEP, "gear", "d", "no change 'gear'"),
+    (STEP[:-1], "tmax_half", "d", "ends with `tran"),
+])
+def test_a_change_that_cannot_be_made_fails(steps, change, tested, message):
+    with pytest.raises(MeasureError, match=message):
+        changed(steps, change, tested)
+
+
+def test_a_source_that_holds_one_level_has_no_edge_to_move():
+    assert changed(["alter @vd[pwl] = [ 0 1.8 1 1.8 ]", TRAN], "edge_1fs", "d") is None
+    assert changed(["alter @vd[pwl] = [ 0.0000000000e+00 0 ]", TRAN], "edge_1fs", "d") is None
+
+
+def test_the_ladder_passes_over_a_change_that_has_no_edge_to_move(tmp_path):
+    held = ["alter @vclk[pwl] = [ 0 0 1 0 ]", "alter @vd[pwl] = [ 0 1.8 1 1.8 ]", TRAN]
+    s = FakeSession(1)
+    ctx = _ctx()
+    assert _run(ctx, s, tmp_path, held) == {"n": 11}
+    assert s.calls == [[METHOD] + held, [METHOD] + changed(held, "tmax_half", "d")]
+    assert ctx.retries[0]["change"] == "tmax_half"
+
+
+def test_stopped_at_reads_the_time_of_the_trap_and_nothing_else():
+    assert stopped_at(_error(STOP.format(t="3.54475e-09"))) == pytest.approx(3.54475e-09)
+    assert stopped_at(_error("'tran' failed: tran simulation(s) aborted")) is None
+
+
+# -- the ladder in Context.run ------------------------------------------------------------------------------
+def test_every_step_sets_its_method_first_and_keeps_its_own_tran(tmp_path):
+    s = FakeSession()
+    ctx = _ctx()
+    assert _run(ctx, s, tmp_path) == {"n": 11}
+    assert s.calls == [[METHOD] + STEP] and ctx.retries == []
+
+
+@pytest.mark.parametrize("stops", [1, 2, 3])
+def test_the_ladder_runs_in_its_fixed_order_and_records_the_change(tmp_path, stops):
+    s = FakeSession(stops)
+    ctx = _ctx()
+    assert _run(ctx, s, tmp_path) == {"n": 11}
+    expected = [[METHOD] + STEP] + [[METHOD] + changed(STEP, c, "d") for c in LADDER[:stops]]
+    assert s.calls == expected
+    assert ctx.retries == [{"change": LADDER[stops - 1],
+                            "stopped_ns": [pytest.approx(k + 0.54475) for k in range(1, stops + 1)]}]
+
+
+def test_a_step_stopped_under_every_change_raises_naming_each(tmp_path):
+    s = FakeSession(len(LADDER) + 1)
+    ctx = _ctx()
+    with pytest.raises(TrapError, match="under each change of edge_1fs, tmax_half, tmax_quarter"):
+        _run(ctx, s, tmp_path)
+    assert len(s.calls) == len(LADDER) + 1 and ctx.retries == []
+
+
+def test_any_other_failure_raises_at_once(tmp_path):
+    s = FakeSession(other="'tran' failed: tran simulation(s) aborted")
+    with pytest.raises(NgspiceError, match="aborted"):
+        _run(_ctx(), s, tmp_path)
     assert len(s.calls) == 1
+
+
+def test_a_cache_hit_repeats_the_change_and_its_record_without_the_stopped_step(tmp_path):
+    first, again = FakeSession(2), FakeSession()
+    a, b = _ctx(), _ctx()
+    _run(a, first, tmp_path)
+    assert _run(b, again, tmp_path) == {"n": 11}
+    assert again.calls == [] and b.retries == a.retries
+
+
+def test_a_forced_change_is_made_to_the_step_from_the_start(tmp_path):
+    s = FakeSession()
+    ctx = _ctx(force="tmax_half")
+    _run(ctx, s, tmp_path)
+    assert s.calls == [[METHOD] + changed(STEP, "tmax_half", "d")] and ctx.retries == []
 
 
 # -- every step sets every input ------------------------------------------------------------------------
@@ -78,37 +160,21 @@ def test_unset_inputs_names_each_input_no_command_sets():
 
 
 def test_a_step_that_leaves_an_input_unset_fails_before_ngspice(tmp_path):
-    s = FakeSession(None)
+    s = FakeSession()
     with pytest.raises(MeasureError, match="leaves D as the step before set it"):
-        _ctx().run(s, Cache(tmp_path), [INPUTS[0], TRAN], ["v(q)"], lambda w: {}, readout="n")
+        _ctx().run(s, Cache(tmp_path), [INPUTS[0], TRAN], ["v(q)"], lambda w: {}, readout="n", tested="clk")
     assert s.calls == []
 
 
-# -- a stop at a PWL corner ------------------------------------------------------------------------------
-CORNER = ("'tran' failed: doAnalyses: TRAN:  Timestep too small; time = 2.9201e-09, timestep = 2.5e-24: "
-          "trouble with node \"vde#branch\"")
-CORNER_STEP = ["alter @vde[pwl] = [ 0 1.8 1 1.8 ]",
-               "alter @vclk[pwl] = [ 0.0000000000e+00 0 2.4951000000e-09 0 2.9201000000e-09 1.8 ]",
-               "tran 2.000e-12 5.5744740000e-09 0 2.000e-12"]
 
 
-def test_a_stop_at_a_pwl_corner_gives_the_step_with_half_the_largest_step():
-    got = corner_trap(_error(CORNER), CORNER_STEP)
-    assert got[:-1] == CORNER_STEP[:-1] and got[-1] == "tran 1.000e-12 5.5744740000e-09 0 1.000e-12"
-    assert past_tstop_trap(_error(CORNER), CORNER_STEP) is None
-
-
-@pytest.mark.parametrize("what, commands", [
-    (CORNER.replace("2.9201e-09", "2.9301e-09"), CORNER_STEP),  # between corners
-    ("'tran' failed: tran simulation(s) aborted", CORNER_STEP),
-    (CORNER, CORNER_STEP[:-1]),
-])
-def test_other_stops_are_no_corner_trap(what, commands):
-    assert corner_trap(_error(what), commands) is None
-
-
-def test_run_retries_a_corner_stop_once_with_half_the_step(tmp_path):
-    s = FakeSession(CORNER)
-    steps = INPUTS + CORNER_STEP
-    assert _ctx().run(s, Cache(tmp_path), steps, ["v(q)"], lambda w: {"n": len(w["time"])}, readout="n") == {"n": 11}
-    assert [c[-1] for c in s.calls] == [CORNER_STEP[-1], "tran 1.000e-12 5.5744740000e-09 0 1.000e-12"]
+def test_a_stored_change_that_no_longer_runs_through_starts_the_ladder_again(tmp_path):
+    _run(_ctx(), FakeSession(1), tmp_path)
+    for entry in tmp_path.rglob("*.json"):  # keep only the ladder's record of the change
+        if '"change"' not in entry.read_text():
+            entry.unlink()
+    again = FakeSession(1)
+    ctx = _ctx()
+    assert _run(ctx, again, tmp_path) == {"n": 11}
+    assert again.calls == [[METHOD] + changed(STEP, "edge_1fs", "d"), [METHOD] + STEP]
+    assert ctx.retries == []

@@ -12,7 +12,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE = ROOT / "doc/design_review.rst"
-FINDINGS = [f"R{n}" for n in range(1, 12)] + [f"S{n}" for n in range(1, 7)] + [f"T{n}" for n in range(1, 11)]
+FINDINGS = ([f"R{n}" for n in range(1, 12)] + [f"S{n}" for n in range(1, 7)] + [f"T{n}" for n in range(1, 11)]
+            + [f"U{n}" for n in range(1, 23)])
 COLUMNS = ["Finding", "Failing case", "Severity", "Fix, or reason for none", "Test or run", "Status"]
 NODE_ID = re.compile(r"tests/[\w/]+\.py(?:::[\w\[\].-]+)?")
 

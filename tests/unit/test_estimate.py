@@ -21,22 +21,36 @@ def test_the_six_central_cells_give_38_tables_and_96_state_solves_a_point():
     assert [(t.pin, t.table, t.states) for t in rec] == [("RESET_B", "rise_constraint", 2)] * 2
 
 
-def _record(tmp_path, name, netlist, solves, cpu_s, probes=200, run=200):
+def _record(tmp_path, name, netlist, solves, cpu_s, probes=200, run=200, by_point=None):
     p = tmp_path / name
-    p.write_text(json.dumps({"inputs": {"netlist": netlist}, "figures": {
-        "state_solves": solves, "cpu_s": cpu_s, "probes": probes, "transients_run": run}}))
+    figures = {"state_solves": solves, "cpu_s": cpu_s, "probes": probes, "transients_run": run}
+    if by_point is not None:
+        figures["by_point"] = {rule: {"state_solves": n, "cpu_s": s} for rule, (n, s) in by_point.items()}
+    p.write_text(json.dumps({"inputs": {"netlist": netlist}, "figures": figures}))
     return p
 
 
 def test_the_estimate_takes_the_measured_cpu_of_a_state_solve(tmp_path, capsys):
-    recs = [estimate.read_record(_record(tmp_path, "a.json", "plain", 16, 120.0)),
+    # plain by rule point: 5, 8 and 10 CPU-s a solve; extracted from an older record, its mean 12.5
+    by_point = {"first": (6, 30.0), "inside": (5, 40.0), "last": (5, 50.0)}
+    recs = [estimate.read_record(_record(tmp_path, "a.json", "plain", 16, 120.0, by_point=by_point)),
             estimate.read_record(_record(tmp_path, "b.json", "extracted", 16, 200.0))]
-    tables, per_solve, cpu_min = estimate.estimate(recs, gates=GATES)
-    assert per_solve == pytest.approx(10.0)  # 320 CPU-s over 32 solves
-    assert estimate.points_per_table(GATES) == 2
-    assert cpu_min == pytest.approx(2 * 96 * 10.0 / 60.0)
+    tables, found = estimate.estimate(recs, gates=GATES)
+    assert estimate.points_per_table(GATES) == 3 and estimate.rule_points(GATES) == ["first", "inside", "last"]
+    plain, extracted = found
+    assert plain.by_point and plain.per_solve_s == pytest.approx({"first": 5.0, "inside": 8.0, "last": 10.0})
+    assert plain.cpu_min == pytest.approx(96 * (5.0 + 8.0 + 10.0) / 60.0)
+    assert not extracted.by_point and extracted.cpu_min == pytest.approx(3 * 96 * 12.5 / 60.0)
     assert main(["estimate", str(tmp_path / "a.json"), str(tmp_path / "b.json")]) == 0
-    assert "32.0 CPU-min a netlist" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "plain: CPU-s a state solve first 5.0, inside 8.0, last 10.0 (measured by rule point" in out
+    assert "36.8 CPU-min at tt" in out and "60.0 CPU-min at tt" in out
+    assert "both netlists: 96.8 CPU-min at tt" in out
+
+
+def test_one_netlist_alone_gives_no_total_of_both(tmp_path, capsys):
+    assert main(["estimate", str(_record(tmp_path, "a.json", "plain", 16, 120.0))]) == 0
+    assert "both netlists: no record of the extracted netlist, so no total" in capsys.readouterr().out
 
 
 def test_a_run_taken_mostly_from_the_cache_is_refused(tmp_path):
@@ -45,9 +59,14 @@ def test_a_run_taken_mostly_from_the_cache_is_refused(tmp_path):
         estimate.read_record(_record(tmp_path, "cached.json", "plain", 16, 120.0, probes=200, run=99))
 
 
+_FIGURES = {"state_solves": 6, "cpu_s": 10.0, "probes": 1, "transients_run": 1}
+
+
 @pytest.mark.parametrize("text", ["{ not json", '{"figures": {}}', json.dumps(
-    {"inputs": {"netlist": "plain"}, "figures": {"state_solves": 0, "cpu_s": 10.0, "probes": 1,
-                                                  "transients_run": 1}})])
+    {"inputs": {"netlist": "plain"}, "figures": {**_FIGURES, "state_solves": 0}}), json.dumps(
+    {"inputs": {"netlist": "plain"}, "figures": {**_FIGURES, "by_point": {"first": {"state_solves": 2}}}}), json.dumps(
+    {"inputs": {"netlist": "plain"}, "figures": {**_FIGURES, "by_point": {"first": {"state_solves": 2,
+                                                                                     "cpu_s": "4"}}}})])
 def test_a_missing_or_garbled_record_fails(tmp_path, text):
     with pytest.raises(estimate.EstimateError):
         estimate.read_record(tmp_path / "none.json")

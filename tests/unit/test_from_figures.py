@@ -141,14 +141,40 @@ def test_a_table_left_out_of_a_netlist_is_measured_but_not_written_there():
         assert any(r["timing_type"] == "recovery_rising" for r in figures.of(fig, "constraint_table"))
 
 
+# the scan and enable arcs that missed the unseen-point gate, by netlist
+LEFT_OUT = {("sky130_fd_sc_hd__sdfxtp_1", "SCE"): {"plain": {"hold_rising"}, "extracted": {"setup_rising"}},
+            ("sky130_fd_sc_hd__edfxtp_1", "DE"): {"plain": {"setup_rising"}, "extracted": {"setup_rising", "hold_rising"}}}
+
+
 def test_the_scan_and_enable_tables_that_missed_are_left_out_of_their_netlist_alone():
     from lucidflop import cells
 
-    for cell, pin, gone in (("sky130_fd_sc_hd__sdfxtp_1", "SCE", "plain"), ("sky130_fd_sc_hd__edfxtp_1", "DE", "extracted")):
-        assert "unseen-point gate" in cells.get(cell).left_out(gone, pin, "CLK", "setup_rising")
+    for (cell, pin), gone in LEFT_OUT.items():
         for netlist in ("plain", "extracted"):
+            for timing_type in ("setup_rising", "hold_rising"):
+                why = cells.get(cell).left_out(netlist, pin, "CLK", timing_type)
+                assert (why is not None) == (timing_type in gone[netlist]), (cell, pin, netlist, timing_type)
+                assert why is None or "unseen-point gate" in why
             text = read_text(ROOT / f"lib/{netlist}/lucidflop_{netlist}_tt_025C_1v80.lib")
             g = find_cell_text(text, cell, netlist)
             (p,) = [p for p in g.subgroups("pin") if p.args[0] == pin]
             types = {t.simple("timing_type") for t in p.subgroups("timing")}
-            assert types == ({"hold_rising"} if netlist == gone else {"setup_rising", "hold_rising"}), (cell, netlist)
+            assert types == {"setup_rising", "hold_rising"} - gone[netlist], (cell, netlist)
+
+
+def test_the_ladders_changes_of_a_delay_point_are_kept_in_its_record():
+    from types import SimpleNamespace
+
+    change = {"change": "edge_1fs", "stopped_ns": [5.94375]}
+    ctx = SimpleNamespace(retries=[change])  # a change of an earlier point stays with that point
+
+    def measured():
+        ctx.retries.append(change)
+        return {"cell_rise_s": 2e-10, "cell_fall_s": 2.1e-10, "rise_transition_s": 3e-11, "fall_transition_s": 2e-11}
+
+    got = build.with_retries(ctx, measured)
+    assert got["retries"] == [change]
+    arc_id = {"cell": "sky130_fd_sc_hd__dfxtp_1", "pin": "Q", "related_pin": "CLK"}
+    assert build.delay_record(arc_id, 0.01, 0.0005, got)["retries"] == [change]
+    plain = build.with_retries(ctx, lambda: {"cell_rise_s": 2e-10})
+    assert "retries" not in plain and "retries" not in build.delay_record(arc_id, 0.01, 0.0005, plain)

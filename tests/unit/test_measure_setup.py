@@ -32,7 +32,7 @@ def d_q_of(delta):
 
 
 def test_d_q_is_setup_plus_clk_q():
-    # the architecture's example line: setup 71.3 ps, clk-Q 231.0 ps -> D-Q 302.3 ps
+    # setup 71.3 ps, clk-Q 231.0 ps -> D-Q 302.3 ps
     assert d_q(71.3 * PS, 231.0 * PS) == pytest.approx(302.3 * PS, abs=1e-18)
     assert d_q(-97.0 * PS, 250.0 * PS) == pytest.approx(153.0 * PS, abs=1e-18)
     with pytest.raises(MeasureError, match="clk_q"):

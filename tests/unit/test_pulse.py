@@ -500,7 +500,7 @@ class FakeContext:
         self.edge_s = edge_s
         self.calls = []
 
-    def run(self, session, cache, commands, vectors, measure, *, readout):
+    def run(self, session, cache, commands, vectors, measure, *, readout, tested):
         self.calls.append((commands, vectors, readout))
         tmax, tstop = (float(x) for x in re.fullmatch(r"tran (\S+) (\S+) 0 \S+", commands[-1]).groups())
         t = np.linspace(0.0, tstop, 40001)

@@ -40,9 +40,8 @@ def test_the_sample_names_the_fixed_points_of_every_cell_of_the_library(netlist)
     fig = _committed(netlist)
     chosen = rerun.select(fig, rerun.read_sample(SAMPLE))
     listed = [(e, rec) for e, why, rec in chosen if why == "listed"]
-    # every cell on the extracted netlist, dfxtp_1 on the plain one (architecture section 8); of the scan
-    # and enable flops, the delays of both netlists and one constraint table each (a point costs four and
-    # two states there)
+    # every cell on the extracted netlist, dfxtp_1 on the plain one; of the scan and enable flops, the
+    # delays of both netlists and one constraint table each (a point costs four and two states there)
     sampled = {"extracted": ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"],
                "plain": ["sky130_fd_sc_hd__dfxtp_1"]}[netlist]
     one_table = {"sky130_fd_sc_hd__sdfxtp_1": "SCE", "sky130_fd_sc_hd__edfxtp_1": "DE" if netlist == "plain" else "D"}
@@ -168,6 +167,40 @@ def test_the_first_unsettled_probe_in_grid_order(order):
     assert rerun.first_unsettled_probe({"records": [_record(0.1, 0.1)]}) is None
 
 
+CHANGE = {"change": "edge_1fs", "stopped_ns": [5.94375]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_first_record_that_met_the_ladder_in_grid_order(order):
+    recs = [_record(0.5, 0.5), _record(0.1, 0.9), _record(0.2, 0.1), _record(0.1, 0.2)]
+    recs[0]["states"][0]["retries"] = [CHANGE]
+    recs[1]["states"][0]["retries"] = [CHANGE]
+    recs = recs[::order]
+    got = rerun.first_retried_step({"records": recs})
+    assert (got["related_ns"], got["constrained_ns"]) == (0.1, 0.9)
+    assert rerun.first_retried_step({"records": [_record(0.1, 0.1)]}) is None
+
+
+@pytest.mark.parametrize("committed, fresh, ok", [
+    ([CHANGE], [CHANGE], True),
+    ([CHANGE], [], False),
+    ([], [CHANGE], False),
+    ([CHANGE], [{**CHANGE, "change": "tmax_half"}], False),
+])
+def test_a_re_run_must_meet_the_very_changes_its_record_names(committed, fresh, ok):
+    a, b = _record(0.5, 0.5), _record(0.5, 0.5)
+    if committed:
+        a["states"][0]["retries"] = committed
+    if fresh:
+        b["states"][0]["retries"] = fresh
+    rows = [r for r in rerun.compare_constraint("p", a, b) if r.unit == "changes"]
+    assert len(rows) == 1 and rows[0].ok is ok
+    assert rerun.compare_constraint("p", _record(0.5, 0.5), _record(0.5, 0.5))[-1].unit == "ps"
+    if not ok:
+        with pytest.raises(rerun.RerunError, match="S0 changes"):
+            rerun.check_rows(rows)
+
+
 # --- the comparison -------------------------------------------------------------------------------
 
 def _stand_in(monkeypatch, committed):
@@ -195,18 +228,22 @@ def _stand_in(monkeypatch, committed):
 
 def _rows_of(fig, chosen) -> int:
     """Four figures a delay point and four a data path where it has several; a reference and a value a
-    state of a constraint point; a kind a pulse width."""
+    state of a constraint point; a kind a pulse width; and a row of the ladder's changes for each record
+    that names some."""
+    tables = {figures.table_id(t): t for t in figures.of(fig, "constraint_table")}
     n = 0
     for e, why in chosen:
         if e is None or "listed already" in why:
             continue
         rec = rerun._find(fig, e)
         if e.kind == "delay":
-            n += 4 + 4 * len(rec.get("side_states", {}))
+            n += 4 + 4 * len(rec.get("side_states", {})) + bool(rec.get("retries"))
         elif e.kind == "constraint":
-            n += 2 * len(rec["states"])
+            refs = rerun._column_references(fig, rec, tables[figures.table_id(rec)])
+            n += 2 * len(rec["states"]) + sum(bool(s.get("retries")) for s in rec["states"])
+            n += sum(bool(r.get("retries")) for r in refs.values())
         else:
-            n += len(rec["kinds"])
+            n += len(rec["kinds"]) + bool(rec.get("retries"))
     return n
 
 
@@ -215,13 +252,21 @@ def _centre(fig, timing_type="setup_rising", table="rise_constraint"):
                 and r["table"] == table and (r["related_ns"], r["constrained_ns"]) == CENTRE)
 
 
+def _move(rec: dict, state: int, move_ps: float) -> dict:
+    """One state's value moved, the record's largest value and its state kept true to its states."""
+    s = rec["states"][state]
+    s["value_ps"] += move_ps
+    largest = max((st for st in rec["states"] if "value_ps" in st), key=lambda st: st["value_ps"])
+    rec["value_ps"], rec["state"] = largest["value_ps"], largest["state"]
+    return s
+
+
 @pytest.mark.parametrize("move_ps, ok", [(0.2, False), (-0.2, False), (0.05, True), (-0.05, True)])
 @pytest.mark.parametrize("state", [0, 1])
 def test_a_state_moved_past_a_tenth_of_a_picosecond_fails_the_rerun(monkeypatch, move_ps, ok, state):
     committed = _committed()
     moved = copy.deepcopy(committed)
-    s = _centre(moved)["states"][state]
-    s["value_ps"] += move_ps
+    s = _move(_centre(moved), state, move_ps)
     _stand_in(monkeypatch, committed)
     new, rows, chosen = rerun.rerun(moved, SAMPLE, ROOT)
     assert len(rows) == _rows_of(committed, chosen)
@@ -279,7 +324,7 @@ def test_the_rerun_record_and_an_unchanged_liberty(monkeypatch, tmp_path):
 def test_a_failed_rerun_exits_1_and_writes_nothing(monkeypatch, tmp_path, capsys):
     committed = _committed()
     moved = copy.deepcopy(committed)
-    _centre(moved)["states"][0]["value_ps"] += 0.2
+    _move(_centre(moved), 0, 0.2)
     path = tmp_path / "moved.json"
     path.write_text(figures.text(moved))
     _stand_in(monkeypatch, committed)

@@ -36,7 +36,7 @@ def _stand_in(edges_ps):
 def _solve(monkeypatch, edges_ps, warm, full):
     probe, calls = _stand_in(edges_ps)
     monkeypatch.setattr(flop, "probe", probe)
-    ctx = SimpleNamespace(cell=DFF, th=TH)
+    ctx = SimpleNamespace(cell=DFF, th=TH, retries=[])
     rec = table.solve_point(ctx, None, None, KEY, 10e-12, 10e-12, 0.5e-15, REFS, warm, full=full)
     return rec, calls
 
@@ -85,6 +85,22 @@ def test_a_point_solved_again_from_its_recorded_starts_repeats_the_same_probes(m
     assert second == first
 
 
+def test_the_ladders_changes_land_in_the_record_of_the_state_whose_steps_needed_them(monkeypatch):
+    probe, _ = _stand_in({"Q=0": 40.0, "Q=1": 45.0})
+    change = {"change": "tmax_half", "stopped_ns": [3.54475]}
+
+    def trapped(ctx, session, cache, spec, offset_s):
+        if spec.state.name == "Q=1" and offset_s > 44 * PS:
+            ctx.retries.append(change)  # as Context.run does after a change ran through
+        return probe(ctx, session, cache, spec, offset_s)
+
+    monkeypatch.setattr(flop, "probe", trapped)
+    ctx = SimpleNamespace(cell=DFF, th=TH, retries=[])
+    rec = table.solve_point(ctx, None, None, KEY, 10e-12, 10e-12, 0.5e-15, REFS, {}, full=True)
+    assert "retries" not in _state(rec, "Q=0")
+    assert _state(rec, "Q=1")["retries"] and all(c == change for c in _state(rec, "Q=1")["retries"])
+
+
 # -- the four SCE states of sdfxtp_1 ----------------------------------------------------------------------
 SDF = cells.get("sky130_fd_sc_hd__sdfxtp_1")
 SCE_STATES = ("D=0 SCD=1 Q=0", "D=0 SCD=1 Q=1", "D=1 SCD=0 Q=0", "D=1 SCD=0 Q=1")
@@ -97,7 +113,7 @@ def test_the_largest_of_the_four_sce_states_is_written_wherever_it_stands(monkey
     edges[largest] = 90.0
     probe, _ = _stand_in(edges)
     monkeypatch.setattr(flop, "probe", probe)
-    ctx = SimpleNamespace(cell=SDF, th=TH)
+    ctx = SimpleNamespace(cell=SDF, th=TH, retries=[])
     refs = {n: flop.Reference(150 * PS, 40 * PS, (400 if n in ("D=0 SCD=1 Q=0", "D=1 SCD=0 Q=1") else -400) * PS)
             for n in SCE_STATES}
     rec = table.solve_point(ctx, None, None, table.TableKey("SCE", "setup", "rise"), 10e-12, 10e-12, 0.5e-15,

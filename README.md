@@ -5,7 +5,7 @@ and Yosys read, setup by two rules, and (in later build steps) metastability con
 Carlo and OpenSTA paths replayed in ngspice. Every number comes from lucidflop's own ngspice runs on the
 kit under `$PDK_ROOT`; no table is copied from a shipped library.
 
-Built now (architecture build steps 1 and 2): `sky130_fd_sc_hd__dfxtp_1`, `sky130_fd_sc_hd__dfrtp_4`,
+Built now: `sky130_fd_sc_hd__dfxtp_1`, `sky130_fd_sc_hd__dfrtp_4`,
 the scan flop `sky130_fd_sc_hd__sdfxtp_1` and the enable flop `sky130_fd_sc_hd__edfxtp_1` at
 `tt_025C_1v80` on two netlists, the kit's plain SPICE and the Magic extraction that `signoff extract`
 writes; CLK->Q `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` (the slowest data path
@@ -102,37 +102,52 @@ every cell, the shipped centre point (0.5 ns, 0.5 ns) of every constraint table 
 dfrtp_4, and the first point and the centre (0.01 and 0.5 ns) of their min_pulse_width tables, on the
 plain netlist the same for dfxtp_1; of sdfxtp_1 and edfxtp_1, on both netlists, the first and last
 delay points and the centre of one table each (SCE setup rise, and DE setup rise plain or D setup rise
-extracted), and edfxtp_1's first CLK pulse width on the extracted netlist; and, by the sample's `[[rare]]` rules, the record with the widest bracket that had
-to widen and the first record whose search met an unsettled probe. A delay point is measured as it was
-built; a constraint point measures its column's references again and starts each state's search from
-its recorded warm start, so unchanged code repeats the very same probes. Every state's value, each
-reference and each delay figure must lie within 0.1 ps of its committed value, or the command fails
-naming the point and state and writes nothing; it also fails when the kit, ngspice or a netlist is
-not the one the figures were measured with. The new values are put in place and the Liberty is written
+extracted), and edfxtp_1's first CLK pulse width on the extracted netlist; and, by the sample's
+`[[rare]]` rules, the record with the widest bracket that had to widen, the first record whose search
+met an unsettled probe, and the first record with a step that needed a change of the "Timestep too
+small" ladder. A delay point is measured as it was built; a constraint point measures its column's
+references again and starts each state's search from its recorded warm start, so unchanged code
+repeats the very same probes. Every state's value, each reference and each delay figure must lie
+within 0.1 ps of its committed value, and every record must meet the very ladder changes it names, or
+the command fails naming the point and state and writes nothing; it also fails when the kit, ngspice
+or a netlist is not the one the figures were measured with. The new values are put in place and the Liberty is written
 afresh, which signoff's `[[rebuilt]]` compares with the committed one.
 
 `estimate` reads the records that `check unseen` writes (build/records/unseen-NETLIST.json: state
-solves and CPU seconds) and prints the CPU of the unseen-point gate for every constraint table of the
-six central cells in lucidflop/cells.toml at this run's CPU a state solve (design review T6).
+solves and CPU seconds of each rule point) and prints the CPU of the unseen-point gate for every
+constraint table of the six central cells in lucidflop/cells.toml, three points a table, at the CPU a
+state solve of each rule point took in this run (design review T6 and U7).
 
-`check unseen` reads the committed library's constraint tables and the fixed points of
-`tests/cases/unseen/points.toml` (two a table, off the grid in both axes, one inside the last interval of
-both axes; a points file that names a grid point, a point outside the grid, or a table without its two
-points fails). At each point every state of next_state gets its own reference there, and the largest
-constraint over the states is found as the build finds it: the states whose Q toggles are searched
-first, and each later state is probed once at the larger value so far and searched only where it fails
-there (passing there puts its own constraint at or below it). The table's bilinear value (OpenSTA's
-lookup) is compared with that answer: each table's worst
-|table - direct| must be within `unseen_abs_ps` of `spec/gates.toml` (3 ps). It prints a row a point and
-exits 1 on a miss. Each search starts from the table's value +-8 ps and widens by doubling until its
-bracket holds; the answer is the bracket's passing end either way. A table that cells.toml leaves out of a netlist's library (`left_out`, with the error that left it out) has no points on that netlist.
+`check unseen` holds every constraint table of a committed library to points off its written grid, in two
+ways. Three fixed points a table are placed by a rule on that grid (index_1 the related pin's transition,
+index_2 the constrained pin's): 0.3 into the first interval of both axes, 0.3 into the interval of each
+axis that holds its middle ((first + last) / 2, or the interval that starts at the middle where the
+middle is a grid point), and 0.7 into the last interval of both axes. Halving an interval never reaches
+these fractions, so the build has not measured these points, and a point that lies on a grid value of
+either axis fails the check. At each fixed point every state of next_state gets its own reference there,
+and the largest constraint over the states is found as the build finds it. The states whose Q toggles are
+searched first, from the table's value +-8 ps, widening by doubling until the bracket holds, and each
+later state is probed once at the larger value so far and searched only where it fails there (passing
+there puts its own constraint at or below it). Every point that the build measured off the written grid,
+kept in the figures file beside the library, is held to the table as well, with no simulation (a midpoint
+on a grid line counts as off the grid). In both cases the table's value is OpenSTA's bilinear lookup, and
+each table's worst |table - measured| must be within `unseen_abs_ps` of `spec/gates.toml` (3 ps). The
+library and its figures must come from the same build run, and a table of the library with no constraint
+record in the figures fails. Because the gate reads the records' values, the figures reader also fails on
+a constraint record whose value is not the largest of its searched states, whose state does not name that
+state, or whose states hold anything but finite numbers. The command prints a row a fixed point, then for
+each table its worst fixed point, its worst figure point and the number of figure points, and PASS or
+FAIL, and exits 1 on a miss. Its record (build/records/unseen-NETLIST.json) keeps the state solves and
+CPU seconds of each rule point, which `estimate` prices apart. A table that cells.toml leaves out of a
+netlist's library (`left_out`, with the error that left it out) gets neither kind of point on that
+netlist.
 
 `check start` guards the probe start, which the unseen-point gate cannot see: its direct searches start
 from the same snapshots as the tables, so a wrong snapshot would cancel there (design review T7). It
 solves a fixed list of pairs (lucidflop/checks/start.py: setup rise of dfxtp_1 with Q starting high, at
 (0.01, 0.01) and (1.5, 1.5) ns, on each netlist, 0.5 fF) twice, cold: from the state's snapshot, and
 with the whole history run before the same probe. Each pair's two values must agree within 0.2 ps
-(architecture section 2). It prints each pair with the transients and CPU seconds of both searches
+(Method, Probe start). It prints each pair with the transients and CPU seconds of both searches
 and writes build/records/start.json; a pair past the limit exits 1.
 
 `check mapping` runs our Yosys script (lucidflop/sta/map.ys: `synth`, `dfflibmap`, `abc` once the library
@@ -142,91 +157,26 @@ Yosys maps to dfxtp_1, dfrtp_4 and edfxtp_1. It fails when Yosys exits
 non-zero or prints a warning or an error, or when an internal cell such as `$_DFF_P_` is left unmapped, and
 prints the count of each library cell, the area that `stat` reports, and the library cell of each register.
 
-## Method in brief
+## Method
 
-A whole library is a build (`make lib`), committed with the figures it was written from. CI does not
-repeat it: it solves a fixed sample of those figures again and writes every model afresh from them
-(`lib --from-figures --rerun`). A change to measurement code that moves a committed figure therefore
-comes with `make lib` in the same commit, and its note says what moved and by how much.
+lucidflop measures every figure in ngspice on the kit's models, with each input driven by a straight
+ramp at the index slew. CLK->Q delays and transitions come from one transient a grid point, and each
+pin capacitance from the charge its source delivers over a swing. Setup, hold, recovery and removal
+are the offset between the tested pin and the clock at which the flop stops capturing within 10% clk-Q
+pushout (or stops keeping Q at its rail), searched to 0.1 ps. Each constraint point is solved in every
+state of the cell's next_state function and the largest value is written. Each probe starts from a
+snapshot of its state's history rather than running the history again. min_pulse_width is the
+narrowest pulse after which the flop still captures, or the clear still clears.
 
-- Thresholds, slew derate, units and index points from the shipped `tt_025C_1v80` header; driver a
-  straight ramp whose 20-80% time is the index slew; delays from CLK 50% to Q's last 50% crossing.
-- One ngspice process per worker in pipe mode, each step by `alter` + `tran`, only the measured vectors
-  saved, `destroy all` after each step; a local process pool, one run folder per worker
-  (`build/runs/wNN`). A worker keeps its ngspice session from job to job, so a library build loads
-  the models once a worker.
-- Result cache (`build/cache` or `$LUCIDFLOP_CACHE`): the key holds the step as sent to ngspice with
-  every file path replaced by the sha256 of the file's content, the ngspice version, the model
-  fingerprint, the digest of lucidflop/measure/readout.py (crossings, classification and the readout
-  of each kind of step) with its thresholds, and the readout that read the step with its arguments (a
-  setup probe and a hold probe can send the very same step; before the readout was part of the key a
-  hold search read a setup probe's numbers). A copy of the project in another folder therefore
-  hits every entry, a new extraction or a changed crossing rule misses, and a change to fitting code
-  keeps the entries. Measured numbers only; only passing runs are stored.
-- Delay tables: measured on the dense grid (the shipped 7x7 points and every midpoint), one instance per
-  step; a point is added to an index where a midpoint misses bilinear interpolation by more than 2%, at
-  most 9 points an axis. A deck of 49 instances (one per grid point) was tried once (ngspice-45 batch
-  run with `rusage all`, 2026-12-19, deck not kept): 50 s to expand it and 283 s for one 24 ns
-  transient, against about 1-2 s a point with one instance.
-- Constraints: the states of a point come from next_state in lucidflop/cells.toml. A state is an
-  assignment of the side inputs and the starting Q under which capturing the old and the new level of
-  the tested pin differ; each state has its own criterion and reference, and the largest value is
-  written. Offsets are signed. The search steps from the far offset (both ramps + 300 ps) with a
-  doubling step towards the floor (its mirror), then closes the bracket to 0.1 ps (at most 40 steps).
-  A state whose Q toggles gives each captured probe a margin, the pushout limit less its clk-Q, and
-  its bracket closes by false position on the margins (the secant through the two probes nearest the
-  edge, each step aimed just past the estimate); without margins at both ends it halves. A state whose
-  Q stays has no margin (Q keeps its rail within millivolts or toggles in full) and halves. A warm
-  start takes the linear prediction of the state's two neighbouring points, half-width the larger of
-  8 ps and their difference, and widens by doubling up to the full range.
-- The clear arc of dfrtp_4 (RESET_B->Q `clear`, `positive_unate`: `cell_fall` and `fall_transition` on
-  the shipped 7x7 grid and its added points): a clock edge on 10 ps ramps captures D = 1, CLK falls, and
-  RESET_B falls at the index slew; the delay runs from RESET_B's 50% to Q's last 50% crossing. Every other
-  sweep of dfrtp_4 holds RESET_B high (released).
-- Recovery and removal of dfrtp_4 (`recovery_rising`, `removal_rising`, `rise_constraint`; index_1 the
-  CLK slew, index_2 the RESET_B slew): the state holds RESET_B low from its history on, with D high, so Q
-  is cleared, and releases RESET_B (rising) against CLK rising. Recovery is how far the release must
-  lead CLK (50% to 50%) for the clock to capture D = 1 with at most 10% clk-Q pushout against its own
-  clk_q_ref; removal is how far the release must lag CLK for Q to stay within 10% of 0 V. Each point is
-  solved in two states that differ in their history: a clock edge while RESET_B holds, 2 ns before the
-  tested edges, and RESET_B held from t = 0 with the clock idle, as after power-up; the larger is
-  written, as for the states of next_state. Both are searched and refined as the setup and hold tables
-  are.
-- Scan and enable flops. sdfxtp_1's D, SCD and SCE and edfxtp_1's D and DE take their states from
-  next_state like dfxtp_1's D: D of sdfxtp_1 with SCE=0 and SCD at either level, SCD with SCE=1 and D
-  at either level, SCE with (D, SCD) = (0, 1) or (1, 0), D of edfxtp_1 with DE=1, and DE with D=1 and
-  Q=0 or D=0 and Q=1, each with every starting Q under which the two captures differ (four states a
-  point for sdfxtp_1, two for edfxtp_1). Each point's record names the state that set it. Where the
-  tested pin does not pass straight to Q, the history loads the starting Q through other levels (DE
-  high with D at Q's level, then D and DE move to the state's levels after the clock falls; SCE at its
-  new level where SCD holds Q's level), chosen from next_state with the fewest moved pins. CLK->Q is
-  measured through every data path (D with SCE=0 and SCD at either level, SCD with SCE=1 and D at
-  either level; D with DE=1) and each table takes the slowest path's figure; the figures keep every
-  path. The min_pulse_width probes hold the first of those paths (SCE=0 and SCD=0, or DE=1). The search
-  probes the reference offsets beyond the far offset where the far offset fails (edfxtp_1's extracted
-  DE setup rise reaches about 348 ps at 10 ps slews).
-- min_pulse_width (one axis, the pulsed pin's own slew; Q loaded by the first load index): CLK's
-  `rise_constraint` is the narrowest high pulse after which the flop still captures the new D with at
-  most 10% clk-Q pushout against a pulse 2 ns wider, its `fall_constraint` the narrowest low pulse whose
-  rising edge still does so, each the wider of capturing a 1 and capturing a 0, and RESET_B's `fall_constraint` the narrowest low pulse that clears Q to
-  within 10% of 0 V. The width runs between the pulse's two 50% crossings, its edges ramp at the index
-  slew, and it is bisected to 0.1 ps from the narrowest width the two ramps allow (back to back), which
-  is the answer where it passes already; each probe runs its own history (a capture and 2 ns of quiet
-  time), and its steps' cache key holds the digest of the pulse readout.
-- Constraint tables (`setup_rising`, `hold_rising`; `rise_constraint` and `fall_constraint`; Q loaded by
-  the first load index, 0.0005 pF): the grid starts from the shipped 3x3 points (0.01, 0.5, 1.5 ns).
-  Round 1 measures every index point, every midpoint on every line and every cell centre; a later round
-  measures the grid points it lacks and the midpoints of the intervals split in the round before, on
-  the shipped lines of the other axis. An interval whose measured midpoint misses bilinear interpolation
-  by more than 1 ps is split there, the two worst misses an axis a round, up to 9 points an axis; what
-  still misses when an axis is full is listed in the library's comment header and its figures. At each
-  point the state whose Q toggles is searched first, and each other state is probed once at that value:
-  if it passes there its own constraint is no larger and the point is settled, else it is searched
-  too from there up. At the shipped index points every state is searched in full, so that the figures
-  hold each state's own value where the CI sample solves them again. A state's `clk_q_ref` is measured
-  once a column (related slew), at the smallest constrained slew. Warm starts interpolate between the nearest solved points on either side in the
-  column (half-width the larger of 2 ps and a tenth of their difference), else in the row, else
-  extrapolate as above.
+Each table starts from the shipped library's index points, and points are added where a measured
+midpoint misses bilinear interpolation. Every measured point goes into the figures file beside the
+library, so the Liberty can be written again from the figures with no simulation. A build is committed
+with its figures, and CI solves a fixed sample of them again instead of rebuilding.
+
+doc/method.rst gives the rules and their numbers.
+
+## Built libraries
+
 - The committed tables (runs lib-5f50b0095704 plain and lib-61328895510c extracted, 4 workers each, the
   two builds side by side on the 8-core machine): every table reached 9x9 (105 points measured a
   table); the worst measured midpoint is 1.44 to 1.58 ps on the plain netlist and 1.57 to 2.25 ps on
@@ -240,7 +190,8 @@ comes with `make lib` in the same commit, and its note says what moved and by ho
   lib-473183902b0c, lib-92c52bfdbac9) the snapshot start moved the plain hold fall table by up to
   0.58 ps, plain hold rise by 0.21 ps, and every other table by 0.18 ps or less; no delay moved. The
   history probes placed their tested edges as late as long ramps needed, so they saw an older state
-  there, and the plain netlist's stack charge still drifts with the state's age (see Probe start).
+  there, and the plain netlist's stack charge still drifts with the state's age (doc/method.rst, Probe
+  start).
   `lucidflop check unseen` on them (CI of commit 55986fb): worst |table - direct| 0.12, 0.87, 0.17
   and 0.66 ps (plain; setup rise, setup fall, hold rise, hold fall) and 0.92, 0.25, 0.20 and 0.25 ps
   (extracted), against 3 ps. Signoff 1.6c records the constraint tables at 26.93% (plain) and 11.37%
@@ -279,38 +230,8 @@ comes with `make lib` in the same commit, and its note says what moved and by ho
   low 128.0 and 125.1 ps, RESET_B low 251.7 ps on the plain netlist; 161.6, 193.9, 234.4, 234.3 and
   345.5 ps on the extracted one. Capturing a 0 set the low pulses and dfrtp_4's plain high pulse. At
   0.5 and 1.5 ns the two ramps back to back (833.3 and 2500 ps) already pass every kind.
-- References: `clk_q_ref` where two far offsets agree to 0.1 ps. A state whose Q stays takes the clk-Q
-  of the failing capture below the floor. A probe's window then reaches at least twice that reference
-  past the later edge, so a probe whose Q is still between the 10% bands there counts as failing. In a
-  reference or delay run such an output is an error.
-- Probe start: each state of a cell (and Q load) has one history, run once and cached like any step:
-  the first clock edge captures the starting Q and D moves to its old level, both on 10 ps ramps, and
-  the run stops 2 ns after that clock edge. The voltage of every inner node of the instance there (the
-  nodes of the netlist's subcircuit that are no port, 11 on dfxtp_1) is the state's snapshot. A probe
-  starts with CLK low and D at its old level, and each inner node held to its snapshot value by a
-  setter, a B-source `i = 1m * v(lf_en) * (v(target) - v(node))` whose enable is 1 until 2 ps and
-  exactly 0 from 5 ps; its tested edges start at 10 ps, later only where an offset needs the room, and
-  Q must sit within 1% of its rail before them. The DC operating point alone is not the history's
-  state: the stack nodes between two off transistors keep charge from the capture (a_592_47# of the
-  plain dfxtp_1 differs by more than 0.2 V between the snapshots of Q high and Q low, as
-  tests/ngspice/test_snapshot_plain.py asserts). `make bench-snapshot` (run
-  bench-snapshot-7c4a5dfb829e) solved every dfxtp_1 table at its first grid point and at (0.5 ns,
-  0.5 ns) on both netlists from the snapshot and after the whole history, each probe the same but for
-  its start: every state agreed within 0.001 ps. Idle setters (enable 0) move clk-Q by less than
-  0.001 ps (tests/ngspice/test_snapshot_plain.py). Some states still drift with the state's age: from 2 to 32 ns
-  the plain netlist's setup fall and hold fall with Q starting low moved 0.88 and 0.78 ps and the
-  extracted netlist's 0.25 and 0.32 ps, every other state 0.22 ps or less (`make bench-quiet`, run
-  bench-quiet-d30c6dfaeb89, 10 ps slews, 0.5 fF). The tables hold the state 2 ns after its capture at
-  every slew. Before the snapshot start a tested edge as early as the offsets allowed gave extracted
-  dfxtp_1's setup rise with Q starting high 7.0 ps against 34.5 ps (run bench-quiet-5f27904de1cb).
-- PWL corners and tstop are on a 1 fs grid, because ngspice-45 stopped with "Timestep too small" at a
-  corner between femtoseconds. A step that ngspice stops at its own tstop runs once more with tstop
-  1 ps later (the readout keeps the plan's window); every other failure raises.
-- Largest time step, chosen by `make bench-tmax` (run bench-tmax-9e54a7aced28, plain dfxtp_1, tt): the
-  largest tmax whose figures move less than 0.1 ps against a run at half of it, at the first, middle and
-  last diagonal points of the setup and hold rise and fall tables (every state's value and reference)
-  and of the CLK->Q table (cell_rise, cell_fall, both transitions). Constraint probes use 2 ps. Delay
-  points use 2 ps below 9 fF and 4 ps from 9 fF.
+- Largest time step (`make bench-tmax`, run bench-tmax-9e54a7aced28, plain dfxtp_1, tt): the largest
+  tmax at which each point's figures move less than 0.1 ps against half of it.
 
   | table | (0.01 ns, 0.01 ns) | (0.5 ns, 0.5 ns) | (1.5 ns, 1.5 ns) |
   |---|---|---|---|
@@ -350,8 +271,8 @@ took 0.6 to 1.0 CPU-s more, once for all its points.
 
 Both starts ran the very same probes and every state's value agreed within 0.001 ps. The snapshot cut a
 state's CPU to 0.26 to 0.46 of the history's at 10 ps slews and to 0.52 to 0.67 at 0.5 ns, where the
-tested ramps are more of the probe. The budget of architecture section 8, 3 CPU-s a state at 10 ps
-slews, was met on the plain netlist and missed on the extracted one (7 of its 8 states); the cold
+tested ramps are more of the probe. The budget of 3 CPU-s a state at 10 ps
+slews was met on the plain netlist and missed on the extracted one (7 of its 8 states); the cold
 searches took up to 24 transients against 16. Both misses stand in `signoff/pending`.
 
 Figures of run bench-1cb994a870e7 (8-core machine, 4 workers, nothing else running), every probe from
