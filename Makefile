@@ -1,12 +1,13 @@
-# The README's two commands: `make lib` (the main job) and `make test`.
+# The README's commands: `make first` (one setup point, minutes), `make lib` (the main job) and `make test`.
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 LF := $(VENV)/bin/lucidflop
 CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1
+FIRST := sky130_fd_sc_hd__dfxtp_1
 SAMPLE := tests/cases/sample.toml
 
-.PHONY: venv extract lib rebuild test check signoff ci bench bench-snapshot bench-tmax bench-quiet bench-retry
+.PHONY: venv extract first lib rebuild test check signoff ci bench bench-snapshot bench-tmax bench-quiet bench-retry
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,6 +19,11 @@ venv: $(VENV)/.installed
 
 extract:
 	signoff extract signoff/extracted.toml $(CELLS)
+
+# the main job's command at one point: setup rise of dfxtp_1 at the first grid point, extracted netlist
+first: venv
+	signoff extract signoff/extracted.toml $(FIRST)
+	$(LF) setup $(FIRST) --arc CLK:D --edge rise
 
 # the main job: both libraries into lib/ (committed samples)
 lib: venv extract

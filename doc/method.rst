@@ -8,9 +8,9 @@ Liberty can be written again from the figures with no simulation, and CI does th
 fixed sample of the figures again.
 
 The build runs on a local process pool. Each worker keeps one ngspice process in pipe mode in its own
-run folder (``build/runs/wNN``), so the models are loaded once a worker. A step is one transient. It
-sets every input source by ``alter``, runs ``tran``, saves only the measured vectors and ends with
-``destroy all``. A step that leaves an input as the step before set it is refused, because its result
+run folder (``build/runs/COMMAND-PID-TAG/wNN``, which the command removes when it ends), so the models
+are loaded once a worker. A step is one transient. It sets every input source by ``alter``, runs
+``tran``, saves only the measured vectors and ends with ``destroy all``. A step that leaves an input as the step before set it is refused, because its result
 would then depend on the session and not on its own commands.
 
 

@@ -18,8 +18,8 @@ import numpy as np
 from . import __version__, cells, figures, kit
 from .errors import LucidflopError
 from .liberty import FF, Cell, Library, PgPin, Pin, Table, TestCell, TestPin, Timing, read_cell_grids, read_header
-from .liberty import read_lef_size, write_library
-from .records import atomic_write, run_id
+from .liberty import read_lef_size, render_library
+from .records import atomic_write_all, run_id
 from .spice import Cache, Pool, kept_session, ngspice_version, run_jobs, sources_digest, worker_count
 from .sweep import capacitance, flop, grid, pulse, states, table, waves
 from .sweep.context import PACKAGE, Context
@@ -607,10 +607,9 @@ def write_from_figures(fig: dict, out_dir: Path) -> tuple[Path, list[Decided]]:
     except (KeyError, TypeError, ValueError) as exc:
         raise BuildError(f"figures lack or garble {exc!s}") from exc
     out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{fig['library']}.lib"
-    write_library(lib, path)
-    atomic_write(out_dir / f"{fig['library']}.json", figures.text(fig))
+    # the Liberty and its figures land together or not at all
+    atomic_write_all([(path, render_library(lib)), (out_dir / f"{fig['library']}.json", figures.text(fig))])
     return path, decided
 
 

@@ -9,19 +9,21 @@
     lucidflop cells
     lucidflop check mapping --lib lib/plain/lucidflop_plain_tt_025C_1v80.lib
 
-Bad input (an unknown cell, an arc the cell lacks, a slew off the grid, a missing $PDK_ROOT or tool)
-gives one line and exit code 2; a failed run or measurement gives its error and exit code 1.
+Exit codes (README, Exit codes): 0 done; 1 a failed run or a missed gate; 2 bad input (an unknown cell,
+an arc the cell lacks, a slew off the grid, a missing input file, $PDK_ROOT or tool); 130 an interrupt.
 """
 
 from __future__ import annotations
 
 import argparse
 import re
+import signal
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, kit
+from . import cells, kit, runs
 from .errors import LucidflopError
 
 _UNITS = {
@@ -77,13 +79,32 @@ class Point:
                 f"netlist, {self.corner.name}: related slew {self.rs * 1e12:g} ps, constrained slew "
                 f"{self.cs * 1e12:g} ps, load {self.load * 1e15:g} fF")
 
-    def progress(self):
-        """A tqdm bar on stderr, advanced by the context after each step."""
+    def progress(self, rule_a: bool = False):
+        """A tqdm bar on stderr, advanced by the context after each step, over the point's transients as
+        lucidflop.cost estimates them. It says the models are loading until the second step ends, because
+        the history deck loads them for the first step and the probe deck again for the second."""
         from tqdm import tqdm
 
-        bar = tqdm(desc=f"{self.cell.name} {self.arc.name} {self.kind} {self.edge}", unit="tran",
-                   file=sys.stderr, leave=False)
-        self.ctx.on_step = lambda: bar.update(1)
+        from . import cost
+        from .sweep import states
+
+        solved = states.constraint_states(self.cell, self.arc.pin, self.kind, self.edge)
+        table_id = (self.arc.pin, self.arc.related_pin, self.arc.timing_type, f"{self.edge}_constraint")
+        total = cost.point_transients(cost.committed(self.netlist, self.corner.name), self.cell.name, table_id,
+                                      self.rs * 1e9, self.cs * 1e9, [st.name for st in solved],
+                                      sum(st.q_moves for st in solved) if rule_a else 0)
+        bar = tqdm(total=total, desc=f"{self.cell.name} {self.arc.name} {self.kind} {self.edge}", unit="tran",
+                   file=sys.stderr, leave=False, postfix="loading models")
+
+        def step():
+            if bar.n == 1:
+                bar.set_postfix_str("", refresh=False)
+            # an estimate that runs short grows with the run rather than pass 100%
+            if bar.n >= bar.total:
+                bar.total = bar.n + 1
+            bar.update(1)
+
+        self.ctx.on_step = step
         return bar
 
 
@@ -151,6 +172,14 @@ def _state_figures(results) -> list[dict]:
              "probes": r.probes, "reference_probes": r.reference_probes} for r in results]
 
 
+def _left_out_note(pt: Point) -> str | None:
+    """The note of a table that the library leaves out, read before the run so that a missing pending row
+    fails before any transient."""
+    from . import left_out
+
+    return left_out.note(pt.cell, pt.netlist, pt.corner.name, pt.arc.pin, pt.arc.related_pin, pt.arc.timing_type)
+
+
 def cmd_setup(a: argparse.Namespace) -> int:
     from .records import write_record
     from .spice import Cache
@@ -159,8 +188,9 @@ def cmd_setup(a: argparse.Namespace) -> int:
     pt = _constraint_point(a, "setup")
     cell, ctx, rid = pt.cell, pt.ctx, pt.rid
     pin = pt.arc.pin
-    bar = pt.progress()
-    with ctx.session(Path("build/runs") / rid, "setup") as s:
+    note = _left_out_note(pt)
+    bar = pt.progress(rule_a=True)
+    with ctx.session(runs.folder(), "setup") as s:
         cache = Cache()
         point = flop.solve_point(ctx, s, cache, pin, "setup", a.edge, pt.rs, pt.cs, pt.load)
         b_runs = s.steps
@@ -190,6 +220,8 @@ def cmd_setup(a: argparse.Namespace) -> int:
     write_record(path, "setup", rid, pt.inputs, figures, probes=_probe_rows(point))
     print(f"transients run: rule B {b_runs}, rule A {a_runs} (steps found in the cache are not run)")
     print(f"record: {path}  (run {rid})")
+    if note:
+        print(note)
     return 0
 
 
@@ -200,20 +232,23 @@ def cmd_hold(a: argparse.Namespace) -> int:
 
     pt = _constraint_point(a, "hold")
     ctx, rid = pt.ctx, pt.rid
+    note = _left_out_note(pt)
     bar = pt.progress()
-    with ctx.session(Path("build/runs") / rid, "hold") as s:
+    with ctx.session(runs.folder(), "hold") as s:
         point = flop.solve_point(ctx, s, Cache(), pt.arc.pin, "hold", a.edge, pt.rs, pt.cs, pt.load)
-        runs = s.steps
+        ran = s.steps
     bar.close()
     worst = point.worst
     _print_states(pt, "hold", point)
     print(f"hold_ps = {worst.value_s * 1e12:.1f}  (the larger over the states: {worst.state.name}, {worst.criterion})")
     figures = {"hold_ps": worst.value_s * 1e12, "state": worst.state.name, "criterion": worst.criterion,
-               "states": _state_figures(point.results), "transients_run": runs}
+               "states": _state_figures(point.results), "transients_run": ran}
     path = Path(a.record) if a.record else Path("build/records") / f"{rid}.json"
     write_record(path, "hold", rid, pt.inputs, figures, probes=_probe_rows(point))
-    print(f"transients run: {runs} (steps found in the cache are not run)")
+    print(f"transients run: {ran} (steps found in the cache are not run)")
     print(f"record: {path}  (run {rid})")
+    if note:
+        print(note)
     return 0
 
 
@@ -260,8 +295,9 @@ def _print_rerun(rows, chosen) -> None:
 
 
 def cmd_lib(a: argparse.Namespace) -> int:
-    from . import figures, rerun
+    from . import cost, figures, rerun
     from .build import build_library, write_from_figures
+    from .spice import worker_count
 
     if a.rerun and not a.from_figures:
         raise InputError("--rerun re-runs a sample of committed figures: give --from-figures FILE")
@@ -289,6 +325,11 @@ def cmd_lib(a: argparse.Namespace) -> int:
     for n in names:
         cells.get(n)
     out = Path(a.out) if a.out else Path("lib") / netlist
+
+    # the cost first, flushed, so that a piped log shows it before the bars
+    for line in cost.lines(cost.estimate(netlist, corner, names), corner, worker_count(a.workers)):
+        print(line, flush=True)
+
     path, decided, fig = build_library(netlist, names, corner, out, workers=a.workers)
     _print_decided(decided)
     print(f"wrote {path} (run {fig['run_id']})")
@@ -448,14 +489,21 @@ def cmd_check_mapping(a: argparse.Namespace) -> int:
     print(f"{'register':32} library cell")
     for bits, name in result.registers:
         print(f"{bits:32} {name}")
-    print(f"no internal cell left; log {result.folder / 'yosys.log'}")
+    print("no internal cell left")
     return 0
+
+
+class _Parser(argparse.ArgumentParser):
+    """Bad options give one line and exit code 2, as other bad input does (`-h` shows the usage)."""
+
+    def error(self, message: str):
+        self.exit(2, f"{self.prog}: {message}\n")
 
 
 def parser() -> argparse.ArgumentParser:
     from .sta import mapping
 
-    p = argparse.ArgumentParser(prog="lucidflop", description=__doc__.split("\n")[0])
+    p = _Parser(prog="lucidflop", description=__doc__.split("\n")[0])
     sub = p.add_subparsers(dest="verb", required=True)
     for verb, fn, text in (("setup", cmd_setup, "setup by both rules at one point, with the offset sweep"),
                            ("hold", cmd_hold, "hold at one point, over both starting states of Q")):
@@ -511,19 +559,84 @@ def parser() -> argparse.ArgumentParser:
     return p
 
 
+# ------------------------------------------------------------------------------------------- main
+
+# Arguments that name an input file, and how a message names each
+_INPUT_FILES = (("from_figures", "--from-figures"), ("rerun", "--rerun"), ("lib", "--lib"),
+                ("design", "--design"), ("records", "record"), ("path", "--path"))
+
+
+def _check_inputs(a: argparse.Namespace) -> None:
+    for name, what in _INPUT_FILES:
+        value = getattr(a, name, None)
+        for path in value if isinstance(value, list) else [value] if value else []:
+            try:
+                with open(path, "rb"):
+                    pass
+            except OSError as exc:
+                raise InputError(f"{what} {path}: {exc.strerror or exc}") from None
+
+
+def _bad_input(e: LucidflopError) -> bool:
+    from .spice.pool import JobError, WorkersError
+
+    kinds = (InputError, cells.CatalogueError, kit.KitError, WorkersError)
+    return isinstance(e, kinds) or (isinstance(e, JobError) and isinstance(e.__cause__, kinds))
+
+
+def _message(e: BaseException) -> str:
+    """The error's own text: the errors of the kit name their cause in it, so a chained one is not shown."""
+    if isinstance(e, OSError) and e.filename is not None:
+        return f"{e.filename}: {e.strerror}"
+    return str(e)
+
+
+def _on_interrupt(signum, frame) -> None:
+    # Later interrupts are ignored: the first one's clean-up must end every ngspice and worker.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    raise KeyboardInterrupt
+
+
+def _close_bars() -> None:
+    """Close the progress bars that an error left open, so that its line stands on a line of its own."""
+    tqdm = sys.modules.get("tqdm")
+    if tqdm is not None:
+        for bar in list(getattr(tqdm.tqdm, "_instances", ())):
+            bar.close()
+
+
 def main(argv: list[str] | None = None) -> int:
     a = parser().parse_args(argv)
+    runs.begin(a.verb if a.verb != "check" else f"check-{a.check}")
+    handler = None
+    if threading.current_thread() is threading.main_thread():
+        handler = signal.signal(signal.SIGINT, _on_interrupt)
+    keep = False
     try:
+        _check_inputs(a)
         return a.fn(a)
-    except (InputError, cells.CatalogueError, kit.KitError) as e:
-        print(f"lucidflop: {e}", file=sys.stderr)
-        return 2
-    except LucidflopError as e:
-        print(f"lucidflop: {e}", file=sys.stderr)
-        cause = e.__cause__
-        if cause is not None:
-            print(f"  caused by: {cause}", file=sys.stderr)
+    except KeyboardInterrupt:
+        session = sys.modules.get("lucidflop.spice.session")  # loaded by every command that runs ngspice
+        if session is not None:
+            session.stop_all()
+        _close_bars()
+        print("lucidflop: interrupted", file=sys.stderr)
+        return 130
+    except (LucidflopError, OSError) as e:
+        text = _message(e)
+        _close_bars()
+        print(f"lucidflop: {text}", file=sys.stderr)
+        if isinstance(e, LucidflopError) and _bad_input(e):
+            return 2
+        keep = runs.named_in(text)
         return 1
+    except BaseException:
+        keep = True  # a bug's traceback follows, and the run folder stays for it
+        raise
+    finally:
+        runs.end(keep)
+        if handler is not None:
+            signal.signal(signal.SIGINT, handler)
 
 
 if __name__ == "__main__":

@@ -103,6 +103,24 @@ def tool(name: str) -> str:
     return path
 
 
+# Dropped from a tool's environment: with them Yosys would keep its history under the user's
+# $XDG_STATE_HOME, and readline (in ngspice) would read the user's $INPUTRC.
+_USER_FILES = ("XDG_CONFIG_HOME", "XDG_STATE_HOME", "XDG_DATA_HOME", "XDG_CACHE_HOME", "INPUTRC")
+
+
+def tool_env(home: Path) -> dict[str, str]:
+    """The environment of ngspice and Yosys, with HOME at `home` (made here) inside the run folder.
+
+    A tool must write nothing into the user's home folder and read nothing of the user's there, so that
+    two users get the same run. OpenSTA is run by no command yet; it must get this environment as well,
+    and -no_init, which keeps it from sourcing ~/.sta."""
+    home = Path(home).resolve()
+    home.mkdir(parents=True, exist_ok=True)
+    env = {k: v for k, v in os.environ.items() if k not in _USER_FILES}
+    env["HOME"] = str(home)
+    return env
+
+
 _INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.I)
 
 

@@ -439,6 +439,8 @@ def write_library(lib: Library, path: str | Path) -> None:
             f.flush()
             os.fsync(f.fileno())
         os.replace(tmp, p)
+    except OSError as exc:
+        raise LibertyError(f"cannot write {p}: {exc.strerror or exc}") from exc
     finally:
         if tmp.exists():
             tmp.unlink()

@@ -10,7 +10,9 @@ Key: sha256 over named parts (Method, Result cache; design review S3 and T4):
     readout   the readout that turned the waveforms into numbers, with its arguments (a hold probe
               and a setup probe can send the very same step and read it differently)
 Value: the step's measured numbers, never a waveform. Entries live in $LUCIDFLOP_CACHE, else
-build/cache, as KEY[:2]/KEY.json, written to a temporary name in the same folder and renamed.
+build/cache, as KEY[:2]/KEY.json, written to a temporary name in the same folder and renamed, so that
+a reader sees a whole entry or none, and two commands that store one key at once both succeed (the
+later rename wins, with the same numbers).
 """
 
 from __future__ import annotations
@@ -45,7 +47,8 @@ _digests: dict[tuple[str, int, int], str] = {}
 
 
 class CacheError(LucidflopError):
-    """A garbled cache entry, a key without its parts, or a value that is not measured numbers."""
+    """A garbled or unreadable cache entry, one that cannot be written, a key without its parts, or a
+    value that is not measured numbers."""
 
 
 def sources_digest(paths: Sequence[Path]) -> str:
@@ -137,12 +140,14 @@ class Cache:
     def get(self, key: str) -> dict | None:
         """The stored value, or None when there is no entry. A garbled entry raises naming its file."""
         path = self.path(key)
-        if not path.is_file():
-            return None
         try:
+            if not path.is_file():
+                return None
             entry = json.loads(path.read_text(encoding="utf-8"))
         except (UnicodeDecodeError, json.JSONDecodeError) as exc:
             raise CacheError(f"garbled cache entry {path}: {exc}") from exc
+        except OSError as exc:
+            raise CacheError(f"cannot read cache entry {path}: {exc.strerror or exc}") from exc
         if not isinstance(entry, dict) or set(entry) != {"key", "value"} or entry["key"] != key:
             raise CacheError(f"garbled cache entry {path}: not {{'key': {key[:12]}..., 'value': ...}}")
         _check_value(entry["value"], f"garbled cache entry {path}")
@@ -153,16 +158,19 @@ class Cache:
         path = self.path(key)
         _check_value(value, f"cache value for {key[:12]}")
         text = json.dumps({"key": key, "value": value}, allow_nan=False, indent=1, sort_keys=True)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        fd, tmp = tempfile.mkstemp(prefix=f".{key[:12]}.", suffix=".tmp", dir=path.parent)
+        tmp = None
         try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            fd, tmp = tempfile.mkstemp(prefix=f".{key[:12]}.", suffix=".tmp", dir=path.parent)
             with os.fdopen(fd, "w", encoding="utf-8") as f:
                 f.write(text + "\n")
                 f.flush()
                 os.fsync(f.fileno())
             os.replace(tmp, path)
+        except OSError as exc:
+            raise CacheError(f"cannot write cache entry {path}: {exc.strerror or exc}") from exc
         finally:
-            if os.path.exists(tmp):
+            if tmp is not None and os.path.exists(tmp):
                 os.unlink(tmp)
         return path
 

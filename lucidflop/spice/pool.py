@@ -2,22 +2,29 @@
 
     run_jobs(sweep_point, points, desc="dfxtp_1 setup_rising")   # calls sweep_point(job, run_dir)
 
-Each worker process owns build/runs/wNN/ for as long as it lives, so two ngspice sessions never share
-a folder. The executor is a concurrent.futures one, so that a Dask client's executor can stand in for
-it later (not built: it stands in signoff/pending). Workers: the argument, else $LUCIDFLOP_WORKERS,
-else os.cpu_count(); never more than there are jobs. workers=1 runs every job in this process.
+Each worker process owns wNN/ in the command's run folder (build/runs/COMMAND-PID-RANDOM/wNN) for as
+long as it lives, so two ngspice sessions never share a folder. The executor is a concurrent.futures
+one, so that a Dask client's executor can stand in for it later (not built: it stands in
+signoff/pending). Workers: the argument, else $LUCIDFLOP_WORKERS, else os.cpu_count(); never more than
+there are jobs. workers=1 runs every job in this process.
 
 A job may keep its ngspice session for the jobs that follow on the same worker (kept_session): one
 model load a worker and deck for the whole run instead of one a job; with a Pool shared by several
 run_jobs calls, for the whole build. Every kept session is closed when its pool closes, in this
 process and in each worker.
+
+A Ctrl-C reaches this process alone: the workers ignore SIGINT (and start with it blocked, so that none
+sees it before it could ignore it), and the pool ends them by SIGTERM, on which each one kills its
+ngspice and exits without a traceback.
 """
 
 from __future__ import annotations
 
 import multiprocessing
+import multiprocessing.context
 import multiprocessing.util
 import os
+import signal
 import sys
 from collections.abc import Callable, Sequence
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
@@ -26,10 +33,14 @@ from typing import Any
 
 from tqdm import tqdm
 
+from .. import runs
 from ..errors import LucidflopError
+from . import session
 
-RUNS_ROOT = Path("build/runs")
 _REPR_CHARS = 200
+STOP_SIGNALS = {signal.SIGINT, signal.SIGTERM}
+STOP_WAIT_S = 10.0
+STOPPED_EXIT = 128 + signal.SIGTERM
 
 
 class JobError(LucidflopError):
@@ -49,19 +60,23 @@ class JobError(LucidflopError):
         return (JobError, (self.index, self.total, self.job, self.error))
 
 
+class WorkersError(LucidflopError):
+    """A worker count that is not a whole number >= 1 (bad input)."""
+
+
 def worker_count(workers: int | None = None) -> int:
     if workers is None:
         env = os.environ.get("LUCIDFLOP_WORKERS")
         if env is not None:
             if not env.strip().isdigit() or int(env) < 1:
-                raise LucidflopError(f"$LUCIDFLOP_WORKERS={env!r} is not a whole number of workers >= 1")
+                raise WorkersError(f"$LUCIDFLOP_WORKERS={env!r} is not a whole number of workers >= 1")
             return int(env)
         cores = os.cpu_count()
         if cores is None:
-            raise LucidflopError("os.cpu_count() cannot tell the cores: set $LUCIDFLOP_WORKERS")
+            raise WorkersError("os.cpu_count() cannot tell the cores: set $LUCIDFLOP_WORKERS")
         return cores
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
-        raise LucidflopError(f"workers={workers!r} is not a whole number >= 1")
+        raise WorkersError(f"workers={workers!r} is not a whole number >= 1")
     return workers
 
 
@@ -95,8 +110,54 @@ def close_kept() -> None:
         raise first
 
 
+_IN_JOB = False
+
+
+class _Stopped(BaseException):
+    """A worker told to stop by SIGTERM while it runs a job."""
+
+
+def _stop_worker(signum: int, frame: Any) -> None:
+    # The kept sessions are dropped, not closed: a close would take their killed ngspice for a failure.
+    # Within a job the exception unwinds it first, so that its own clean-up runs (a cache entry's
+    # temporary file); a worker between jobs has nothing to clean.
+    session.kill_all()
+    _KEPT.clear()
+    if not _IN_JOB:
+        os._exit(STOPPED_EXIT)
+    raise _Stopped
+
+
+class _Worker(multiprocessing.context.SpawnProcess):
+    def start(self) -> None:
+        # The worker inherits this thread's signal mask through the spawn, so a Ctrl-C waits in it
+        # until _init_worker has set it to be ignored.
+        old = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+        try:
+            super().start()
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, old)
+
+
+class _Context(multiprocessing.context.SpawnContext):
+    """spawn, not fork (the parent may hold threads, tqdm's monitor among them), with every worker kept
+    so that an interrupt can end them."""
+
+    def __init__(self) -> None:
+        super().__init__()
+        self.workers: list[_Worker] = []
+
+    def Process(self, *args: Any, **kwargs: Any) -> _Worker:  # noqa: N802 - the context's own name
+        worker = _Worker(*args, **kwargs)
+        self.workers.append(worker)
+        return worker
+
+
 def _init_worker(counter: Any, runs_root: str) -> None:
     global _RUN_DIR
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, _stop_worker)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, STOP_SIGNALS)
     with counter.get_lock():
         index = counter.value
         counter.value += 1
@@ -106,9 +167,17 @@ def _init_worker(counter: Any, runs_root: str) -> None:
 
 
 def _call(fn: Callable[[Any, Path], Any], job: Any) -> Any:
+    global _IN_JOB
     if _RUN_DIR is None:
         raise LucidflopError("worker started without its run folder")
-    return fn(job, _RUN_DIR)
+    try:
+        _IN_JOB = True
+        try:
+            return fn(job, _RUN_DIR)
+        finally:
+            _IN_JOB = False
+    except _Stopped:
+        os._exit(STOPPED_EXIT)
 
 
 def _describe(exc: BaseException) -> str:
@@ -127,21 +196,26 @@ class Pool:
 
     def __init__(self, workers: int | None = None, runs_root: Path | None = None):
         self.workers = worker_count(workers)
-        self.root = Path(runs_root if runs_root is not None else RUNS_ROOT).resolve()
+        self.root = Path(runs_root if runs_root is not None else runs.folder()).resolve()
         self.executor: ProcessPoolExecutor | None = None
+        self.context: _Context | None = None
 
     def __enter__(self) -> Pool:
         if self.workers > 1:
-            # spawn, not fork: the parent may hold threads (tqdm's monitor among them).
-            ctx = multiprocessing.get_context("spawn")
-            counter = ctx.Value("i", 0)
+            self.context = _Context()
+            counter = self.context.Value("i", 0)
             self.executor = ProcessPoolExecutor(
-                max_workers=self.workers, mp_context=ctx, initializer=_init_worker,
+                max_workers=self.workers, mp_context=self.context, initializer=_init_worker,
                 initargs=(counter, str(self.root)))
         return self
 
     def __exit__(self, exc_type, exc, tb) -> None:
         if self.executor is not None:
+            if exc_type is not None and not issubclass(exc_type, Exception):
+                # An interrupt: running jobs are not waited for. Their futures are left to the executor,
+                # which fails them once it sees the workers end (Python 3.11 raises in its own thread
+                # when a future it fails was cancelled here).
+                self._stop_workers()
             self.executor.shutdown(wait=True, cancel_futures=True)
             self.executor = None
         elif exc_type is None:
@@ -150,6 +224,17 @@ class Pool:
             for sess in list(_KEPT.values()):
                 sess._stop()
             _KEPT.clear()
+
+    def _stop_workers(self) -> None:
+        """SIGTERM to every worker, SIGKILL to one that has not ended STOP_WAIT_S later."""
+        started = [w for w in self.context.workers if w.pid is not None]
+        for w in started:
+            w.terminate()
+        for w in started:
+            w.join(STOP_WAIT_S)
+            if w.is_alive():
+                w.kill()
+                w.join()
 
 
 def run_jobs(
@@ -163,7 +248,8 @@ def run_jobs(
     """[fn(job, run_dir) for job in jobs], in job order, on `pool`, or on a pool of its own.
 
     The first job to raise (in finishing order) stops the run: jobs not yet started are cancelled,
-    running ones are waited for, and a JobError naming the failed job is raised from its error.
+    running ones are waited for, and a JobError naming the failed job is raised from its error. An
+    interrupt waits for no job: the pool ends its workers.
     fn and the jobs must pickle (fn a module-level function) when workers > 1.
     """
     jobs = list(jobs)
@@ -199,9 +285,10 @@ def run_jobs(
                 for fut in done:
                     results[index[fut]] = fut.result()
                 bar.update(len(done))
-        finally:
+        except Exception:
             for fut in pending:
                 fut.cancel()
             if pending:
                 wait(pending)
+            raise
     return results

@@ -5,7 +5,9 @@
 After each command the session sends `echo SENTINEL` and reads until a line that is exactly the
 sentinel (ngspice echoes each command as `ngspice 24 -> echo SENTINEL`, which is not that line).
 Everything ngspice prints goes to run_dir/<name>.log. The process starts on the first command, so a
-sweep whose steps all hit the cache loads no models.
+sweep whose steps all hit the cache loads no models. ngspice runs with HOME at run_dir/home, where it
+keeps its command history, and in a process group of its own, so that a Ctrl-C reaches only lucidflop,
+which ends every session it started (stop_all).
 
 A step ends with `wrdata` of the asked vectors and `destroy all`: without it ngspice keeps every
 transient's vectors, about 2 MB a step on dfxtp_1 (design review R9).
@@ -13,17 +15,19 @@ transient's vectors, about 2 MB a step on dfxtp_1 (design review R9).
 
 from __future__ import annotations
 
+import os
 import re
-import shutil
 import subprocess
 import uuid
 import warnings
+import weakref
 from collections import deque
 from collections.abc import Sequence
 from pathlib import Path
 
 import numpy as np
 
+from .. import kit
 from ..errors import LucidflopError
 from .wrdata import WrdataError, check_vectors, read_wrdata
 
@@ -71,10 +75,7 @@ class NgspiceError(LucidflopError):
 
 
 def ngspice_path() -> str:
-    path = shutil.which("ngspice")
-    if path is None:
-        raise LucidflopError("missing tool: ngspice is not on PATH")
-    return path
+    return kit.tool("ngspice")
 
 
 def ngspice_version() -> str:
@@ -83,11 +84,34 @@ def ngspice_version() -> str:
     done = subprocess.run([exe, "-v"], capture_output=True, text=True, errors="replace")
     m = re.search(r"\bngspice-[0-9][\w.+-]*", done.stdout)
     if done.returncode != 0 or m is None:
-        raise LucidflopError(
+        raise kit.KitError(
             f"`{exe} -v` gave return code {done.returncode} and no ngspice-N version: "
             f"{(done.stdout + done.stderr).strip()[:200]!r}"
         )
     return m.group(0)
+
+
+# Every session of this process whose ngspice was started
+_LIVE: weakref.WeakSet[Session] = weakref.WeakSet()
+
+
+def stop_all() -> None:
+    """End the ngspice of every session of this process and close its files."""
+    for session in list(_LIVE):
+        session._stop()
+
+
+def kill_all() -> None:
+    """Kill and reap the ngspice of every session of this process, and nothing more: it is safe in a
+    signal handler, which may have interrupted a read of ngspice's output or a wait for its end."""
+    for session in list(_LIVE):
+        proc = session._proc
+        if proc is not None and proc.returncode is None:
+            proc.kill()
+            try:
+                os.waitpid(proc.pid, 0)
+            except ChildProcessError:
+                pass  # reaped already; Popen.wait takes this as well
 
 
 class Session:
@@ -145,6 +169,8 @@ class Session:
         self._proc = subprocess.Popen(
             [exe, "-p", "-n", self.deck_path.name],
             cwd=self.run_dir,
+            env=kit.tool_env(self.run_dir / "home"),
+            process_group=0,
             stdin=subprocess.PIPE,
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
@@ -153,6 +179,7 @@ class Session:
             errors="replace",
             bufsize=1,
         )
+        _LIVE.add(self)
         # The first command's output holds the whole load (model lib, netlists, circuit parse).
         self._send(SETUP_COMMANDS[0], loading=True)
         for line in SETUP_COMMANDS[1:]:
@@ -296,6 +323,7 @@ class Session:
         propagates); its output so far is in the log."""
         while self._companions:
             self._companions.popitem()[1]._stop()
+        _LIVE.discard(self)
         if self._proc is not None and self._proc.poll() is None:
             self._proc.kill()
         if self._proc is not None:
@@ -344,4 +372,4 @@ def rss_kb(pid: int) -> int:
     raise LucidflopError(f"/proc/{pid}/status has no VmRSS line")
 
 
-__all__ = ["NgspiceError", "Session", "ngspice_path", "ngspice_version", "rss_kb"]
+__all__ = ["NgspiceError", "Session", "kill_all", "ngspice_path", "ngspice_version", "rss_kb", "stop_all"]

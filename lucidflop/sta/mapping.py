@@ -3,14 +3,13 @@
 from __future__ import annotations
 
 import json
-import os
 import re
 import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit
+from .. import kit, runs
 from ..errors import LucidflopError
 from ..liberty.parse import Group, parse_file
 from . import render
@@ -136,7 +135,8 @@ def registers(netlist: dict, top: str, library: Group) -> list[tuple[str, str]]:
     return sorted(found, key=lambda row: _natural(row[0]))
 
 
-def run(liberty: Path, design: Path = DESIGN, top: str = TOP, root: Path = Path("build/mapping")) -> Mapping:
+def run(liberty: Path, design: Path = DESIGN, top: str = TOP, root: Path | None = None) -> Mapping:
+    """Map the design in root/LIBERTY_STEM/, root by default the command's run folder."""
     liberty, design = Path(liberty), Path(design)
     for path, what in ((liberty, "Liberty file"), (design, "design file")):
         if not path.is_file():
@@ -144,27 +144,30 @@ def run(liberty: Path, design: Path = DESIGN, top: str = TOP, root: Path = Path(
     yosys = kit.tool("yosys")
     library = parse_file(liberty)
 
-    folder = root / liberty.stem
+    folder = (root if root is not None else runs.folder()) / liberty.stem
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "map.ys").write_text(script(library, liberty.resolve(), design.resolve(), top))
 
     # abc hangs when its temporary folder has a long name
-    env = {**os.environ, "TMPDIR": "/tmp"}
+    env = {**kit.tool_env(folder / "home"), "TMPDIR": "/tmp"}
     done = subprocess.run([yosys, "-q", "-l", "yosys.log", "map.ys"], cwd=folder, env=env,
                           capture_output=True, text=True)
     log_path = folder / "yosys.log"
     log = log_path.read_text(errors="replace") if log_path.is_file() else ""
-    if done.returncode != 0:
-        raise yosys_failure(done.returncode, log, done.stderr, liberty)
-    if not log:
+    if not log and done.returncode == 0:
         raise MappingError(f"{liberty}: yosys wrote no log {log_path}")
-    check_log(log, liberty)
-
-    counts, area = stat_cells(read_json(folder / "stat.json", liberty), liberty)
     try:
-        mapped = registers(read_json(folder / "netlist.json", liberty), top, library)
-    except (KeyError, TypeError, AttributeError) as e:
-        raise MappingError(f"{liberty}: {folder / 'netlist.json'} lacks {e!r}") from e
+        if done.returncode != 0:
+            raise yosys_failure(done.returncode, log, done.stderr, liberty)
+        check_log(log, liberty)
+        counts, area = stat_cells(read_json(folder / "stat.json", liberty), liberty)
+        try:
+            mapped = registers(read_json(folder / "netlist.json", liberty), top, library)
+        except (KeyError, TypeError, AttributeError) as e:
+            raise MappingError(f"{liberty}: {folder / 'netlist.json'} lacks {e!r}") from e
+    except MappingError as e:
+        # the run folder stays for a failed command that names it
+        raise MappingError(f"{e} (log {log_path})") from e
     return Mapping(liberty, counts, area, mapped, folder)

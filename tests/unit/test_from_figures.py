@@ -48,7 +48,7 @@ def test_figures_hold_one_record_a_line(lib):
 
 
 def test_figures_missing_garbled_or_of_another_format_fail(tmp_path, capsys):
-    assert main(["lib", "--from-figures", str(tmp_path / "none.json"), "--out", str(tmp_path)]) == 1
+    assert main(["lib", "--from-figures", str(tmp_path / "none.json"), "--out", str(tmp_path)]) == 2  # bad input
     bad = tmp_path / "bad.json"
     bad.write_text("{ not json")
     assert main(["lib", "--from-figures", str(bad), "--out", str(tmp_path)]) == 1

@@ -189,7 +189,7 @@ def test_put_failing_mid_write_leaves_no_file(tmp_path, monkeypatch):
         raise OSError("rename refused")
 
     monkeypatch.setattr("lucidflop.spice.cache.os.replace", refuse)
-    with pytest.raises(OSError, match="rename refused"):
+    with pytest.raises(CacheError, match="cannot write cache entry .*: rename refused"):
         cache.put(key, {"clk_q_ps": 211.7})
     assert entries(tmp_path) == []
 

@@ -25,8 +25,27 @@ figures. Everything not built yet stands in `signoff/pending` with its reason.
 
 The machine needs `$PDK_ROOT` (holding `sky130A`), Python 3.11 or newer, ngspice, and `signoff` on PATH.
 
+    make first   # venv, `signoff extract` of dfxtp_1, then one setup point on its extracted netlist
     make lib     # the main job: venv, `signoff extract`, both libraries into lib/extracted and lib/plain
     make test    # the tests: venv, then pytest (unit tests and the ngspice tests of tests/ngspice)
+
+`make first` runs the main job's command at a single point: `lucidflop setup sky130_fd_sc_hd__dfxtp_1
+--arc CLK:D --edge rise` on the extracted netlist, at the first grid point (10 ps slews, 0.5 fF), both
+states and both rules. On a fresh clone with an empty HOME and an empty cache, pinned to two cores by
+`taskset`, it took 46 s wall and 44 CPU-s, the venv's installation from PyPI and the extraction
+included. The setup command's bar ran 21 s, 13 s of them in its first two steps, which load the models
+of the history deck and of the probe deck. The bars of `setup` and `hold` count the point's transients
+against an estimate from the committed figures (50 for this point, which took 52 steps).
+
+`make lib` rebuilds both libraries of the four cells from nothing, which takes hundreds of CPU-minutes.
+The last build of sdfxtp_1 and edfxtp_1 alone took about 477 CPU-min on the extracted netlist and 407 on
+the plain one, the plain build with its stopped first attempt (runs lib-f95d060d128e and
+lib-5c3d49dd12a4, 8-core machine, 4 workers each), so about 880 CPU-min. Before it starts, `lucidflop
+lib` prints the points it will measure (delay points, pin capacitances, constraint points, pulse widths)
+and an estimate of its CPU: the transients in the committed figures of the same netlist times that
+build's CPU a transient (0.82 CPU-s extracted, 0.68 plain, in lucidflop/cost.py). For the four cells
+the estimate comes to about 656 CPU-min on the extracted netlist and 562 on the plain one, estimates and
+not timed runs. A cell that the figures lack gets no estimate.
 
 `make check` runs the project's gates (`check unseen` on both netlists, `check start`, `check mapping` on
 each Liberty file). CI runs `bash .ci/run`: install, `make test`, extract, `make rebuild` (the
@@ -36,10 +55,8 @@ the Yosys mapping check on every Liberty file under lib/, `signoff/pending`, wit
 and their total, and last the `lucidflop estimate` of the unseen-point gate for the six central cells.
 On a clean clone with 2 workers pinned to two cores by `taskset` (commit a6dbdcd) it took 36.1 min and
 64.7 CPU-min: tests 6.8, the sample re-run 14.5 (7.5 min wall), signoff 2.7 with the fault, the
-unseen-point gate 17.5 (plain) and 18.5 CPU-min (extracted), the probe start pairs 4.3 CPU-min. The
-whole rebuild it replaces took about 880 CPU-min for the four cells on the 8-core machine, the plain
-build with its stopped first attempt (runs
-lib-5c3d49dd12a4 and lib-f95d060d128e). The unseen-point gate took 7.0 CPU-s a state: its points lie
+unseen-point gate 17.5 (plain) and 18.5 CPU-min (extracted), the probe start pairs 4.3 CPU-min. CI solves
+that sample again instead of running `make lib`. The unseen-point gate took 7.0 CPU-s a state: its points lie
 off the grid near the long slews, where the tested ramps are most of a probe, and each worker loads a
 second deck for the histories. At that rate the gate on every table of the six central cells would
 take 22.4 CPU-min a netlist.
@@ -84,8 +101,7 @@ header's violation_delay_degrade_pct) against its own clk_q_ref; a state whose Q
 within 10% of its rail. `setup` also gives setup by the D-Q minimum (the first paper's rule, "Statistical
 Design Framework of Submicron Flip-Flop Circuits Considering Process Variations", Section II.A) for each
 state whose Q toggles. Both write a JSON record to build/records/ with every probe. `--netlist` defaults
-to extracted (run `make extract` first). Bad input (an unknown cell, an arc the cell lacks, a slew or
-load off the grid, a missing `$PDK_ROOT`) gives one line and exit code 2; a failed run exit code 1.
+to extracted (run `make extract` first).
 
 `lib` writes the Liberty and, beside it, a JSON file of every figure it is written from, one record a
 line so that a rebuild's diff names the points that moved: each point of the dense delay grid, each
@@ -156,6 +172,22 @@ cleared asynchronously and a sixth loaded through an enable (tests/cases/mapping
 Yosys maps to dfxtp_1, dfrtp_4 and edfxtp_1. It fails when Yosys exits
 non-zero or prints a warning or an error, or when an internal cell such as `$_DFF_P_` is left unmapped, and
 prints the count of each library cell, the area that `stat` reports, and the library cell of each register.
+
+## Exit codes
+
+| code | meaning |
+|---|---|
+| 0 | done |
+| 1 | a run that failed or a gate that missed, or a cache, record, run or output folder that is full, read-only or missing |
+| 2 | bad input: an unknown cell, arc or corner, a bad option, a missing or unreadable input file, a missing `$PDK_ROOT` or extraction, a missing tool (ngspice, yosys, signoff, magic, sta) |
+| 130 | an interrupt (Ctrl-C) |
+
+Every failure is one line on stderr that names the file or folder at fault where there is one. An
+ngspice failure adds the last lines of its log. Each command runs ngspice and Yosys in a folder of its own,
+build/runs/COMMAND-PID-RANDOM (a pool's workers in its wNN folders), with HOME pointed into it, so that
+neither tool writes into the user's home folder. The folder is removed when the command ends, unless
+the command failed and its message names a file in it. An interrupt ends every ngspice and worker of
+the command, stores no half-done cache entry and removes the folder.
 
 ## Method
 
