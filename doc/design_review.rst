@@ -554,9 +554,17 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        netlists; at 2.5 CPU-s a first-interval solve and 4 to 6 for the others it is 33 to 39.
      - medium: CI past its 60 minutes at build step 9
      - CI prints each stage's CPU, and ``lucidflop estimate`` prices the gate on the six central cells
-       with the CPU that this run's first, inside and last points took apart.
-     - ``tests/unit/test_estimate.py::test_the_estimate_takes_the_measured_cpu_of_a_state_solve``;
-       the stage summary and the estimate of ``.ci/run`` (CI of issue 22)
+       with the CPU that each rule point took in the run. With three points a table solved afresh a clean
+       clone took 47.1 min and 81.5 CPU-min on two pinned cores, the gate 22.4 (plain) and 23.2 CPU-min
+       (extracted), and the estimate for the six central cells came to 57.7 CPU-min. Past 45 min, the
+       inside and last points moved to the build: ``make lib`` solves them on every table and keeps them
+       in the figures, the gate reads them, solves those of one setup and one hold table a cell again
+       within 0.1 ps, and solves the first point of every table afresh.
+     - ``tests/unit/test_estimate.py::test_the_estimate_takes_the_measured_cpu_of_a_state_solve``,
+       ``tests/unit/test_check_unseen.py::test_a_build_point_that_moves_past_a_tenth_of_a_picosecond_fails``,
+       ``tests/unit/test_check_unseen.py::test_the_build_point_at_the_rule_point_is_read_and_none_or_two_fail``,
+       ``tests/unit/test_from_figures.py::test_a_build_solves_the_gates_inside_and_last_points_into_its_figures``;
+       the stage summary and the estimate of ``.ci/run`` (CI runs of issue 22, before and after the move)
      - built (issue 22)
    * - U8
      - Past 9 points a 2 ps split rule leaves a cell whose two edge midpoints miss by 1.7 ps with one sign
@@ -661,5 +669,5 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - A 60-sample sigma scattered 27% from the single-device shifts by chance.
      - medium: a second-method check that fails a healthy run
      - The 30% bound is judged against the 200-sample run, with each sigma's 95% interval printed.
-     - the report's interval for the held-out case's sample count
+     - the report's interval at the sample count of the case above
      - not built yet (build step 7)

@@ -394,8 +394,17 @@ Unseen-point gate
 three fixed points, placed by a rule on its written grid at fractions that halving never reaches: 0.3
 into the first interval of both axes, 0.3 into the interval that holds each axis's arithmetic middle,
 and 0.7 into the last interval of both axes. Each fixed point is solved directly, as the build solves a
-point. Every point that the build measured off the written grid is held to the table as well, read from
-the figures with no simulation. Each must lie within 3 ps of the table's bilinear value.
+point, every state from its own reference there and each search from the table's value +-8 ps. Every
+point that the build measured off the written grid is held to the table as well, read from the figures
+with no simulation. Each must lie within 3 ps of the table's bilinear value.
+
+The inside and last points cost the most, because their ramps are long. The build solves them on every
+table and keeps each in the figures (an ``unseen`` record: the point, the table's value that started
+its searches, and every state's value and reference). The gate solves the first point of every table
+afresh, reads the inside and last points from the figures, and solves those of one setup and one hold
+table a cell again (the rise_constraint of the cell's first setup arc and of its first hold arc), from
+their recorded starts, each state within 0.1 ps of its record. A record that is missing, or that lies
+off the rule point of today's grid, fails the gate.
 
 The fractions and the limit are ``[constraints]`` of ``spec/gates.toml``. A table that misses on a
 netlist is left out of that netlist's library and listed by name with its measured error (``left_out``

@@ -615,6 +615,10 @@ def write_from_figures(fig: dict, out_dir: Path) -> tuple[Path, list[Decided]]:
 
 def build_library(netlist_kind: str, cell_names: list[str], corner_name: str, out_dir: Path,
                   root: Path | None = None, workers: int | None = None) -> tuple[Path, list[Decided], dict]:
+    from .checks import unseen
+
     fig = measure_library(netlist_kind, cell_names, corner_name, root, workers)
+    # the unseen-point gate's inside and last points, solved once here and read by every CI run
+    fig["records"] += unseen.solve_build_points(fig, root, workers=workers)
     path, decided = write_from_figures(fig, out_dir)
     return path, decided, fig

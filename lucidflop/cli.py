@@ -299,8 +299,10 @@ def cmd_lib(a: argparse.Namespace) -> int:
     from .build import build_library, write_from_figures
     from .spice import worker_count
 
-    if a.rerun and not a.from_figures:
-        raise InputError("--rerun re-runs a sample of committed figures: give --from-figures FILE")
+    if (a.rerun or a.unseen_points) and not a.from_figures:
+        raise InputError("--rerun and --unseen-points work on committed figures: give --from-figures FILE")
+    if a.rerun and a.unseen_points:
+        raise InputError("--rerun and --unseen-points are two runs: give one")
     if a.from_figures and (a.netlist or a.corner or a.cells):
         raise InputError("--from-figures takes the netlist, corner and cells from the figures")
     if a.from_figures:
@@ -315,9 +317,16 @@ def cmd_lib(a: argparse.Namespace) -> int:
             note = figures.of(fig, "rerun")[-1]
             print(f"  {note['points']} points re-run, {len(rows)} figures, the largest move "
                   f"{note['worst_move_ps']:.4f} ps (at most {rerun.TOLERANCE_PS:g} ps)")
+        if a.unseen_points:
+            from .checks import unseen
+
+            points = unseen.solve_build_points(fig, workers=a.workers)
+            fig = {**fig, "records": [r for r in fig["records"] if r["record"] != "unseen"] + points}
+            print(f"  {len(points)} inside and last points of the unseen-point gate solved")
         path, decided = write_from_figures(fig, out)
         _print_decided(decided)
-        how = "with the sample's new values" if a.rerun else "no simulation"
+        how = ("with the sample's new values" if a.rerun else "with the gate's points solved" if a.unseen_points
+               else "no simulation")
         print(f"wrote {path} from {a.from_figures} (run {fig['run_id']}), {how}")
         return 0
     names = a.cells or ["sky130_fd_sc_hd__dfxtp_1"]
@@ -351,40 +360,56 @@ def cmd_check_unseen(a: argparse.Namespace) -> int:
     cpu0 = _cpu_s()
     res = unseen.run(a.netlist, a.corner, workers=a.workers)
     cpu_s = _cpu_s() - cpu0
-    rows, limit = res.rows, res.limits.abs_ps
+    rows, limit, reruns = res.rows, res.limits.abs_ps, res.reruns
     verdicts = unseen.judge(rows, res.points)
-    solves = sum(r.solves for r in rows)
-    probes, ran = sum(r.probes for r in rows), sum(r.transients_run for r in rows)
-    by_point = {rule: {"state_solves": sum(r.solves for r in rows if r.point.rule == rule),
-                       "cpu_s": round(sum(r.cpu_s for r in rows if r.point.rule == rule), 1)}
-                for rule in res.limits.fractions}
+    solved = [r for r in rows if r.source == "direct"]
+    solves = sum(r.solves for r in solved) + sum(r.solves for r in reruns)
+    probes = sum(r.probes for r in solved) + sum(r.probes for r in reruns)
+    ran = sum(r.transients_run for r in solved) + sum(r.transients_run for r in reruns)
+    by_point = {}
+    for rule in res.limits.fractions:
+        mine = [r for r in solved if r.point.rule == rule] + [r for r in reruns if r.point.rule == rule]
+        if mine:
+            by_point[rule] = {"state_solves": sum(r.solves for r in mine), "cpu_s": round(sum(r.cpu_s for r in mine), 1)}
     print(f"unseen points, {a.netlist} netlist, {a.corner}, library run {res.run_id}: |table - measured| within "
           f"{limit:g} ps (spec/gates.toml [constraints])")
 
-    # fixed points, solved directly
+    # fixed points: the first solved now, the inside and last as the build solved them
     print(f"{'table':52} {'point':6} {'related_ns':>10} {'constr_ns':>10} {'table_ps':>9} {'direct_ps':>9} "
-          f"{'err_ps':>7}  state")
+          f"{'err_ps':>7}  state (source)")
     for r in rows:
         t, p = r.point.table, r.point
         print(f"{t.pin + ' ' + t.timing_type + ' ' + t.table:52} {p.rule:6} {p.related_ns:10.4f} "
-              f"{p.constrained_ns:10.4f} {r.table_ps:9.3f} {r.direct_ps:9.3f} {r.error_ps:7.3f}  {r.state}")
+              f"{p.constrained_ns:10.4f} {r.table_ps:9.3f} {r.direct_ps:9.3f} {r.error_ps:7.3f}  {r.state} ({r.source})")
+
+    # the build's points solved again
+    print(f"the build's points solved again, each state within {unseen.RERUN_PS:g} ps of its record:")
+    for rr in reruns:
+        t, p = rr.point.table, rr.point
+        worst = "-" if rr.worst_ps is None else f"{rr.worst_ps:.4f} ps"
+        print(f"  {t} {p.rule} ({p.related_ns:.4f}, {p.constrained_ns:.4f}) ns: largest move {worst}  "
+              f"{'ok' if rr.ok else 'MOVED'}")
+        for name, old, new in ([] if rr.ok else rr.moves):
+            print(f"      {name}: record {old}, re-run {new}")
 
     # worst of each table
     for v in verdicts:
         f, w = v.fixed, v.figure
         print(f"{v.table}: {'PASS' if v.passed(limit) else 'FAIL'}")
         print(f"  worst fixed point   {f.point.rule:6} ({f.point.related_ns:.4f}, {f.point.constrained_ns:.4f}) ns: "
-              f"table {f.table_ps:.3f} ps, direct {f.direct_ps:.3f} ps, error {f.error_ps:.3f} ps, {f.state}")
+              f"table {f.table_ps:.3f} ps, {f.source} {f.direct_ps:.3f} ps, error {f.error_ps:.3f} ps, {f.state}")
         print(f"  worst figure point of {v.figure_points} off the grid ({w.related_ns:.4f}, {w.constrained_ns:.4f}) "
               f"ns: table {w.table_ps:.3f} ps, measured {w.measured_ps:.3f} ps, error {w.error_ps:.3f} ps, {w.state}")
 
     missed = unseen.misses(verdicts, limit)
-    inputs = {"netlist": a.netlist, "corner": a.corner, "library": res.run_id, "points": len(rows)}
+    moved = [rr for rr in reruns if not rr.ok]
+    inputs = {"netlist": a.netlist, "corner": a.corner, "library": res.run_id, "points": len(rows),
+              "reruns": len(reruns)}
     rid = run_id("unseen", inputs)
     path = Path(a.record) if a.record else Path("build/records") / f"unseen-{a.netlist}.json"
     write_record(path, "check unseen", rid, inputs, {
         "state_solves": solves, "probes": probes, "transients_run": ran, "cpu_s": round(cpu_s, 1),
-        "by_point": by_point, "tables": len(verdicts),
+        "by_point": by_point, "tables": len(verdicts), "reruns": len(reruns), "reruns_moved": len(moved),
         "worst_ps": {str(v.table): round(v.fixed.error_ps, 4) for v in verdicts},
         "figure_points": {str(v.table): {
             "count": v.figure_points, "worst": {
@@ -394,10 +419,12 @@ def cmd_check_unseen(a: argparse.Namespace) -> int:
         "missed": len(missed)})
     print(f"{solves} state solves, {probes} probes ({ran} run, {probes - ran} from the cache) in "
           f"{cpu_s / 60:.2f} CPU-min; record {path}")
-    if missed:
-        print(f"FAIL: {len(missed)} table(s) past {limit:g} ps")
+    if missed or moved:
+        print(f"FAIL: {len(missed)} table(s) past {limit:g} ps, {len(moved)} build point(s) moved past "
+              f"{unseen.RERUN_PS:g} ps")
         return 1
-    print(f"PASS: {len(verdicts)} tables within {limit:g} ps")
+    print(f"PASS: {len(verdicts)} tables within {limit:g} ps, {len(reruns)} build points repeated within "
+          f"{unseen.RERUN_PS:g} ps")
     return 0
 
 
@@ -439,7 +466,8 @@ def cmd_estimate(a: argparse.Namespace) -> int:
     tables, estimates = estimate.estimate(records)
     rules = estimate.rule_points()
     print(f"unseen-point gate on the six central cells of lucidflop/cells.toml, {len(rules)} points a table "
-          f"({', '.join(rules)}; spec/gates.toml):")
+          f"({', '.join(rules)}; spec/gates.toml): the first solved on every table, the build's inside and "
+          f"last points solved again on one setup and one hold table a cell, the rest read from the figures")
     print(f"  {'cell':28} {'tables':>6} {'states':>6}")
     for name in estimate.CENTRAL:
         ts = [t for t in tables if t.cell == name]
@@ -527,6 +555,9 @@ def parser() -> argparse.ArgumentParser:
     lb.add_argument("--from-figures", help="write the Liberty from this figures JSON, no simulation")
     lb.add_argument("--rerun", help="with --from-figures: solve this sample's points again first "
                                     "(tests/cases/sample.toml)")
+    lb.add_argument("--unseen-points", action="store_true",
+                    help="with --from-figures: solve the unseen-point gate's inside and last points of every "
+                         "table, as a build does, and put them in the figures")
     lb.set_defaults(fn=cmd_lib)
     pd = sub.add_parser("pending", help="print signoff/pending; --check fails on a row that names a gate")
     pd.add_argument("--path", default="signoff/pending")

@@ -26,6 +26,9 @@ REQUIRED = {
     "pulse": ("cell", "pin", "related_pin", "timing_type", "table", "related_ns", "value_ps", "kind",
               "ramp_limited", "probes", "kinds"),
     "rerun": ("sample", "run_id", "points"),
+    # a rule point of the unseen-point gate that the build solved directly
+    "unseen": ("cell", "pin", "related_pin", "timing_type", "table", "rule", "related_ns", "constrained_ns",
+               "warm_ps", "value_ps", "state", "states"),
 }
 HEADER = ("format", "generator", "inputs", "library", "run_id")
 TABLE_KEYS = ("cell", "pin", "related_pin", "timing_type", "table")
@@ -59,10 +62,10 @@ def check(fig, where: str = "figures") -> dict:
         lack = [k for k in REQUIRED[kind] if k not in r]
         if lack:
             raise FiguresError(f"{where}: {kind} record {n} lacks {', '.join(lack)}")
-        if kind == "constraint":
+        if kind in ("constraint", "unseen"):
             fault = constraint_fault(r)
             if fault:
-                raise FiguresError(f"{where}: constraint record {n} ({r['cell']} {r['pin']} {r['timing_type']} "
+                raise FiguresError(f"{where}: {kind} record {n} ({r['cell']} {r['pin']} {r['timing_type']} "
                                    f"{r['table']} at ({r['related_ns']}, {r['constrained_ns']}) ns): {fault}")
     return fig
 

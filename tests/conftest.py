@@ -1,5 +1,6 @@
 """Fixtures that both the unit and the ngspice tests use."""
 
+import errno
 import os
 import subprocess
 from contextlib import contextmanager
@@ -34,3 +35,26 @@ def _read_only(folder: Path):
 def read_only():
     """read_only(folder): a context in which the folder cannot be written, even by root."""
     return _read_only
+
+
+class _FullFile:
+    """A file on a full file system: the write fails as a full disk's does."""
+
+    def __init__(self, f):
+        self.f = f
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.f.close()
+
+    def write(self, text):
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
+
+
+@pytest.fixture
+def full_cache(monkeypatch):
+    """Every write of a cache entry fails as on a full file system."""
+    real = os.fdopen
+    monkeypatch.setattr("lucidflop.spice.cache.os.fdopen", lambda fd, *a, **k: _FullFile(real(fd, *a, **k)))

@@ -9,7 +9,7 @@ from pathlib import Path
 from .. import cells
 from ..errors import LucidflopError
 from ..sweep import states
-from .unseen import GATES, read_limits
+from .unseen import BUILD_RULES, GATES, read_limits, rerun_tables
 
 CENTRAL = (
     "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__sdfxtp_1",
@@ -128,16 +128,19 @@ def estimate(records: list[Measured], names: tuple[str, ...] = CENTRAL,
         raise EstimateError("no record of check unseen to take the CPU of a state solve from")
     rules = rule_points(gates)
     tables = [t for n in names for t in tables_of(cells.get(n))]
-    solves_a_point = sum(t.states for t in tables)
+    # the build's points are solved again on one setup and one hold table a cell, the others on every table
+    again = sum(t.states for t in tables if (t.pin, t.timing_type, t.table) in rerun_tables(t.cell))
+    solves = {rule: again if rule in BUILD_RULES else sum(t.states for t in tables) for rule in rules}
     out = []
     for netlist in dict.fromkeys(r.netlist for r in records):
         mine = [r for r in records if r.netlist == netlist]
-        solves, cpu_s = sum(r.state_solves for r in mine), sum(r.cpu_s for r in mine)
+        solved, cpu_s = sum(r.state_solves for r in mine), sum(r.cpu_s for r in mine)
         by_point = all(set(rules) <= set(r.by_point) for r in mine)
         if by_point:
             rate = {rule: sum(r.by_point[rule][1] for r in mine) / sum(r.by_point[rule][0] for r in mine)
                     for rule in rules}
         else:
-            rate = {rule: cpu_s / solves for rule in rules}
-        out.append(Estimate(netlist, solves, cpu_s, rate, by_point, solves_a_point * sum(rate.values()) / 60.0))
+            rate = {rule: cpu_s / solved for rule in rules}
+        out.append(Estimate(netlist, solved, cpu_s, rate, by_point,
+                            sum(solves[rule] * rate[rule] for rule in rules) / 60.0))
     return tables, out

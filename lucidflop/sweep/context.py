@@ -232,22 +232,13 @@ def run_ladder(session: Session, cache: Cache, key_parts: dict[str, str], comman
             if stopped_at(exc) is None:
                 raise
             # the stored change no longer runs through: the ladder from its start
-    stops = []
-    try:
-        return cached_step(session, cache, key_parts, [METHOD, *commands], vectors, measure, readout=readout), None
-    except NgspiceError as exc:
-        at = stopped_at(exc)
-        if at is None:
-            raise
-        stops.append(round(at * 1e9, 9))
-        last = exc
-    for name in LADDER:
-        step = changed(commands, name, tested)
+    stops, last = [], None
+    for name in (None, *LADDER):
+        step = commands if name is None else changed(commands, name, tested)
         if step is None:
             continue  # no edge to move: the next change
         try:
-            again = [METHOD, *step]
-            value = cached_step(session, cache, key_parts, again, vectors, measure, readout=readout)
+            value = cached_step(session, cache, key_parts, [METHOD, *step], vectors, measure, readout=readout)
         except NgspiceError as exc:
             at = stopped_at(exc)
             if at is None:
@@ -255,6 +246,8 @@ def run_ladder(session: Session, cache: Cache, key_parts: dict[str, str], comman
             stops.append(round(at * 1e9, 9))
             last = exc
             continue
+        if name is None:
+            return value, None
         change = {"change": name, "stopped_ns": stops}
         cache.put(ladder_key, change)
         return value, change

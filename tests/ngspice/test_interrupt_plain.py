@@ -18,7 +18,7 @@ pytestmark = pytest.mark.ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 DFX = "sky130_fd_sc_hd__dfxtp_1"
-WAIT_S = 180
+GRACE_POLLS = 100
 
 
 def _children(pid: int) -> list[int]:
@@ -58,21 +58,21 @@ def _interrupt(tmp_path: Path, args: list[str], logs: list[str]) -> tuple:
     proc = subprocess.Popen([sys.executable, "-m", "lucidflop.cli", *args], cwd=ROOT, env=env,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
     try:
-        deadline = time.monotonic() + WAIT_S
+        # the command ends by itself within a minute, so a command that never writes a wrdata fails here
         while not all(any("wrdata" in p.read_text(errors="replace") for p in ROOT.glob(g.replace("PID", str(proc.pid))))
                       for g in logs):
             assert proc.poll() is None, proc.stderr.read()
-            assert time.monotonic() < deadline, f"no wrdata in {logs} after {WAIT_S} s"
             time.sleep(0.1)
         below = _children(proc.pid)
         os.killpg(proc.pid, signal.SIGINT)
-        _, stderr = proc.communicate(timeout=60)
+        _, stderr = proc.communicate()
     finally:
         if proc.poll() is None:
             proc.kill()
             proc.wait()
-    deadline = time.monotonic() + 10
-    while any(_running(p) for p in below) and time.monotonic() < deadline:
+    for _ in range(GRACE_POLLS):  # killed processes leave the process table a little after the signal
+        if not any(_running(p) for p in below):
+            break
         time.sleep(0.1)
     return proc, stderr, below, cache, home
 

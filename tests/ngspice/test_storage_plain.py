@@ -1,7 +1,6 @@
 """Two identical `setup` commands at once on one empty cache, with HOME an empty folder, then the cache,
 the record folder and a full file system that a command cannot write. About 1.5 CPU-min in all."""
 
-import errno
 import json
 import os
 import subprocess
@@ -48,7 +47,7 @@ def both(tmp_path_factory):
     home = folder / "home"
     home.mkdir()
     procs = [_start(folder / f"setup{i}.json", folder / "cache", home) for i in (1, 2)]
-    done = [(p, *p.communicate(timeout=600)) for p in procs]
+    done = [(p, *p.communicate()) for p in procs]
     return folder, home, done
 
 
@@ -74,7 +73,7 @@ def test_a_record_folder_that_cannot_be_written_is_one_line_and_exit_1(both, rea
     records.mkdir()
     with read_only(records):
         proc = _start(records / "setup.json", folder / "cache", home)  # every step from the cache
-        _, err = proc.communicate(timeout=600)
+        _, err = proc.communicate()
     assert proc.returncode == 1 and "Traceback" not in err
     lines = _lucidflop_lines(err)
     assert len(lines) == 1 and lines[0].startswith(f"lucidflop: cannot write {records / 'setup.json'}: ")
@@ -88,7 +87,7 @@ def test_a_read_only_cache_is_one_line_and_exit_1(tmp_path, read_only):
     home.mkdir()
     with read_only(cache):
         proc = _start(tmp_path / "setup.json", cache, home)
-        _, err = proc.communicate(timeout=600)
+        _, err = proc.communicate()
     assert proc.returncode == 1 and "Traceback" not in err
     lines = _lucidflop_lines(err)
     assert len(lines) == 1 and lines[0].startswith(f"lucidflop: cannot write cache entry {cache}/"), err
@@ -96,24 +95,7 @@ def test_a_read_only_cache_is_one_line_and_exit_1(tmp_path, read_only):
     assert list((ROOT / "build/runs").glob(f"setup-{proc.pid}-*")) == []
 
 
-class _FullFile:
-    def __init__(self, f):
-        self.f = f
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.f.close()
-
-    def write(self, text):
-        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
-
-
-def test_a_full_cache_is_one_line_and_exit_1(tmp_path, monkeypatch, capsys):
-    # a stand-in for a full file system: every write of a cache entry fails as a full disk's does
-    real = os.fdopen
-    monkeypatch.setattr("lucidflop.spice.cache.os.fdopen", lambda fd, *a, **k: _FullFile(real(fd, *a, **k)))
+def test_a_full_cache_is_one_line_and_exit_1(tmp_path, monkeypatch, capsys, full_cache):
     monkeypatch.setenv("LUCIDFLOP_CACHE", str(tmp_path / "cache"))
     monkeypatch.chdir(ROOT)
     code = cli.main([*SETUP, "--record", str(tmp_path / "setup.json")])

@@ -288,23 +288,99 @@ def test_a_table_without_fixed_rows_or_figure_points_fails():
 # ------------------------------------------------------------------------------------- command line
 
 @pytest.mark.parametrize("error_ps, code", [(2.99, 0), (3.01, 1)])
+def _rerun(p, move_ps):
+    return unseen.Rerun(p, [("Q=0 (searched)", 61.0, 61.0 + move_ps), ("Q=0 clk_q_ref", 300.0, 300.0)],
+                        2, 25, 25, 5.0)
+
+
+@pytest.mark.parametrize("error_ps, code", [(2.99, 0), (3.01, 1)])
 def test_the_command_prints_each_table_and_records_cpu_by_rule_point(tmp_path, monkeypatch, capsys, error_ps, code):
+    inside = point(0.65, 0.65, "inside")
     rows = [Row(point(0.03, 0.03, "first"), 40.0, 40.5, "Q=0", 2, 20, 20, 3.0),
-            Row(point(0.65, 0.65, "inside"), 60.0, 61.0, "Q=1", 2, 25, 25, 5.0),
-            Row(point(1.2, 1.2, "last"), 80.0, 78.0, "Q=0", 2, 30, 30, 8.0)]
+            Row(inside, 60.0, 61.0, "Q=1", 2, source="build"),
+            Row(point(1.2, 1.2, "last"), 80.0, 78.0, "Q=0", 2, source="build")]
     points = {TID: [figure_point(0.25, 0.5, 0.4), figure_point(1.0, 1.0, error_ps, state="Q=1")]}
     limits = unseen.Limits(3.0, 3, FRACTIONS)
-    monkeypatch.setattr(unseen, "run", lambda *a, **k: unseen.Result(rows, points, limits, RUN))
+    monkeypatch.setattr(unseen, "run", lambda *a, **k: unseen.Result(rows, points, limits, RUN, [_rerun(inside, 0.05)]))
     record = tmp_path / "unseen.json"
     assert main(["check", "unseen", "--netlist", "plain", "--record", str(record)]) == code
     out = capsys.readouterr().out
-    assert "worst fixed point   last   (1.2000, 1.2000) ns: table 80.000 ps, direct 78.000 ps, error 2.000 ps" in out
+    assert "worst fixed point   last   (1.2000, 1.2000) ns: table 80.000 ps, build 78.000 ps, error 2.000 ps" in out
     assert "worst figure point of 2 off the grid (1.0000, 1.0000) ns" in out and f"error {error_ps:.3f} ps, Q=1" in out
-    assert out.splitlines()[-1] == ("FAIL: 1 table(s) past 3 ps" if code else "PASS: 1 tables within 3 ps")
+    assert f"{TID} inside (0.6500, 0.6500) ns: largest move 0.0500 ps  ok" in out
+    assert out.splitlines()[-1] == ("FAIL: 1 table(s) past 3 ps, 0 build point(s) moved past 0.1 ps" if code
+                                    else "PASS: 1 tables within 3 ps, 1 build points repeated within 0.1 ps")
     figures = json.loads(record.read_text())["figures"]
     assert figures["by_point"] == {"first": {"state_solves": 2, "cpu_s": 3.0},
-                                   "inside": {"state_solves": 2, "cpu_s": 5.0},
-                                   "last": {"state_solves": 2, "cpu_s": 8.0}}
+                                   "inside": {"state_solves": 2, "cpu_s": 5.0}}
     assert figures["figure_points"][str(TID)]["count"] == 2
     assert figures["figure_points"][str(TID)]["worst"]["error_ps"] == pytest.approx(error_ps)
-    assert (figures["state_solves"], figures["probes"], figures["transients_run"]) == (6, 75, 75)
+    assert (figures["state_solves"], figures["probes"], figures["transients_run"]) == (4, 45, 45)
+
+
+@pytest.mark.parametrize("move_ps, code", [(0.09, 0), (0.11, 1), (-0.11, 1)])
+def test_a_build_point_that_moves_past_a_tenth_of_a_picosecond_fails(tmp_path, monkeypatch, capsys, move_ps, code):
+    inside = point(0.65, 0.65, "inside")
+    rows = [Row(point(0.03, 0.03, "first"), 40.0, 40.5, "Q=0", 2, 20, 20, 3.0), Row(inside, 60.0, 61.0, "Q=0", 2,
+                                                                                   source="build")]
+    points = {TID: [figure_point(0.25, 0.5, 0.4)]}
+    monkeypatch.setattr(unseen, "run", lambda *a, **k: unseen.Result(rows, points, unseen.Limits(3.0, 3, FRACTIONS),
+                                                                     RUN, [_rerun(inside, move_ps)]))
+    assert main(["check", "unseen", "--netlist", "plain", "--record", str(tmp_path / "u.json")]) == code
+    out = capsys.readouterr().out
+    assert ("MOVED" in out) == bool(code)
+
+
+# ------------------------------------------------------------------------- the build's points
+
+def unseen_record(p, value_ps, warm_ps=100.0, state="Q=0"):
+    return {"record": "unseen", "cell": p.table.cell, "pin": p.table.pin, "related_pin": p.table.related_pin,
+            "timing_type": p.table.timing_type, "table": p.table.table, "rule": p.rule,
+            "related_ns": p.related_ns, "constrained_ns": p.constrained_ns, "warm_ps": warm_ps,
+            "value_ps": value_ps, "state": state,
+            "states": [{"state": "Q=0", "value_ps": value_ps, "clk_q_ref_ps": 300.0, "probes": 12},
+                       {"state": "Q=1", "at_most_ps": value_ps, "clk_q_ref_ps": 290.0, "probes": 3}]}
+
+
+def test_the_build_point_at_the_rule_point_is_read_and_none_or_two_fail():
+    inside = unseen.rule_points(TID, TABLE, FRACTIONS, 3)[1]
+    rec = unseen_record(inside, 80.0)
+    assert unseen.build_point({"records": [rec]}, inside, "f") is rec
+    with pytest.raises(UnseenError, match="0 records of the inside point"):
+        unseen.build_point({"records": []}, inside, "f")
+    with pytest.raises(UnseenError, match="2 records of the inside point"):
+        unseen.build_point({"records": [rec, dict(rec)]}, inside, "f")
+
+
+def test_a_build_point_off_its_rule_point_says_the_grid_changed():
+    inside = unseen.rule_points(TID, TABLE, FRACTIONS, 3)[1]
+    moved = Point(TID, inside.related_ns + 0.001, inside.constrained_ns, "inside")
+    with pytest.raises(UnseenError, match="the grid has changed"):
+        unseen.build_point({"records": [unseen_record(moved, 80.0)]}, inside, "f")
+
+
+@pytest.mark.parametrize("change, ok", [({}, True), ({"Q=0": 80.09}, True), ({"Q=0": 80.11}, False),
+                                        ({"Q=0": 79.89}, False), ({"ref": 300.2}, False), ({"kind": True}, False)])
+def test_a_re_run_holds_each_state_and_its_reference_to_the_record(change, ok):
+    inside = unseen.rule_points(TID, TABLE, FRACTIONS, 3)[1]
+    rec = unseen_record(inside, 80.0)
+    fresh = {name: {k: v for k, v in s.items() if k != "state"} for s in rec["states"] for name in [s["state"]]}
+    if "Q=0" in change:
+        fresh["Q=0"]["value_ps"] = change["Q=0"]
+    if "ref" in change:
+        fresh["Q=0"]["clk_q_ref_ps"] = change["ref"]
+    if "kind" in change:  # the state that passed at once is searched now
+        fresh["Q=1"]["value_ps"] = fresh["Q=1"].pop("at_most_ps")
+    assert unseen.compare_rerun(inside, rec, {"states": fresh}).ok is ok
+
+
+def test_a_build_point_record_holds_to_its_states():
+    from lucidflop import figures
+
+    inside = unseen.rule_points(TID, TABLE, FRACTIONS, 3)[1]
+    good = figures_of([constraint_record(0.25, 0.75, 90.0), unseen_record(inside, 80.0)])
+    figures.check(good)
+    bad = unseen_record(inside, 80.0)
+    bad["value_ps"] = -80.0
+    with pytest.raises(figures.FiguresError, match="unseen record"):
+        figures.check(figures_of([constraint_record(0.25, 0.75, 90.0), bad]))

@@ -178,3 +178,23 @@ def test_the_ladders_changes_of_a_delay_point_are_kept_in_its_record():
     assert build.delay_record(arc_id, 0.01, 0.0005, got)["retries"] == [change]
     plain = build.with_retries(ctx, lambda: {"cell_rise_s": 2e-10})
     assert "retries" not in plain and "retries" not in build.delay_record(arc_id, 0.01, 0.0005, plain)
+
+
+def test_a_build_solves_the_gates_inside_and_last_points_into_its_figures(tmp_path, monkeypatch):
+    from lucidflop.checks import unseen
+
+    fig = figures.read(LIBS[0].with_suffix(".json"))
+    fig = {**fig, "records": [r for r in fig["records"] if r["record"] != "unseen"]}
+    asked = []
+
+    def solve(f, root=None, workers=None):
+        asked.append(len(figures.of(f, "unseen")))  # none yet when the build asks
+        return [r for r in figures.read(LIBS[0].with_suffix(".json"))["records"] if r["record"] == "unseen"]
+
+    monkeypatch.setattr(build, "measure_library", lambda *a, **k: copy.deepcopy(fig))
+    monkeypatch.setattr(unseen, "solve_build_points", solve)
+    path, _, built = build.build_library("x", [], "tt_025C_1v80", tmp_path)
+    assert asked == [0]
+    tables = figures.of(built, "constraint_table")
+    assert len(figures.of(built, "unseen")) == 2 * len(tables)
+    assert figures.of(figures.read(path.with_suffix(".json")), "unseen") == figures.of(built, "unseen")

@@ -17,6 +17,7 @@ from pathlib import Path
 
 import pytest
 
+from lucidflop import kit
 from lucidflop.liberty.header import read_cell_grids, read_header
 from lucidflop.liberty.interp import interp2
 from lucidflop.liberty.model import FF, Cell, Latch, Library, PgPin, Pin, Statetable, Table, TestCell, TestPin, Timing
@@ -255,7 +256,8 @@ def run_tool(name: str, args: list[str], cwd: Path) -> tuple[int, str]:
     exe = shutil.which(name)
     if exe is None:
         pytest.fail(f"{name} not found on PATH")
-    r = subprocess.run([exe, *args], cwd=cwd, capture_output=True, text=True)
+    # Yosys keeps a history under HOME: the tool gets a home folder of its own, as the commands' tools do
+    r = subprocess.run([exe, *args], cwd=cwd, capture_output=True, text=True, env=kit.tool_env(Path(cwd) / "home"))
     return r.returncode, r.stdout + r.stderr
 
 

@@ -32,26 +32,8 @@ def _files(folder: Path) -> list[str]:
 
 # -- cache -----------------------------------------------------------------------------------------
 
-class _FullFile:
-    """A file on a full file system: the write fails as a full disk's does."""
-
-    def __init__(self, f):
-        self.f = f
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.f.close()
-
-    def write(self, text):
-        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
-
-
-def test_a_full_cache_raises_one_line_naming_the_entry_and_leaves_nothing(tmp_path, monkeypatch):
+def test_a_full_cache_raises_one_line_naming_the_entry_and_leaves_nothing(tmp_path, full_cache):
     cache = Cache(tmp_path)
-    real = os.fdopen
-    monkeypatch.setattr("lucidflop.spice.cache.os.fdopen", lambda fd, *a, **k: _FullFile(real(fd, *a, **k)))
     with pytest.raises(CacheError) as caught:
         cache.put(KEY, VALUE)
     text = str(caught.value)
@@ -182,6 +164,7 @@ def test_a_failed_mapping_keeps_the_run_folder_its_message_names(tmp_path):
 def _slow(n: int, run_dir: Path) -> int:
     try:
         time.sleep(60)
+        (run_dir / f"job{n}.done").write_text("")
     finally:
         (run_dir / f"job{n}.unwound").write_text("")
     return n
@@ -193,7 +176,6 @@ def _interrupt(signum, frame):
 
 def test_an_interrupt_ends_the_workers_at_once_and_each_unwinds_its_job(tmp_path, capfd):
     previous = signal.signal(signal.SIGALRM, _interrupt)
-    start = time.monotonic()
     pool = Pool(2, runs_root=tmp_path)
     try:
         with pytest.raises(KeyboardInterrupt), pool:
@@ -202,7 +184,7 @@ def test_an_interrupt_ends_the_workers_at_once_and_each_unwinds_its_job(tmp_path
     finally:
         signal.setitimer(signal.ITIMER_REAL, 0)
         signal.signal(signal.SIGALRM, previous)
-    assert time.monotonic() - start < 20
+    assert list(tmp_path.rglob("*.done")) == []  # no job ran to its end
     assert [w.exitcode for w in pool.context.workers] == [STOPPED_EXIT, STOPPED_EXIT]
     assert sorted(p.name for p in tmp_path.rglob("*.unwound")) == ["job1.unwound", "job2.unwound"]
     err = capfd.readouterr().err

@@ -14,9 +14,9 @@ capacitances, the `setup_rising` and `hold_rising` tables (`rise_constraint`, `f
 SCD, SCE and DE, each point solved in every state of the cell's next_state, dfrtp_4's RESET_B
 `recovery_rising` and `removal_rising` tables, the `min_pulse_width` of CLK (every cell) and RESET_B,
 and sdfxtp_1's `test_cell` group. `lucidflop setup` (both rules) and `lucidflop hold` solve single
-points. `lucidflop check unseen` holds each constraint table against direct searches at fixed points
-off its grid, and `lucidflop check start` holds the snapshot that every constraint probe starts from
-against the whole history it stands for. `lucidflop check mapping` has Yosys map a small design of ours
+points. `lucidflop check unseen` holds each constraint table against direct searches at three points
+off its grid and against every point its build measured off the grid, and `lucidflop check start`
+holds the snapshot that every constraint probe starts from against the whole history it stands for. `lucidflop check mapping` has Yosys map a small design of ours
 with each written library. CI does not rebuild the libraries: `lucidflop lib --from-figures --rerun`
 solves a fixed sample of their committed figures again and writes each Liberty afresh from the
 figures. Everything not built yet stands in `signoff/pending` with its reason.
@@ -25,27 +25,23 @@ figures. Everything not built yet stands in `signoff/pending` with its reason.
 
 The machine needs `$PDK_ROOT` (holding `sky130A`), Python 3.11 or newer, ngspice, and `signoff` on PATH.
 
-    make first   # venv, `signoff extract` of dfxtp_1, then one setup point on its extracted netlist
-    make lib     # the main job: venv, `signoff extract`, both libraries into lib/extracted and lib/plain
-    make test    # the tests: venv, then pytest (unit tests and the ngspice tests of tests/ngspice)
+    make first   # the main job at one point: venv, `signoff extract` of dfxtp_1, one setup point on it
+    make test    # the tests: venv, `signoff extract`, then pytest (unit tests and tests/ngspice)
 
-`make first` runs the main job's command at a single point: `lucidflop setup sky130_fd_sc_hd__dfxtp_1
---arc CLK:D --edge rise` on the extracted netlist, at the first grid point (10 ps slews, 0.5 fF), both
-states and both rules. On a fresh clone with an empty HOME and an empty cache, pinned to two cores by
-`taskset`, it took 46 s wall and 44 CPU-s, the venv's installation from PyPI and the extraction
-included. The setup command's bar ran 21 s, 13 s of them in its first two steps, which load the models
-of the history deck and of the probe deck. The bars of `setup` and `hold` count the point's transients
-against an estimate from the committed figures (50 for this point, which took 52 steps).
+`make first` runs `lucidflop setup sky130_fd_sc_hd__dfxtp_1 --arc CLK:D --edge rise` on the extracted
+netlist at the first grid point (10 ps slews, 0.5 fF), both states and both rules. On a fresh clone with
+an empty HOME and an empty cache, pinned to two cores by `taskset`, it took 46 s wall and 44 CPU-s, the
+venv's installation from PyPI and the extraction included. Its bar counts the point's transients
+against an estimate from the committed figures and says it is loading models for its first two steps
+(13 s of the 21 s the command ran).
 
-`make lib` rebuilds both libraries of the four cells from nothing, which takes hundreds of CPU-minutes.
-The last build of sdfxtp_1 and edfxtp_1 alone took about 477 CPU-min on the extracted netlist and 407 on
-the plain one, the plain build with its stopped first attempt (runs lib-f95d060d128e and
-lib-5c3d49dd12a4, 8-core machine, 4 workers each), so about 880 CPU-min. Before it starts, `lucidflop
-lib` prints the points it will measure (delay points, pin capacitances, constraint points, pulse widths)
-and an estimate of its CPU: the transients in the committed figures of the same netlist times that
-build's CPU a transient (0.82 CPU-s extracted, 0.68 plain, in lucidflop/cost.py). For the four cells
-the estimate comes to about 656 CPU-min on the extracted netlist and 562 on the plain one, estimates and
-not timed runs. A cell that the figures lack gets no estimate.
+`make lib` rebuilds both libraries of the four flops and costs far more: the committed build took
+757.6 CPU-min on the plain netlist and 835.4 on the extracted one (runs lib-05f776dc79e0 and
+lib-090d61d8c048, 8-core machine, 4 workers a netlist, 209 and 229 min wall). Before it starts,
+`lucidflop lib` prints the points it will measure (delay points, pin capacitances, constraint points,
+pulse widths) and its estimate of the CPU, the transients in the committed figures of the same netlist
+times that build's CPU a transient (0.59 CPU-s plain, 0.71 extracted, in lucidflop/cost.py). A cell
+that the figures lack gets no estimate.
 
 `make check` runs the project's gates (`check unseen` on both netlists, `check start`, `check mapping` on
 each Liberty file). CI runs `bash .ci/run`: install, `make test`, extract, `make rebuild` (the
@@ -87,6 +83,7 @@ equal copies (`signoff lock` compares them).
     lucidflop lib --netlist extracted|plain --cells sky130_fd_sc_hd__dfxtp_1 [--out DIR] [--workers N]
     lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json [--out DIR]
     lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json --rerun tests/cases/sample.toml --out DIR
+    lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json --unseen-points [--workers N]
     lucidflop check unseen --netlist plain|extracted [--workers N]
     lucidflop check start [--netlist plain|extracted] [--workers N]
     lucidflop check mapping --lib LIB [--design tests/cases/mapping/registers.v --top registers]
@@ -134,29 +131,23 @@ solves and CPU seconds of each rule point) and prints the CPU of the unseen-poin
 constraint table of the six central cells in lucidflop/cells.toml, three points a table, at the CPU a
 state solve of each rule point took in this run (design review T6 and U7).
 
-`check unseen` holds every constraint table of a committed library to points off its written grid, in two
-ways. Three fixed points a table are placed by a rule on that grid (index_1 the related pin's transition,
-index_2 the constrained pin's): 0.3 into the first interval of both axes, 0.3 into the interval of each
-axis that holds its middle ((first + last) / 2, or the interval that starts at the middle where the
-middle is a grid point), and 0.7 into the last interval of both axes. Halving an interval never reaches
-these fractions, so the build has not measured these points, and a point that lies on a grid value of
-either axis fails the check. At each fixed point every state of next_state gets its own reference there,
-and the largest constraint over the states is found as the build finds it. The states whose Q toggles are
-searched first, from the table's value +-8 ps, widening by doubling until the bracket holds, and each
-later state is probed once at the larger value so far and searched only where it fails there (passing
-there puts its own constraint at or below it). Every point that the build measured off the written grid,
-kept in the figures file beside the library, is held to the table as well, with no simulation (a midpoint
-on a grid line counts as off the grid). In both cases the table's value is OpenSTA's bilinear lookup, and
-each table's worst |table - measured| must be within `unseen_abs_ps` of `spec/gates.toml` (3 ps). The
-library and its figures must come from the same build run, and a table of the library with no constraint
-record in the figures fails. Because the gate reads the records' values, the figures reader also fails on
-a constraint record whose value is not the largest of its searched states, whose state does not name that
-state, or whose states hold anything but finite numbers. The command prints a row a fixed point, then for
-each table its worst fixed point, its worst figure point and the number of figure points, and PASS or
-FAIL, and exits 1 on a miss. Its record (build/records/unseen-NETLIST.json) keeps the state solves and
-CPU seconds of each rule point, which `estimate` prices apart. A table that cells.toml leaves out of a
-netlist's library (`left_out`, with the error that left it out) gets neither kind of point on that
-netlist.
+`check unseen` holds every constraint table of a committed library to points off its written grid
+(index_1 the related pin's transition, index_2 the constrained pin's), each within `unseen_abs_ps` of
+`spec/gates.toml` (3 ps) of OpenSTA's bilinear lookup. Three fixed points a table are placed by a rule on
+that grid: 0.3 into the first interval of both axes, 0.3 into the interval of each axis that holds its
+middle, and 0.7 into the last interval of both axes. The first is solved afresh on every table, as the
+build solves a point. The inside and last points were solved by the build and are read from the figures;
+those of one setup and one hold table a cell are solved again from their recorded starts and must repeat
+within 0.1 ps. Every point that the build measured off the written grid is read from the figures as well
+(a midpoint on a grid line counts as off the grid). The library and its figures must come from one build
+run, and the figures reader fails on a constraint or point record whose value is not the largest of its
+searched states or whose states hold anything but finite numbers. The command prints a row a fixed point
+(its source: solved now, or the build's), each repeated build point, and for each table its worst fixed
+point, its worst figure point and PASS or FAIL; it exits 1 on a miss. Its record
+(build/records/unseen-NETLIST.json) keeps the state solves and CPU seconds of each rule point, which
+`estimate` prices apart. A table that cells.toml leaves out of a netlist's library (`left_out`, with the
+error that left it out) gets no point on that netlist. `lib --from-figures FILE --unseen-points` solves
+the inside and last points of committed figures as a build does (doc/method.rst gives the rules).
 
 `check start` guards the probe start, which the unseen-point gate cannot see: its direct searches start
 from the same snapshots as the tables, so a wrong snapshot would cancel there (design review T7). It
@@ -209,59 +200,43 @@ doc/method.rst gives the rules and their numbers.
 
 ## Built libraries
 
-- The committed tables (runs lib-5f50b0095704 plain and lib-61328895510c extracted, 4 workers each, the
-  two builds side by side on the 8-core machine): every table reached 9x9 (105 points measured a
-  table); the worst measured midpoint is 1.44 to 1.58 ps on the plain netlist and 1.57 to 2.25 ps on
-  the extracted one, with 5 to 16 midpoints a table still past 1 ps where both axes were full (each
-  listed in the library's comment header). A point took 10.0 (extracted) and 10.6 (plain) transients
-  on average over all its states, its column's references apart; a state whose search started from an
-  interpolation took 6.4 and 6.7, and the 36 shipped points, where every state is searched in full,
-  29.7 and 30.2 (17 to 47). Build CPU: 37.2 CPU-min plain and 43.2 CPU-min extracted (11.0 and
-  12.5 min wall), delays and capacitances included, against 47.5 and 53.3 with every probe running its
-  state's history (builds lib-58ea4e09c3e1, lib-2aa38c588a94). Against those tables (runs
-  lib-473183902b0c, lib-92c52bfdbac9) the snapshot start moved the plain hold fall table by up to
-  0.58 ps, plain hold rise by 0.21 ps, and every other table by 0.18 ps or less; no delay moved. The
-  history probes placed their tested edges as late as long ramps needed, so they saw an older state
-  there, and the plain netlist's stack charge still drifts with the state's age (doc/method.rst, Probe
-  start).
-  `lucidflop check unseen` on them (CI of commit 55986fb): worst |table - direct| 0.12, 0.87, 0.17
-  and 0.66 ps (plain; setup rise, setup fall, hold rise, hold fall) and 0.92, 0.25, 0.20 and 0.25 ps
-  (extracted), against 3 ps. Signoff 1.6c records the constraint tables at 26.93% (plain) and 11.37%
-  (extracted) from the kit's at the median, a goal with no bound; the kit's constraint definitions
-  differ from ours.
-- dfrtp_4 (runs lib-beef031dc67c plain and lib-a67c5e7938e8 extracted, the same builds as dfxtp_1's
-  tables above, which they read from the cache): every constraint table reached 9x9 (105 points measured a
-  table), its worst measured midpoint 1.43 to 2.64 ps. `lucidflop check unseen` on them: worst
-  |table - direct| 0.20, 0.81, 0.19 and 0.60 ps on the plain netlist (D setup rise, setup fall, hold rise,
-  hold fall), 1.50 ps removal, and 5.23 ps recovery at (1.3, 1.4) ns, past 3 ps, so the plain library
-  leaves dfrtp_4's `recovery_rising` out (cells.toml `left_out`; the figures keep it and the library's
-  comment header names the error); on the extracted netlist 0.88, 0.27, 0.78, 1.07, 2.61 (recovery) and
-  1.44 ps (removal). Signoff 1.6c judged every arc of both cells (40 items extracted, 39 plain) and
-  recorded the kit's medians at 3.57% (extracted) and 20.80% (plain) for delays and slews, 8.98% and
-  32.21% for the constraints. With only the history that clocks once while RESET_B holds, removal came
-  out 427 ps at (0.255, 1.0) ns on the plain netlist, where signoff's run from RESET_B held at t = 0
-  still failed at 449 ps; the clock-idle history fails up to about 500 ps there, so both histories are
-  solved now.
-- sdfxtp_1 and edfxtp_1 (runs lib-5c3d49dd12a4 plain and lib-f95d060d128e extracted, which took
-  dfxtp_1 and dfrtp_4 from the cache unchanged): every constraint table reached 9x9 (105 to 111 points
-  measured a table), its worst measured midpoint 1.19 to 3.70 ps. At the first grid point the plain
-  SCE setup rise is 173.33 ps, set by D=1 SCD=0 Q=1 (the other states 131.52, 75.58 and 55.15 ps), and
-  the plain DE setup rise 192.26 ps, set by D=0 Q=1 (73.92 ps with D=1 Q=0); the figures name the state
-  at every point. `lucidflop check unseen` on them: on the plain netlist every new table within
-  0.83 ps but DE hold rise (2.81 ps) and SCE setup rise (3.28 ps at (0.3, 0.7) ns, past 3 ps, so the
-  plain library leaves sdfxtp_1's SCE `setup_rising` out); on the extracted netlist within 1.44 ps but
-  DE setup rise (3.16 ps at (1.3, 1.4) ns, so the extracted library leaves edfxtp_1's DE
-  `setup_rising` out). Both stand in `signoff/pending` with their errors. Signoff 1.6c judged every arc
-  of the four cells (85 items extracted, 84 plain) and recorded the kit's medians at 4.50% (extracted)
-  and 21.65% (plain) for delays and slews, 9.96% and 24.62% for the constraints. CLK->Q of the four
-  data paths of sdfxtp_1 lies within 0.6 ps of each other at every point measured (0.54 ps the most,
-  extracted cell_rise at 0.01 ns). The builds took
-  about 477 (extracted) and 407 CPU-min (plain, stopped once by F14 of doc/design_review.rst and resumed
-  from the cache) on the 8-core machine with 4 workers each, 128 and 113 min wall.
-- min_pulse_width at 0.01 ns (the same runs): CLK high 96.4 ps (dfxtp_1) and 119.3 ps (dfrtp_4), CLK
-  low 128.0 and 125.1 ps, RESET_B low 251.7 ps on the plain netlist; 161.6, 193.9, 234.4, 234.3 and
-  345.5 ps on the extracted one. Capturing a 0 set the low pulses and dfrtp_4's plain high pulse. At
-  0.5 and 1.5 ns the two ramps back to back (833.3 and 2500 ps) already pass every kind.
+The committed libraries are runs lib-05f776dc79e0 (plain) and lib-090d61d8c048 (extracted): the four flops
+built from an empty cache with today's refinement rule and retry ladder, 4 workers a netlist, the two
+builds side by side on the 8-core machine (a benchmark and one unseen-point gate ran beside them part of
+the time). They hold 5397 and 5084 constraint points and took 76587 and 70431 transients.
+
+- Constraint grids. 54 of the 60 tables went past 9 points on an axis. The tables of SCE and DE, whose
+  largest value is set by different states in different parts of the grid, reached 13x13 on both
+  netlists (but the extracted SCE hold fall, 10x9). The worst measured off-grid point of each table lies
+  at 1.12 to 1.51 ps on every other table, and at 1.46 to 4.07 ps on those of SCE and DE.
+- `lucidflop check unseen` on every table, none left out (records unseen-bb1b4059b10c plain and
+  unseen-66292a5ec8a8 extracted, 8 workers): worst fixed point 0.20 to 3.81 ps (plain) and 0.19 to
+  2.85 ps (extracted), the first-interval point the worst on 31 of the 60 tables. Six arcs missed 3 ps and
+  are left out of their library, both tables of each, and stand in `signoff/pending` with their errors:
+  plain dfrtp_4 `recovery_rising` (3.81 ps at its last fixed point, in a last interval whose midpoint the
+  full axis left unmeasured), plain sdfxtp_1 SCE `hold_rising` (3.26 ps), plain edfxtp_1 DE `setup_rising`
+  (3.86 ps), extracted sdfxtp_1 SCE `setup_rising` (3.16 ps), extracted edfxtp_1 DE `setup_rising`
+  (3.91 ps) and `hold_rising` (4.07 ps), the last five at points their own build measured.
+- "Timestep too small" met 43 records of each netlist (40 references and 3 constraint points): 82 steps
+  ran through with their tested edge 1 fs later, and 2 (plain) and 1 (extracted) with the largest step
+  halved; none needed the quartered step. The first of them in grid order joins the CI sample.
+- Signoff 1.6c judged 82 arc items (plain) and 81 (extracted), all passing, and recorded the kit's medians
+  at 21.65% (plain) and 4.50% (extracted) for delays and slews, 24.18% and 10.70% for the constraints.
+- At the first grid point the plain SCE setup rise is 173.33 ps, set by D=1 SCD=0 Q=1 (the other states
+  131.52, 75.58 and 55.15 ps), and the plain DE setup rise 192.26 ps, set by D=0 Q=1 (73.92 ps with
+  D=1 Q=0); the figures name the state at every point. CLK->Q of the four data paths of sdfxtp_1 lies
+  within 0.6 ps of each other at every point measured.
+- min_pulse_width at 0.01 ns: CLK high 96.4 ps (dfxtp_1), 119.3 ps (dfrtp_4), 96.3 ps (sdfxtp_1) and
+  199.1 ps (edfxtp_1), CLK low 128.0, 125.1, 143.6 and 159.6 ps, RESET_B low 251.7 ps on the plain
+  netlist; on the extracted one CLK high 161.6, 193.9, 160.0 and 302.6 ps, CLK low 234.4, 234.3, 262.0
+  and 332.2 ps, RESET_B low 345.5 ps. At 0.5 and 1.5 ns the two ramps back to back (833.3 and 2500 ps)
+  already pass every kind.
+- dfrtp_4's removal: with only the history that clocks once while RESET_B holds, removal came out 427 ps
+  at (0.255, 1.0) ns on the plain netlist, where signoff's run from RESET_B held at t = 0 still failed at
+  449 ps; the clock-idle history fails up to about 500 ps there, so both histories are solved.
+- Probe start: against the tables of runs lib-473183902b0c and lib-92c52bfdbac9, which ran each probe's
+  whole history, the snapshot start moved the plain hold fall table of dfxtp_1 by up to 0.58 ps, plain
+  hold rise by 0.21 ps, and every other table by 0.18 ps or less; no delay moved.
 - Largest time step (`make bench-tmax`, run bench-tmax-9e54a7aced28, plain dfxtp_1, tt): the largest
   tmax at which each point's figures move less than 0.1 ps against half of it.
 
@@ -287,8 +262,24 @@ same bare `tran`, then runs `make bench-snapshot`. `make bench-snapshot` solves 
 (setup and hold, rise and fall) at its first grid point and at (0.5 ns, 0.5 ns) on both netlists, 0.5 fF,
 cold on an empty cache, once from each state's snapshot and once after its whole history, and prints
 each state's value both ways, its transients and its CPU seconds. `make bench-tmax` and `make
-bench-quiet` run the halving and the quiet-time ladder above. None of them is a test and none runs in
-CI.
+bench-quiet` run the halving and the quiet-time ladder above. `make bench-retry` solves the CI sample
+again once with no change and once with each change of the "Timestep too small" ladder made to every
+step, against the committed figures. None of them is a test and none runs in CI.
+
+| netlist | change | figures compared | largest move |
+|---|---|---|---|
+| plain | none | 100 | 0.0000 ps |
+| plain | tested edge 1 fs later | 100 | 0.0018 ps |
+| plain | largest step halved | 100 | 0.0800 ps |
+| plain | largest step quartered | 100 | 0.0896 ps |
+| extracted | none | 148 | 0.0000 ps |
+| extracted | tested edge 1 fs later | 148 | 0.0012 ps |
+| extracted | largest step halved | 148 | 0.0665 ps |
+| extracted | largest step quartered | 148 | 0.0830 ps |
+
+(Run bench-retry-6e539a83a20d, against the figures of commit 91aada5, whose listed sample points the
+committed build repeats to the last digit; the largest moves were CLK->Q transitions at 0.01 ns and
+0.5 fF.)
 
 Figures of run bench-snapshot-7c4a5dfb829e (8-core machine, 4 workers, beside run bench-quiet-d30c6dfaeb89
 on 4 more). CPU seconds are this process and its ngspice, the model loads apart; a point's histories
