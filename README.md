@@ -49,13 +49,12 @@ fixed sample of tests/cases/sample.toml solved again on both netlists and each L
 into build/lib), both signoff runs, `lucidflop check unseen` on both netlists, `lucidflop check start`,
 the Yosys mapping check on every Liberty file under lib/, `signoff/pending`, with each stage's CPU time
 and their total, and last the `lucidflop estimate` of the unseen-point gate for the six central cells.
-On a clean clone with 2 workers pinned to two cores by `taskset` (commit a6dbdcd) it took 36.1 min and
-64.7 CPU-min: tests 6.8, the sample re-run 14.5 (7.5 min wall), signoff 2.7 with the fault, the
-unseen-point gate 17.5 (plain) and 18.5 CPU-min (extracted), the probe start pairs 4.3 CPU-min. CI solves
-that sample again instead of running `make lib`. The unseen-point gate took 7.0 CPU-s a state: its points lie
-off the grid near the long slews, where the tested ramps are most of a probe, and each worker loads a
-second deck for the histories. At that rate the gate on every table of the six central cells would
-take 22.4 CPU-min a netlist.
+On a clean clone with 2 workers pinned to two cores by `taskset` (commit 7246683) it took 31.2 min and
+47.3 CPU-min: tests 10.7, the sample re-run 14.4 (8.5 min wall), signoff 2.3, the unseen-point gate 7.6
+(plain) and 9.1 CPU-min (extracted), the probe start pairs 3.0 CPU-min. CI solves that sample again
+instead of running `make lib`. The gate solves the first-interval point of every table and reads the
+inside and last points that the build solved, solving those of one setup and one hold table a cell
+again. Its estimate for every table of the six central cells is 7.5 CPU-min plain and 9.5 extracted.
 
 ## Sign-off
 
