@@ -3,7 +3,8 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 LF := $(VENV)/bin/lucidflop
-CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1
+CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1 \
+         sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_1
 FIRST := sky130_fd_sc_hd__dfxtp_1
 SAMPLE := tests/cases/sample.toml
 

@@ -189,8 +189,11 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        GATE pulse widths.
      - Run of ``s5_latch_reference.sp`` (ngspice-45, plain dlxtp_1, 2 fF, 2026-12-19): the far-offset
        clk-Q is -1799.5 ps with a 2 ns GATE pulse and -799.5 ps with 1 ns, while d_q on the transparent
-       plateau is 222.8 to 223.1 ps at both widths.
-     - not built yet (build steps 3 and 5); the rule stands in the dlxtp_1 row
+       plateau is 222.8 to 223.1 ps at both widths. The constraint tables take d_q_ref with GATE open:
+       tests/ngspice/test_level_plain.py::test_latch_d_q_ref_does_not_depend_on_the_gate_pulse_width
+       (two GATE pulse widths 0.5 ns apart give the same D-Q as GATE open). T0's half comes with
+       ``lucidflop tau``.
+     - built for the tables; not built yet for T0 (build step 5, the ``lucidflop:command:tau`` row)
    * - S6
      - With the nominal clk_q_ref every MC sample gets the same clk-Q limit, so a slower sample is
        allowed less pushout and one over 10% slower never passes.
@@ -252,17 +255,19 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - medium: tau and MC fail on the latch and the clock gate
      - Reference and sweeps by state group: ff clk_q_ref, tau_m and tau_s; latch d_q_ref and one tau;
        clock gate GCLK rise delay and one tau.
-     - none yet
-     - not built yet (build steps 3, 5 and 7)
+     - The constraint half: tests/unit/test_measure_level.py::test_latch_setup_passes_up_to_the_pushout_of_d_q_ref
+       and tests/unit/test_measure_level.py::test_gclk_pulse_passes_up_to_the_pushout_of_its_rise_reference
+       judge each cell against its own reference; the tau and MC halves come with their commands.
+     - built for the tables; not built yet for tau and MC (build steps 5 and 7)
    * - T6
      - Once 38 constraint tables a netlist are built, the unseen-point gate alone costs about 56 CPU-min
        for both netlists at tt at dfxtp_1's 9 CPU-s a state solve, and the ss and ff corners would
        triple it.
      - medium: CI past its 60 minutes at build step 9
      - CI prints, from ``cells.toml``, the gate's CPU for every table of the six central cells at the
-       CPU a state solve took in that run (38 tables, 96 state solves for one point of each). The gate is
+       CPU a state solve took in that run (38 tables, 100 state solves for one point of each). The gate is
        to run on every table at tt and on a fixed list at ss and ff; those corners are not built.
-     - ``tests/unit/test_estimate.py::test_the_six_central_cells_give_38_tables_and_96_state_solves_a_point``,
+     - ``tests/unit/test_estimate.py::test_the_six_central_cells_give_38_tables_and_100_state_solves_a_point``,
        ``tests/unit/test_estimate.py::test_the_estimate_takes_the_measured_cpu_of_a_state_solve``;
        the ``lucidflop estimate`` line of ``.ci/run``'s summary
      - built (issues 15 and 16). From a snapshot a state solve took 2.0 (plain) and 3.0 (extracted)
@@ -599,14 +604,18 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        (0.01, 0.01) ns is 39.3 ps after holding 1 and 34.1 ps after holding 0.
      - high: a latch table 5 ps too small
      - The states of a latch and a clock gate take both held levels, each with its own history.
-     - an ngspice test at (0.01, 0.01) ns on plain dlxtp_1 setup fall
-     - not built yet (issue 24)
+     - tests/ngspice/test_level_plain.py::test_latch_setup_fall_keeps_the_larger_held_level (39.29 ps held
+       1, 34.17 ps held 0, 39.29 written)
+     - built
    * - U12
      - The clock gate's hold of a pulse may depend on how long CLK stays high.
      - medium: a table that depends on the deck
      - The pulse rule judges the rise delay and the full swing; a second CLK high time is run once.
-     - that point at two CLK high times within 0.1 ps
-     - not built yet (issue 24)
+     - tests/ngspice/test_level_plain.py::test_gate_hold_fall_does_not_depend_on_the_clk_high_time (-162.417 ps
+       at 1 and 2 ns); each part failing alone in
+       tests/unit/test_measure_level.py::test_a_runt_gclk_pulse_fails_however_early_its_rise and
+       tests/unit/test_measure_level.py::test_gclk_pulse_passes_up_to_the_pushout_of_its_rise_reference
+     - built
    * - U13
      - Q's 50% crossing stops moving while the master still hangs (dfxtp_1 D falling), so a 50%-timed
        tail gives tau 40.9 ps against 45.9 to 46.5 ps.
@@ -643,8 +652,8 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - Nothing checks a held-level snapshot against its full history.
      - medium: a start fault passes every gate
      - CI's snapshot-against-history pairs run both held levels of each latch and statetable cell.
-     - each held level's snapshot against its history within 0.2 ps
-     - not built yet (issue 24)
+     - CI's ``lucidflop check start`` (pairs of lucidflop/checks/start.py, each held level within 0.2 ps)
+     - built
    * - U19
      - A 50% reference under a 90% tail carries Q's 50-to-90% time into t_r.
      - medium: T0 1.56 times too large

@@ -100,8 +100,8 @@ are searched and refined as the setup and hold tables are.
 Pass criteria
 -------------
 
-Each constraint names its criterion in ``lucidflop/cells.toml``. The last three serve cells that are
-not built yet.
+Each constraint names its criterion in ``lucidflop/cells.toml``, and each state takes the one that
+fits what it must do (see Latch and clock gate for the last three).
 
 ===========  ======================  ===================================================================
 Criterion    State                   Passes when
@@ -109,12 +109,13 @@ Criterion    State                   Passes when
 ff_pushout   flop, Q toggles         Q is captured at its new rail and clk_q is at most clk_q_ref times
                                      (1 + degrade_pct / 100)
 q_still      flop, Q stays           Q stays within 10% of its rail over the whole window and ends there
-latch_dq     latch                   d_q is at most d_q_ref times (1 + degrade_pct / 100), with d_q_ref
-                                     measured on the transparent plateau, and the new value is held
-                                     after GATE falls
-gclk_pulse   clock gate, enabled     GCLK rises within the pushout of its reference and makes a
-                                     full-swing pulse whose fall follows CLK's fall
-gclk_low     clock gate, disabled    GCLK stays within 10% of 0 V
+latch_dq     latch, Q toggles        d_q is at most d_q_ref times (1 + degrade_pct / 100), with d_q_ref
+                                     measured with GATE open, and the new value is held after GATE
+                                     falls
+gclk_pulse   clock gate, a 1         GCLK makes a full-swing pulse (from within 10% of 0 V to within
+                                     10% of VDD and back) whose rise is within the pushout of its
+                                     reference
+gclk_low     clock gate, a 0         GCLK stays within 10% of 0 V over the whole window
 ===========  ======================  ===================================================================
 
 degrade_pct is 10, the shipped header's ``violation_delay_degrade_pct``. Recovery uses ff_pushout and
@@ -176,6 +177,54 @@ tables hold the state 2 ns after its capture at every slew.
 cannot see a wrong snapshot, because its direct searches start from the same snapshots as the tables.
 It solves the fixed pairs of ``lucidflop/checks/start.py`` cold, once from the snapshot and once with
 the whole history run before the same probe, and each pair's two values must agree within 0.2 ps.
+
+
+Latch and clock gate
+--------------------
+
+dlxtp_1 is a latch that is open while GATE is high. Its D constraints hold against GATE's fall
+(``setup_falling`` and ``hold_falling``), with the offset signed as for a flop (setup: GATE's 50% less
+D's; hold: D's less GATE's). dlclkp_1 is a clock gate whose latch is open while CLK is low, and GCLK is
+CLK and the latch's node M0. Its GATE constraints hold against CLK's rise.
+
+While the window is open, Q (or M0) follows the tested pin's old level, so that level starts every
+probe and the logic leaves nothing else free. The cell still remembers the level it held before the
+window opened: plain dlxtp_1 setup fall at (0.01, 0.01) ns came out 39.29 ps after holding 1 and 34.17
+ps after holding 0 (``tests/ngspice/test_level_plain.py``). Each table point is therefore solved in two
+states, one for each held level, and the larger is written. The clock gate's held level is the value its
+latch captured at the previous CLK rise, since GCLK is low whenever CLK is and cannot show it.
+
+A state's history captures the held level on 10 ps ramps, moves the tested pin to its old level and
+opens the window. For the clock gate that is one CLK pulse, whose fall opens the latch. For the latch it
+is a GATE pulse and then a second GATE rise, with the snapshot taken 2 ns after that rise. A latch probe
+therefore starts with GATE high, and a clock-gate probe with CLK low.
+
+=============  ==================  ======================================  ===========================
+Cell, table    State               Passes when                             Reference
+=============  ==================  ======================================  ===========================
+dlxtp_1 setup  Q takes the new D   latch_dq                                d_q with GATE open, at the
+                                                                           point's own D slew
+dlxtp_1 hold   Q keeps the old D   q_still                                 the same
+dlclkp_1       M0 captures a 1     gclk_pulse                              GCLK's rise delay with GATE
+                                                                           far from the edge
+dlclkp_1       M0 captures a 0     gclk_low                                the same
+=============  ==================  ======================================  ===========================
+
+d_q_ref is measured with GATE left open, so it cannot depend on the GATE pulse width. It depends
+strongly on D's own slew, so each point takes its own, while GATE's slew does not enter it and the
+columns share the runs through the cache. The clock gate's reference is taken as a flop's clk_q_ref:
+where two probes 0.5 ns apart beyond the far offset agree to 0.1 ps, on the side of the offset where M0
+captures a 1. In a clock-gate probe CLK stays high for 1 ns plus its own 0-100% ramp (50% to 50%), and
+the window runs from CLK's fall. The pulse rule judges the rise delay and the full swing only, so the
+table does not follow the CLK high time: hold_rising fall_constraint at (0.2, 0.3) ns moves less than
+0.1 ps when CLK stays high 1 ns longer (``tests/ngspice/test_level_plain.py``).
+
+The delay tables are GATE->Q (``rising_edge``, D moved in the middle of GATE's low phase) and D->Q
+(``combinational``, GATE held high) of the latch, and CLK->GCLK (``combinational``, GATE held high) of
+the clock gate. min_pulse_width of the latch is the narrowest GATE high pulse that passes either D to
+Q with at most 10% GATE->Q pushout and holds it. That of the clock gate is the narrowest CLK low pulse
+after which the latch holds either GATE level: a 1 gives a GCLK rise at most 10% past that of a wide
+pulse, a 0 keeps GCLK low from CLK's fall on.
 
 
 Search and warm starts

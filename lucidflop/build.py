@@ -17,18 +17,21 @@ import numpy as np
 
 from . import __version__, cells, figures, kit
 from .errors import LucidflopError
-from .liberty import FF, Cell, Library, PgPin, Pin, Table, TestCell, TestPin, Timing, read_cell_grids, read_header
+from .liberty import FF, Cell, Latch, Library, PgPin, Pin, Statetable, Table, TestCell, TestPin, Timing, read_cell_grids, read_header
 from .liberty import read_lef_size, render_library
 from .records import atomic_write_all, run_id
 from .spice import Cache, Pool, kept_session, ngspice_version, run_jobs, sources_digest, worker_count
-from .sweep import capacitance, flop, grid, pulse, states, table, waves
+from .sweep import capacitance, flop, grid, level, pulse, states, table, waves
 from .sweep.context import PACKAGE, Context
 
+ARC_TABLES = {**flop.ARC_TABLES, **level.ARC_TABLES}
 DELAY_TABLES = flop.ARC_TABLES["rising_edge"]
 DELAY_LIMIT_PCT = 2.0
 # constraint timing types and the constrained pin's transitions they hold
 CONSTRAINT_TYPES = {"setup_rising": ("rise", "fall"), "hold_rising": ("rise", "fall"),
+                    "setup_falling": ("rise", "fall"), "hold_falling": ("rise", "fall"),
                     "recovery_rising": ("rise",), "removal_rising": ("rise",)}
+LEVEL_GROUPS = level.GROUPS
 CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 PULSE_VARIABLES = ("related_pin_transition",)
 NS, PF, PS = 1e-9, 1e-12, 1e-12
@@ -75,7 +78,10 @@ def run_job(job: Job, run_dir: Path):
     # one model load a worker for the whole run (spice.pool.kept_session)
     s = kept_session((ctx.tran_deck(), str(run_dir)), lambda: ctx.session(run_dir, f"lib_{job.netlist_kind}"))
     if job.kind == "delay":
-        timing_type, points = job.items
+        timing_type, points, related_pin = job.items
+        if ctx.cell.state_group in LEVEL_GROUPS:
+            return [with_retries(ctx, lambda: level.arc_point(ctx, s, cache, timing_type, related_pin, slew, load))
+                    for slew, load in points]
         return [with_retries(ctx, lambda: flop.arc_point(ctx, s, cache, timing_type, slew, load))
                 for slew, load in points]
     if job.kind == "cap":
@@ -115,7 +121,7 @@ def _chunks(items: list, n: int) -> list[list]:
 def delay_grid(cell: cells.Cell, arc: cells.Arc, shipped: Path) -> tuple[list[float], list[float]]:
     grids = read_cell_grids(shipped, cell.name)
     found = set()
-    for t in flop.ARC_TABLES[arc.timing_type]:
+    for t in ARC_TABLES[arc.timing_type]:
         key = (arc.pin, arc.related_pin, arc.timing_type, t)
         if key not in grids:
             raise BuildError(f"the shipped library has no {t} grid for {cell.name} {arc.name}")
@@ -146,7 +152,7 @@ def _measure_delays(c: cells.Cell, netlist_kind: str, corner_name: str, root: Pa
         points = [(s, l) for s in grid.dense_axis(x_ns) for l in grid.dense_axis(y_pf)]
         for ch in _chunks(points, pool.workers):
             jobs.append(Job("delay", c.name, netlist_kind, corner_name, str(root),
-                            (arc.timing_type, tuple((s * NS, l * PF) for s, l in ch))))
+                            (arc.timing_type, tuple((s * NS, l * PF) for s, l in ch), arc.related_pin)))
             slots.append((arc, ch))
     caps = [Job("cap", c.name, netlist_kind, corner_name, str(root), (p,)) for p in c.inputs]
     results = run_jobs(run_job, jobs + caps, desc=f"{c.name} {netlist_kind} delays", pool=pool)
@@ -227,7 +233,10 @@ def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, roo
         results = run_jobs(run_job, jobs, desc=f"{c.name} {netlist_kind} constraints", pool=pool)
         got: dict[table.TableKey, dict] = {key: {} for key in asked}
         for (key, x, ys), res in zip(slots, results):
-            refs[key][x] = res["references"]
+            if res["references"]:
+                refs[key][(x, shipped_at[key][1][0])] = res["references"]
+            for y, at_y in res["point_references"]:  # a latch's, at each point's own D slew
+                refs[key][(x, y)] = at_y
             for y, r in zip(ys, res["points"]):  # the job solves its points in increasing y
                 r["related_ns"], r["constrained_ns"] = x, y  # the grid's own numbers, not x * NS / NS
                 records[key][(x, y)] = r
@@ -242,13 +251,13 @@ def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, roo
     out = []
     for arc, key in keys:
         i1, i2 = shipped_at[key]
-        tid = {"cell": c.name, "pin": key.pin, "related_pin": arc.related_pin, "timing_type": key.timing_type,
+        tid = {"cell": c.name, "pin": key.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                "table": key.table}
         out.append({"record": "constraint_table", **tid, "kind": key.kind, "edge": key.edge, "load_pf": load_pf,
                     "index_1_ns": i1, "index_2_ns": i2})
-        for x in sorted(refs[key]):
-            for state, r in sorted(refs[key][x].items()):
-                out.append(reference_record(tid, x, i2[0], state, r))
+        for x, y in sorted(refs[key]):
+            for state, r in sorted(refs[key][(x, y)].items()):
+                out.append(reference_record(tid, x, y, state, r))
         out += [{"record": "constraint", **tid, **records[key][p]} for p in sorted(records[key])]
     return out, histories[0]
 
@@ -259,11 +268,19 @@ PULSE_TABLES = {("clock", "rise_constraint"): ("clk_high", "clk_high_q_fall"),
                 ("clear", "fall_constraint"): ("clear_low",)}
 
 
+# a latch's enable is pulsed high, a clock gate's clock low (the tables the shipped library gives them)
+LEVEL_PULSE_TABLES = {"latch": ("rise_constraint", ("clk_high", "clk_high_q_fall")),
+                      "statetable": ("fall_constraint", ("clk_low", "clk_low_gclk_low"))}
+
+
 def pulse_keys(c: cells.Cell) -> list[tuple[cells.Arc, str, tuple[str, ...]]]:
     """(arc, table, pulse kinds) of every built min_pulse_width table; the table takes the widest kind."""
     out = []
     for a in c.arcs:
         if a.timing_type != "min_pulse_width" or a.status != "built":
+            continue
+        if c.state_group in LEVEL_PULSE_TABLES:
+            out.append((a, *LEVEL_PULSE_TABLES[c.state_group]))
             continue
         if c.pins.get(a.pin) == "clock":
             role = "clock"
@@ -319,18 +336,20 @@ def reference_record(tid: dict, related_ns: float, constrained_ns: float, state:
 
 def measure_cell(name: str, netlist_kind: str, corner_name: str, root: Path, pool: Pool) -> list[dict]:
     c = cells.get(name)
-    if c.status != "built" or c.state_group != "ff":
+    if c.status != "built" or c.state_group not in ("ff", *LEVEL_GROUPS):
         raise BuildError(f"{name} is not built yet (build step {c.step}); see signoff/pending")
     ctx = Context(c, kit.corner(corner_name), netlist_kind, root)
     ctx.netlist  # a missing extraction fails here, in the parent, with its one line
     shipped = kit.shipped_liberty(corner_name)
     arcs = [a for a in c.delay_arcs() if a.status == "built"]
-    unknown = [a.name for a in arcs if a.timing_type not in flop.ARC_TABLES]
-    if not arcs or arcs[0].timing_type != "rising_edge" or unknown:
-        raise BuildError(f"{name}: this build writes a rising_edge arc first and then clear arcs; the catalogue "
-                         f"has {[a.timing_type for a in arcs]}")
+    known = level.ARC_TABLES if c.state_group in LEVEL_GROUPS else flop.ARC_TABLES
+    unknown = [a.name for a in arcs if a.timing_type not in known]
+    if not arcs or unknown or (c.state_group == "ff" and arcs[0].timing_type != "rising_edge"):
+        raise BuildError(f"{name}: this build writes a flop's rising_edge arc first and then clear arcs, and a "
+                         f"latch's or clock gate's {', '.join(level.ARC_TABLES)} arcs; the catalogue has "
+                         f"{[a.timing_type for a in arcs]}")
     delays = _measure_delays(c, netlist_kind, corner_name, root, pool, arcs, shipped)
-    load_pf = delays[0]["index_2_pf"][0]  # constraints drive the clock arc's first load index
+    load_pf = delays[0]["index_2_pf"][0]  # constraints drive the first delay arc's first load index
     constraints, history_retries = _measure_constraints(c, netlist_kind, corner_name, root, pool, shipped, load_pf)
     constraints += _measure_pulses(c, netlist_kind, corner_name, root, pool, shipped, load_pf)
     w_um, h_um = read_lef_size(kit.lef(), name)
@@ -397,7 +416,7 @@ def _delays(fig: dict, name: str, arc: dict) -> dict[str, grid.Chosen]:
                          f"grid of the shipped index (lacking {lacking[:3]}, {len(at)} records for "
                          f"{len(dx) * len(dy)} points)")
     out = {}
-    for t in sorted(flop.ARC_TABLES[arc["timing_type"]]):  # the order the writer's templates were first written in
+    for t in sorted(ARC_TABLES[arc["timing_type"]]):  # the order the writer's templates were first written in
         dense = np.array([[at[(s, l)][f"{t}_ns"] for l in dy] for s in dx])
         out[t] = grid.choose(dense, dx, dy, limit_pct=DELAY_LIMIT_PCT)
     return out
@@ -440,7 +459,8 @@ def decide(fig: dict) -> list[Decided]:
     for c in figures.of(fig, "cell"):
         name = c["cell"]
         arcs = figures.of(fig, "delay_arc", name)
-        if not arcs or arcs[0]["timing_type"] != "rising_edge":
+        flop_cell = cells.get(name).state_group == "ff"
+        if not arcs or (flop_cell and arcs[0]["timing_type"] != "rising_edge"):
             raise BuildError(f"figures of {name} hold no clock arc first among {len(arcs)} delay_arc records")
         caps = {r["pin"]: r for r in figures.of(fig, "capacitance", name)}
         cons, unused = [], {}
@@ -480,9 +500,11 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
     for d in decided:
         b = d.cell
         out.append(f"{b['cell']}: netlist {b['netlist']} (sha256 {b['netlist_sha256'][:16]}).")
+        catalogue = cells.get(b["cell"])
         for arc, delays in d.arcs:
-            lead = "" if arc["timing_type"] == "rising_edge" else f"{arc['related_pin']}->{arc['pin']} "
-            for t in flop.ARC_TABLES[arc["timing_type"]]:
+            lead = "" if (arc["timing_type"], catalogue.state_group) == ("rising_edge", "ff") else \
+                f"{arc['related_pin']}->{arc['pin']} "
+            for t in ARC_TABLES[arc["timing_type"]]:
                 ch = delays[t]
                 added = _added(ch.added_1, ch.added_2)
                 worst = round(ch.worst.pct, 3) if ch.worst else None
@@ -491,8 +513,7 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
                     f"{worst}% from bilinear"
                     + (f"; {len(ch.misses)} midpoints still past {DELAY_LIMIT_PCT}% (axes full)" if ch.misses else "")
                 )
-        catalogue = cells.get(b["cell"])
-        paths = [states.path_name(*pt) for pt in states.data_paths(catalogue)]
+        paths = [states.path_name(*pt) for pt in states.data_paths(catalogue)] if catalogue.ff else []
         if len(paths) > 1:
             out.append(f"  CLK->Q: each table's figure at each point is the slowest of the data paths "
                        f"{', '.join(paths)} (side levels held, the named pin toggling).")
@@ -516,7 +537,19 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
                 + (f"; the midpoints of the {unchecked} intervals made by the last splits are not measured "
                    "(the axis was full)" if unchecked else "")
             )
-        if d.constraints:
+        if d.constraints and catalogue.state_group in LEVEL_GROUPS:
+            out.append(
+                f"  Constraints: {catalogue.outputs[0]} loaded by {d.constraints[0][0]['load_pf']:g} pF; each point "
+                "solved after each level the cell held before its window opened, the larger written; "
+                + ("D-Q within 10% of D-Q with GATE open and the new value held for a setup, Q within 10% of its "
+                   "rail for a hold" if catalogue.latch else
+                   f"GCLK a full-swing pulse whose rise is within 10% of its reference, or low within 10% of the "
+                   f"rail throughout, with CLK high {level.CLK_HIGH_S * 1e9:g} ns past its rise ramp")
+                + "; each bracket closed to 0.1 ps. An interval is "
+                f"split where a measured point misses by more than {table.LIMIT_PS:g} ps, from "
+                f"{table.FULL_POINTS} points an axis by more than {table.LIMIT_PAST_PS:g} ps, at most "
+                f"{table.MAX_POINTS}.")
+        elif d.constraints:
             out.append(
                 f"  Constraints: Q loaded by {d.constraints[0][0]['load_pf']:g} pF; each point solved in every "
                 "state of next_state and the larger written; 10% clk-Q pushout for a state whose Q toggles, Q "
@@ -528,7 +561,11 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
             limited = [f"{r['related_ns']:g}" for r in points if r["ramp_limited"]]
             out.append(
                 f"  {tab['pin']} min_pulse_width {tab['table']}: each point the narrowest pulse that "
-                + ("still captures either D with at most 10% clk-Q pushout, the wider of the two"
+                + ("passes either D to Q with at most 10% GATE->Q pushout and holds it, the wider of the two"
+                   if catalogue.latch else
+                   "lets the latch take either GATE level, a 1 with GCLK's rise at most 10% past its wide pulse's "
+                   "and a 0 with GCLK low from CLK's fall on, the wider of the two" if catalogue.statetable else
+                   "still captures either D with at most 10% clk-Q pushout, the wider of the two"
                    if tab["kinds"] != ["clear_low"] else "clears Q within 10% of its rail")
                 + ", bisected to 0.1 ps"
                 + (f"; at {', '.join(limited)} ns the two ramps back to back already pass" if limited else ""))
@@ -555,10 +592,14 @@ def _cell_from_figures(d: Decided, netlist_kind: str) -> Cell:
     for tab, points in d.pulses:
         t = Table(index_1=list(tab["index_1_ns"]), index_2=None, values=[r["value_ps"] * PS / NS for r in points])
         grouped.setdefault((tab["pin"], tab["related_pin"], tab["timing_type"]), {})[tab["table"]] = t
+    level_cell = c.state_group in LEVEL_GROUPS
     for (pin, related, ttype), tabs in grouped.items():
+        pulse_width = ttype == "min_pulse_width"
         constraint_timings.setdefault(pin, []).append(
             Timing(related_pin=related, timing_type=ttype, timing_sense=None, tables=tabs,
-                   variables=PULSE_VARIABLES if ttype == "min_pulse_width" else CONSTRAINT_VARIABLES))
+                   variables=PULSE_VARIABLES if pulse_width else CONSTRAINT_VARIABLES,
+                   related_output_pin=c.outputs[0] if pulse_width and level_cell else None))
+    gate = c.clock_gating_integrated_cell is not None
     pins = []
     for p, role in c.pins.items():
         if role == "output":
@@ -566,16 +607,32 @@ def _cell_from_figures(d: Decided, netlist_kind: str) -> Cell:
         if p not in d.capacitance:
             raise BuildError(f"{c.name}: the figures hold no capacitance of {p}")
         cap = d.capacitance[p]
-        pins.append(Pin(name=p, direction="input", clock=(role == "clock"),
+        pins.append(Pin(name=p, direction="input", clock=role in ("clock", "gate"),
                         capacitance=0.5 * (cap["rise_f"] + cap["fall_f"]) / PF,
                         rise_capacitance=cap["rise_f"] / PF, fall_capacitance=cap["fall_f"] / PF,
-                        timings=constraint_timings.get(p, [])))
+                        timings=constraint_timings.get(p, []),
+                        clock_gate_clock_pin=gate and role == "clock", clock_gate_enable_pin=gate and role == "enable"))
     for p in c.outputs:
-        pins.append(Pin(name=p, direction="output", function=c.functions[p], timings=delay_timings.get(p, [])))
-    ff = FF(iq=c.ff["iq"], iqn=c.ff["iqn"], clocked_on=c.ff["clocked_on"], next_state=c.ff["next_state"],
-            clear=c.ff.get("clear"), preset=c.ff.get("preset"))
-    return Cell(name=c.name, area=d.cell["area_um2"], pg_pins=[PgPin(**p) for p in c.pg_pins], pins=pins, ff=ff,
-                test_cell=test_cell(c) if c.test_cell else None)
+        if c.statetable:  # the clock gate's output is a state_function of its internal node
+            pins.append(Pin(name=p, direction="output", state_function=c.functions[p], clock_gate_out_pin=gate,
+                            timings=delay_timings.get(p, [])))
+        else:
+            pins.append(Pin(name=p, direction="output", function=c.functions[p], timings=delay_timings.get(p, [])))
+    groups: dict = {}
+    if c.ff:
+        groups["ff"] = FF(iq=c.ff["iq"], iqn=c.ff["iqn"], clocked_on=c.ff["clocked_on"],
+                          next_state=c.ff["next_state"], clear=c.ff.get("clear"), preset=c.ff.get("preset"))
+    elif c.latch:
+        groups["latch"] = Latch(iq=c.latch["iq"], iqn=c.latch["iqn"], enable=c.latch["enable"],
+                                data_in=c.latch["data_in"])
+    elif c.statetable:
+        internal = c.statetable["internal"]
+        groups["statetable"] = Statetable(c.statetable["inputs"], internal,
+                                          [row.strip() for row in c.statetable["table"].split(",")])
+        groups["clock_gating_integrated_cell"] = c.clock_gating_integrated_cell
+        pins.append(Pin(name=internal, direction="internal", internal_node=internal))
+    return Cell(name=c.name, area=d.cell["area_um2"], pg_pins=[PgPin(**p) for p in c.pg_pins], pins=pins,
+                test_cell=test_cell(c) if c.test_cell else None, **groups)
 
 
 SCAN_SIGNALS = {"scan_in": "test_scan_in", "scan_enable": "test_scan_enable", "output": "test_scan_out"}

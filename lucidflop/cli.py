@@ -117,8 +117,8 @@ def _constraint_point(a: argparse.Namespace, kind: str) -> Point:
     cell = cells.get(a.cell)
     related, constrained = cells.parse_arc(a.arc)
     arc = cell.arc(related, constrained, kind)
-    if cell.state_group != "ff":
-        raise InputError(f"{cell.name} is a {cell.state_group} cell: {kind} sweeps serve flops now (build step {cell.step})")
+    if cell.state_group not in ("ff", "latch", "statetable"):
+        raise InputError(f"{cell.name} is a {cell.state_group} cell: it has no {kind} constraint")
     corner = kit.corner(a.corner)
     grids = read_cell_grids(kit.shipped_liberty(corner.name), cell.name)
     key = (arc.pin, arc.related_pin, arc.timing_type, f"{a.edge}_constraint")
@@ -126,9 +126,10 @@ def _constraint_point(a: argparse.Namespace, kind: str) -> Point:
         raise InputError(f"the shipped library has no {key[3]} grid for {cell.name} {arc.name}")
     rel_index, con_index = grids[key]
     out = cell.outputs[0]
-    dkey = next((k for k in grids if k[0] == out and k[2] == "rising_edge" and k[3] == "cell_rise"), None)
+    dkey = next((k for kind_ in ("rising_edge", "combinational") for k in grids
+                 if k[0] == out and k[2] == kind_ and k[3] == "cell_rise"), None)
     if dkey is None:
-        raise InputError(f"the shipped library has no CLK->{out} delay grid for {cell.name}")
+        raise InputError(f"the shipped library has no delay grid to {out} for {cell.name}")
     load_index = grids[dkey][1]
     rs = _in_range(quantity(a.related_slew, "time") if a.related_slew else rel_index[0] * 1e-9,
                    rel_index, 1e-9, "--related-slew", "ns")
@@ -146,15 +147,24 @@ def _constraint_point(a: argparse.Namespace, kind: str) -> Point:
 
 def _state_line(r) -> str:
     ref = r.reference
-    what = "clk_q_ref_ps" if r.state.q_moves else "failing clk_q_ps"
-    at = f"   clk_q_ps = {r.clk_q_s * 1e12:.1f}" if r.clk_q_s is not None else ""
+    group = r.state.group
+    if group == "latch":
+        what, solved = "d_q_ref_ps", "d_q_ps"
+    elif group == "statetable":
+        what, solved = "gclk_rise_ref_ps", "gclk_rise_ps"
+    else:
+        what, solved = "clk_q_ref_ps" if r.state.q_moves else "failing clk_q_ps", "clk_q_ps"
+    at = f"   {solved} = {r.clk_q_s * 1e12:.1f}" if r.clk_q_s is not None else ""
     return (f"  {r.state.name:<8} {r.criterion:<10} {r.state.kind}_ps = {r.value_s * 1e12:8.1f}{at}   "
             f"{what} = {ref.clk_q_s * 1e12:.2f}   probes {r.probes} + {r.reference_probes} reference")
 
 
 def _print_states(pt: Point, heading: str, point) -> None:
     print(pt.title())
-    print(f"{heading}, each state of next_state {pt.cell.ff['next_state']}:")
+    if pt.cell.ff:
+        print(f"{heading}, each state of next_state {pt.cell.ff['next_state']}:")
+    else:
+        print(f"{heading}, after each level the cell held before its window opened:")
     for r in point.results:
         print(_state_line(r))
 
@@ -180,6 +190,21 @@ def _left_out_note(pt: Point) -> str | None:
     return left_out.note(pt.cell, pt.netlist, pt.corner.name, pt.arc.pin, pt.arc.related_pin, pt.arc.timing_type)
 
 
+def _pushout(cell) -> str:
+    return {"latch": "D-Q", "statetable": "GCLK rise"}.get(cell.state_group, "clk-Q")
+
+
+def _solve(pt: Point, session, cache, kind: str):
+    """Every state of the point, a flop's by flop.solve_point, a latch's or clock gate's by its own sweep."""
+    from .sweep import flop, level, states
+
+    if pt.cell.ff:
+        return flop.solve_point(pt.ctx, session, cache, pt.arc.pin, kind, pt.edge, pt.rs, pt.cs, pt.load)
+    results = [level.search(pt.ctx, session, cache, flop.ProbeSpec(st, pt.rs, pt.cs, pt.load))
+               for st in states.constraint_states(pt.cell, pt.arc.pin, kind, pt.edge)]
+    return flop.PointResult(kind, pt.arc.pin, pt.edge, results)
+
+
 def cmd_setup(a: argparse.Namespace) -> int:
     from .records import write_record
     from .spice import Cache
@@ -189,12 +214,13 @@ def cmd_setup(a: argparse.Namespace) -> int:
     cell, ctx, rid = pt.cell, pt.ctx, pt.rid
     pin = pt.arc.pin
     note = _left_out_note(pt)
-    bar = pt.progress(rule_a=True)
+    bar = pt.progress(rule_a=cell.ff is not None)
     with ctx.session(runs.folder(), "setup") as s:
         cache = Cache()
-        point = flop.solve_point(ctx, s, cache, pin, "setup", a.edge, pt.rs, pt.cs, pt.load)
+        point = _solve(pt, s, cache, "setup")
         b_runs = s.steps
-        moving = [r for r in point.results if r.state.q_moves]
+        # rule A of a latch (the end of its D-Q plateau) is not built; a clock gate has none
+        moving = [r for r in point.results if r.state.q_moves and cell.ff]
         rule_a = []
         for r in moving:
             spec = flop.ProbeSpec(r.state, pt.rs, pt.cs, pt.load)
@@ -203,8 +229,12 @@ def cmd_setup(a: argparse.Namespace) -> int:
     bar.close()
     worst = point.worst
 
-    _print_states(pt, f"setup by {cell.degrade_pct:g}% clk-Q pushout (rule B)", point)
+    _print_states(pt, f"setup by {cell.degrade_pct:g}% {_pushout(cell)} pushout (rule B)", point)
     print(f"setup_ps = {worst.value_s * 1e12:.1f}  (rule B, the larger over the states: {worst.state.name})")
+    if cell.latch:
+        print("setup by the end of the D-Q plateau (rule A for a latch): not built yet, see signoff/pending")
+    elif cell.statetable:
+        print("rule A: a clock gate has no D-Q, so only rule B applies")
     for r, ra in rule_a:
         print(f"setup by D-Q minimum (first paper's rule), {r.state.name}:   setup_ps = {ra.setup_s * 1e12:.1f}  "
               f"clk_q_ps = {ra.clk_q_s * 1e12:.1f}  d_q_ps = {ra.d_q_s * 1e12:.1f}")
@@ -235,7 +265,7 @@ def cmd_hold(a: argparse.Namespace) -> int:
     note = _left_out_note(pt)
     bar = pt.progress()
     with ctx.session(runs.folder(), "hold") as s:
-        point = flop.solve_point(ctx, s, Cache(), pt.arc.pin, "hold", a.edge, pt.rs, pt.cs, pt.load)
+        point = _solve(pt, s, Cache(), "hold")
         ran = s.steps
     bar.close()
     worst = point.worst
@@ -517,7 +547,13 @@ def cmd_check_mapping(a: argparse.Namespace) -> int:
     print(f"{'register':32} library cell")
     for bits, name in result.registers:
         print(f"{bits:32} {name}")
-    print("no internal cell left")
+    for bits, cell_type in result.gaps:
+        print(f"{bits:32} none ({cell_type} left)")
+    if result.gaps:
+        named = ", ".join(f"{bits} ({cell_type})" for bits, cell_type in result.gaps)
+        print(f"known gap: the library holds no cell with a latch group, so latch {named} stays unmapped")
+    else:
+        print("no internal cell left")
     return 0
 
 
@@ -567,7 +603,8 @@ def parser() -> argparse.ArgumentParser:
     c.set_defaults(fn=cmd_cells)
     ck = sub.add_parser("check", help="gates that outside tools run on a written library")
     checks = ck.add_subparsers(dest="check", required=True)
-    mp = checks.add_parser("mapping", help="Yosys maps a small design onto the library; no internal cell may stay")
+    mp = checks.add_parser("mapping", help="Yosys maps a small design onto the library; no internal cell may stay "
+                                           "but a latch while the library holds no latch cell")
     mp.add_argument("--lib", required=True, help="the Liberty file")
     mp.add_argument("--design", default=str(mapping.DESIGN))
     mp.add_argument("--top", default=mapping.TOP)

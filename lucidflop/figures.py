@@ -19,7 +19,7 @@ REQUIRED = {
     "constraint_table": ("cell", "pin", "related_pin", "timing_type", "table", "kind", "edge", "load_pf",
                          "index_1_ns", "index_2_ns"),
     "reference": ("cell", "pin", "related_pin", "timing_type", "table", "related_ns", "constrained_ns", "state",
-                  "clk_q_ref_ps", "offset_ps", "window_ps", "probes"),
+                  "offset_ps", "window_ps", "probes"),
     "constraint": ("cell", "pin", "related_pin", "timing_type", "table", "related_ns", "constrained_ns",
                    "value_ps", "state", "all_states_searched", "states"),
     "pulse_table": ("cell", "pin", "related_pin", "timing_type", "table", "kinds", "load_pf", "index_1_ns"),
@@ -30,6 +30,8 @@ REQUIRED = {
     "unseen": ("cell", "pin", "related_pin", "timing_type", "table", "rule", "related_ns", "constrained_ns",
                "warm_ps", "value_ps", "state", "states"),
 }
+# a reference record's delay: a flop's clk-Q, a latch's D-Q with GATE open, a clock gate's GCLK rise
+REFERENCE_KEYS = ("clk_q_ref_ps", "d_q_ref_ps", "gclk_rise_ref_ps")
 HEADER = ("format", "generator", "inputs", "library", "run_id")
 TABLE_KEYS = ("cell", "pin", "related_pin", "timing_type", "table")
 SAME_PS = 1e-9
@@ -62,6 +64,8 @@ def check(fig, where: str = "figures") -> dict:
         lack = [k for k in REQUIRED[kind] if k not in r]
         if lack:
             raise FiguresError(f"{where}: {kind} record {n} lacks {', '.join(lack)}")
+        if kind == "reference" and sum(k in r for k in REFERENCE_KEYS) != 1:
+            raise FiguresError(f"{where}: reference record {n} holds not exactly one of {', '.join(REFERENCE_KEYS)}")
         if kind in ("constraint", "unseen"):
             fault = constraint_fault(r)
             if fault:
@@ -105,6 +109,14 @@ def constraint_fault(r: dict) -> str | None:
     if above:
         return f"state {', '.join(above)} passed at once at a value above the record's {r['value_ps']} ps"
     return None
+
+
+def reference_ps(r: dict) -> float:
+    """The reference delay of a reference record or of a state's record, whichever kind it holds."""
+    found = [r[k] for k in REFERENCE_KEYS if k in r]
+    if len(found) != 1:
+        raise FiguresError(f"a reference holds {len(found)} of {', '.join(REFERENCE_KEYS)}, one expected")
+    return found[0]
 
 
 def read(path: Path) -> dict:

@@ -12,7 +12,7 @@ from .build import delay_record, probe_start, pulse_point, with_retries
 from .errors import LucidflopError
 from .records import run_id
 from .spice import Cache, kept_session, ngspice_version, run_jobs
-from .sweep import flop, table
+from .sweep import flop, level, table
 from .sweep.context import Context
 
 TOLERANCE_PS = 0.1
@@ -215,14 +215,19 @@ def run_job(job: Job, run_dir: Path) -> dict:
         return {"point": {**{k: c[k] for k in ("record", *figures.TABLE_KEYS, "related_ns")}, **got}}
     if e.kind == "delay":
         # the build's own arithmetic: slew and load from the grid's numbers
-        got = with_retries(ctx, lambda: flop.arc_point(ctx, s, cache, job.table_record["timing_type"],
-                                                       c["related_ns"] * NS, c["load_pf"] * PF))
+        if ctx.cell.state_group in level.GROUPS:
+            got = with_retries(ctx, lambda: level.arc_point(ctx, s, cache, job.table_record["timing_type"],
+                                                            c["related_pin"], c["related_ns"] * NS, c["load_pf"] * PF))
+        else:
+            got = with_retries(ctx, lambda: flop.arc_point(ctx, s, cache, job.table_record["timing_type"],
+                                                           c["related_ns"] * NS, c["load_pf"] * PF))
         arc_id = {k: c[k] for k in ("cell", "pin", "related_pin")}
         return {"point": delay_record(arc_id, c["related_ns"], c["load_pf"], got)}
     tab = job.table_record
     key = table.TableKey(tab["pin"], tab["kind"], tab["edge"])
     related_s, load_f = c["related_ns"] * NS, tab["load_pf"] * PF
-    refs, ref_records = table.column_references(ctx, s, cache, key, related_s, tab["index_2_ns"][0] * NS, load_f)
+    refs, ref_records = table.column_references(ctx, s, cache, key, related_s, reference_y_ns(ctx.cell, c, tab) * NS,
+                                                load_f)
     warm = {st["state"]: (st["warm_s"][0], st["warm_s"][1]) for st in c["states"] if "warm_s" in st}
     starts = {st["state"]: (st["search_start_s"][0], st["search_start_s"][1]) for st in c["states"]
               if st.get("search_start_s")}
@@ -301,8 +306,8 @@ def compare_references(point: str, committed: dict[str, dict], fresh: dict[str, 
     rows = []
     for name in sorted(set(committed) | set(fresh)):
         a, b = committed.get(name), fresh.get(name)
-        rows.append(Row(point, f"clk_q_ref {name}", a and a["clk_q_ref_ps"], b and b["clk_q_ref_ps"]))
-        rows += compare_retries(point, f"clk_q_ref {name}", a, b)
+        rows.append(Row(point, f"reference {name}", a and figures.reference_ps(a), b and figures.reference_ps(b)))
+        rows += compare_retries(point, f"reference {name}", a, b)
     return rows
 
 
@@ -319,10 +324,17 @@ def compare_delay(point: str, committed: dict, fresh: dict) -> list[Row]:
     return rows
 
 
+def reference_y_ns(c: cells.Cell, r: dict, tab: dict) -> float:
+    """The constrained slew a point's references are taken at: a latch's own D slew, else the column's
+    first index."""
+    return r["constrained_ns"] if c.state_group == "latch" else tab["index_2_ns"][0]
+
+
 def _column_references(fig: dict, r: dict, tab: dict) -> dict[str, dict]:
     tid = figures.table_id(r)
+    y = reference_y_ns(cells.get(r["cell"]), r, tab)
     return {ref["state"]: ref for ref in figures.of(fig, "reference") if figures.table_id(ref) == tid
-            and ref["related_ns"] == r["related_ns"] and ref["constrained_ns"] == tab["index_2_ns"][0]}
+            and ref["related_ns"] == r["related_ns"] and ref["constrained_ns"] == y}
 
 
 def _check_inputs(fig: dict, root: Path) -> None:

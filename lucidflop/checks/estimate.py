@@ -34,9 +34,9 @@ class Table:
 def tables_of(c: cells.Cell) -> list[Table]:
     """Every constraint table the catalogue gives the cell and the states each point is solved in.
 
-    Flops count from sweep.states: setup and hold from next_state; recovery and removal, one table each,
-    the release of the clear after a clocked and after an idle-clock history. A latch counts both starting levels of Q, as the flops do. A clock gate has one
-    state: the old GATE level sets GCLK's before the edge.
+    Every cell counts from sweep.states: a flop's setup and hold from next_state, recovery and removal
+    the release of the clear after a clocked and after an idle-clock history, a latch's and a clock
+    gate's the two levels held before the window opened.
     """
     out = []
     for a in c.arcs:
@@ -45,12 +45,8 @@ def tables_of(c: cells.Cell) -> list[Table]:
             continue
         edges = ("rise",) if kind in ("recovery", "removal") else ("rise", "fall")
         for edge in edges:
-            if c.state_group == "ff":
+            if c.state_group in ("ff", "latch", "statetable"):
                 n = len(states.constraint_states(c, a.pin, kind, edge))
-            elif c.state_group == "latch":
-                n = 2
-            elif c.state_group == "statetable":
-                n = 1
             else:
                 raise EstimateError(f"{c.name} {a.name} {a.timing_type}: no state count for a "
                                     f"{c.state_group} cell")

@@ -8,7 +8,7 @@ from pathlib import Path
 from .. import cells, kit
 from ..errors import LucidflopError
 from ..spice import Cache, kept_session, run_jobs
-from ..sweep import flop, states
+from ..sweep import flop, states, table
 from ..sweep.context import Context
 
 NS, PS, FF = 1e-9, 1e-12, 1e-15
@@ -42,9 +42,16 @@ class Pair:
 # One state a state group a netlist, at the first and the last shipped index point. Setup rise with Q
 # starting high moved most with a snapshot taken at the capture's end instead of 2 ns later: 18.9 ps
 # extracted, 1.4 ps plain (run bench-quiet-d30c6dfaeb89).
+# A latch and a clock gate take both levels they held before their window opened (the DC point alone
+# cannot tell them apart): the held 1 at both points, the held 0 at the first.
 PAIRS = tuple(
     Pair("sky130_fd_sc_hd__dfxtp_1", n, "D", "setup", "rise", "Q=1", x, x)
     for n in ("plain", "extracted") for x in (0.01, 1.5)
+) + tuple(
+    Pair(cell, n, pin, kind, edge, f"{stored}=1 held={held}", x, x)
+    for cell, pin, kind, edge, stored in (("sky130_fd_sc_hd__dlxtp_1", "D", "setup", "fall", "Q"),
+                                          ("sky130_fd_sc_hd__dlclkp_1", "GATE", "hold", "fall", "M0"))
+    for n in ("plain", "extracted") for held, x in ((1, 0.01), (1, 1.5), (0, 0.01))
 )
 
 
@@ -81,11 +88,11 @@ def run_job(job: Job, run_dir: Path) -> dict:
         hist = ctx.history_session(s)
         hist.command("echo load")
         c0 = meter.now()
-        flop.take_snapshot(ctx, s, cache, st, LOAD_F)
+        table.sweeps(ctx).take_snapshot(ctx, s, cache, st, LOAD_F)
         history_cpu_s = meter.now() - c0
     steps, c0 = s.steps, meter.now()
-    res = flop.search(ctx, s, cache, spec)
-    return {"value_ps": res.value_s / PS, "clk_q_ref_ps": res.clk_q_ref_s / PS,
+    res = table.sweeps(ctx).search(ctx, s, cache, spec)
+    return {"value_ps": res.value_s / PS, table.reference_keys(ctx)[0]: res.clk_q_ref_s / PS,
             "probes": res.probes + res.reference_probes, "transients_run": s.steps - steps,
             "cpu_s": meter.now() - c0, "history_cpu_s": history_cpu_s}
 

@@ -302,12 +302,13 @@ def run_job(job: Job, run_dir: Path) -> dict:
     related_s, constrained_s = p.related_ns * NS, p.constrained_ns * NS
     steps = s.steps
     refs, ref_records = table.column_references(ctx, s, cache, key, related_s, constrained_s, job.load_f)
+    ref_key = table.reference_keys(ctx)[0]
     warm = {name: (job.table_s, WARM_HALF_S) for name in refs}
     res = table.solve_point(ctx, s, cache, key, related_s, constrained_s, job.load_f, refs, warm)
     return {"direct_ps": res["value_ps"], "state": res["state"], "transients_run": s.steps - steps,
             "cpu_s": meter.seconds(),
             "states": {st["state"]: {**{k: st[k] for k in ("value_ps", "at_most_ps", "retries") if k in st},
-                                     "clk_q_ref_ps": ref_records[st["state"]]["clk_q_ref_ps"],
+                                     ref_key: ref_records[st["state"]][ref_key],
                                      "probes": st["probes"] + ref_records[st["state"]]["probes"]}
                        for st in res["states"]}}
 
@@ -415,14 +416,14 @@ def compare_rerun(p: Point, record: dict, result: dict) -> Rerun:
     """Each state of the record against the re-run, by its own kind (a searched value against a
     searched one, the value a state passed at once against the same) and its clk_q_ref."""
     old, new = _state_values(record["states"]), _state_values(result["states"])
-    refs_old = {s["state"]: s["clk_q_ref_ps"] for s in record["states"]}
+    refs_old = {s["state"]: figures.reference_ps(s) for s in record["states"]}
     moves = []
     for name in sorted(set(old) | set(new)):
         a, b = old.get(name), new.get(name)
         same = a is not None and b is not None and a[0] == b[0]
         moves.append((f"{name} ({a[0] if a else b[0]})", a[1] if a else None, b[1] if same else None))
-        ref_new = result["states"].get(name, {}).get("clk_q_ref_ps")
-        moves.append((f"{name} clk_q_ref", refs_old.get(name), ref_new))
+        ref_new = figures.reference_ps(result["states"][name]) if name in result["states"] else None
+        moves.append((f"{name} reference", refs_old.get(name), ref_new))
     return Rerun(p, moves)
 
 

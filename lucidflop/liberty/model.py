@@ -6,6 +6,7 @@
     ("input_net_transition", "total_output_net_capacitance") for cell_rise,
     ("related_pin_transition", "constrained_pin_transition") for setup_rising rise_constraint,
     ("related_pin_transition",) for min_pulse_width.
+    A cell holds at most one state group (ff, latch or statetable), and a combinational cell none.
 """
 
 from __future__ import annotations
@@ -36,6 +37,7 @@ class Timing:
     tables: dict[str, Table]
     variables: tuple[str, ...]
     when: str | None = None
+    related_output_pin: str | None = None  # e.g. "Q" on a latch's GATE min_pulse_width
 
 
 @dataclass
@@ -47,12 +49,17 @@ class Pin:
     fall_capacitance: float | None = None
     clock: bool = False
     function: str | None = None
+    # clock gate and statetable pins (a statetable output has a state_function and no function)
+    clock_gate_clock_pin: bool = False
+    clock_gate_enable_pin: bool = False
+    clock_gate_out_pin: bool = False
+    state_function: str | None = None
+    internal_node: str | None = None  # on a pin of direction "internal": one of the statetable's internal nodes
     related_power_pin: str = "VPWR"
     related_ground_pin: str = "VGND"
     max_transition: float | None = None
     timings: list[Timing] = field(default_factory=list)
-    # further simple attributes written as they are, e.g. ("clock_gate_enable_pin", "true"),
-    # ("state_function", "CLK&IQ"), ("internal_node", "IQ")
+    # further simple attributes written as they are, e.g. ("max_capacitance", 0.16)
     extra_attrs: list[tuple[str, str | float]] = field(default_factory=list)
 
 
@@ -89,10 +96,10 @@ class Latch:
 
 @dataclass
 class Statetable:
-    """statetable ("input_nodes", "internal_nodes") { table : "row, row, ..." ; }"""
+    """statetable ("input_nodes", "internal_nodes") { table : "row,row,..." ; }"""
 
     input_nodes: str  # e.g. "CLK GATE"
-    internal_nodes: str  # e.g. "IQ"
+    internal_nodes: str  # e.g. "M0"
     rows: list[str]  # e.g. ["L L : - : L", "L H : - : H", "H - : - : N"]
 
 
@@ -125,8 +132,9 @@ class Cell:
     ff: FF | None = None
     latch: Latch | None = None
     statetable: Statetable | None = None
+    clock_gating_integrated_cell: str | None = None  # e.g. "latch_posedge"
     test_cell: TestCell | None = None
-    # simple attributes written as they are, e.g. ("clock_gating_integrated_cell", "latch_posedge")
+    # simple attributes written as they are, e.g. ("cell_footprint", "sky130_fd_sc_hd__dlxtp")
     extra_attrs: list[tuple[str, str | float]] = field(default_factory=list)
     comment: str | None = None
 

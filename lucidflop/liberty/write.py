@@ -15,10 +15,11 @@ from __future__ import annotations
 import math
 import os
 import re
+from dataclasses import fields
 from pathlib import Path
 
 from lucidflop.liberty.header import NUMBER_ATTRS, TIMING_TABLES, Header
-from lucidflop.liberty.model import Cell, Library, Pin, Table, Timing
+from lucidflop.liberty.model import Cell, Library, Pin, Statetable, Table, Timing
 from lucidflop.liberty.parse import LibertyError
 
 # Template name per axis variables; {n1}, {n2} are the table's sizes (the kit's del_1_7_7,
@@ -31,6 +32,12 @@ TEMPLATE_NAMES = {
 
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 DIRECTIONS = ("input", "output", "inout", "internal")
+STATE_GROUPS = ("ff", "latch", "statetable")
+# clock gates whose only pins are clock, enable and out (no test or observe pin)
+GATING_STYLES = ("latch_posedge", "latch_negedge", "none_posedge", "none_negedge")
+CLOCK_GATE_PINS = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
+TYPED_PIN_ATTRS = {f.name for f in fields(Pin)} - {"name", "timings", "extra_attrs"}
+TYPED_CELL_ATTRS = {"area", "clock_gating_integrated_cell"}
 IND = "    "
 
 
@@ -54,6 +61,11 @@ def q(s: str, what: str) -> str:
 
 
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def names_in(expression: str) -> list[str]:
+    """The pin and node names of a Liberty boolean expression such as "(CLK*M0)" or "!GATE_N"."""
+    return _NAME.findall(expression)
 
 
 def _attr_name(name: str, what: str) -> str:
@@ -224,11 +236,44 @@ def _templates_used(lib: Library) -> dict[str, tuple[tuple[str, ...], tuple[int,
     return used
 
 
+def _check_state_pins(cell: Cell, pin: Pin, w: str) -> None:
+    """A pin's clock gate flags, state_function and internal_node against the cell's state group."""
+    internals = cell.statetable.internal_nodes.split() if cell.statetable is not None else []
+    for attr in CLOCK_GATE_PINS:
+        if not getattr(pin, attr):
+            continue
+        if cell.clock_gating_integrated_cell is None:
+            raise LibertyError(f"{w}: {attr} on a cell with no clock_gating_integrated_cell")
+        wanted = "output" if attr == "clock_gate_out_pin" else "input"
+        if pin.direction != wanted:
+            raise LibertyError(f"{w}: {attr} on a pin of direction {pin.direction!r}, not {wanted!r}")
+    if pin.state_function is not None:
+        if pin.function is not None:
+            raise LibertyError(f"{w}: both function and state_function given")
+        known = {p.name for p in cell.pins if p.direction == "input"} | set(internals)
+        for state in (cell.ff, cell.latch):
+            if state is not None:
+                known |= {state.iq, state.iqn}
+        unknown = [n for n in names_in(pin.state_function) if n not in known]
+        if unknown or not names_in(pin.state_function):
+            raise LibertyError(f"{w}: state_function {pin.state_function!r} names {unknown or 'nothing'}, "
+                               f"not input pins or internal nodes {sorted(known)}")
+    if pin.direction == "internal" and pin.internal_node is None:
+        raise LibertyError(f"{w}: an internal pin with no internal_node")
+    if pin.internal_node is not None:
+        if pin.direction not in ("internal", "output"):
+            raise LibertyError(f"{w}: internal_node on a pin of direction {pin.direction!r}")
+        if pin.internal_node not in internals:
+            raise LibertyError(f"{w}: internal_node {pin.internal_node!r} is not an internal node of the "
+                               f"cell's statetable {internals}")
+
+
 def _pin_text(cell: Cell, pin: Pin, pg_names: set[str], pin_names: set[str]) -> list[str]:
     i2, i3 = IND * 2, IND * 3
     w = f"{cell.name}/{pin.name}"
     if pin.direction not in DIRECTIONS:
         raise LibertyError(f"{w}: direction {pin.direction!r} is not one of {DIRECTIONS}")
+    _check_state_pins(cell, pin, w)
     out = [f"{i2}pin ({q(pin.name, w)}) {{", f"{i3}direction : {q(pin.direction, w)} ;"]
     for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
         v = getattr(pin, attr)
@@ -238,8 +283,13 @@ def _pin_text(cell: Cell, pin: Pin, pg_names: set[str], pin_names: set[str]) -> 
             out.append(f"{i3}{attr} : {fmt(v, w + ' ' + attr)} ;")
     if pin.clock:
         out.append(f"{i3}clock : \"true\" ;")
-    if pin.function is not None:
-        out.append(f"{i3}function : {q(pin.function, w + ' function')} ;")
+    for attr in CLOCK_GATE_PINS:
+        if getattr(pin, attr):
+            out.append(f"{i3}{attr} : \"true\" ;")
+    for attr in ("function", "state_function", "internal_node"):
+        v = getattr(pin, attr)
+        if v is not None:
+            out.append(f"{i3}{attr} : {q(v, w + ' ' + attr)} ;")
     for attr in ("related_power_pin", "related_ground_pin"):
         v = getattr(pin, attr)
         if v is None:
@@ -250,6 +300,8 @@ def _pin_text(cell: Cell, pin: Pin, pg_names: set[str], pin_names: set[str]) -> 
     if pin.max_transition is not None:
         out.append(f"{i3}max_transition : {fmt(pin.max_transition, w + ' max_transition')} ;")
     for name, v in pin.extra_attrs:
+        if name in TYPED_PIN_ATTRS:
+            raise LibertyError(f"{w}: {name} given in extra_attrs; it is a field of Pin")
         out.append(f"{i3}{_attr_name(name, w)} : {_attr_value(v, w + ' ' + name)} ;")
     for t in pin.timings:
         out += _timing_text(cell, pin, t, pin_names)
@@ -273,6 +325,12 @@ def _timing_text(cell: Cell, pin: Pin, t: Timing, pin_names: set[str]) -> list[s
     if unknown:
         raise LibertyError(f"{w}: unknown tables {unknown}; written are {TIMING_TABLES}")
     out = [f"{i3}timing () {{", f"{i4}related_pin : {q(t.related_pin, w)} ;"]
+    if t.related_output_pin is not None:
+        outputs = [p.name for p in cell.pins if p.direction == "output"]
+        if t.related_output_pin not in outputs:
+            raise LibertyError(f"{w}: related_output_pin {t.related_output_pin!r} is not an output pin of the cell "
+                               f"{outputs}")
+        out.append(f"{i4}related_output_pin : {q(t.related_output_pin, w)} ;")
     if t.timing_sense is not None:
         out.append(f"{i4}timing_sense : {q(t.timing_sense, w)} ;")
     out.append(f"{i4}timing_type : {q(t.timing_type, w)} ;")
@@ -297,7 +355,11 @@ def _cell_text(cell: Cell, voltage_names: set[str]) -> list[str]:
     if not cell.area > 0:
         raise LibertyError(f"{c}: area {cell.area} is not positive")
     out += [f"{i1}cell ({q(c, 'cell name')}) {{", f"{i2}area : {fmt(cell.area, c + ' area')} ;"]
+    if cell.clock_gating_integrated_cell is not None:
+        out.append(f"{i2}clock_gating_integrated_cell : {_clock_gate(cell)} ;")
     for name, v in cell.extra_attrs:
+        if name in TYPED_CELL_ATTRS:
+            raise LibertyError(f"{c}: {name} given in extra_attrs; it is a field of Cell")
         out.append(f"{i2}{_attr_name(name, c)} : {_attr_value(v, c + ' ' + name)} ;")
     pg_names: set[str] = set()
     for pg in cell.pg_pins:
@@ -319,8 +381,14 @@ def _cell_text(cell: Cell, voltage_names: set[str]) -> list[str]:
     for pg in cell.pg_pins:
         if pg.related_bias_pin is not None and pg.related_bias_pin not in pg_names:
             raise LibertyError(f"{c}: pg_pin {pg.name} related_bias_pin {pg.related_bias_pin!r} is not a pg_pin")
-    if sum(x is not None for x in (cell.ff, cell.latch, cell.statetable)) > 1:
-        raise LibertyError(f"{c}: more than one of ff, latch, statetable")
+    pin_names = [p.name for p in cell.pins]
+    if len(set(pin_names)) != len(pin_names):
+        raise LibertyError(f"{c}: pin names repeat: {pin_names}")
+    if set(pin_names) & pg_names:
+        raise LibertyError(f"{c}: a pin and a pg_pin share a name: {sorted(set(pin_names) & pg_names)}")
+    given = [kind for kind in STATE_GROUPS if getattr(cell, kind) is not None]
+    if len(given) > 1:
+        raise LibertyError(f"{c}: {' and '.join(given)} given; a cell holds at most one of {', '.join(STATE_GROUPS)}")
     if cell.ff is not None:
         f = cell.ff
         out.append(f"{i2}ff ({q(f.iq, c)}, {q(f.iqn, c)}) {{")
@@ -331,34 +399,61 @@ def _cell_text(cell: Cell, voltage_names: set[str]) -> list[str]:
         out.append(f"{i2}}}")
     if cell.latch is not None:
         la = cell.latch
+        inputs = [p.name for p in cell.pins if p.direction == "input"]
         out.append(f"{i2}latch ({q(la.iq, c)}, {q(la.iqn, c)}) {{")
-        for attr in ("enable", "data_in", "clear", "preset"):
+        # the kit's order: data_in ahead of enable
+        for attr in ("data_in", "enable", "clear", "preset"):
             v = getattr(la, attr)
-            if v is not None:
-                out.append(f"{i3}{attr} : {q(v, c + ' latch ' + attr)} ;")
+            if v is None:
+                continue
+            text = q(v, c + " latch " + attr)
+            if not names_in(v) or any(n not in inputs for n in names_in(v)):
+                raise LibertyError(f"{c}: latch {attr} {v!r} is not a function of the cell's input pins {inputs}")
+            out.append(f"{i3}{attr} : {text} ;")
         out.append(f"{i2}}}")
     if cell.statetable is not None:
-        st = cell.statetable
-        if not st.rows:
-            raise LibertyError(f"{c}: statetable has no rows")
-        rows = [q(r, c + " statetable")[1:-1] for r in st.rows]
-        for r in rows:
-            if "," in r:
-                raise LibertyError(f"{c}: statetable row {r!r} holds a comma")
-        out.append(f"{i2}statetable ({q(st.input_nodes, c)}, {q(st.internal_nodes, c)}) {{")
-        out.append(f'{i3}table : "{", ".join(rows)}" ;')
-        out.append(f"{i2}}}")
-    pin_names = [p.name for p in cell.pins]
-    if len(set(pin_names)) != len(pin_names):
-        raise LibertyError(f"{c}: pin names repeat: {pin_names}")
-    if set(pin_names) & pg_names:
-        raise LibertyError(f"{c}: a pin and a pg_pin share a name: {sorted(set(pin_names) & pg_names)}")
+        out += _statetable_text(c, cell.statetable, set(pin_names))
     for pin in cell.pins:
         out += _pin_text(cell, pin, pg_names, set(pin_names))
     if cell.test_cell is not None:
         out += _test_cell_text(cell, set(pin_names))
     out.append(f"{i1}}}")
     return out
+
+
+def _clock_gate(cell: Cell) -> str:
+    """The quoted clock_gating_integrated_cell value, once the cell has one pin of each clock gate kind."""
+    c, style = cell.name, cell.clock_gating_integrated_cell
+    if style not in GATING_STYLES:
+        raise LibertyError(f"{c}: clock_gating_integrated_cell {style!r} is not one of {GATING_STYLES}")
+    for attr in CLOCK_GATE_PINS:
+        marked = [p.name for p in cell.pins if getattr(p, attr)]
+        if len(marked) != 1:
+            raise LibertyError(f"{c}: a {style} clock gate needs one pin with {attr}, found {marked}")
+    return q(style, c)
+
+
+def _statetable_text(c: str, st: Statetable, pin_names: set[str]) -> list[str]:
+    """statetable ("IN1 IN2", "NODE") { table : "row,row" ; }, each row `inputs : nodes : next nodes`."""
+    i2, i3 = IND * 2, IND * 3
+    inputs, nodes = st.input_nodes.split(), st.internal_nodes.split()
+    if not inputs or not nodes:
+        raise LibertyError(f"{c}: statetable needs input and internal node names, got {st.input_nodes!r}, "
+                           f"{st.internal_nodes!r}")
+    unknown = [n for n in inputs if n not in pin_names]
+    if unknown:
+        raise LibertyError(f"{c}: statetable inputs {unknown} are not pins of the cell")
+    if not st.rows:
+        raise LibertyError(f"{c}: statetable has no rows")
+    for row in st.rows:
+        q(row, c + " statetable")
+        parts = row.split(":")
+        if "," in row or len(parts) != 3 or [len(p.split()) for p in parts] != [len(inputs), len(nodes), len(nodes)]:
+            raise LibertyError(f"{c}: statetable row {row!r} is not {len(inputs)} input values : "
+                               f"{len(nodes)} node values : {len(nodes)} next values")
+    return [f"{i2}statetable ({q(st.input_nodes, c)}, {q(st.internal_nodes, c)}) {{",
+            f'{i3}table : "{",".join(st.rows)}" ;',
+            f"{i2}}}"]
 
 
 SIGNAL_TYPES = {"test_scan_in", "test_scan_in_inverted", "test_scan_out", "test_scan_out_inverted",

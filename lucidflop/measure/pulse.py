@@ -21,6 +21,7 @@ class PulseKind:
     timed_edge: int  # the pulse edge (0 or 1) that Q's delay runs from
     delay_key: str
     liberty_table: str  # rise_constraint or fall_constraint of min_pulse_width
+    stays_low: bool = False  # passes on Q low from the pulse's first edge on, with no delay rule
 
     @property
     def second(self) -> str:
@@ -33,6 +34,8 @@ PULSE_KINDS = {
     "clk_low": PulseKind("clock", "fall", False, True, 1, "clk_q_s", "fall_constraint"),
     "clk_low_q_fall": PulseKind("clock", "fall", True, False, 1, "clk_q_s", "fall_constraint"),
     "clear_low": PulseKind("clear", "fall", True, False, 0, "clear_q_s", "fall_constraint"),
+    # a clock gate's low pulse that must let its latch take a 0: GCLK falls with CLK and stays low
+    "clk_low_gclk_low": PulseKind("clock", "fall", True, False, 0, "clk_q_s", "fall_constraint", stays_low=True),
 }
 
 
@@ -121,7 +124,7 @@ def measure_pulse(w: dict, plan, th: Thresholds, names) -> dict:
     }
     if out["outcome"] == "captured":
         out[spec.delay_key] = t_last50(tw, qw, th) - edges[spec.timed_edge]
-    if spec.pin == "clear":
+    if spec.pin == "clear" or spec.stays_low:
         out["still"] = int(out["outcome"] == "captured" and _stays_low(tw, qw, th, edges[0]))
     return out
 
@@ -142,7 +145,7 @@ def pulse_pass(reading: dict, kind: str, ref_s: float | None = None, degrade_pct
     outcome = reading.get("outcome")
     if outcome == "unsettled":
         return False
-    if spec.pin == "clear":
+    if spec.pin == "clear" or spec.stays_low:
         if outcome not in ("captured", "not_captured"):
             raise MeasureError(f"outcome must be captured, not_captured or unsettled, got {outcome!r}")
         return outcome == "captured" and bool(_checks.count("still", reading.get("still")))

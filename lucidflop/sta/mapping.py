@@ -1,4 +1,5 @@
-"""Yosys maps a small design onto one of our libraries, and no internal cell may be left over."""
+"""Yosys maps a small design onto one of our libraries, and no internal cell may be left over but a latch
+while the library holds no latch cell."""
 
 from __future__ import annotations
 
@@ -6,7 +7,7 @@ import json
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit, runs
@@ -18,7 +19,8 @@ DESIGN = Path("tests/cases/mapping/registers.v")
 TOP = "registers"
 STATE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 REGISTER_GROUPS = ("ff", "latch", "ff_bank", "latch_bank")
-FLOP_PREFIXES = ("$_DFF", "$_SDFF", "$_DLATCH", "$_ALDFF")
+FLOP_PREFIXES = ("$_DFF", "$_SDFF", "$_ALDFF")
+LATCH_TYPES = ("$_DLATCH_P_", "$_DLATCH_N_")
 _INTERNAL_TYPE = re.compile(r"\$_[A-Z0-9_]+_")
 
 
@@ -33,6 +35,8 @@ class Mapping:
     area: float
     registers: list[tuple[str, str]]  # (register bits, library cell)
     folder: Path
+    # (register bits, internal cell type) of each latch left unmapped because the library holds no latch cell
+    gaps: list[tuple[str, str]] = field(default_factory=list)
 
 
 def is_combinational(cell: Group) -> bool:
@@ -42,14 +46,30 @@ def is_combinational(cell: Group) -> bool:
                for pin in cell.subgroups("pin"))
 
 
+def latch_cells(library: Group) -> list[str]:
+    return [cell.args[0] for cell in library.subgroups("cell") if cell.subgroups("latch")]
+
+
+def set_aside(cell_type: str) -> str:
+    return "$__kept" + cell_type[1:]
+
+
 def script(library: Group, liberty: Path, design: Path, top: str) -> str:
     # abc warns that it cannot convert a library without a gate, so its line is left empty for flops alone
     gates = any(is_combinational(cell) for cell in library.subgroups("cell"))
     abc = f'abc -liberty "{liberty}"' if gates else ""
-    return render("map", design=design, top=top, liberty=liberty, abc=abc)
+    # dfflibmap stops on a latch that the library has no cell for, even outside its selection, so for a
+    # library with no latch cell the plain latches get a type of our own around it
+    aside = back = ""
+    if not latch_cells(library):
+        aside = "\n".join(f"chtype -map {t} {set_aside(t)}" for t in LATCH_TYPES)
+        back = "\n".join(f"chtype -map {set_aside(t)} {t}" for t in LATCH_TYPES)
+    return render("map", design=design, top=top, liberty=liberty, abc=abc, set_aside=aside, put_back=back)
 
 
 def cell_kind(cell_type: str) -> str:
+    if cell_type.startswith("$_DLATCH"):
+        return "unmapped latch"
     return "unmapped flop" if cell_type.startswith(FLOP_PREFIXES) else "unmapped cell"
 
 
@@ -70,8 +90,11 @@ def yosys_failure(returncode: int, log: str, stderr: str, liberty: Path) -> Mapp
     return MappingError(f"{liberty}: yosys exit {returncode}: {what}{errors[0]}")
 
 
-def stat_cells(data: object, liberty: Path) -> tuple[dict[str, int], float]:
-    """Library cell counts and area of stat -json's design entry."""
+def stat_cells(data: object, liberty: Path, gaps: tuple[str, ...] = (),
+               labels: dict[str, list[str]] | None = None) -> tuple[dict[str, int], float]:
+    """Library cell counts and area of stat -json's design entry; an internal cell of a type in gaps may stay.
+
+    labels names the registers of each internal cell type for the error."""
     try:
         design = data["design"]
         counts = dict(design["num_cells_by_type"])
@@ -83,11 +106,13 @@ def stat_cells(data: object, liberty: Path) -> tuple[dict[str, int], float]:
     if not counts:
         raise MappingError(f"{liberty}: the mapped design holds no cell")
 
-    left = sorted(t for t in counts if t.startswith("$"))
+    left = sorted(t for t in counts if t.startswith("$") and t not in gaps)
     if left:
-        named = ", ".join(f"{cell_kind(t)} {t} x{counts[t]}" for t in left)
+        labels = labels or {}
+        named = ", ".join(f"{cell_kind(t)} {t} x{counts[t]}" + (f" ({', '.join(labels[t])})" if labels.get(t) else "")
+                          for t in left)
         raise MappingError(f"{liberty}: internal cells left after mapping: {named}")
-    return counts, area
+    return {t: n for t, n in counts.items() if t not in gaps}, area
 
 
 def read_json(path: Path, liberty: Path) -> object:
@@ -102,7 +127,8 @@ def _natural(text: str) -> list:
 
 
 def registers(netlist: dict, top: str, library: Group) -> list[tuple[str, str]]:
-    """(register bits, library cell) for every register cell, named by the nets its outputs drive."""
+    """(register bits, cell type) for every register cell of the library and every internal flop or latch,
+    named by the nets its outputs drive."""
     outputs = {}
     for cell in library.subgroups("cell"):
         if any(cell.subgroups(kind) for kind in REGISTER_GROUPS):
@@ -127,6 +153,8 @@ def registers(netlist: dict, top: str, library: Group) -> list[tuple[str, str]]:
     found = []
     for cell in module["cells"].values():
         pins = outputs.get(cell["type"])
+        if pins is None and cell["type"].startswith(FLOP_PREFIXES + ("$_DLATCH",)):
+            pins = ["Q"]
         if pins is None:
             continue
         bits = [bit for pin in pins for bit in cell["connections"].get(pin, [])]
@@ -162,12 +190,18 @@ def run(liberty: Path, design: Path = DESIGN, top: str = TOP, root: Path | None 
         if done.returncode != 0:
             raise yosys_failure(done.returncode, log, done.stderr, liberty)
         check_log(log, liberty)
-        counts, area = stat_cells(read_json(folder / "stat.json", liberty), liberty)
         try:
-            mapped = registers(read_json(folder / "netlist.json", liberty), top, library)
+            found = registers(read_json(folder / "netlist.json", liberty), top, library)
         except (KeyError, TypeError, AttributeError) as e:
             raise MappingError(f"{liberty}: {folder / 'netlist.json'} lacks {e!r}") from e
+        labels: dict[str, list[str]] = {}
+        for bits, cell_type in found:
+            labels.setdefault(cell_type, []).append(bits)
+        gaps = () if latch_cells(library) else LATCH_TYPES
+        counts, area = stat_cells(read_json(folder / "stat.json", liberty), liberty, gaps, labels)
     except MappingError as e:
         # the run folder stays for a failed command that names it
         raise MappingError(f"{e} (log {log_path})") from e
-    return Mapping(liberty, counts, area, mapped, folder)
+    mapped = [(bits, t) for bits, t in found if not t.startswith("$")]
+    left = [(bits, t) for bits, t in found if t in gaps]
+    return Mapping(liberty, counts, area, mapped, folder, left)

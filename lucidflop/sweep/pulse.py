@@ -140,15 +140,25 @@ def readout_digest() -> str:
     return sources_digest([Path(pulse_readout.__file__)])
 
 
+def pulsed_pin(c) -> str:
+    """The clock a pulse kind of the clock pulses: a latch's enable, else the pin of role clock."""
+    return c.latch["enable"] if c.latch else c.pin_of_role("clock")
+
+
 def probe_step(ctx: Context, plan: PulsePlan, load_f: float) -> tuple[list[str], tuple]:
     """(commands, names) of one pulse probe; names are (clock, data, clear or None, q) vectors."""
     c = ctx.cell
-    if c.state_group != "ff":
-        raise MeasureError(f"{c.name} is a {c.state_group} cell; min_pulse_width here serves state group ff")
-    clock, q = c.pin_of_role("clock"), c.outputs[0]
-    data, side = states.data_paths(c)[0]  # D straight to Q: sdfxtp_1 with SCD=0 SCE=0, edfxtp_1 with DE=1
-    clear = states.clear_pin(c) if plan.clear is not None else None
-    levels = [(p, high) for p, high in states.released_levels(c) + side if p != clear]
+    if c.state_group == "ff":
+        data, side = states.data_paths(c)[0]  # D straight to Q: sdfxtp_1 with SCD=0 SCE=0, edfxtp_1 with DE=1
+        clear = states.clear_pin(c) if plan.clear is not None else None
+        levels = [(p, high) for p, high in states.released_levels(c) + side if p != clear]
+    elif c.state_group in ("latch", "statetable") and plan.clear is None:
+        # a latch's enable pulse passes D to Q; a clock gate's low clock pulse lets its latch take GATE
+        data = c.latch["data_in"] if c.latch else c.pin_of_role("enable")
+        clear, levels = None, []
+    else:
+        raise MeasureError(f"{c.name}: no min_pulse_width probe for a {c.state_group} cell's {plan.kind} pulse")
+    clock, q = pulsed_pin(c), c.outputs[0]
     commands = snapshot.idle_commands()
     commands += [_pwl_command(p, [(0.0, ctx.th.vdd if high else 0.0), (1.0, ctx.th.vdd if high else 0.0)])
                  for p, high in levels]
@@ -167,8 +177,7 @@ def pulse_probe(ctx: Context, session, cache, kind: str, slew_s: float, width_s:
     plan = pulse_plan(kind, slew_s, width_s, load_f, ctx.th)
     commands, names = probe_step(ctx, plan, load_f)
     vectors = [n for n in names if n is not None]
-    pulsed = states.clear_pin(ctx.cell) if plan.clear is not None and kind == "clear_low" else \
-        ctx.cell.pin_of_role("clock")
+    pulsed = states.clear_pin(ctx.cell) if plan.clear is not None and kind == "clear_low" else pulsed_pin(ctx.cell)
     return ctx.run(session, cache, commands, vectors, lambda w: measure_pulse(w, plan, ctx.th, names),
                    readout=f"measure_pulse {readout_digest()} {plan!r} {names}", tested=node(pulsed))
 
@@ -229,7 +238,7 @@ def search_width(probe: Callable[[float], dict], kind: str, w_min_s: float, *, d
         raise MeasureError(
             f"{kind}: the wide pulse of {wide * 1e12:.6g} ps ends {first['outcome']} "
             f"(Q at {first['q_end_v']:.4g} V): no passing end to search from")
-    ref = first.get(spec.delay_key) if spec.pin == "clock" else None
+    ref = first.get(spec.delay_key) if spec.pin == "clock" and not spec.stays_low else None
     if not judge(wide, first, ref):
         raise MeasureError(f"{kind}: the wide pulse of {wide * 1e12:.6g} ps fails: no passing end to search from")
 

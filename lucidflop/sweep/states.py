@@ -29,6 +29,10 @@ class State:
     # to Q) and the side pins held elsewhere then, which move to their levels with the tested pin
     first_pin_high: bool | None = None
     first_side: tuple[tuple[str, bool], ...] = ()
+    # latch and clock gate: the level held before the window opened, and the stored node's name
+    held_high: bool | None = None
+    group: str = "ff"
+    stored: str = "Q"
 
     @property
     def q_moves(self) -> bool:
@@ -36,10 +40,16 @@ class State:
 
     @property
     def criterion(self) -> str:
+        if self.group == "latch":
+            return "latch_dq" if self.q_moves else "q_still"
+        if self.group == "statetable":
+            return "gclk_pulse" if self.captured_high else "gclk_low"
         return "ff_pushout" if self.q_moves else "q_still"
 
     @property
     def name(self) -> str:
+        if self.held_high is not None:
+            return f"{self.stored}={int(self.start_q_high)} held={int(self.held_high)}"
         return _state_name(dict(self.side), self.start_q_high) + (" clock idle" if self.clock_idle else "")
 
 
@@ -327,7 +337,45 @@ def release_states(cell, pin: str, kind: str, edge: str) -> list[State]:
                   captured_high=kind == "recovery", clock_idle=idle) for idle in (False, True)]
 
 
+def level_states(cell, pin: str, kind: str, edge: str) -> list[State]:
+    """States of a latch's data pin against its enable's fall, or of a clock gate's enable against its
+    clock's rise. While the window is open the stored node follows the tested pin's old level, so that
+    level starts every probe; the level held before the window opened is free, and each gets its own
+    history (plain dlxtp_1 setup fall at 10 ps slews: 39.3 ps after holding 1, 34.1 ps after 0)."""
+    if kind not in KINDS:
+        raise MeasureError(f"constraint kind {kind!r} is neither setup nor hold")
+    if edge not in EDGES:
+        raise MeasureError(f"edge {edge!r} is neither rise nor fall")
+    if cell.latch:
+        data, stored = cell.latch["data_in"], "Q"
+        if pin != data:
+            raise MeasureError(f"{pin} is not the data_in of the latch {cell.name} ({data})")
+    elif cell.statetable:
+        stored = cell.statetable["internal"]
+        if pin not in cell.inputs or cell.pins[pin] != "enable":
+            raise MeasureError(f"{pin} is not the enable of the clock gate {cell.name}")
+        _check_statetable(cell)
+    else:
+        raise MeasureError(f"{cell.name} is neither a latch nor a statetable cell")
+    old, new = EDGES[edge]
+    return [State(pin=pin, kind=kind, edge=edge, start_q_high=old, side=(), held=(),
+                  captured_high=new if kind == "setup" else old, held_high=held,
+                  group=cell.state_group, stored=stored) for held in (False, True)]
+
+
+def _check_statetable(cell) -> None:
+    """The clock gate's statetable must be the positive-edge latch this sweep drives: the internal node
+    follows the enable while the clock is low and holds while it is high."""
+    table = cell.statetable["table"].replace(" ", "")
+    if cell.statetable["inputs"].split() != [cell.pin_of_role("clock"), cell.pin_of_role("enable")] \
+            or table != "LL:-:L,LH:-:H,H-:-:N":
+        raise MeasureError(f"{cell.name}: statetable {cell.statetable['inputs']!r} {cell.statetable['table']!r} "
+                           "is not a latch open while the clock is low")
+
+
 def constraint_states(cell, pin: str, kind: str, edge: str) -> list[State]:
+    if cell.state_group in ("latch", "statetable"):
+        return level_states(cell, pin, kind, edge)
     if kind in ASYNC_KINDS:
         return release_states(cell, pin, kind, edge)
     side_pins, held = _plan(cell, pin, kind, edge)

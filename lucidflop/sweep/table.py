@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..measure import MeasureError, warm_between, warm_start
-from . import flop, grid, states
+from . import flop, grid, level, states
 from .context import Context
 
 # split an interval whose measured point misses by more than LIMIT_PS while its axis has fewer than
@@ -39,6 +39,21 @@ class TableKey:
 
     def __str__(self) -> str:
         return f"{self.pin} {self.timing_type} {self.table}"
+
+
+def sweeps(ctx: Context):
+    """The module that probes this cell's states: flop for an edge-triggered flop, level for a latch or
+    a clock gate (the same functions and results)."""
+    return level if ctx.cell.state_group in level.GROUPS else flop
+
+
+def reference_keys(ctx: Context) -> tuple[str, str]:
+    """(record key, what) of the reference delay each state is judged against."""
+    if ctx.cell.state_group == "latch":
+        return "d_q_ref_ps", "D-Q with the enable open"
+    if ctx.cell.state_group == "statetable":
+        return "gclk_rise_ref_ps", "GCLK's rise delay"
+    return "clk_q_ref_ps", "clk-Q at a far offset"
 
 
 def _state_record(r: flop.ConstraintResult | None, st: states.State, at_most_s: float | None,
@@ -76,13 +91,14 @@ def solve_point(ctx: Context, session, cache, key: TableKey, related_s: float, c
     sts = sorted(states.constraint_states(ctx.cell, key.pin, key.kind, key.edge), key=lambda st: not st.q_moves)
     best: flop.ConstraintResult | None = None
     records = []
+    sweep = sweeps(ctx)
     for st in sts:
         spec = flop.ProbeSpec(st, related_s, constrained_s, load_f)
         before = len(ctx.retries)
         ref = refs[st.name]
         w = warm.get(st.name)
         if best is not None and not full:
-            row = flop.judge(ctx, session, cache, spec, ref, best.value_s)
+            row = sweep.judge(ctx, session, cache, spec, ref, best.value_s)
             if row.passed:
                 records.append({**_state_record(None, st, best.value_s, 1, w), "start": "one probe at the larger value"})
                 _note_retries(records[-1], ctx, before)
@@ -90,10 +106,10 @@ def solve_point(ctx: Context, session, cache, key: TableKey, related_s: float, c
             # fails at the larger value so far: its own edge lies above it (that probe is cached)
             half = max(OTHER_HALF_S, (w[0] - best.value_s) if w else 0.0)
             above = (starts or {}).get(st.name) or (best.value_s + half, half)
-            res = flop.search(ctx, session, cache, spec, warm=above, ref=ref)
+            res = sweep.search(ctx, session, cache, spec, warm=above, ref=ref)
             records.append({**_state_record(res, st, None, res.probes, w, above), "start": "above the larger value"})
         else:
-            res = flop.search(ctx, session, cache, spec, warm=w, ref=ref)
+            res = sweep.search(ctx, session, cache, spec, warm=w, ref=ref)
             records.append(_state_record(res, st, None, res.probes, w, w))
         _note_retries(records[-1], ctx, before)
         if best is None or res.value_s > best.value_s:
@@ -141,21 +157,24 @@ def take_snapshots(ctx: Context, session, cache, keys: list[TableKey], load_f: f
     reads them from the cache; the ladder's changes that any history needed, by state."""
     for key in keys:
         for st in states.constraint_states(ctx.cell, key.pin, key.kind, key.edge):
-            flop.take_snapshot(ctx, session, cache, st, load_f)
+            sweeps(ctx).take_snapshot(ctx, session, cache, st, load_f)
     return ctx.history_retries
 
 
 def column_references(ctx: Context, session, cache, key: TableKey, related_s: float, ref_constrained_s: float,
                       load_f: float) -> tuple[dict[str, flop.Reference], dict[str, dict]]:
-    """Each state's reference for one column, and its record."""
+    """Each state's reference for one column, and its record. A latch's reference is taken at the
+    point's own D slew (ref_constrained_s is then that slew), with the enable open: no offset."""
     refs, ref_records = {}, {}
+    name, _ = reference_keys(ctx)
     for st in states.constraint_states(ctx.cell, key.pin, key.kind, key.edge):
         ref_rows: list[flop.Row] = []
         before = len(ctx.retries)
-        ref = flop.reference(ctx, session, cache, flop.ProbeSpec(st, related_s, ref_constrained_s, load_f),
-                             ref_rows)
+        ref = sweeps(ctx).reference(ctx, session, cache, flop.ProbeSpec(st, related_s, ref_constrained_s, load_f),
+                                    ref_rows)
         refs[st.name] = ref
-        ref_records[st.name] = {"clk_q_ref_ps": ref.clk_q_s / PS, "offset_ps": ref.offset_s / PS,
+        ref_records[st.name] = {name: ref.clk_q_s / PS,
+                                "offset_ps": ref.offset_s / PS if math.isfinite(ref.offset_s) else None,
                                 "window_ps": ref.window_s / PS, "probes": len(ref_rows)}
         _note_retries(ref_records[st.name], ctx, before)
     return refs, ref_records
@@ -168,7 +187,10 @@ def solve_column(ctx: Context, session, cache, key: TableKey, related_s: float, 
     this column solved before; rows: records of the neighbouring columns (warm starts only); full: the
     constrained slews at which every state is searched in full."""
     sts = states.constraint_states(ctx.cell, key.pin, key.kind, key.edge)
-    refs, ref_records = column_references(ctx, session, cache, key, related_s, ref_constrained_s, load_f)
+    per_point = ctx.cell.state_group == "latch"
+    refs, ref_records = ({}, {}) if per_point else column_references(ctx, session, cache, key, related_s,
+                                                                     ref_constrained_s, load_f)
+    point_refs = []
     x_ns = related_s / NS
     column = [(r["constrained_ns"], r) for r in known]
     out = []
@@ -187,12 +209,15 @@ def solve_column(ctx: Context, session, cache, key: TableKey, related_s: float, 
                 start[st.name] = "cold" if w is None else "extrapolated"
             if w is not None:
                 warm[st.name] = w
+        if per_point:
+            refs, at_y = column_references(ctx, session, cache, key, related_s, y, load_f)
+            point_refs.append((y_ns, at_y))
         rec = solve_point(ctx, session, cache, key, related_s, y, load_f, refs, warm, full=y in full)
         for srec in rec["states"]:  # how each search started
             srec.setdefault("start", start[srec["state"]])
         column.append((y_ns, rec))
         out.append(rec)
-    return {"references": ref_records, "points": out}
+    return {"references": ref_records, "point_references": point_refs, "points": out}
 
 
 # ------------------------------------------------------------------------------------- refinement

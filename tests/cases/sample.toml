@@ -289,6 +289,103 @@ related_pin = "CLK"
 table = "rise_constraint"
 related_ns = 0.01
 
+# the latch and the clock gate
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "Q"
+related_pin = "GATE"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "Q"
+related_pin = "GATE"
+related_ns = 1.5
+load_pf = 0.160227
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "Q"
+related_pin = "D"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+pin = "GCLK"
+related_pin = "CLK"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+pin = "GCLK"
+related_pin = "CLK"
+related_ns = 1.5
+load_pf = 0.152903
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "setup_falling"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "hold_falling"
+table = "fall_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[pulse]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "GATE"
+related_pin = "GATE"
+table = "rise_constraint"
+related_ns = 0.01
+
+[[pulse]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+pin = "CLK"
+related_pin = "CLK"
+table = "fall_constraint"
+related_ns = 0.01
+
 # rare branches, picked from the figures
 [[rare]]
 netlist = "extracted"
@@ -442,6 +539,103 @@ timing_type = "setup_rising"
 table = "rise_constraint"
 related_ns = 0.5
 constrained_ns = 0.5
+
+# the latch and the clock gate
+[[delay]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "Q"
+related_pin = "GATE"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "Q"
+related_pin = "GATE"
+related_ns = 1.5
+load_pf = 0.160227
+
+[[delay]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "Q"
+related_pin = "D"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+pin = "GCLK"
+related_pin = "CLK"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+pin = "GCLK"
+related_pin = "CLK"
+related_ns = 1.5
+load_pf = 0.152903
+
+[[constraint]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "setup_falling"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "hold_falling"
+table = "fall_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[constraint]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+related_ns = 0.5
+constrained_ns = 0.5
+
+[[pulse]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dlxtp_1"
+pin = "GATE"
+related_pin = "GATE"
+table = "rise_constraint"
+related_ns = 0.01
+
+[[pulse]]
+netlist = "plain"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+pin = "CLK"
+related_pin = "CLK"
+table = "fall_constraint"
+related_ns = 0.01
 
 # rare branches, picked from the figures
 [[rare]]

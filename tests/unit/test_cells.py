@@ -14,7 +14,8 @@ def test_catalogue_holds_the_fourteen_cells_and_every_state_group():
     assert len(cs) == 14
     assert {c.state_group for c in cs.values()} == {"ff", "latch", "statetable", "combinational"}
     assert [n for n, c in cs.items() if c.status == "built"] == [
-        "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1"]
+        "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1",
+        "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_1"]
 
 
 def test_pins_equal_the_kit_netlist_ports():

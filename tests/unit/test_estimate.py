@@ -12,11 +12,11 @@ from lucidflop.cli import main
 GATES = Path(__file__).resolve().parents[2] / "spec" / "gates.toml"
 
 
-def test_the_six_central_cells_give_38_tables_and_96_state_solves_a_point():
+def test_the_six_central_cells_give_38_tables_and_100_state_solves_a_point():
     counts = {n: estimate.tables_of(cells.get(n)) for n in estimate.CENTRAL}
     assert {n[len("sky130_fd_sc_hd__"):]: (len(t), sum(x.states for x in t)) for n, t in counts.items()} == {
         "dfxtp_1": (4, 8), "dfrtp_4": (6, 12), "sdfxtp_1": (12, 48), "edfxtp_1": (8, 16),
-        "dlxtp_1": (4, 8), "dlclkp_1": (4, 4)}
+        "dlxtp_1": (4, 8), "dlclkp_1": (4, 8)}
     rec = [t for t in counts["sky130_fd_sc_hd__dfrtp_4"] if t.timing_type.startswith(("recovery", "removal"))]
     assert [(t.pin, t.table, t.states) for t in rec] == [("RESET_B", "rise_constraint", 2)] * 2
 
@@ -39,15 +39,15 @@ def test_the_estimate_takes_the_measured_cpu_of_a_state_solve(tmp_path, capsys):
     assert estimate.points_per_table(GATES) == 3 and estimate.rule_points(GATES) == ["first", "inside", "last"]
     plain, extracted = found
     assert plain.by_point and plain.per_solve_s == pytest.approx({"first": 5.0, "inside": 8.0, "last": 10.0})
-    # the first point on all 96 state solves; the build's two points again on one setup and one hold
-    # table a cell: 26 state solves (2 + 2 a flop, 4 + 4 on sdfxtp_1, 2 + 2 on dlxtp_1, 1 + 1 on dlclkp_1)
-    assert plain.cpu_min == pytest.approx((96 * 5.0 + 26 * (8.0 + 10.0)) / 60.0)
-    assert not extracted.by_point and extracted.cpu_min == pytest.approx((96 + 2 * 26) * 12.5 / 60.0)
+    # the first point on all 100 state solves; the build's two points again on one setup and one hold
+    # table a cell: 28 state solves (2 + 2 a flop, 4 + 4 on sdfxtp_1, 2 + 2 on dlxtp_1 and dlclkp_1)
+    assert plain.cpu_min == pytest.approx((100 * 5.0 + 28 * (8.0 + 10.0)) / 60.0)
+    assert not extracted.by_point and extracted.cpu_min == pytest.approx((100 + 2 * 28) * 12.5 / 60.0)
     assert main(["estimate", str(tmp_path / "a.json"), str(tmp_path / "b.json")]) == 0
     out = capsys.readouterr().out
     assert "plain: CPU-s a state solve first 5.0, inside 8.0, last 10.0 (measured by rule point" in out
-    assert "15.8 CPU-min at tt" in out and "30.8 CPU-min at tt" in out
-    assert "both netlists: 46.6 CPU-min at tt" in out
+    assert "16.7 CPU-min at tt" in out and "32.5 CPU-min at tt" in out
+    assert "both netlists: 49.2 CPU-min at tt" in out
 
 
 def test_one_netlist_alone_gives_no_total_of_both(tmp_path, capsys):

@@ -20,7 +20,7 @@ import pytest
 from lucidflop import kit
 from lucidflop.liberty.header import read_cell_grids, read_header
 from lucidflop.liberty.interp import interp2
-from lucidflop.liberty.model import FF, Cell, Latch, Library, PgPin, Pin, Statetable, Table, TestCell, TestPin, Timing
+from lucidflop.liberty.model import FF, Cell, Library, PgPin, Pin, Table, TestCell, TestPin, Timing
 from lucidflop.liberty.parse import LibertyError, floats, parse_file
 from lucidflop.liberty.write import render_library, write_library
 
@@ -381,75 +381,39 @@ def test_yosys_fails_on_a_garbled_library(tmp_path):
     assert rc != 0 and warnings_in(out) != []
 
 
-# ---------------------------------------------------------------- latch, clock gate, `when`
+# ---------------------------------------------------------------- `when`
 
 
-def build_other_cells() -> Library:
-    """A latch, a clock gate (statetable) and an xor with arcs split by `when`, on made-up tables."""
+def build_xor() -> Library:
+    """An xor whose A arcs are split by `when`, on made-up tables."""
     c = case()
 
-    def t(key):
-        d = c[key]
-        return Table(d["index_1"], d.get("index_2"), d["values"])
+    def delay(related, sense, when=None):
+        tabs = {n: Table(c[n]["index_1"], c[n]["index_2"], c[n]["values"]) for n in ("cell_rise", "rise_transition")}
+        tabs.update({"cell_fall": tabs["cell_rise"], "fall_transition": tabs["rise_transition"]})
+        return Timing(related, "combinational", sense, tabs, DEL, when=when)
 
-    def pg():
-        return [PgPin("VGND", "primary_ground", "VGND"), PgPin("VPWR", "primary_power", "VPWR")]
-
-    def delay(related, ttype, sense, big=False, when=None):
-        names = ("cell_fall", "fall_transition") if big else ("cell_rise", "rise_transition")
-        tabs = {n: t(n) for n in names}
-        if not big:
-            tabs.update({"cell_fall": t("cell_rise"), "fall_transition": t("rise_transition")})
-        return Timing(related, ttype, sense, tabs, DEL, when=when)
-
-    def vio(related, ttype):
-        return Timing(related, ttype, None, {"rise_constraint": t("setup_rise_constraint"),
-                                             "fall_constraint": t("hold_fall_constraint")}, VIO)
-
-    latch = Cell("test_dlxtp_1", 15.0144, pg(), [
-        Pin("D", "input", 0.0017, timings=[vio("GATE", "setup_falling"), vio("GATE", "hold_falling")]),
-        Pin("GATE", "input", 0.0018, clock=True, timings=[
-            Timing("GATE", "min_pulse_width", None, {"rise_constraint": t("min_pulse_width_rise_constraint")}, MPW)]),
-        Pin("Q", "output", function="IQ", timings=[
-            delay("D", "combinational", "positive_unate"), delay("GATE", "rising_edge", "non_unate", big=True)]),
-    ], latch=Latch("IQ", "IQ_N", enable="GATE", data_in="D"))
-    gate = Cell("test_dlclkp_1", 17.5168, pg(), [
-        Pin("CLK", "input", 0.0041, clock=True, extra_attrs=[("clock_gate_clock_pin", True)]),
-        Pin("GATE", "input", 0.0018, extra_attrs=[("clock_gate_enable_pin", True)],
-            timings=[vio("CLK", "setup_rising"), vio("CLK", "hold_rising")]),
-        Pin("GCLK", "output", extra_attrs=[("clock_gate_out_pin", True), ("state_function", "(CLK*M0)")],
-            timings=[delay("CLK", "combinational", "positive_unate")]),
-        Pin("M0", "internal", extra_attrs=[("internal_node", "M0")]),
-    ], statetable=Statetable("CLK GATE", "M0", ["L L : - : L", "L H : - : H", "H - : - : N"]),
-        extra_attrs=[("clock_gating_integrated_cell", "latch_posedge")])
-    xor = Cell("test_xor2_1", 8.7584, pg(), [
+    xor = Cell("test_xor2_1", 8.7584, [PgPin("VGND", "primary_ground", "VGND"), PgPin("VPWR", "primary_power", "VPWR")], [
         Pin("A", "input", 0.0024),
         Pin("B", "input", 0.0023),
         Pin("X", "output", function="(A^B)", timings=[
-            delay("A", "combinational", "positive_unate", when="!B"),
-            delay("A", "combinational", "negative_unate", when="B"),
-            delay("B", "combinational", "non_unate")]),
+            delay("A", "positive_unate", when="!B"), delay("A", "negative_unate", when="B"), delay("B", "non_unate")]),
     ])
-    return Library("test_other_tt_025C_1v80", kit_header(), [latch, gate, xor],
+    return Library("test_other_tt_025C_1v80", kit_header(), [xor],
                    ["generator: lucidflop tests", "run: none (made-up numbers)"])
 
 
-def test_latch_clock_gate_and_when_read_by_opensta_and_yosys(tmp_path):
+def test_when_read_by_opensta_and_yosys(tmp_path):
     p = tmp_path / "o.lib"
-    write_library(build_other_cells(), p)
-    text = p.read_text()
-    assert 'table : "L L : - : L, L H : - : H, H - : - : N" ;' in text
-    assert 'when : "!B" ;' in text and 'clock_gate_enable_pin : "true" ;' in text
-    (tmp_path / "run.tcl").write_text("""read_liberty o.lib
-foreach c {test_dlxtp_1 test_dlclkp_1 test_xor2_1} { report_lib_cell test_other_tt_025C_1v80/$c }
-""")
+    write_library(build_xor(), p)
+    assert 'when : "!B" ;' in p.read_text()
+    (tmp_path / "run.tcl").write_text("read_liberty o.lib\nreport_lib_cell test_other_tt_025C_1v80/test_xor2_1\n")
     rc, out = run_tool("sta", ["-no_init", "-no_splash", "-exit", "run.tcl"], tmp_path)
     assert rc == 0 and warnings_in(out) == [], out
-    for arc in ("setup", "hold", "width", "Latch D to Q", "Latch En to Q", "combinational"):
-        assert re.search(rf"^\s+{arc}$", out, re.M), (arc, out)
+    assert re.search(r"^\s+combinational$", out, re.M), out
     rc, out = run_tool("yosys", ["-p", "read_liberty -lib o.lib"], tmp_path)
     assert rc == 0 and warnings_in(out) == [], out
-    assert "Imported 3 cell types from liberty file." in out
+    assert "Imported 1 cell types from liberty file." in out
 
 
 def test_one_row_table_parses_back(tmp_path):

@@ -560,8 +560,8 @@ def test_clear_pulse_of_dfrtp_4_pulses_reset_b_with_d_high():
 def test_a_cell_without_a_clear_or_of_another_state_group_raises():
     with pytest.raises(MeasureError, match="not one active-low input"):
         pulse.pulse_probe(FakeContext(DFX), None, None, "clear_low", 0.01e-9, 150 * PS, LOAD)
-    with pytest.raises(MeasureError, match="state group ff"):
-        pulse.pulse_probe(FakeContext("sky130_fd_sc_hd__dlxtp_1"), None, None, "clk_high", 0.01e-9, 150 * PS,
+    with pytest.raises(MeasureError, match="no min_pulse_width probe for a combinational cell"):
+        pulse.pulse_probe(FakeContext("sky130_fd_sc_hd__mux2i_1"), None, None, "clk_high", 0.01e-9, 150 * PS,
                           LOAD)
 
 

@@ -45,27 +45,36 @@ def test_the_sample_names_the_fixed_points_of_every_cell_of_the_library(netlist)
     sampled = {"extracted": ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"],
                "plain": ["sky130_fd_sc_hd__dfxtp_1"]}[netlist]
     one_table = {"sky130_fd_sc_hd__sdfxtp_1": "SCE", "sky130_fd_sc_hd__edfxtp_1": "DE" if netlist == "plain" else "D"}
+    # the latch and the clock gate on both netlists: a setup rise and a hold fall table, the first pulse width,
+    # D->Q at its first point alone
+    level = {"sky130_fd_sc_hd__dlxtp_1": {("setup_falling", "rise_constraint"), ("hold_falling", "fall_constraint")},
+             "sky130_fd_sc_hd__dlclkp_1": {("setup_rising", "rise_constraint"), ("hold_rising", "fall_constraint")}}
     for arc in figures.of(fig, "delay_arc"):
-        if arc["cell"] not in sampled + list(one_table):
+        if arc["cell"] not in sampled + list(one_table) + list(level):
             continue
         dx, dy = grid.dense_axis(arc["index_1_ns"]), grid.dense_axis(arc["index_2_pf"])
         got = {(rec["related_ns"], rec["load_pf"]) for e, rec in listed
                if e.kind == "delay" and (e.cell, e.related_pin) == (arc["cell"], arc["related_pin"])}
+        if (arc["cell"], arc["related_pin"]) == ("sky130_fd_sc_hd__dlxtp_1", "D"):
+            assert got == {(dx[0], dy[0])}
+            continue
         assert got == {(dx[0], dy[0]), (dx[-1], dy[-1])}, (arc["cell"], arc["related_pin"])
     for tab in figures.of(fig, "constraint_table"):
         got = [rec for e, rec in listed if e.kind == "constraint" and figures.table_id(rec) == figures.table_id(tab)]
         picked = tab["cell"] in sampled or (one_table.get(tab["cell"]) == tab["pin"]
                                             and (tab["timing_type"], tab["table"]) == ("setup_rising", "rise_constraint"))
+        picked = picked or (tab["timing_type"], tab["table"]) in level.get(tab["cell"], set())
         if not picked:
             assert got == [], figures.table_id(tab)
             continue
         assert [(r["related_ns"], r["constrained_ns"]) for r in got] == [CENTRE], figures.table_id(tab)
         assert got[0]["all_states_searched"]  # every state has its own value there
     for tab in figures.of(fig, "pulse_table"):
-        if tab["cell"] not in sampled:
+        if tab["cell"] not in sampled + list(level):
             continue
         got = [rec["related_ns"] for e, rec in listed if e.kind == "pulse" and figures.table_id(rec) == figures.table_id(tab)]
-        assert got == tab["index_1_ns"][:2], figures.table_id(tab)  # the first point and the centre
+        first = 1 if tab["cell"] in level else 2
+        assert got == tab["index_1_ns"][:first], figures.table_id(tab)  # the first point, and the centre of a flop
 
 
 @pytest.mark.parametrize("netlist", sorted(LIBS))
@@ -216,9 +225,13 @@ def _stand_in(monkeypatch, committed):
                                                                          "load_pf")))
             res = {"point": copy.deepcopy(rec)}
             if job.entry.kind == "constraint":
-                res["references"] = {r["state"]: {k: r[k] for k in ("clk_q_ref_ps", "offset_ps", "window_ps", "probes")}
+                # a latch's references are its point's own, a flop's and a clock gate's its column's
+                own = rec["cell"] == "sky130_fd_sc_hd__dlxtp_1"
+                res["references"] = {r["state"]: {k: r[k] for k in (*figures.REFERENCE_KEYS, "offset_ps", "window_ps",
+                                                                    "probes") if k in r}
                                      for r in refs if figures.table_id(r) == figures.table_id(rec)
-                                     and r["related_ns"] == rec["related_ns"]}
+                                     and r["related_ns"] == rec["related_ns"]
+                                     and (not own or r["constrained_ns"] == rec["constrained_ns"])}
             out.append(res)
         return out
 

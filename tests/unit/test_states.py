@@ -8,8 +8,10 @@ import pytest
 
 from lucidflop import cells
 from lucidflop.measure import MeasureError
+from lucidflop.sweep import table
+from lucidflop.sweep.flop import ConstraintResult, Reference, worst_of
 from lucidflop.sweep.states import (
-    State, _names, constraint_states, data_paths, evaluate, make_state, path_name,
+    State, _names, constraint_states, data_paths, evaluate, level_states, make_state, path_name,
 )
 
 CASES = Path(__file__).parents[1] / "cases" / "cells"
@@ -235,3 +237,80 @@ def test_data_paths_of_each_flop():
     sticky = cells.load(CASES / "sticky_flop.toml")["test_sticky_flop"]
     with pytest.raises(MeasureError, match="no side levels pass a data pin straight to Q"):
         data_paths(sticky)
+
+
+# held-level states of the latch and the clock gate
+LATCH, GATE = "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_1"
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_latch_d_has_one_state_per_held_level(kind, edge):
+    latch = cells.get(LATCH)
+    old, new = edge == "fall", edge == "rise"
+    states = level_states(latch, "D", kind, edge)
+    assert states == constraint_states(latch, "D", kind, edge)
+    assert [s.held_high for s in states] == [False, True]
+    assert [s.name for s in states] == [f"Q={int(old)} held=0", f"Q={int(old)} held=1"]
+    for s in states:
+        assert (s.group, s.start_q_high, s.captured_high) == ("latch", old, new if kind == "setup" else old)
+        assert s.criterion == ("latch_dq" if kind == "setup" else "q_still")
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_clock_gate_enable_pulses_where_a_one_is_captured(kind, edge):
+    gate = cells.get(GATE)
+    old, new = edge == "fall", edge == "rise"
+    captured = new if kind == "setup" else old
+    states = level_states(gate, "GATE", kind, edge)
+    assert states == constraint_states(gate, "GATE", kind, edge)
+    assert [s.name for s in states] == [f"M0={int(old)} held=0", f"M0={int(old)} held=1"]
+    for s in states:
+        assert (s.group, s.start_q_high, s.captured_high) == ("statetable", old, captured)
+        assert s.criterion == ("gclk_pulse" if captured else "gclk_low")
+    assert level_states(gate, "GATE", "setup", "rise")[1].name == "M0=0 held=1"
+
+
+def test_a_wrong_level_pin_or_statetable_fails():
+    latch, gate = cells.get(LATCH), cells.get(GATE)
+    with pytest.raises(MeasureError, match="GATE is not the data_in of the latch"):
+        level_states(latch, "GATE", "setup", "fall")
+    with pytest.raises(MeasureError, match="CLK is not the enable of the clock gate"):
+        level_states(gate, "CLK", "setup", "rise")
+    open_high = replace(gate, statetable={**gate.statetable, "table": "H L : - : L, H H : - : H, L - : - : N"})
+    swapped = replace(gate, statetable={**gate.statetable, "inputs": "GATE CLK"})
+    for cell in (open_high, swapped):
+        with pytest.raises(MeasureError, match="not a latch open while the clock is low"):
+            level_states(cell, "GATE", "setup", "rise")
+
+
+def _result(state, value_s):
+    return ConstraintResult(state, state.criterion, value_s, Reference(100e-12, 150e-12, float("inf")), None, 6, 1,
+                            fail_offset_s=value_s - 1e-12, bracket_s=(value_s - 1e-12, value_s))
+
+
+def test_worst_of_writes_the_larger_held_level():
+    held_0, held_1 = level_states(cells.get(LATCH), "D", "setup", "fall")
+    for small, large in ((_result(held_0, 34.1e-12), _result(held_1, 39.3e-12)),
+                         (_result(held_1, 34.1e-12), _result(held_0, 39.3e-12))):
+        assert worst_of([small, large]) is large and worst_of([large, small]) is large
+
+
+@pytest.mark.parametrize("values", [(34.1e-12, 39.3e-12), (39.3e-12, 34.1e-12)])
+def test_a_table_point_keeps_the_larger_held_level(monkeypatch, values):
+    latch = cells.get(LATCH)
+    by_held = dict(zip((False, True), values))
+
+    class Sweep:
+        @staticmethod
+        def search(ctx, session, cache, spec, warm=None, ref=None):
+            return _result(spec.state, by_held[spec.state.held_high])
+
+    monkeypatch.setattr(table, "sweeps", lambda ctx: Sweep)
+    ctx = type("Ctx", (), {"cell": latch, "retries": []})()
+    refs = {s.name: None for s in level_states(latch, "D", "setup", "fall")}
+    point = table.solve_point(ctx, None, None, table.TableKey("D", "setup", "fall"), 10e-12, 10e-12, 0.5e-15, refs,
+                              {}, full=True)
+    assert point["value_ps"] == pytest.approx(39.3)
+    assert point["state"] == f"Q=1 held={values.index(39.3e-12)}"

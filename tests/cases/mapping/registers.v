@@ -1,12 +1,14 @@
-// Shift register with a cleared stage and an enabled stage, for the Yosys mapping check.
+// Shift register with a cleared stage, an enabled stage and a latch, for the Yosys mapping check.
 module registers (
     input  wire clk,
     input  wire rst_n,
     input  wire en,
+    input  wire gate,
     input  wire d,
     output wire q,
     output reg  cleared,
-    output reg  held
+    output reg  held,
+    output reg  latched
 );
     reg [3:0] stages;
 
@@ -24,6 +26,11 @@ module registers (
     always @(posedge clk)
         if (en)
             held <= stages[3];
+
+    // transparent while gate is high: dlxtp_1
+    always_latch
+        if (gate)
+            latched <= d;
 
     assign q = stages[3];
 endmodule
