@@ -4,7 +4,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 LF := $(VENV)/bin/lucidflop
 CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1 \
-         sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_1
+         sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_1 \
+         sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__fa_2 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__xor2_1 \
+         sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 FIRST := sky130_fd_sc_hd__dfxtp_1
 SAMPLE := tests/cases/sample.toml
 
@@ -64,7 +66,9 @@ check: venv extract
 	$(LF) check unseen --netlist plain
 	$(LF) check unseen --netlist extracted
 	$(LF) check start
-	for f in lib/*/*.lib; do $(LF) check mapping --lib $$f || exit 1; done
+	for f in lib/*/*.lib; do for d in registers counter; do $(LF) check mapping --lib $$f --design tests/cases/mapping/$$d.v || exit 1; done; done
+	$(LF) check sta --lib lib/extracted/lucidflop_extracted_tt_025C_1v80.lib
+	$(LF) check complete
 
 signoff:
 	signoff run signoff/extracted.toml

@@ -538,9 +538,12 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        number from the kit's, the kit's read first gave a table our library leaves out from the kit's.
      - medium: a timing report of the wrong library
      - The path and mapping cells make our library enough for pipe3 and for Yosys's glue, and one Tcl file
-       shows the read order for designs that also need kit cells.
-     - pipe3 timed in CI on the extracted library alone, with no warning
-     - not built yet (issue 25)
+       (lucidflop/sta/with_kit.tcl) reads the kit's library first and ours second for designs that also
+       need kit cells; the README names the one warning it prints.
+     - CI's ``lucidflop check sta`` (pipe3 on the extracted library alone, no warning);
+       tests/unit/test_with_kit.py::test_every_warning_is_one_the_readme_explains and
+       tests/unit/test_with_kit.py::test_our_flop_takes_our_clk_to_q
+     - built
    * - U6
      - A retry inside a metastability sweep moves delta0 far more than the tail offsets, and a change
        made for one step could stay in the session for the next.
@@ -585,10 +588,13 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
    * - U9
      - With our library alone, a left-out arc drops OpenSTA's checks and paths without a word.
      - medium: a timing report that misses a check
-     - Every arc that cells.toml gives a built cell is written or listed in ``signoff/pending``; the
-       pipe3 check and correlate fail, naming the arc, when a mapped cell lacks one.
-     - a library with one arc of a pipe3 cell removed fails the pipe3 check
-     - not built yet (issue 25)
+     - Every arc that cells.toml gives a built cell is written or listed in ``signoff/pending``
+       (``lucidflop check complete``); the pipe3 check fails, naming the arc, when a linked cell lacks
+       one. Correlate's half comes with build step 8.
+     - tests/unit/test_sta_timing.py::test_an_arc_removed_from_a_pipe3_cell_fails_naming_it,
+       tests/unit/test_complete.py::test_a_catalogue_arc_that_no_library_writes_fails; CI's ``check
+       complete``
+     - built for the libraries and pipe3; not built yet for correlate (build step 8)
    * - U10
      - Fixed points given as coordinates leave their intervals after a split, or land on the grid.
      - medium: the gate checks other regions than it claims
@@ -664,8 +670,11 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - Held levels, the tmax search and the metastability re-run were missing from the budgets.
      - medium: CI past its 60 minutes
      - The budgets hold their rows; the metastability re-run starts delta0 from the committed value.
-     - CI's stage summary and estimate
-     - not built yet (issues 24 and 26)
+     - CI's stage summary and estimate: with both held levels of dlxtp_1 and dlclkp_1 in, CI of commit
+       511a907 took 36.5 min and 59.8 CPU-min on two pinned cores (the unseen-point gate 9.1 and 11.7, the
+       start pairs 7.9 CPU-min), and the gate's estimate for the six central cells is 16.7 CPU-min
+     - built for the held levels; not built yet for the tmax search and the metastability re-run
+       (issues 26 and 27)
    * - U21
      - Three ngspice behaviours make a Monte Carlo sample wrong without an error: the draw at load
        belongs to no seed, ``.option seed`` fixes every draw, and ``reset`` drops every ``alter``.

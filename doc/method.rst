@@ -227,6 +227,39 @@ after which the latch holds either GATE level: a 1 gives a GCLK rise at most 10%
 pulse, a 0 keeps GCLK low from CLK's fall on.
 
 
+Combinational cells
+-------------------
+
+The path cells (mux2i_1, fa_2, a221oi_1, xor2_1) and the mapping cells (inv_1, buf_1, nand2_1, nor2_1)
+have only ``combinational`` arcs. The senses of an input come from the output's function in
+``lucidflop/cells.toml``: every level of the function's other inputs under which the output follows the
+input gives the ``positive_unate`` group, and every level under which it moves against the input gives
+the ``negative_unate`` group. A level under which the input does not move the output belongs to no
+group. A pin with both (xor2_1's A and B, fa_2's SUM from each input, mux2i_1's S) is written as two
+timing groups, as the kit's library does, and the catalogue's ``non_unate`` must agree with the
+function, or the build stops.
+
+===============  ===========  ==================================================
+Arc              Sense        Side states
+===============  ===========  ==================================================
+nand2_1 A->Y     negative     B=1
+xor2_1 A->X      positive     B=0
+xor2_1 A->X      negative     B=1
+mux2i_1 S->Y     positive     A0=1 A1=0
+mux2i_1 S->Y     negative     A0=0 A1=1
+fa_2 A->COUT     positive     B=0 CIN=1 and B=1 CIN=0
+a221oi_1 C1->Y   negative     the nine levels of A1, A2, B1, B2 that keep Y free
+===============  ===========  ==================================================
+
+Each delay point of a group runs one transient a side state: the input rises and falls on its ramp with
+the side inputs held, and the output's delays and transitions are read from its last 50% crossing and its
+20-80% transit. Each of the four tables takes the slowest side state at that point, and the figures name
+it. fa_2's other output carries 0.5 fF, the first load index. The output is given the flop's settle
+time with its load scaled to the arc's last load index as 0.162 pF is dfxtp_1's, since the kit sizes
+each cell's loads to its drive: xor2_1 at its last load, 77 fF, was still 11% short of its rail after
+the unscaled 2.5 ns.
+
+
 Search and warm starts
 ----------------------
 

@@ -21,7 +21,7 @@ from .liberty import FF, Cell, Latch, Library, PgPin, Pin, Statetable, Table, Te
 from .liberty import read_lef_size, render_library
 from .records import atomic_write_all, run_id
 from .spice import Cache, Pool, kept_session, ngspice_version, run_jobs, sources_digest, worker_count
-from .sweep import capacitance, flop, grid, level, pulse, states, table, waves
+from .sweep import capacitance, comb, flop, grid, level, pulse, states, table, waves
 from .sweep.context import PACKAGE, Context
 
 ARC_TABLES = {**flop.ARC_TABLES, **level.ARC_TABLES}
@@ -78,7 +78,10 @@ def run_job(job: Job, run_dir: Path):
     # one model load a worker for the whole run (spice.pool.kept_session)
     s = kept_session((ctx.tran_deck(), str(run_dir)), lambda: ctx.session(run_dir, f"lib_{job.netlist_kind}"))
     if job.kind == "delay":
-        timing_type, points, related_pin = job.items
+        timing_type, points, related_pin, pin, sense = job.items
+        if ctx.cell.state_group == "combinational":
+            group = comb_group(ctx.cell, pin, related_pin, sense)
+            return [with_retries(ctx, lambda: comb.arc_point(ctx, s, cache, group, slew, load)) for slew, load in points]
         if ctx.cell.state_group in LEVEL_GROUPS:
             return [with_retries(ctx, lambda: level.arc_point(ctx, s, cache, timing_type, related_pin, slew, load))
                     for slew, load in points]
@@ -101,6 +104,29 @@ def run_job(job: Job, run_dir: Path):
         return table.solve_column(ctx, s, cache, table.TableKey(pin, kind, edge), related_s, list(ys), load_f,
                                   ref_y, list(known), list(rows), full=full)
     raise BuildError(f"unknown job kind {job.kind}")
+
+
+def comb_group(c: cells.Cell, pin: str, related_pin: str, sense: str) -> comb.Group:
+    found = [g for g in comb.groups(c, pin, related_pin) if g.sense == sense]
+    if len(found) != 1:
+        raise BuildError(f"{c.name} {related_pin}->{pin} has no {sense} side state in its function")
+    return found[0]
+
+
+def delay_groups(c: cells.Cell, arcs: list[cells.Arc]) -> list[tuple[cells.Arc, str | None]]:
+    """(arc, sense) of every delay timing group: a combinational cell's arc gives one group a sense its
+    function allows, which must agree with the catalogue's timing_sense (non_unate for two); a flop's,
+    latch's or clock gate's arc is one group (sense None: the catalogue's)."""
+    if c.state_group != "combinational":
+        return [(a, None) for a in arcs]
+    out = []
+    for a in arcs:
+        gs = comb.groups(c, a.pin, a.related_pin)
+        if comb.catalogue_sense(gs) != a.timing_sense:
+            raise BuildError(f"{c.name} {a.name}: cells.toml says {a.timing_sense}, its function gives "
+                             f"{', '.join(g.sense for g in gs)}")
+        out += [(a, g.sense) for g in gs]
+    return out
 
 
 def with_retries(ctx: Context, measure) -> dict:
@@ -147,22 +173,27 @@ def _measure_delays(c: cells.Cell, netlist_kind: str, corner_name: str, root: Pa
                     arcs: list[cells.Arc], shipped: Path) -> list[dict]:
     """A record for each arc and each point of its dense delay grid, and each input's capacitance."""
     jobs, slots = [], []
-    for arc in arcs:
+    groups = delay_groups(c, arcs)
+    for arc, sense in groups:
         x_ns, y_pf = delay_grid(c, arc, shipped)
         points = [(s, l) for s in grid.dense_axis(x_ns) for l in grid.dense_axis(y_pf)]
         for ch in _chunks(points, pool.workers):
             jobs.append(Job("delay", c.name, netlist_kind, corner_name, str(root),
-                            (arc.timing_type, tuple((s * NS, l * PF) for s, l in ch), arc.related_pin)))
-            slots.append((arc, ch))
+                            (arc.timing_type, tuple((s * NS, l * PF) for s, l in ch), arc.related_pin, arc.pin,
+                             sense)))
+            slots.append(((arc, sense), ch))
     caps = [Job("cap", c.name, netlist_kind, corner_name, str(root), (p,)) for p in c.inputs]
     results = run_jobs(run_job, jobs + caps, desc=f"{c.name} {netlist_kind} delays", pool=pool)
     out = []
-    for arc in arcs:
+    for arc, sense in groups:
         x_ns, y_pf = delay_grid(c, arc, shipped)
-        measured = {pt: r for (a, ch), res in zip(slots, results) if a is arc for pt, r in zip(ch, res)}
-        arc_id = {"cell": c.name, "pin": arc.pin, "related_pin": arc.related_pin}
+        measured = {pt: r for (a, ch), res in zip(slots, results) if a == (arc, sense) for pt, r in zip(ch, res)}
+        # a combinational group's records carry its sense, since a non-unate arc has two
+        arc_id = {"cell": c.name, "pin": arc.pin, "related_pin": arc.related_pin,
+                  **({} if sense is None else {"timing_sense": sense})}
         out.append({"record": "delay_arc", **arc_id, "timing_type": arc.timing_type,
-                    "timing_sense": arc.timing_sense, "index_1_ns": x_ns, "index_2_pf": y_pf})
+                    "timing_sense": arc.timing_sense if sense is None else sense, "index_1_ns": x_ns,
+                    "index_2_pf": y_pf})
         out += [delay_record(arc_id, s, l, measured[(s, l)])
                 for s in grid.dense_axis(x_ns) for l in grid.dense_axis(y_pf)]
     got = {r["pin"]: r for r in results[len(jobs):]}
@@ -336,13 +367,13 @@ def reference_record(tid: dict, related_ns: float, constrained_ns: float, state:
 
 def measure_cell(name: str, netlist_kind: str, corner_name: str, root: Path, pool: Pool) -> list[dict]:
     c = cells.get(name)
-    if c.status != "built" or c.state_group not in ("ff", *LEVEL_GROUPS):
+    if c.status != "built" or c.state_group not in ("ff", "combinational", *LEVEL_GROUPS):
         raise BuildError(f"{name} is not built yet (build step {c.step}); see signoff/pending")
     ctx = Context(c, kit.corner(corner_name), netlist_kind, root)
     ctx.netlist  # a missing extraction fails here, in the parent, with its one line
     shipped = kit.shipped_liberty(corner_name)
     arcs = [a for a in c.delay_arcs() if a.status == "built"]
-    known = level.ARC_TABLES if c.state_group in LEVEL_GROUPS else flop.ARC_TABLES
+    known = level.ARC_TABLES if c.state_group in (*LEVEL_GROUPS, "combinational") else flop.ARC_TABLES
     unknown = [a.name for a in arcs if a.timing_type not in known]
     if not arcs or unknown or (c.state_group == "ff" and arcs[0].timing_type != "rising_edge"):
         raise BuildError(f"{name}: this build writes a flop's rising_edge arc first and then clear arcs, and a "
@@ -350,7 +381,8 @@ def measure_cell(name: str, netlist_kind: str, corner_name: str, root: Path, poo
                          f"{[a.timing_type for a in arcs]}")
     delays = _measure_delays(c, netlist_kind, corner_name, root, pool, arcs, shipped)
     load_pf = delays[0]["index_2_pf"][0]  # constraints drive the first delay arc's first load index
-    constraints, history_retries = _measure_constraints(c, netlist_kind, corner_name, root, pool, shipped, load_pf)
+    constraints, history_retries = (_measure_constraints(c, netlist_kind, corner_name, root, pool, shipped, load_pf)
+                                    if constraint_keys(c) else ([], {}))
     constraints += _measure_pulses(c, netlist_kind, corner_name, root, pool, shipped, load_pf)
     w_um, h_um = read_lef_size(kit.lef(), name)
     netlist = (str(ctx.netlist.relative_to(root)) if ctx.netlist.is_relative_to(root) else
@@ -409,7 +441,8 @@ def _one(rs: list[dict], what: str) -> dict:
 def _delays(fig: dict, name: str, arc: dict) -> dict[str, grid.Chosen]:
     dx, dy = grid.dense_axis(arc["index_1_ns"]), grid.dense_axis(arc["index_2_pf"])
     at = {(r["related_ns"], r["load_pf"]): r for r in figures.of(fig, "delay", name)
-          if (r["pin"], r["related_pin"]) == (arc["pin"], arc["related_pin"])}
+          if (r["pin"], r["related_pin"], r.get("timing_sense", arc["timing_sense"]))
+          == (arc["pin"], arc["related_pin"], arc["timing_sense"])}
     lacking = [(s, l) for s in dx for l in dy if (s, l) not in at]
     if lacking or len(at) != len(dx) * len(dy):
         raise BuildError(f"{name} {arc['related_pin']}->{arc['pin']}: the figures' delay points are not the dense "
@@ -503,7 +536,8 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
         catalogue = cells.get(b["cell"])
         for arc, delays in d.arcs:
             lead = "" if (arc["timing_type"], catalogue.state_group) == ("rising_edge", "ff") else \
-                f"{arc['related_pin']}->{arc['pin']} "
+                f"{arc['related_pin']}->{arc['pin']} " + (f"{arc['timing_sense']} " if catalogue.state_group ==
+                                                          "combinational" else "")
             for t in ARC_TABLES[arc["timing_type"]]:
                 ch = delays[t]
                 added = _added(ch.added_1, ch.added_2)

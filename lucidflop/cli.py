@@ -8,6 +8,8 @@
     lucidflop check unseen --netlist plain
     lucidflop cells
     lucidflop check mapping --lib lib/plain/lucidflop_plain_tt_025C_1v80.lib
+    lucidflop check sta --lib lib/extracted/lucidflop_extracted_tt_025C_1v80.lib
+    lucidflop check complete
 
 Exit codes (README, Exit codes): 0 done; 1 a failed run or a missed gate; 2 bad input (an unknown cell,
 an arc the cell lacks, a slew off the grid, a missing input file, $PDK_ROOT or tool); 130 an interrupt.
@@ -513,6 +515,11 @@ def cmd_estimate(a: argparse.Namespace) -> int:
         print(f"  both netlists: no record of the {', '.join(missing)} netlist, so no total")
     else:
         print(f"  both netlists: {sum(e.cpu_min for e in estimates):.1f} CPU-min at tt")
+    print("path and mapping cells (build step 4) in the sample re-run, the first and last point of each "
+          "timing group's delay grid:")
+    for share in estimate.step4_share(Path(a.sample), Path.cwd()):
+        print(f"  {share.netlist}: {share.sampled_points} points sampled ({share.sampled_transients} transients); "
+              f"the other {share.rest_points} such points would add {share.rest_transients} transients")
     return 0
 
 
@@ -538,12 +545,16 @@ def cmd_check_mapping(a: argparse.Namespace) -> int:
     for path, what in ((a.lib, "--lib"), (a.design, "--design")):
         if not Path(path).is_file():
             raise InputError(f"{what} {path}: no such file")
-    result = mapping.run(Path(a.lib), Path(a.design), a.top)
-    print(f"{a.top} ({a.design}) mapped by Yosys onto {a.lib}")
+    top = a.top or Path(a.design).stem
+    result = mapping.run(Path(a.lib), Path(a.design), top)
+    print(f"{top} ({a.design}) mapped by Yosys onto {a.lib}")
     print(f"{'library cell':32} {'count':>5}")
     for name, count in sorted(result.cells.items()):
         print(f"{name:32} {count:5d}")
-    print(f"area {result.area} um^2 (Yosys stat with the Liberty's cell areas)")
+    for name, count in result.glue.items():
+        print(f"{name:32} {count:5d} (internal)")
+    area = " of the library cells alone" if result.glue else ""
+    print(f"area {result.area} um^2{area} (Yosys stat with the Liberty's cell areas)")
     print(f"{'register':32} library cell")
     for bits, name in result.registers:
         print(f"{bits:32} {name}")
@@ -552,8 +563,54 @@ def cmd_check_mapping(a: argparse.Namespace) -> int:
     if result.gaps:
         named = ", ".join(f"{bits} ({cell_type})" for bits, cell_type in result.gaps)
         print(f"known gap: the library holds no cell with a latch group, so latch {named} stays unmapped")
-    else:
+    if result.glue:
+        named = ", ".join(f"{name} x{count}" for name, count in result.glue.items())
+        print(f"known gap: the library holds no combinational cell, so abc does not run and the glue logic "
+              f"stays as internal cells: {named}")
+    if not result.gaps and not result.glue:
         print("no internal cell left")
+    return 0
+
+
+def cmd_check_sta(a: argparse.Namespace) -> int:
+    from .sta import timing
+
+    result = timing.run(Path(a.lib), Path(a.design), Path(a.sdc), a.top)
+    print(f"{a.top} ({a.design}, {a.sdc}) timed by OpenSTA on {a.lib} alone")
+    print("worst setup path (report_checks -path_delay min_max, its max path):")
+    print(result.setup.text)
+    print(f"worst hold slack {result.hold_slack:.3f} ({result.hold.start} to {result.hold.end})")
+    for name in result.outside:
+        print(f"{name}: not in lucidflop/cells.toml, so no arc of it is compared")
+    if result.problems:
+        print(f"OpenSTA warning and error lines ({len(result.problems)}):")
+        for line in result.problems:
+            print(f"  {line}")
+    if result.missing:
+        print(f"catalogue arcs of the design's cells that {a.lib} does not cover:")
+        for line in result.missing:
+            print(f"  {line}")
+    if not result.passed:
+        print(f"FAIL: {len(result.problems)} OpenSTA warning or error line(s), {len(result.missing)} missing arc(s)")
+        return 1
+    compared = len(result.cells) - len(result.outside)
+    print(f"PASS: no OpenSTA warning, every catalogue arc of the design's {compared} cells in the library")
+    return 0
+
+
+def cmd_check_complete(a: argparse.Namespace) -> int:
+    from .checks import complete
+
+    if not Path(a.libs).is_dir():
+        raise InputError(f"--libs {a.libs}: no such folder")
+    verdicts = complete.run(Path(a.libs), Path(a.pending))
+    for v in verdicts:
+        print("\n".join(complete.lines(v, Path(a.pending))))
+    gaps = sum(len(v.gaps) for v in verdicts)
+    if gaps:
+        print(f"FAIL: {gaps} arc(s) or pin capacitance(s) of built cells neither written nor listed")
+        return 1
+    print(f"PASS: every arc and input pin capacitance of the built cells is written or listed in {a.pending}")
     return 0
 
 
@@ -565,7 +622,7 @@ class _Parser(argparse.ArgumentParser):
 
 
 def parser() -> argparse.ArgumentParser:
-    from .sta import mapping
+    from .sta import mapping, timing
 
     p = _Parser(prog="lucidflop", description=__doc__.split("\n")[0])
     sub = p.add_subparsers(dest="verb", required=True)
@@ -604,11 +661,24 @@ def parser() -> argparse.ArgumentParser:
     ck = sub.add_parser("check", help="gates that outside tools run on a written library")
     checks = ck.add_subparsers(dest="check", required=True)
     mp = checks.add_parser("mapping", help="Yosys maps a small design onto the library; no internal cell may stay "
-                                           "but a latch while the library holds no latch cell")
+                                           "but a latch while the library holds no latch cell and the glue "
+                                           "logic while it holds no gate")
     mp.add_argument("--lib", required=True, help="the Liberty file")
     mp.add_argument("--design", default=str(mapping.DESIGN))
-    mp.add_argument("--top", default=mapping.TOP)
+    mp.add_argument("--top", help="the top module (default: the design file's stem)")
     mp.set_defaults(fn=cmd_check_mapping)
+    ts = checks.add_parser("sta", help="OpenSTA times a design on the library read alone; a warning, or a "
+                                       "catalogue arc of a cell in the design that the library lacks, fails")
+    ts.add_argument("--lib", required=True, help="the Liberty file")
+    ts.add_argument("--design", default=str(timing.DESIGN))
+    ts.add_argument("--sdc", default=str(timing.SDC))
+    ts.add_argument("--top", default=timing.TOP)
+    ts.set_defaults(fn=cmd_check_sta)
+    co = checks.add_parser("complete", help="every arc and input pin capacitance of a built cell is written in "
+                                            "each library under lib/ or listed in signoff/pending")
+    co.add_argument("--libs", default="lib", help="the folder of the plain/ and extracted/ libraries")
+    co.add_argument("--pending", default="signoff/pending")
+    co.set_defaults(fn=cmd_check_complete)
     un = checks.add_parser("unseen", help="constraint tables against direct searches at fixed points by rule "
                                          "and against every off-grid point of the figures")
     un.add_argument("--netlist", required=True, choices=list(kit.NETLISTS))
@@ -623,6 +693,7 @@ def parser() -> argparse.ArgumentParser:
     st.set_defaults(fn=cmd_check_start)
     es = sub.add_parser("estimate", help="CPU of the unseen-point gate for every table of the six central cells")
     es.add_argument("records", nargs="+", help="records of check unseen (build/records/unseen-*.json)")
+    es.add_argument("--sample", default="tests/cases/sample.toml", help="the re-run's sample")
     es.set_defaults(fn=cmd_estimate)
     return p
 
@@ -631,7 +702,8 @@ def parser() -> argparse.ArgumentParser:
 
 # Arguments that name an input file, and how a message names each
 _INPUT_FILES = (("from_figures", "--from-figures"), ("rerun", "--rerun"), ("lib", "--lib"),
-                ("design", "--design"), ("records", "record"), ("path", "--path"))
+                ("design", "--design"), ("records", "record"), ("path", "--path"), ("sdc", "--sdc"),
+                ("pending", "--pending"))
 
 
 def _check_inputs(a: argparse.Namespace) -> None:

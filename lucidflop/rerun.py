@@ -8,11 +8,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells, figures, kit
-from .build import delay_record, probe_start, pulse_point, with_retries
+from .build import comb_group, delay_record, probe_start, pulse_point, with_retries
 from .errors import LucidflopError
 from .records import run_id
 from .spice import Cache, kept_session, ngspice_version, run_jobs
-from .sweep import flop, level, table
+from .sweep import comb, flop, level, table
 from .sweep.context import Context
 
 TOLERANCE_PS = 0.1
@@ -41,12 +41,15 @@ class Entry:
     table: str | None
     related_ns: float
     second: float  # load_pf of a delay point, constrained_ns of a constraint point, 0 for a pulse width
+    timing_sense: str | None = None  # a combinational delay's group, where its arc has two
 
     def __str__(self) -> str:
         if self.kind == "pulse":
             return f"{self.cell} {self.pin} min_pulse_width {self.table} at {self.related_ns:g} ns"
         if self.kind == "delay":
-            return f"{self.cell} {self.related_pin}->{self.pin} delay at ({self.related_ns:g} ns, {self.second:g} pF)"
+            sense = f" {self.timing_sense}" if self.timing_sense else ""
+            return (f"{self.cell} {self.related_pin}->{self.pin}{sense} delay at ({self.related_ns:g} ns, "
+                    f"{self.second:g} pF)")
         return (f"{self.cell} {self.pin} {self.timing_type} {self.table} at ({self.related_ns:g} ns, "
                 f"{self.second:g} ns)")
 
@@ -79,15 +82,18 @@ def read_sample(path: Path) -> Sample:
             raise RerunError(f"sample {path}: {kind} must be a [[{kind}]] list")
         for n, r in enumerate(rows, 1):
             where = f"sample {path}: {kind} {n}"
-            if not isinstance(r, dict) or set(r) != keys:
-                raise RerunError(f"{where} must hold exactly {sorted(keys)}")
+            optional = {"timing_sense"} if kind == "delay" else set()
+            if not isinstance(r, dict) or not keys <= set(r) <= keys | optional:
+                raise RerunError(f"{where} must hold exactly {sorted(keys)}"
+                                 + (f" and may hold {sorted(optional)}" if optional else ""))
             if r["netlist"] not in kit.NETLISTS:
                 raise RerunError(f"{where}: netlist {r['netlist']!r} is neither of {', '.join(kit.NETLISTS)}")
             second = {"delay": "load_pf", "constraint": "constrained_ns"}.get(kind)
             entries.append(Entry(
                 kind, r["netlist"], str(r["cell"]), str(r["pin"]), str(r["related_pin"]),
                 "min_pulse_width" if kind == "pulse" else r.get("timing_type"), r.get("table"),
-                _number(r["related_ns"], where), 0.0 if second is None else _number(r[second], where)))
+                _number(r["related_ns"], where), 0.0 if second is None else _number(r[second], where),
+                r.get("timing_sense")))
     rules = []
     for n, r in enumerate(raw.get("rare", []), 1):
         where = f"sample {path}: rare {n}"
@@ -108,7 +114,8 @@ def _find(fig: dict, e: Entry) -> dict:
     if e.cell not in figures.cells_of(fig):
         raise RerunError(f"sample names {e}, but the figures of {fig['library']} hold no cell {e.cell}")
     if e.kind == "delay":
-        rs = [r for r in figures.of(fig, "delay", e.cell) if r["pin"] == e.pin and r["related_pin"] == e.related_pin]
+        rs = [r for r in figures.of(fig, "delay", e.cell) if r["pin"] == e.pin and r["related_pin"] == e.related_pin
+              and (e.timing_sense is None or r.get("timing_sense") == e.timing_sense)]
         if not rs:
             raise RerunError(f"sample names {e}, but the figures hold no {e.related_pin}->{e.pin} delays of {e.cell}")
         found = [r for r in rs if _same(r["related_ns"], e.related_ns) and _same(r["load_pf"], e.second)]
@@ -215,13 +222,17 @@ def run_job(job: Job, run_dir: Path) -> dict:
         return {"point": {**{k: c[k] for k in ("record", *figures.TABLE_KEYS, "related_ns")}, **got}}
     if e.kind == "delay":
         # the build's own arithmetic: slew and load from the grid's numbers
-        if ctx.cell.state_group in level.GROUPS:
+        if ctx.cell.state_group == "combinational":
+            group = comb_group(ctx.cell, c["pin"], c["related_pin"], c["timing_sense"])
+            got = with_retries(ctx, lambda: comb.arc_point(ctx, s, cache, group, c["related_ns"] * NS,
+                                                           c["load_pf"] * PF))
+        elif ctx.cell.state_group in level.GROUPS:
             got = with_retries(ctx, lambda: level.arc_point(ctx, s, cache, job.table_record["timing_type"],
                                                             c["related_pin"], c["related_ns"] * NS, c["load_pf"] * PF))
         else:
             got = with_retries(ctx, lambda: flop.arc_point(ctx, s, cache, job.table_record["timing_type"],
                                                            c["related_ns"] * NS, c["load_pf"] * PF))
-        arc_id = {k: c[k] for k in ("cell", "pin", "related_pin")}
+        arc_id = {k: c[k] for k in ("cell", "pin", "related_pin", "timing_sense") if k in c}
         return {"point": delay_record(arc_id, c["related_ns"], c["load_pf"], got)}
     tab = job.table_record
     key = table.TableKey(tab["pin"], tab["kind"], tab["edge"])
@@ -365,9 +376,12 @@ def rerun(fig: dict, sample_path: Path, root: Path | None = None, workers: int |
     chosen = select(fig, read_sample(sample_path))
     _check_inputs(fig, root)
     tables = {figures.table_id(t): t for t in figures.of(fig, "constraint_table") + figures.of(fig, "pulse_table")}
-    arcs = {(a["cell"], a["pin"], a["related_pin"]): a for a in figures.of(fig, "delay_arc")}
+    # a combinational arc's two groups apart by their sense, which their delay records carry
+    arcs = {(a["cell"], a["pin"], a["related_pin"], a["timing_sense"] if cells.get(a["cell"]).state_group ==
+             "combinational" else None): a for a in figures.of(fig, "delay_arc")}
     jobs = [Job(fig["inputs"]["netlist"], fig["inputs"]["corner"], str(root), e, rec,
-                arcs[(e.cell, e.pin, e.related_pin)] if e.kind == "delay" else tables[figures.table_id(rec)], force)
+                arcs[(e.cell, e.pin, e.related_pin, rec.get("timing_sense"))] if e.kind == "delay"
+                else tables[figures.table_id(rec)], force)
             for e, _, rec in chosen if rec is not None]
     results = run_jobs(run_job, jobs, workers=workers, desc=f"re-run {fig['inputs']['netlist']} sample")
     records = list(fig["records"])

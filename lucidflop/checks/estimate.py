@@ -6,7 +6,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import cells
+from .. import cells, kit
 from ..errors import LucidflopError
 from ..sweep import states
 from .unseen import BUILD_RULES, GATES, read_limits, rerun_tables
@@ -140,3 +140,48 @@ def estimate(records: list[Measured], names: tuple[str, ...] = CENTRAL,
         out.append(Estimate(netlist, solved, cpu_s, rate, by_point,
                             sum(solves[rule] * rate[rule] for rule in rules) / 60.0))
     return tables, out
+
+
+# the sample's share of the path and mapping cells (build step 4)
+
+@dataclass(frozen=True)
+class Step4:
+    netlist: str
+    sampled_points: int
+    sampled_transients: int
+    rest_points: int  # the first and last points of every group not in the sample
+    rest_transients: int
+
+
+def _transients(rec: dict) -> int:
+    return len(rec.get("side_states") or [None])
+
+
+def step4_share(sample_path: Path, root: Path) -> list[Step4]:
+    """Per netlist, the delay points of the combinational cells that the sample re-runs and those the
+    first and last points of every other timing group would add, from the committed figures."""
+    from .. import cost, figures, rerun
+
+    sample = rerun.read_sample(sample_path)
+    out = []
+    for netlist in kit.NETLISTS:
+        fig = cost.committed(netlist, "tt_025C_1v80", root)
+        if fig is None:
+            raise EstimateError(f"no committed figures of the {netlist} netlist")
+        names = {n for n in figures.cells_of(fig) if cells.get(n).state_group == "combinational"}
+        chosen = [id(rec) for e, _, rec in rerun.select(fig, sample) if rec is not None and e.kind == "delay"
+                  and e.cell in names]
+        corners = []
+        for arc in figures.of(fig, "delay_arc"):
+            if arc["cell"] not in names:
+                continue
+            ends = {(arc["index_1_ns"][0], arc["index_2_pf"][0]), (arc["index_1_ns"][-1], arc["index_2_pf"][-1])}
+            corners += [r for r in figures.of(fig, "delay", arc["cell"])
+                        if (r["pin"], r["related_pin"], r.get("timing_sense")) ==
+                        (arc["pin"], arc["related_pin"], arc["timing_sense"])
+                        and (r["related_ns"], r["load_pf"]) in ends]
+        sampled = [r for r in corners if id(r) in chosen]
+        rest = [r for r in corners if id(r) not in chosen]
+        out.append(Step4(netlist, len(sampled), sum(map(_transients, sampled)), len(rest),
+                         sum(map(_transients, rest))))
+    return out

@@ -140,19 +140,31 @@ def gate_outcome(reading: dict, pulse_expected: bool) -> str:
 
 # one-input delays
 
-def measure_follow(w: dict, plan, th: Thresholds, names) -> dict:
-    """cell_rise, cell_fall, rise_transition, fall_transition (s) of an output that follows one input
-    (a latch's D with its enable held open, a clock gate's CLK with its enable high): the input rises at
-    plan.t_rise and falls at plan.t_fall. names: (input, output)."""
+SENSES = ("positive_unate", "negative_unate")
+
+
+def measure_arc(w: dict, plan, sense: str, th: Thresholds, names) -> dict:
+    """cell_rise, cell_fall, rise_transition, fall_transition (s) of an output whose input rises at
+    plan.t_rise and falls at plan.t_fall, every other input held: a positive_unate output follows the
+    input, a negative_unate one moves the other way. names: (input, output)."""
+    if sense not in SENSES:
+        raise MeasureError(f"timing_sense must be one of {', '.join(SENSES)}, got {sense!r}")
     t, (vin, vout) = _waves(w, names)
     out = {}
-    for direction, t_from, t_to in (("rise", plan.t_ready, plan.t_fall_ready), ("fall", plan.t_fall_ready, plan.tstop)):
+    for way, t_from, t_to in (("rise", plan.t_ready, plan.t_fall_ready), ("fall", plan.t_fall_ready, plan.tstop)):
+        moves = way if sense == "positive_unate" else ("fall" if way == "rise" else "rise")
         tw, (iw, ow) = _window(t, [vin, vout], t_from, t_to)
-        if classify(ow[0], th.vdd, expect_high=(direction == "fall")) != "captured":
-            raise MeasureError(f"the output is not at its starting rail before the input's {direction} ({ow[0]:.4g} V)")
-        if classify(ow[-1], th.vdd, expect_high=(direction == "rise")) != "captured":
-            raise MeasureError(f"the output did not follow the input's {direction} in the window ({ow[-1]:.4g} V)")
-        t_in = t50_input(tw, iw, th, direction)
-        out[f"cell_{direction}_s"] = t_last50(tw, ow, th) - t_in
-        out[f"{direction}_transition_s"] = transition(tw, ow, th, direction)
+        if classify(ow[0], th.vdd, expect_high=(moves == "fall")) != "captured":
+            raise MeasureError(f"the output is not at its starting rail before the input's {way} ({ow[0]:.4g} V)")
+        if classify(ow[-1], th.vdd, expect_high=(moves == "rise")) != "captured":
+            raise MeasureError(f"the output did not {moves} after the input's {way} in the window ({ow[-1]:.4g} V)")
+        t_in = t50_input(tw, iw, th, way)
+        out[f"cell_{moves}_s"] = t_last50(tw, ow, th) - t_in
+        out[f"{moves}_transition_s"] = transition(tw, ow, th, moves)
     return out
+
+
+def measure_follow(w: dict, plan, th: Thresholds, names) -> dict:
+    """measure_arc of an output that follows its input: a latch's D with its enable held open, a clock
+    gate's CLK with its enable high."""
+    return measure_arc(w, plan, "positive_unate", th, names)

@@ -17,3 +17,8 @@ class ScriptError(LucidflopError):
 def render(name: str, **values: object) -> str:
     """Fill every {placeholder} of sta/NAME.ys."""
     return fill(HERE / f"{name}.ys", values, ScriptError)
+
+
+def render_tcl(name: str, **values: object) -> str:
+    """Fill every {placeholder} of sta/NAME.tcl, an OpenSTA script."""
+    return fill(HERE / f"{name}.tcl", values, ScriptError)

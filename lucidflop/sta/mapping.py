@@ -1,5 +1,5 @@
 """Yosys maps a small design onto one of our libraries, and no internal cell may be left over but a latch
-while the library holds no latch cell."""
+while the library holds no latch cell and the glue logic while it holds no gate."""
 
 from __future__ import annotations
 
@@ -16,12 +16,13 @@ from ..liberty.parse import Group, parse_file
 from . import render
 
 DESIGN = Path("tests/cases/mapping/registers.v")
-TOP = "registers"
 STATE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 REGISTER_GROUPS = ("ff", "latch", "ff_bank", "latch_bank")
 FLOP_PREFIXES = ("$_DFF", "$_SDFF", "$_ALDFF")
 LATCH_TYPES = ("$_DLATCH_P_", "$_DLATCH_N_")
 _INTERNAL_TYPE = re.compile(r"\$_[A-Z0-9_]+_")
+# ABC's reason when it will not map onto a library, printed to Yosys's stderr
+_ABC_REFUSAL = re.compile(r"Library with only \d+ cell classes cannot be used")
 
 
 class MappingError(LucidflopError):
@@ -37,6 +38,8 @@ class Mapping:
     folder: Path
     # (register bits, internal cell type) of each latch left unmapped because the library holds no latch cell
     gaps: list[tuple[str, str]] = field(default_factory=list)
+    # internal cell type -> count of the glue left unmapped because the library holds no gate
+    glue: dict[str, int] = field(default_factory=dict)
 
 
 def is_combinational(cell: Group) -> bool:
@@ -44,6 +47,10 @@ def is_combinational(cell: Group) -> bool:
         return False
     return any(pin.simple("direction") == "output" and pin.simple("function") is not None
                for pin in cell.subgroups("pin"))
+
+
+def has_gates(library: Group) -> bool:
+    return any(is_combinational(cell) for cell in library.subgroups("cell"))
 
 
 def latch_cells(library: Group) -> list[str]:
@@ -56,8 +63,7 @@ def set_aside(cell_type: str) -> str:
 
 def script(library: Group, liberty: Path, design: Path, top: str) -> str:
     # abc warns that it cannot convert a library without a gate, so its line is left empty for flops alone
-    gates = any(is_combinational(cell) for cell in library.subgroups("cell"))
-    abc = f'abc -liberty "{liberty}"' if gates else ""
+    abc = f'abc -liberty "{liberty}"' if has_gates(library) else ""
     # dfflibmap stops on a latch that the library has no cell for, even outside its selection, so for a
     # library with no latch cell the plain latches get a type of our own around it
     aside = back = ""
@@ -73,6 +79,10 @@ def cell_kind(cell_type: str) -> str:
     return "unmapped flop" if cell_type.startswith(FLOP_PREFIXES) else "unmapped cell"
 
 
+def is_glue(cell_type: str) -> bool:
+    return bool(_INTERNAL_TYPE.fullmatch(cell_type)) and cell_kind(cell_type) == "unmapped cell"
+
+
 def check_log(text: str, liberty: Path) -> None:
     # dfflibmap lists every type the library lacks as "unmapped dff/dlatch cell", which is no failure
     problems = [line for line in text.splitlines() if line.startswith(("Warning:", "ERROR"))]
@@ -85,16 +95,22 @@ def yosys_failure(returncode: int, log: str, stderr: str, liberty: Path) -> Mapp
     errors = [line.strip() for line in (log + "\n" + stderr).splitlines() if line.startswith("ERROR")]
     if not errors:
         return MappingError(f"{liberty}: yosys exit {returncode} with no ERROR line")
+    refused = _ABC_REFUSAL.search(stderr) or _ABC_REFUSAL.search(log)
+    if refused:
+        return MappingError(f"{liberty}: yosys exit {returncode}: ABC maps onto no library with fewer than three "
+                            f"gate functions and refuses this one: {refused.group()} ({errors[0]})")
     found = _INTERNAL_TYPE.search(errors[0])
     what = f"{cell_kind(found.group())} {found.group()}: " if found else ""
     return MappingError(f"{liberty}: yosys exit {returncode}: {what}{errors[0]}")
 
 
 def stat_cells(data: object, liberty: Path, gaps: tuple[str, ...] = (),
-               labels: dict[str, list[str]] | None = None) -> tuple[dict[str, int], float]:
-    """Library cell counts and area of stat -json's design entry; an internal cell of a type in gaps may stay.
+               labels: dict[str, list[str]] | None = None, glue: bool = False,
+               library_cells: set[str] | None = None) -> tuple[dict[str, int], float, dict[str, int]]:
+    """Library cell counts, area and the internal cells left as gaps, from stat -json's design entry.
 
-    labels names the registers of each internal cell type for the error."""
+    An internal cell may stay if its type is in gaps, or if it is glue and glue is set. labels names the
+    registers of each internal cell type for the error. A cell type that is not in library_cells fails."""
     try:
         design = data["design"]
         counts = dict(design["num_cells_by_type"])
@@ -106,13 +122,20 @@ def stat_cells(data: object, liberty: Path, gaps: tuple[str, ...] = (),
     if not counts:
         raise MappingError(f"{liberty}: the mapped design holds no cell")
 
-    left = sorted(t for t in counts if t.startswith("$") and t not in gaps)
+    allowed = {t for t in counts if t in gaps or (glue and is_glue(t))}
+    left = sorted(t for t in counts if t.startswith("$") and t not in allowed)
     if left:
         labels = labels or {}
         named = ", ".join(f"{cell_kind(t)} {t} x{counts[t]}" + (f" ({', '.join(labels[t])})" if labels.get(t) else "")
                           for t in left)
         raise MappingError(f"{liberty}: internal cells left after mapping: {named}")
-    return {t: n for t, n in counts.items() if t not in gaps}, area
+    if library_cells is not None:
+        foreign = sorted(t for t in counts if not t.startswith("$") and t not in library_cells)
+        if foreign:
+            raise MappingError(f"{liberty}: the mapped design holds cells that the library does not: "
+                               + ", ".join(f"{t} x{counts[t]}" for t in foreign))
+    return ({t: n for t, n in counts.items() if t not in allowed}, area,
+            {t: counts[t] for t in sorted(allowed)})
 
 
 def read_json(path: Path, liberty: Path) -> object:
@@ -163,9 +186,11 @@ def registers(netlist: dict, top: str, library: Group) -> list[tuple[str, str]]:
     return sorted(found, key=lambda row: _natural(row[0]))
 
 
-def run(liberty: Path, design: Path = DESIGN, top: str = TOP, root: Path | None = None) -> Mapping:
-    """Map the design in root/LIBERTY_STEM/, root by default the command's run folder."""
+def run(liberty: Path, design: Path = DESIGN, top: str | None = None, root: Path | None = None) -> Mapping:
+    """Map the design in root/LIBERTY_STEM/, root by default the command's run folder; top defaults to the
+    design file's stem."""
     liberty, design = Path(liberty), Path(design)
+    top = top or design.stem
     for path, what in ((liberty, "Liberty file"), (design, "design file")):
         if not path.is_file():
             raise MappingError(f"missing {what} {path}")
@@ -198,10 +223,13 @@ def run(liberty: Path, design: Path = DESIGN, top: str = TOP, root: Path | None 
         for bits, cell_type in found:
             labels.setdefault(cell_type, []).append(bits)
         gaps = () if latch_cells(library) else LATCH_TYPES
-        counts, area = stat_cells(read_json(folder / "stat.json", liberty), liberty, gaps, labels)
+        names = {cell.args[0] for cell in library.subgroups("cell")}
+        counts, area, kept = stat_cells(read_json(folder / "stat.json", liberty), liberty, gaps, labels,
+                                        glue=not has_gates(library), library_cells=names)
     except MappingError as e:
         # the run folder stays for a failed command that names it
         raise MappingError(f"{e} (log {log_path})") from e
     mapped = [(bits, t) for bits, t in found if not t.startswith("$")]
     left = [(bits, t) for bits, t in found if t in gaps]
-    return Mapping(liberty, counts, area, mapped, folder, left)
+    glue = {t: n for t, n in kept.items() if is_glue(t)}
+    return Mapping(liberty, counts, area, mapped, folder, left, glue)

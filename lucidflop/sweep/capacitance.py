@@ -54,10 +54,9 @@ def charge_point(ctx: Context, session, cache, pin: str, side: dict[str, bool]) 
     pts = waves.pwl(False, [rise, fall], th)
     fall_start = waves.edge_span(fall, th)[0]
     tstop = fall.t_th + HOLD_S
-    q_out = node(ctx.cell.outputs[0])
     commands = snapshot.idle_commands() + _levels(ctx, side) + [
         f"alter @v{node(pin)}[pwl] = {waves.pwl_vector(pts)}",
-        f"alter cload_{q_out} = 0.5e-15",
+        *(f"alter cload_{node(out)} = 0.5e-15" for out in ctx.cell.outputs),
         f"tran 1e-12 {tstop:.6e} 0 1e-12",
     ]
     vectors = [f"v({node(pin)})", f"i(v{node(pin)})"]

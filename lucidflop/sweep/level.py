@@ -319,9 +319,11 @@ class FollowPlan:
     tmax: float
 
 
-def follow_plan(slew_s: float, load_f: float, th: Thresholds, tmax: float | None = None) -> FollowPlan:
+def follow_plan(slew_s: float, load_f: float, th: Thresholds, tmax: float | None = None,
+                settle_s: float | None = None) -> FollowPlan:
+    """settle_s: the time the output is given to settle after each ramp (default waves.settle_s)."""
     ramp = max(waves.ramp_s(slew_s, th, "rise"), waves.ramp_s(slew_s, th, "fall"))
-    half = ramp + waves.settle_s(load_f)
+    half = ramp + (waves.settle_s(load_f) if settle_s is None else settle_s)
     t_rise = 50e-12 + ramp + half / 2
     t_fall = t_rise + half + ramp
     d = waves.pwl(False, [waves.Edge(t_rise, "rise", slew_s), waves.Edge(t_fall, "fall", slew_s)], th)

@@ -386,6 +386,511 @@ related_pin = "CLK"
 table = "fall_constraint"
 related_ns = 0.01
 
+# the path and mapping cells: the first and the last point of each timing group's delay grid
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__mux2i_1"
+pin = "Y"
+related_pin = "A0"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__mux2i_1"
+pin = "Y"
+related_pin = "A0"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.0686745
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__mux2i_1"
+pin = "Y"
+related_pin = "A1"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__mux2i_1"
+pin = "Y"
+related_pin = "A1"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.0686745
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__mux2i_1"
+pin = "Y"
+related_pin = "S"
+timing_sense = "positive_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__mux2i_1"
+pin = "Y"
+related_pin = "S"
+timing_sense = "positive_unate"
+related_ns = 1.5
+load_pf = 0.0686745
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__mux2i_1"
+pin = "Y"
+related_pin = "S"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__mux2i_1"
+pin = "Y"
+related_pin = "S"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.0686745
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "COUT"
+related_pin = "A"
+timing_sense = "positive_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "COUT"
+related_pin = "A"
+timing_sense = "positive_unate"
+related_ns = 1.5
+load_pf = 0.292979
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "COUT"
+related_pin = "B"
+timing_sense = "positive_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "COUT"
+related_pin = "B"
+timing_sense = "positive_unate"
+related_ns = 1.5
+load_pf = 0.292979
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "COUT"
+related_pin = "CIN"
+timing_sense = "positive_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "COUT"
+related_pin = "CIN"
+timing_sense = "positive_unate"
+related_ns = 1.5
+load_pf = 0.292979
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "SUM"
+related_pin = "A"
+timing_sense = "positive_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "SUM"
+related_pin = "A"
+timing_sense = "positive_unate"
+related_ns = 1.5
+load_pf = 0.288401
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "SUM"
+related_pin = "A"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "SUM"
+related_pin = "A"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.288401
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "SUM"
+related_pin = "B"
+timing_sense = "positive_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "SUM"
+related_pin = "B"
+timing_sense = "positive_unate"
+related_ns = 1.5
+load_pf = 0.288401
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "SUM"
+related_pin = "B"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "SUM"
+related_pin = "B"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.288401
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "SUM"
+related_pin = "CIN"
+timing_sense = "positive_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "SUM"
+related_pin = "CIN"
+timing_sense = "positive_unate"
+related_ns = 1.5
+load_pf = 0.288401
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "SUM"
+related_pin = "CIN"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__fa_2"
+pin = "SUM"
+related_pin = "CIN"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.288401
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__a221oi_1"
+pin = "Y"
+related_pin = "A1"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__a221oi_1"
+pin = "Y"
+related_pin = "A1"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.0549416
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__a221oi_1"
+pin = "Y"
+related_pin = "A2"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__a221oi_1"
+pin = "Y"
+related_pin = "A2"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.0549416
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__a221oi_1"
+pin = "Y"
+related_pin = "B1"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__a221oi_1"
+pin = "Y"
+related_pin = "B1"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.0549416
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__a221oi_1"
+pin = "Y"
+related_pin = "B2"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__a221oi_1"
+pin = "Y"
+related_pin = "B2"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.0549416
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__a221oi_1"
+pin = "Y"
+related_pin = "C1"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__a221oi_1"
+pin = "Y"
+related_pin = "C1"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.0549416
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__xor2_1"
+pin = "X"
+related_pin = "A"
+timing_sense = "positive_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__xor2_1"
+pin = "X"
+related_pin = "A"
+timing_sense = "positive_unate"
+related_ns = 1.5
+load_pf = 0.0769143
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__xor2_1"
+pin = "X"
+related_pin = "A"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__xor2_1"
+pin = "X"
+related_pin = "A"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.0769143
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__xor2_1"
+pin = "X"
+related_pin = "B"
+timing_sense = "positive_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__xor2_1"
+pin = "X"
+related_pin = "B"
+timing_sense = "positive_unate"
+related_ns = 1.5
+load_pf = 0.0769143
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__xor2_1"
+pin = "X"
+related_pin = "B"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__xor2_1"
+pin = "X"
+related_pin = "B"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.0769143
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__inv_1"
+pin = "Y"
+related_pin = "A"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__inv_1"
+pin = "Y"
+related_pin = "A"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.181284
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__buf_1"
+pin = "X"
+related_pin = "A"
+timing_sense = "positive_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__buf_1"
+pin = "X"
+related_pin = "A"
+timing_sense = "positive_unate"
+related_ns = 1.5
+load_pf = 0.130015
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__nand2_1"
+pin = "Y"
+related_pin = "A"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__nand2_1"
+pin = "Y"
+related_pin = "A"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.166636
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__nand2_1"
+pin = "Y"
+related_pin = "B"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__nand2_1"
+pin = "Y"
+related_pin = "B"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.166636
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__nor2_1"
+pin = "Y"
+related_pin = "A"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__nor2_1"
+pin = "Y"
+related_pin = "A"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.0860695
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__nor2_1"
+pin = "Y"
+related_pin = "B"
+timing_sense = "negative_unate"
+related_ns = 0.01
+load_pf = 0.0005
+
+[[delay]]
+netlist = "extracted"
+cell = "sky130_fd_sc_hd__nor2_1"
+pin = "Y"
+related_pin = "B"
+timing_sense = "negative_unate"
+related_ns = 1.5
+load_pf = 0.0860695
+
 # rare branches, picked from the figures
 [[rare]]
 netlist = "extracted"

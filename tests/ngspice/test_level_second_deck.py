@@ -1,4 +1,4 @@
-"""dlxtp_1 and dlclkp_1 setup rise at the first grid point against a deck of our own, one ngspice -b per step."""
+"""The plain library's dlxtp_1 and dlclkp_1 setup rise at the first grid point against a deck of our own."""
 
 import re
 import resource
@@ -9,17 +9,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lucidflop import cells, kit
-from lucidflop.spice import Cache
-from lucidflop.sweep import table
-from lucidflop.sweep.context import Context
+from lucidflop import figures, kit
 
 pytestmark = pytest.mark.ngspice
 
 DECK = Path(__file__).resolve().parents[1] / "cases/spice/level_second.sp"
+FIGURES = Path(__file__).resolve().parents[2] / "lib/plain/lucidflop_plain_tt_025C_1v80.json"
 VDD = 1.8
-SLEW_S = 10e-12
-LOAD_F = 0.5e-15
 RAMP_PS = 10 / 0.6  # the 10 ps 20-80% slew as a 0-100% ramp
 BAND_V = 0.1 * VDD
 READY_V = 0.01 * VDD
@@ -66,6 +62,7 @@ class Latch:
     related, tested, output = "gate", "d", "q"
     references = (None,)  # GATE left open
     reference_key = "d_q_ref_ps"
+    timing_type = "setup_falling"
 
     @staticmethod
     def stimulus(held: bool, offset_ps: float | None) -> Probe:
@@ -93,6 +90,7 @@ class ClockGate:
     related, tested, output = "clk", "gate", "gclk"
     references = (500.0, 1000.0)  # GATE this far ahead of CLK
     reference_key = "gclk_rise_ref_ps"
+    timing_type = "setup_rising"
 
     @staticmethod
     def stimulus(held: bool, offset_ps: float) -> Probe:
@@ -156,22 +154,21 @@ def children_cpu_s() -> float:
     return used.ru_utime + used.ru_stime
 
 
-def lucidflop_point(cell, folder: Path) -> tuple[dict, dict]:
-    ctx = Context(cells.get(cell.name), kit.corner("tt_025C_1v80"), "plain", folder)
-    key = table.TableKey(cell.pin, "setup", "rise")
-    with ctx.session(folder / "run", "level_second") as s:
-        cache = Cache(folder / "cache")
-        refs, records = table.column_references(ctx, s, cache, key, SLEW_S, SLEW_S, LOAD_F)
-        point = table.solve_point(ctx, s, cache, key, SLEW_S, SLEW_S, LOAD_F, refs, {})
-    return point, records[point["state"]]
+def committed_point(cell) -> tuple[dict, dict]:
+    """The plain library's figure at (0.01, 0.01) ns and the reference of the state that set it."""
+    fig = figures.read(FIGURES)
+    table_id = (cell.name, cell.pin, cell.related.upper(), cell.timing_type, "rise_constraint")
+    (point,) = [r for r in figures.of(fig, "constraint", cell.name)
+                if figures.table_id(r) == table_id and (r["related_ns"], r["constrained_ns"]) == (0.01, 0.01)]
+    (ref,) = [r for r in figures.of(fig, "reference", cell.name) if figures.table_id(r) == table_id
+              and (r["related_ns"], r["constrained_ns"], r["state"]) == (0.01, 0.01, point["state"])]
+    return point, ref
 
 
 @pytest.mark.parametrize("cell", [Latch, ClockGate], ids=["dlxtp_1", "dlclkp_1"])
 def test_setup_rise_of_the_state_that_sets_the_table(cell, tmp_path):
-    cpu_from_s = children_cpu_s()
     assert kit.subckt_ports(kit.netlist("plain", cell.name, tmp_path), cell.name) == cell.ports
-    # lib/plain's figures hold neither cell yet: once they do, read this point there instead
-    point, ref_record = lucidflop_point(cell, tmp_path)
+    point, ref_record = committed_point(cell)
     cpu_deck_s = children_cpu_s()
     held = point["state"].endswith("held=1")
     centre_ps = point["value_ps"]
@@ -199,8 +196,7 @@ def test_setup_rise_of_the_state_that_sets_the_table(cell, tmp_path):
         else:
             low_ps = mid_ps
         step += 1
-    print(f"\n{cell.name} {point['state']}: deck {high_ps:.3f} ps (fails at {low_ps:.3f}), lucidflop "
+    print(f"\n{cell.name} {point['state']}: deck {high_ps:.3f} ps (fails at {low_ps:.3f}), library "
           f"{centre_ps:.3f} ps; reference {ref_ps:.3f} ps, lucidflop {ref_record[cell.reference_key]:.3f} ps; "
-          f"ngspice CPU {cpu_deck_s - cpu_from_s:.0f} s in lucidflop, {children_cpu_s() - cpu_deck_s:.0f} s in "
-          f"{step + 1} -b runs")
+          f"ngspice CPU {children_cpu_s() - cpu_deck_s:.0f} s in {step + 1} -b runs")
     assert abs(high_ps - centre_ps) <= TOLERANCE_PS, (point["state"], high_ps, centre_ps)

@@ -15,7 +15,9 @@ def test_catalogue_holds_the_fourteen_cells_and_every_state_group():
     assert {c.state_group for c in cs.values()} == {"ff", "latch", "statetable", "combinational"}
     assert [n for n, c in cs.items() if c.status == "built"] == [
         "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1",
-        "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_1"]
+        "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__fa_2",
+        "sky130_fd_sc_hd__a221oi_1", "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1",
+        "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1"]
 
 
 def test_pins_equal_the_kit_netlist_ports():

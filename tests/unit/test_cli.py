@@ -26,6 +26,8 @@ def _run(*args, env=None):
     (["hold", DFX, "--arc", "CLK:Q", "--edge", "fall"], "no hold arc CLK:Q"),
     (["hold", "nokit_dff", "--arc", "CLK:D", "--edge", "fall"], "unknown cell nokit_dff"),
     (["lib", "--cells", "nokit_dff"], "unknown cell nokit_dff"),
+    (["lib", "--cells", "nokit_inv"], "unknown cell nokit_inv"),
+    (["setup", "sky130_fd_sc_hd__inv_1", "--arc", "A:Y", "--edge", "rise"], "no setup arc A:Y"),
 ])
 def test_bad_input_is_one_line_and_exit_2(args, msg):
     r = _run(*args)

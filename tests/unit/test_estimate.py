@@ -9,7 +9,8 @@ from lucidflop import cells
 from lucidflop.checks import estimate
 from lucidflop.cli import main
 
-GATES = Path(__file__).resolve().parents[2] / "spec" / "gates.toml"
+ROOT = Path(__file__).resolve().parents[2]
+GATES = ROOT / "spec" / "gates.toml"
 
 
 def test_the_six_central_cells_give_38_tables_and_100_state_solves_a_point():
@@ -48,6 +49,13 @@ def test_the_estimate_takes_the_measured_cpu_of_a_state_solve(tmp_path, capsys):
     assert "plain: CPU-s a state solve first 5.0, inside 8.0, last 10.0 (measured by rule point" in out
     assert "16.7 CPU-min at tt" in out and "32.5 CPU-min at tt" in out
     assert "both netlists: 49.2 CPU-min at tt" in out
+    # the sample re-runs each gate group's first and last point on the extracted netlist only
+    share = {s.netlist: s for s in estimate.step4_share(Path("tests/cases/sample.toml"), ROOT)}
+    assert share["extracted"].sampled_points == 56 and share["extracted"].rest_points == 0
+    assert share["plain"].sampled_points == 0 and share["plain"].rest_points == 56
+    assert share["plain"].rest_transients == share["extracted"].sampled_transients > 56
+    assert (f"  extracted: 56 points sampled ({share['extracted'].sampled_transients} transients); the other 0 "
+            "such points would add 0 transients") in out
 
 
 def test_one_netlist_alone_gives_no_total_of_both(tmp_path, capsys):

@@ -205,6 +205,6 @@ def test_follow_delays_and_transitions_are_the_hand_computed_ones():
 
 def test_an_output_that_does_not_follow_fails():
     plan = level.follow_plan(10 * PS, 0.5e-15, TH)
-    with pytest.raises(MeasureError, match="did not follow the input's rise"):
+    with pytest.raises(MeasureError, match="did not rise after the input's rise"):
         measure_follow(_sample(plan.tstop, {"v(d)": plan.d, "v(q)": [(0.0, 0.0), (1.0, 0.0)]}), plan, TH,
                        ("v(d)", "v(q)"))

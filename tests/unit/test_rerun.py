@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from lucidflop import figures, rerun
+from lucidflop import cells, figures, rerun
 from lucidflop.cli import main
 from lucidflop.sweep import grid
 
@@ -49,10 +49,18 @@ def test_the_sample_names_the_fixed_points_of_every_cell_of_the_library(netlist)
     # D->Q at its first point alone
     level = {"sky130_fd_sc_hd__dlxtp_1": {("setup_falling", "rise_constraint"), ("hold_falling", "fall_constraint")},
              "sky130_fd_sc_hd__dlclkp_1": {("setup_rising", "rise_constraint"), ("hold_rising", "fall_constraint")}}
+    # the path and mapping cells: each timing group's first and last point, on the extracted netlist
+    gates = {n for n in figures.cells_of(fig) if cells.get(n).state_group == "combinational"}
     for arc in figures.of(fig, "delay_arc"):
+        dx, dy = grid.dense_axis(arc["index_1_ns"]), grid.dense_axis(arc["index_2_pf"])
+        if arc["cell"] in gates:
+            group = (arc["cell"], arc["pin"], arc["related_pin"], arc["timing_sense"])
+            got = {(rec["related_ns"], rec["load_pf"]) for e, rec in listed
+                   if e.kind == "delay" and (e.cell, e.pin, e.related_pin, e.timing_sense) == group}
+            assert got == ({(dx[0], dy[0]), (dx[-1], dy[-1])} if netlist == "extracted" else set()), group
+            continue
         if arc["cell"] not in sampled + list(one_table) + list(level):
             continue
-        dx, dy = grid.dense_axis(arc["index_1_ns"]), grid.dense_axis(arc["index_2_pf"])
         got = {(rec["related_ns"], rec["load_pf"]) for e, rec in listed
                if e.kind == "delay" and (e.cell, e.related_pin) == (arc["cell"], arc["related_pin"])}
         if (arc["cell"], arc["related_pin"]) == ("sky130_fd_sc_hd__dlxtp_1", "D"):

@@ -163,6 +163,7 @@ def test_a_failed_mapping_keeps_the_run_folder_its_message_names(tmp_path):
 
 def _slow(n: int, run_dir: Path) -> int:
     try:
+        (run_dir / f"job{n}.started").write_text("")
         time.sleep(60)
         (run_dir / f"job{n}.done").write_text("")
     finally:
@@ -170,16 +171,20 @@ def _slow(n: int, run_dir: Path) -> int:
     return n
 
 
-def _interrupt(signum, frame):
-    raise KeyboardInterrupt
-
-
 def test_an_interrupt_ends_the_workers_at_once_and_each_unwinds_its_job(tmp_path, capfd):
-    previous = signal.signal(signal.SIGALRM, _interrupt)
+    # the interrupt comes once both workers are inside their jobs, looked for every 0.1 s, at most 600 times
+    looks = iter(range(600))
+
+    def interrupt_once_started(signum, frame):
+        if len(list(tmp_path.rglob("*.started"))) >= 2 or next(looks, None) is None:
+            raise KeyboardInterrupt
+        signal.setitimer(signal.ITIMER_REAL, 0.1)
+
+    previous = signal.signal(signal.SIGALRM, interrupt_once_started)
     pool = Pool(2, runs_root=tmp_path)
     try:
         with pytest.raises(KeyboardInterrupt), pool:
-            signal.setitimer(signal.ITIMER_REAL, 3.0)  # spawned workers take a second or two to start
+            signal.setitimer(signal.ITIMER_REAL, 0.1)
             run_jobs(_slow, [1, 2, 3, 4], pool=pool)
     finally:
         signal.setitimer(signal.ITIMER_REAL, 0)

@@ -5,19 +5,27 @@ and Yosys read, setup by two rules, and (in later build steps) metastability con
 Carlo and OpenSTA paths replayed in ngspice. Every number comes from lucidflop's own ngspice runs on the
 kit under `$PDK_ROOT`; no table is copied from a shipped library.
 
-Built now: `sky130_fd_sc_hd__dfxtp_1`, `sky130_fd_sc_hd__dfrtp_4`,
-the scan flop `sky130_fd_sc_hd__sdfxtp_1` and the enable flop `sky130_fd_sc_hd__edfxtp_1` at
-`tt_025C_1v80` on two netlists, the kit's plain SPICE and the Magic extraction that `signoff extract`
+Built now, at `tt_025C_1v80` on two netlists: the flops `sky130_fd_sc_hd__dfxtp_1` and
+`sky130_fd_sc_hd__dfrtp_4`, the scan flop `sky130_fd_sc_hd__sdfxtp_1`, the enable flop
+`sky130_fd_sc_hd__edfxtp_1`, the latch `sky130_fd_sc_hd__dlxtp_1`, the clock gate
+`sky130_fd_sc_hd__dlclkp_1`, the path cells mux2i_1, fa_2, a221oi_1 and xor2_1 and the mapping cells
+inv_1, buf_1, nand2_1 and nor2_1. The two netlists are the kit's plain SPICE and the Magic extraction that `signoff extract`
 writes; CLK->Q `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` (the slowest data path
 where a cell has several), dfrtp_4's RESET_B->Q `clear` arc (`cell_fall`, `fall_transition`), pin
 capacitances, the `setup_rising` and `hold_rising` tables (`rise_constraint`, `fall_constraint`) of D,
 SCD, SCE and DE, each point solved in every state of the cell's next_state, dfrtp_4's RESET_B
 `recovery_rising` and `removal_rising` tables, the `min_pulse_width` of CLK (every cell) and RESET_B,
-and sdfxtp_1's `test_cell` group. `lucidflop setup` (both rules) and `lucidflop hold` solve single
+and sdfxtp_1's `test_cell` group; the latch's GATE->Q and D->Q, its `setup_falling` and `hold_falling`
+tables and GATE's `min_pulse_width`, the clock gate's CLK->GCLK, its GATE `setup_rising` and
+`hold_rising` and CLK's `min_pulse_width`; and every `combinational` arc of the eight gates, a pin whose
+output follows it under some side inputs and opposes it under others with a `positive_unate` and a
+`negative_unate` timing group. `lucidflop setup` (both rules) and `lucidflop hold` solve single
 points. `lucidflop check unseen` holds each constraint table against direct searches at three points
 off its grid and against every point its build measured off the grid, and `lucidflop check start`
-holds the snapshot that every constraint probe starts from against the whole history it stands for. `lucidflop check mapping` has Yosys map a small design of ours
-with each written library. CI does not rebuild the libraries: `lucidflop lib --from-figures --rerun`
+holds the snapshot that every constraint probe starts from against the whole history it stands for. `lucidflop check mapping` has Yosys map two small designs of ours
+with each written library, `lucidflop check sta` has OpenSTA time the pipeline tests/cases/pipe3.v on the
+extracted library alone, and `lucidflop check complete` holds every catalogue arc to being written or
+listed. CI does not rebuild the libraries: `lucidflop lib --from-figures --rerun`
 solves a fixed sample of their committed figures again and writes each Liberty afresh from the
 figures. Everything not built yet stands in `signoff/pending` with its reason.
 
@@ -35,19 +43,20 @@ venv's installation from PyPI and the extraction included. Its bar counts the po
 against an estimate from the committed figures and says it is loading models for its first two steps
 (13 s of the 21 s the command ran).
 
-`make lib` rebuilds both libraries of the four flops and costs far more: the committed build took
-757.6 CPU-min on the plain netlist and 835.4 on the extracted one (runs lib-05f776dc79e0 and
-lib-090d61d8c048, 8-core machine, 4 workers a netlist, 209 and 229 min wall). Before it starts,
+`make lib` rebuilds both libraries of the fourteen cells and costs far more: the four flops alone took
+757.6 CPU-min on the plain netlist and 835.4 on the extracted one from an empty cache (runs
+lib-05f776dc79e0 and lib-090d61d8c048, 8-core machine, 4 workers a netlist, 209 and 229 min wall). Before it starts,
 `lucidflop lib` prints the points it will measure (delay points, pin capacitances, constraint points,
 pulse widths) and its estimate of the CPU, the transients in the committed figures of the same netlist
 times that build's CPU a transient (0.59 CPU-s plain, 0.71 extracted, in lucidflop/cost.py). A cell
 that the figures lack gets no estimate.
 
-`make check` runs the project's gates (`check unseen` on both netlists, `check start`, `check mapping` on
-each Liberty file). CI runs `bash .ci/run`: install, `make test`, extract, `make rebuild` (the
+`make check` runs the project's gates (`check unseen` on both netlists, `check start`, `check mapping` of
+both designs on each Liberty file, `check sta`, `check complete`). CI runs `bash .ci/run`: install, `make test`, extract, `make rebuild` (the
 fixed sample of tests/cases/sample.toml solved again on both netlists and each Liberty written afresh
 into build/lib), both signoff runs, `lucidflop check unseen` on both netlists, `lucidflop check start`,
-the Yosys mapping check on every Liberty file under lib/, `signoff/pending`, with each stage's CPU time
+the Yosys mapping check of both designs on every Liberty file under lib/, `check sta` on the extracted
+library, `check complete`, `signoff/pending`, with each stage's CPU time
 and their total, and last the `lucidflop estimate` of the unseen-point gate for the six central cells.
 On a clean clone with 2 workers pinned to two cores by `taskset` (commit 7246683) it took 31.2 min and
 47.3 CPU-min: tests 10.7, the sample re-run 14.4 (8.5 min wall), signoff 2.3, the unseen-point gate 7.6
@@ -86,6 +95,8 @@ equal copies (`signoff lock` compares them).
     lucidflop check unseen --netlist plain|extracted [--workers N]
     lucidflop check start [--netlist plain|extracted] [--workers N]
     lucidflop check mapping --lib LIB [--design tests/cases/mapping/registers.v --top registers]
+    lucidflop check sta --lib LIB [--design tests/cases/pipe3.v --sdc tests/cases/pipe3.sdc --top pipe3]
+    lucidflop check complete
     lucidflop estimate build/records/unseen-plain.json build/records/unseen-extracted.json
     lucidflop pending [--check]
     lucidflop cells
@@ -180,6 +191,47 @@ latch then stays `$_DLATCH_P_`, and the check passes with the latch named as a k
 
 Once the library holds a latch cell, the latch must map to it like every other register.
 
+tests/cases/mapping/counter.v, a 4-bit counter with a synchronous enable and an asynchronous active-low
+clear, needs glue logic, which `abc` maps onto the library's gates. A library with no combinational cell
+leaves that glue as internal cells and the check names them as a known gap; once the library holds
+gates, every cell of the result must come from it. The script runs `libcache -scl -disable`: Yosys 0.69
+converts the library to a cached SCL file named after its path alone, reused while it is newer than the
+library, and when ABC refuses a library of fewer than three gate functions it only warns that a rename
+failed. With the cache off a library rewritten in place is read afresh and a refusal fails the check
+with ABC's own reason.
+
+`check sta` has OpenSTA read one library alone, link tests/cases/pipe3.v (three ranks of dfxtp_1 whose
+register-to-register paths run through mux2i_1, fa_2, a221oi_1 and xor2_1) with tests/cases/pipe3.sdc,
+and run `report_checks -path_delay min_max`. It fails on any OpenSTA warning or error line, and, because
+OpenSTA drops the checks and paths of a missing arc without a word, on any arc that lucidflop/cells.toml
+gives a cell of the linked design and the library lacks, naming it. It prints the worst setup path as
+OpenSTA reports it and the worst hold slack. `check complete` reads the catalogue, both libraries and
+`signoff/pending`: every arc of a built cell must be written in each library or listed (a
+`lucidflop:left_out` row of that arc, or a row naming the cell), and every input needs a capacitance.
+
+A design that also instantiates kit cells we do not characterise (an `and2_1`, say) is timed with
+lucidflop/sta/with_kit.tcl. The script reads the kit's library from `$PDK_ROOT` first and ours second,
+then the design, and prints `report_checks -path_delay min_max`:
+
+    LUCIDFLOP_DESIGN=top.v LUCIDFLOP_TOP=top LUCIDFLOP_SDC=top.sdc sta -no_init -no_splash -exit lucidflop/sta/with_kit.tcl
+
+`LUCIDFLOP_LIB` names our library (lib/extracted/lucidflop_extracted_tt_025C_1v80.lib by default). The
+order matters. OpenSTA links each instance to the first library that holds its cell and times it with
+the last library read that holds it, so every cell of ours takes our tables and pin capacitances and
+every other cell takes the kit's. Read the other way round, the kit's timing would replace ours without a
+word. Reports still name the kit's library for our cells (`report_dcalc` prints `Library:
+sky130_fd_sc_hd__tt_025C_1v80`) although the numbers are ours. OpenSTA prints one kind of warning, twice
+for each arc that lucidflop/cells.toml leaves out of our library (the arcs listed under Built libraries),
+once for each of its two analysis points:
+
+    Warning 1111: cell sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1 CLK -> DE timing group setup not found in cell lucidflop_extracted_tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.
+
+It is printed while the libraries are read, whatever cells the design uses. For such an arc OpenSTA
+keeps the kit's table, so a path through it is timed with the kit's numbers. A cell that our library
+lacks altogether takes the kit's timing with no warning at all, which is why `check sta`, reading our
+library alone, is what shows that our library covers a design. tests/unit/test_with_kit.py fails on any
+other warning.
+
 ## Exit codes
 
 | code | meaning |
@@ -209,7 +261,9 @@ narrowest pulse after which the flop still captures, or the clear still clears. 
 the clock gate (dlclkp_1) are solved after each level they held before their window opened, the larger
 written. The latch's setup holds D-Q within 10% of D-Q with GATE open, and the clock gate's GCLK must
 be a full-swing pulse whose rise is within 10% of its reference delay, or stay low. In a clock-gate
-probe CLK stays high for 1 ns plus its ramp.
+probe CLK stays high for 1 ns plus its ramp. A gate's delays are measured at every level of its other inputs that
+lets the input move the output, each table taking the slowest, and a pin that moves the output both ways
+(xor2_1's inputs, fa_2's SUM, mux2i_1's S) gets a `positive_unate` and a `negative_unate` timing group.
 
 Each table starts from the shipped library's index points, and points are added where a measured
 midpoint misses bilinear interpolation. Every measured point goes into the figures file beside the
@@ -220,7 +274,9 @@ doc/method.rst gives the rules and their numbers.
 
 ## Built libraries
 
-The committed libraries are runs lib-fd587d5e3b78 (plain) and lib-e65740bea3b2 (extracted). Their
+The committed libraries are runs lib-032072a488b5 (plain) and lib-df529f62949f (extracted), written by
+`make lib` (2 workers a netlist, 31 and 35 min wall) from the cache of the earlier runs, every record of
+the flops, the latch and the clock gate equal to theirs, with the eight gates measured afresh. Their
 four flops were built from an empty cache in runs lib-05f776dc79e0 and lib-090d61d8c048, 4 workers a
 netlist, the two builds side by side on the 8-core machine, and hold 5397 and 5084 constraint points
 from 76587 and 70431 transients. The latch and the clock gate joined them with 3 workers a netlist (about
@@ -249,6 +305,19 @@ record of the four flops came out equal to that of the earlier runs. dlxtp_1 hol
 
   min_pulse_width at 0.01 ns: GATE high 118.7 ps (plain) and 178.1 ps (extracted), CLK low 157.0 and
   272.8 ps; at 0.5 and 1.5 ns the two ramps back to back already pass.
+- Path and mapping cells. 56 timing groups a netlist (xor2_1's A and B, fa_2's SUM from each input and
+  mux2i_1's S as a `positive_unate` and a `negative_unate` group each), every arc of the eight gates
+  passing signoff's arc items. Their delays and slews lie 8.0% (nand2_1) to 17.1% (fa_2) from the kit's
+  tables at the median on the plain netlist and 2.8% (fa_2) to 10.4% (inv_1) on the extracted one, from
+  signoff's reference tables. The delay grids take points up to 9 an axis where a measured midpoint
+  misses by more than 2%; with the axes full, 34 (plain) and 30 (extracted) of their 112 tables still
+  hold such a midpoint, the worst 6.19% on plain inv_1's `cell_fall` and 4.81% on extracted inv_1's,
+  each named in the Liberty's comments.
+- pipe3 on the extracted library alone (`lucidflop check sta`): no OpenSTA warning, every catalogue arc
+  of its five cells present; worst setup path r1_a/CLK -> r1_a/Q (dfxtp_1, 0.320 ns) -> u_fa2/SUM
+  (0.571) -> u_mux2i/Y (0.051) -> r2_picked/D, arrival 0.942 ns against a required 1.868 ns (setup
+  0.132 ns, 2 ns clock), slack 0.926 ns; worst hold slack 0.248 ns. On the plain library the same path
+  arrives at 0.584 ns.
 
 - Constraint grids. 54 of the 60 tables went past 9 points on an axis. The tables of SCE and DE, whose
   largest value is set by different states in different parts of the grid, reached 13x13 on both
@@ -265,8 +334,8 @@ record of the four flops came out equal to that of the earlier runs. dlxtp_1 hol
 - "Timestep too small" met 43 records of each netlist (40 references and 3 constraint points): 82 steps
   ran through with their tested edge 1 fs later, and 2 (plain) and 1 (extracted) with the largest step
   halved; none needed the quartered step. The first of them in grid order joins the CI sample.
-- Signoff 1.6c judged 120 arc items (plain) and 119 (extracted), all passing, and recorded the kit's
-  medians at 20.29% (plain) and 4.61% (extracted) for delays and slews, 24.55% and 12.71% for the
+- Signoff 1.6c judged 363 arc items (plain) and 362 (extracted), all passing, and recorded the kit's
+  medians at 13.68% (plain) and 5.08% (extracted) for delays and slews, 24.55% and 12.71% for the
   constraints (signoff runs of the libraries above, before their CI).
 - At the first grid point the plain SCE setup rise is 173.33 ps, set by D=1 SCD=0 Q=1 (the other states
   131.52, 75.58 and 55.15 ps), and the plain DE setup rise 192.26 ps, set by D=0 Q=1 (73.92 ps with
