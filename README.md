@@ -58,12 +58,15 @@ into build/lib), both signoff runs, `lucidflop check unseen` on both netlists, `
 the Yosys mapping check of both designs on every Liberty file under lib/, `check sta` on the extracted
 library, `check complete`, `signoff/pending`, with each stage's CPU time
 and their total, and last the `lucidflop estimate` of the unseen-point gate for the six central cells.
-On a clean clone with 2 workers pinned to two cores by `taskset` (commit 7246683) it took 31.2 min and
-47.3 CPU-min: tests 10.7, the sample re-run 14.4 (8.5 min wall), signoff 2.3, the unseen-point gate 7.6
-(plain) and 9.1 CPU-min (extracted), the probe start pairs 3.0 CPU-min. CI solves that sample again
-instead of running `make lib`. The gate solves the first-interval point of every table and reads the
-inside and last points that the build solved, solving those of one setup and one hold table a cell
-again. Its estimate for every table of the six central cells is 7.5 CPU-min plain and 9.5 extracted.
+On a clean clone with 2 workers pinned to two cores by `taskset` (commit 13ceba5, all fourteen cells) it
+took 46.0 min and 77.8 CPU-min: tests 14.9, the sample re-run 19.5 (10.2 min wall), signoff 4.0, the
+unseen-point gate 11.8 (plain) and 15.5 CPU-min (extracted), the probe start pairs 11.5 CPU-min, the
+mapping, pipe3 and completeness checks under 0.1 each. The run before the gates were added (commit
+511a907) took 36.5 min and 59.8 CPU-min; the gate and the start pairs, unchanged between the two, took a
+third more CPU in the second run. CI solves that sample again instead of running `make lib`. The gate
+solves the first-interval point of every table and reads the inside and last points that the build
+solved, solving those of one setup and one hold table a cell again. Its estimate for every table of the
+six central cells is 9.1 CPU-min plain and 12.9 extracted.
 
 ## Sign-off
 
