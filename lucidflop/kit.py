@@ -112,8 +112,7 @@ def tool_env(home: Path) -> dict[str, str]:
     """The environment of ngspice and Yosys, with HOME at `home` (made here) inside the run folder.
 
     A tool must write nothing into the user's home folder and read nothing of the user's there, so that
-    two users get the same run. OpenSTA is run by no command yet; it must get this environment as well,
-    and -no_init, which keeps it from sourcing ~/.sta."""
+    two users get the same run. OpenSTA gets it too, with -no_init, which keeps it from sourcing ~/.sta."""
     home = Path(home).resolve()
     home.mkdir(parents=True, exist_ok=True)
     env = {k: v for k, v in os.environ.items() if k not in _USER_FILES}

@@ -133,7 +133,7 @@ def simulate(cell, probes: list[Probe], folder: Path, tag: str) -> list[float | 
         section=kit.corner("tt_025C_1v80").section, netlist=kit.netlist("plain", cell.name, folder),
         probes="\n".join(blocks)))
     run = subprocess.run([kit.tool("ngspice"), "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                         errors="replace", timeout=600)
+                         errors="replace", env=kit.tool_env(folder / "home"))
     bad = [line for line in (run.stdout + run.stderr).splitlines() if ERROR.search(line)]
     assert run.returncode == 0 and not bad, f"{tag}: ngspice returned {run.returncode}, printed {bad[:1]}"
 
