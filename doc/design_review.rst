@@ -7,7 +7,8 @@ T10), and a fourth review after the flop family landed, with the findings of sec
 latch, the clock gate, the metastable tails and mismatch Monte Carlo (U1 to U22).
 Building the first cell found three more faults (F1 to F3), the run of case S2 found a fourth (F4), the
 benchmarks of issue 7 four more (F5 to F8), the first constraint tables one more (F9), the snapshot probe
-start one more (F10), and the scan and enable flops four more (F11 to F14).
+start one more (F10), the scan and enable flops four more (F11 to F14), and direct runs between
+the written points of the path cells, SCE and min_pulse_width tables three more (F15 to F17).
 Each row below gives the failing case, how much it matters, what was done, and the test or run that
 covers it. A row whose part is not built yet names the issue or build step that brings it, and the part
 stands in ``signoff/pending`` until then.
@@ -177,7 +178,7 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - Run hold-ba005916c3f2 (the pair above);
        ``tests/unit/test_flop_search.py::test_worst_of_takes_the_larger_in_either_order``,
        ``tests/ngspice/test_dfxtp_plain.py::test_every_state_of_next_state_is_solved_and_the_larger_kept``,
-       ``tests/unit/test_table_point.py::test_the_largest_of_the_four_sce_states_is_written_wherever_it_stands``,
+       ``tests/unit/test_table_point.py::test_the_largest_of_the_eight_sce_states_is_written_wherever_it_stands``,
        ``tests/ngspice/test_sce_second_plain.py`` (SCE setup in its two states against a deck of its own)
      - built: every constraint point is solved in each state from next_state (issue 7), sdfxtp_1's D, SCD
        and SCE and edfxtp_1's D and DE with their side pins (issue 10)
@@ -265,9 +266,9 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        triple it.
      - medium: CI past its 60 minutes at build step 9
      - CI prints, from ``cells.toml``, the gate's CPU for every table of the six central cells at the
-       CPU a state solve took in that run (38 tables, 100 state solves for one point of each). The gate is
+       CPU a state solve took in that run (38 tables, 116 state solves for one point of each). The gate is
        to run on every table at tt and on a fixed list at ss and ff; those corners are not built.
-     - ``tests/unit/test_estimate.py::test_the_six_central_cells_give_38_tables_and_100_state_solves_a_point``,
+     - ``tests/unit/test_estimate.py::test_the_six_central_cells_give_38_tables_and_116_state_solves_a_point``,
        ``tests/unit/test_estimate.py::test_the_estimate_takes_the_measured_cpu_of_a_state_solve``;
        the ``lucidflop estimate`` line of ``.ci/run``'s summary
      - built (issues 15 and 16). From a snapshot a state solve took 2.0 (plain) and 3.0 (extracted)
@@ -479,6 +480,24 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - ``tests/unit/test_context_run.py::test_the_ladder_runs_in_its_fixed_order_and_records_the_change``,
        ``tests/unit/test_context_run.py::test_the_largest_step_is_halved_or_quartered_and_the_stimulus_kept``
      - built (issue 10; the ladder with issue 22)
+   * - F15
+     - Plain inv_1 ``cell_fall`` at (1.2452 ns, 4.905 fF): direct 89.49 ps, table 83.40 ps.
+     - high: STA sees the gate faster
+     - Delay grids take points to 13 an axis.
+     - ``tests/ngspice/test_gate_between_plain.py``
+     - built (issue 33)
+   * - F16
+     - Plain sdfxtp_1 SCE setup rise, D=0 SCD=1 Q=0 after an SCD load: 243.5 ps, table 238.3 ps.
+     - high: optimistic setup
+     - Each SCE state solved after both loading paths.
+     - ``tests/ngspice/test_sce_load_path_plain.py``
+     - built (issue 34)
+   * - F17
+     - Plain edfxtp_1 CLK high pulse at 0.1 ns: direct 191.4 ps, table 315.6 ps.
+     - medium: pessimistic pulse check
+     - Slew points added where a midpoint misses.
+     - ``tests/ngspice/test_pulse_between_plain.py``
+     - built (issue 35)
    * - U1
      - Three written tables missed 3 ps at midpoints that their own build had measured and left off the
        grid, because both axes were full at 9 points (plain sdfxtp_1 SCE hold rise 3.70 ps at (0.5,

@@ -77,7 +77,7 @@ Pin                Side inputs                                                 S
 =================  ==========================================================  ================
 sdfxtp_1 D         SCE=0, SCD at either level                                  4
 sdfxtp_1 SCD       SCE=1, D at either level                                    4
-sdfxtp_1 SCE       (D, SCD) = (0, 1) or (1, 0)                                 4
+sdfxtp_1 SCE       (D, SCD) = (0, 1) or (1, 0)                                 8
 edfxtp_1 D         DE=1                                                        2
 edfxtp_1 DE        D=1 with Q=0, or D=0 with Q=1                               2
 =================  ==========================================================  ================
@@ -85,8 +85,17 @@ edfxtp_1 DE        D=1 with Q=0, or D=0 with Q=1                               2
 A state's history sets its starting Q with a first clock edge. Where the tested pin does not pass
 straight to Q, that capture loads Q through other levels, chosen from next_state with the fewest moved
 pins. For edfxtp_1's DE the capture has DE high with D at Q's level, and D and DE move to the state's
-levels after the clock falls. For sdfxtp_1's SCE the capture has SCE at its new level, where SCD holds
-Q's level.
+levels after the clock falls.
+
+SCE picks which data path loads Q, and the cell keeps a trace of that path after it has settled, so
+each SCE state is solved after both first captures and the larger is written. One capture has SCE low
+with D at Q's level (via D), the other has SCE high with SCD at Q's level (via SCD), each moving the
+fewest other pins, and every moved pin returns to the state's level after the clock falls. That makes
+eight states a point, named with their path (``D=0 SCD=1 Q=0 via SCD``). On the plain netlist, at CLK
+slew 0.0351 ns and SCE slew 1.185 ns, SCE setup rise of D=0 SCD=1 Q=0 is 243.5 ps via SCD and
+239.2 ps via D. D and SCD do not pick the path, and their states keep the one capture above. At
+that point a load through the other path moved no D setup state by more than 0.13 ps, and moved the
+SCD setup states from 3.5 ps lower to 0.07 ps higher, so it would not change their tables.
 
 Recovery and removal of dfrtp_4 (``recovery_rising`` and ``removal_rising``, ``rise_constraint``,
 index_1 the CLK slew and index_2 the RESET_B slew) hold RESET_B low from the history on, with D high so
@@ -317,8 +326,14 @@ DE=1). Each table takes the slowest path's figure, and the figures keep every pa
 Each table is measured on the dense grid, the shipped 7x7 points and every midpoint of both axes, with
 one cell instance a step. Starting from the shipped points, the worst midpoint that misses bilinear
 interpolation by more than 2% adds its index point, on the axis whose addition removes the larger
-error, and this repeats while the axes have room, at most 9 points an axis. What still misses then is
-reported in the library's comment header. A deck of 49 instances, one a grid point, was tried once
+error, and this repeats up to 9 points an axis. Where a midpoint still misses, the axes go on to every
+dense point (13). Filling to 9 first keeps the tables that meet 2% within 9 points as they were, since
+with more room the loop would grow a full axis instead of turning to the other. Under a slow input the
+fall delay of a small gate is strongly convex at small loads (plain inv_1 ``cell_fall`` at 1.2452 ns
+and 4.905 fF was 6.8% off with 9 points an axis), and those tables need the dense axes. The build then
+holds every dense point off the written grid to 5% or 2 ps, whichever is larger, and stops with the
+table's name where one misses. The library's comment header gives each table's added points and its
+worst remaining midpoint. A deck of 49 instances, one a grid point, was tried once
 (ngspice-45 batch run, deck not kept). It took 50 s to expand and 283 s for one 24 ns transient,
 against about 1 to 2 s a point with one instance.
 
@@ -374,8 +389,8 @@ RESET_B's 50% crossing to Q's last 50% crossing, and Q must start high and end l
 min_pulse_width
 ---------------
 
-A ``min_pulse_width`` table has one axis, the pulsed pin's own slew, at the shipped index points, and Q
-is loaded by the first load index. The tables hold these pulses:
+A ``min_pulse_width`` table has one axis, the pulsed pin's own slew, and Q is loaded by the first load
+index. The tables hold these pulses:
 
 ======================================  =============================================================
 Table                                   Narrowest pulse that passes
@@ -398,6 +413,15 @@ put.
 
 Each pulse probe runs its own history (a capture and 2 ns of quiet time) instead of starting from a
 snapshot. Its cache key also holds the digest of the pulse readout, ``lucidflop/measure/pulse.py``.
+
+The width is the larger of the cell's own need, which grows slowly with slew, and the two ramps back
+to back, which grow as the slew does, so the table bends where the two meet. The table starts from the
+shipped slew points and measures the midpoint of every interval. An interval whose midpoint misses the
+straight line between its ends by more than half of 5% or 2 ps (whichever is larger) is split there,
+the worst first, up to 13 points, and the midpoints of the new intervals are measured in the next
+round. Half the bound is used because, where a line bends once inside an interval, its midpoint misses
+by at least half the largest miss. The build holds every measured midpoint that is not a table point
+to 5% or 2 ps, and a table that still misses is left out of its library.
 
 
 Largest time step

@@ -17,16 +17,20 @@ import numpy as np
 
 from . import __version__, cells, figures, kit
 from .errors import LucidflopError
+from .measure import MeasureError
 from .liberty import FF, Cell, Latch, Library, PgPin, Pin, Statetable, Table, TestCell, TestPin, Timing, read_cell_grids, read_header
 from .liberty import read_lef_size, render_library
 from .records import atomic_write_all, run_id
 from .spice import Cache, Pool, kept_session, ngspice_version, run_jobs, sources_digest, worker_count
-from .sweep import capacitance, comb, flop, grid, level, pulse, states, table, waves
+from .sweep import capacitance, comb, flop, grid, level, pulse, pulse_grid, states, table, waves
 from .sweep.context import PACKAGE, Context
 
 ARC_TABLES = {**flop.ARC_TABLES, **level.ARC_TABLES}
 DELAY_TABLES = flop.ARC_TABLES["rising_edge"]
 DELAY_LIMIT_PCT = 2.0
+# every dense point off a written delay or slew grid, against bilinear
+DELAY_BOUND_PCT = 5.0
+DELAY_BOUND_PS = 2.0
 # constraint timing types and the constrained pin's transitions they hold
 CONSTRAINT_TYPES = {"setup_rising": ("rise", "fall"), "hold_rising": ("rise", "fall"),
                     "setup_falling": ("rise", "fall"), "hold_falling": ("rise", "fall"),
@@ -136,6 +140,17 @@ def with_retries(ctx: Context, measure) -> dict:
     return {**out, "retries": ctx.retries[before:]} if len(ctx.retries) > before else out
 
 
+def _advance(runs: dict, asked: dict, got: dict) -> dict:
+    """Each refinement generator sent its round's values; those that asked again, with what they ask."""
+    out = {}
+    for key in asked:
+        try:
+            out[key] = runs[key].send(got[key])
+        except StopIteration:
+            pass
+    return out
+
+
 def _chunks(items: list, n: int) -> list[list]:
     """n interleaved chunks (neighbouring grid points cost alike, so each chunk gets a fair share)."""
     n = max(1, min(n, len(items)))
@@ -219,14 +234,14 @@ def delay_record(arc_id: dict, related_ns: float, load_pf: float, measured: dict
 
 
 def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, root: Path, pool: Pool,
-                         shipped: Path, load_pf: float) -> tuple[list[dict], dict[str, list]]:
+                         shipped: Path, load_pf: float, pins: set[str] | None = None) -> tuple[list[dict], dict[str, list]]:
     """Every setup_rising and hold_rising table of the cell, their refinement rounds run together, and
     the ladder's changes that the states' histories needed.
 
     At the shipped index points every state is searched in full, so that the figures hold each state's
     own value where the CI sample solves them again (design review T10)."""
     grids = read_cell_grids(shipped, c.name)
-    keys = constraint_keys(c)
+    keys = [(a, k) for a, k in constraint_keys(c) if pins is None or k.pin in pins]
     runs, asked, records, refs, shipped_at = {}, {}, {}, {}, {}
     for arc, key in keys:
         g = (arc.pin, arc.related_pin, arc.timing_type, key.table)
@@ -272,13 +287,7 @@ def _measure_constraints(c: cells.Cell, netlist_kind: str, corner_name: str, roo
                 r["related_ns"], r["constrained_ns"] = x, y  # the grid's own numbers, not x * NS / NS
                 records[key][(x, y)] = r
                 got[key][(x, y)] = (r["value_ps"], r["state"])
-        nxt = {}
-        for key in asked:
-            try:
-                nxt[key] = runs[key].send(got[key])
-            except StopIteration:
-                pass
-        asked = nxt
+        asked = _advance(runs, asked, got)
     out = []
     for arc, key in keys:
         i1, i2 = shipped_at[key]
@@ -339,25 +348,50 @@ def pulse_point(ctx: Context, session, cache, kinds: tuple[str, ...], slew_s: fl
 
 def _measure_pulses(c: cells.Cell, netlist_kind: str, corner_name: str, root: Path, pool: Pool,
                     shipped: Path, load_pf: float) -> list[dict]:
-    """A pulse_table record of every min_pulse_width table and a pulse record of each of its points."""
-    grids = read_cell_grids(shipped, c.name)
-    tabs, jobs, slots = [], [], []
-    for arc, table_name, kinds in pulse_keys(c):
-        g = (arc.pin, arc.related_pin, arc.timing_type, table_name)
-        if g not in grids or grids[g][1] is not None:
-            raise BuildError(f"the shipped library has no one-axis {table_name} grid of {c.name} {arc.pin} "
-                             "min_pulse_width")
-        tid = {"cell": c.name, "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
-               "table": table_name}
-        tabs.append({"record": "pulse_table", **tid, "kinds": list(kinds), "load_pf": load_pf,
-                     "index_1_ns": list(grids[g][0])})
-        for x in grids[g][0]:
-            jobs.append(Job("pulse", c.name, netlist_kind, corner_name, str(root), (kinds, x * NS, load_pf * PF)))
-            slots.append((tid, x))
-    if not jobs:
-        return []
-    results = run_jobs(run_job, jobs, desc=f"{c.name} {netlist_kind} pulse widths", pool=pool)
-    return tabs + [{"record": "pulse", **tid, "related_ns": x, **r} for (tid, x), r in zip(slots, results)]
+    return measure_pulse_tables([(c, load_pf)], netlist_kind, corner_name, root, pool, shipped)
+
+
+def measure_pulse_tables(cell_loads: list[tuple[cells.Cell, float]], netlist_kind: str, corner_name: str, root: Path,
+                         pool: Pool, shipped: Path) -> list[dict]:
+    """A pulse_table record of every min_pulse_width table of the cells and a pulse record of each slew
+    point its rounds measured (pulse_grid.rounds), the tables' rounds run together."""
+    tabs, runs, asked, measured, kinds_of = [], {}, {}, {}, {}
+    for c, load_pf in cell_loads:
+        grids = read_cell_grids(shipped, c.name)
+        for arc, table_name, kinds in pulse_keys(c):
+            g = (arc.pin, arc.related_pin, arc.timing_type, table_name)
+            if g not in grids or grids[g][1] is not None:
+                raise BuildError(f"the shipped library has no one-axis {table_name} grid of {c.name} {arc.pin} "
+                                 "min_pulse_width")
+            tid = {"cell": c.name, "pin": arc.pin, "related_pin": arc.related_pin,
+                   "timing_type": arc.timing_type, "table": table_name}
+            tabs.append({"record": "pulse_table", **tid, "kinds": list(kinds), "load_pf": load_pf,
+                         "index_1_ns": list(grids[g][0])})
+            key = tuple(tid.values())
+            runs[key] = pulse_grid.rounds(list(grids[g][0]))
+            asked[key] = next(runs[key])
+            measured[key], kinds_of[key] = {}, (kinds, load_pf)
+    while asked:
+        jobs, slots = [], []
+        for key, xs in asked.items():
+            kinds, load_pf = kinds_of[key]
+            for x in xs:
+                jobs.append(Job("pulse", key[0], netlist_kind, corner_name, str(root),
+                                (kinds, x * NS, load_pf * PF)))
+                slots.append((key, x))
+        names = sorted({key[0].rsplit("__", 1)[-1] for key in asked})
+        results = run_jobs(run_job, jobs, desc=f"{' '.join(names)} {netlist_kind} pulse widths", pool=pool)
+        got: dict[tuple, dict] = {key: {} for key in asked}
+        for (key, x), r in zip(slots, results):
+            measured[key][x] = r
+            got[key][x] = r["value_ps"]
+        asked = _advance(runs, asked, got)
+    out = list(tabs)
+    for tab in tabs:
+        key = figures.table_id(tab)
+        out += [{"record": "pulse", **dict(zip(("cell", "pin", "related_pin", "timing_type", "table"), key)),
+                 "related_ns": x, **measured[key][x]} for x in sorted(measured[key])]
+    return out
 
 
 def reference_record(tid: dict, related_ns: float, constrained_ns: float, state: str, r: dict) -> dict:
@@ -418,6 +452,71 @@ def measure_library(netlist_kind: str, cell_names: list[str], corner_name: str, 
             "library": library_name(netlist_kind, corner_name), "inputs": inputs, "records": records}
 
 
+REMEASURE_PULSES = "min_pulse_width"
+
+
+def remeasure_pins(fig: dict, what: list[str]) -> dict[str, set[str]]:
+    """The constraint pins of each cell that --remeasure names; a name it can't take raises."""
+    in_fig = set(figures.cells_of(fig))
+    pins: dict[str, set[str]] = {}
+    for w in what:
+        if w == REMEASURE_PULSES:
+            continue
+        cell, _, pin = w.partition(":")
+        if cell not in in_fig or not pin:
+            raise BuildError(f"--remeasure {w}: give {REMEASURE_PULSES} or CELL:PIN of a cell in the figures")
+        if not any(k.pin == pin for _, k in constraint_keys(cells.get(cell))):
+            raise BuildError(f"--remeasure {w}: {cell} has no constraint table of {pin}")
+        pins.setdefault(cell, set()).add(pin)
+    return pins
+
+
+def remeasure(fig: dict, what: list[str], root: Path | None = None, workers: int | None = None) -> dict:
+    """The figures with some tables measured afresh by today's code: min_pulse_width (every such table)
+    or CELL:PIN (every constraint table of the pin, with the unseen gate's build points). The other
+    records stay; the inputs name what was measured again and with which code, and the run id follows."""
+    from .checks import unseen
+
+    root = (root or Path.cwd()).resolve()
+    inputs = fig["inputs"]
+    netlist_kind, corner_name = inputs["netlist"], inputs["corner"]
+    shipped = kit.shipped_liberty(corner_name)
+    pins = remeasure_pins(fig, what)
+    code = code_digest()
+    records = list(fig["records"])
+    with Pool(worker_count(workers)) as pool:
+        if REMEASURE_PULSES in what:
+            loads = {}
+            for r in figures.of(fig, "pulse_table"):
+                loads.setdefault(r["cell"], r["load_pf"])
+            fresh = measure_pulse_tables([(cells.get(n), v) for n, v in loads.items()], netlist_kind, corner_name,
+                                         root, pool, shipped)
+            records = [r for r in records if r["record"] not in ("pulse_table", "pulse")] + fresh
+        for cell, chosen in pins.items():
+            c = cells.get(cell)
+            load_pf = next(r["load_pf"] for r in figures.of(fig, "constraint_table", cell))
+            fresh, retries = _measure_constraints(c, netlist_kind, corner_name, root, pool, shipped, load_pf, chosen)
+            mine = {"constraint_table", "constraint", "reference", "unseen"}
+            records = [r for r in records if not (r["record"] in mine and r["cell"] == cell and r["pin"] in chosen)]
+            records += fresh
+            for r in records:
+                if r["record"] == "cell" and r["cell"] == cell:
+                    kept = {k: v for k, v in r.get("history_retries", {}).items() if k.split(" ")[1] not in chosen}
+                    kept.update(retries)
+                    r.pop("history_retries", None)
+                    if kept:
+                        r["history_retries"] = kept
+    out = {**fig, "records": records}
+    if pins:
+        tables = {(cell, pin) for cell, chosen in pins.items() for pin in chosen}
+        points = unseen.solve_build_points(out, root, workers=workers, tables=tables)
+        out["records"] = records + points
+    inputs = {**inputs, "remeasured": [*inputs.get("remeasured", []),
+                                       {"tables": list(what), "code_sha256": code, "ngspice": ngspice_version(),
+                                        "probe_start": probe_start()}]}
+    return {**out, "run_id": run_id("lib", inputs), "inputs": inputs}
+
+
 # ------------------------------------------------------------------------ grids decided again
 
 @dataclass
@@ -428,7 +527,8 @@ class Decided:
     arcs: list[tuple[dict, dict[str, grid.Chosen]]]  # (delay_arc record, its tables by name), clock arc first
     capacitance: dict[str, dict]
     constraints: list[tuple[dict, table.Refined]]  # (constraint_table record, refinement)
-    pulses: list[tuple[dict, list[dict]]] = field(default_factory=list)  # (pulse_table, its points by index)
+    # (pulse_table, its slew points decided again, the records of the written points)
+    pulses: list[tuple[dict, pulse_grid.Refined, list[dict]]] = field(default_factory=list)
     unused: dict[tuple, int] = field(default_factory=dict)  # measured points today's rule did not ask for
 
 
@@ -452,6 +552,14 @@ def _delays(fig: dict, name: str, arc: dict) -> dict[str, grid.Chosen]:
     for t in sorted(ARC_TABLES[arc["timing_type"]]):  # the order the writer's templates were first written in
         dense = np.array([[at[(s, l)][f"{t}_ns"] for l in dy] for s in dx])
         out[t] = grid.choose(dense, dx, dy, limit_pct=DELAY_LIMIT_PCT)
+        past = grid.past_bound(dense, dx, dy, out[t].table, DELAY_BOUND_PCT, DELAY_BOUND_PS * PS / NS)
+        if past:
+            m = past[0]
+            raise BuildError(f"{name} {arc['related_pin']}->{arc['pin']} {arc['timing_sense']} {t}: {len(past)} "
+                             f"measured points miss bilinear by more than {DELAY_BOUND_PCT:g}% or "
+                             f"{DELAY_BOUND_PS:g} ps, the worst at ({m.x:g} ns, {m.y:g} pF) "
+                             f"{m.interpolated * NS / PS:.2f} ps against {m.measured * NS / PS:.2f} ps "
+                             f"({m.pct:.2f}%)")
     return out
 
 
@@ -477,14 +585,24 @@ def _constraint(fig: dict, tab: dict) -> tuple[table.Refined, int]:
     return refined, len(set(values) - asked)
 
 
-def _pulse_points(fig: dict, tab: dict) -> list[dict]:
-    """The pulse records of a min_pulse_width table, one a shipped index point, in index order."""
+def _pulse_points(fig: dict, tab: dict) -> tuple[pulse_grid.Refined, list[dict]]:
+    """A min_pulse_width table's slew points decided again from its pulse records, and the records of
+    the written points in index order."""
     tid = figures.table_id(tab)
     at = {r["related_ns"]: r for r in figures.of(fig, "pulse") if figures.table_id(r) == tid}
-    if sorted(at) != sorted(tab["index_1_ns"]):
-        raise BuildError(f"{' '.join(tid)}: the figures hold pulse widths at {sorted(at)} ns, the table's index "
-                         f"is {tab['index_1_ns']}")
-    return [at[x] for x in tab["index_1_ns"]]
+
+    def lookup(xs):
+        lacking = [x for x in xs if x not in at]
+        if lacking:
+            raise BuildError(f"{' '.join(tid)}: today's slew rule asks for the point {lacking[0]} ns, which the "
+                             f"figures lack; the rule has changed: rebuild with make lib")
+        return {x: at[x]["value_ps"] for x in xs}
+
+    try:
+        refined = pulse_grid.refine(list(tab["index_1_ns"]), lookup)
+    except MeasureError as exc:
+        raise BuildError(f"{' '.join(tid)}: {exc}") from exc
+    return refined, [at[x] for x in refined.index]
 
 
 def decide(fig: dict) -> list[Decided]:
@@ -503,7 +621,7 @@ def decide(fig: dict) -> list[Decided]:
             if n:
                 unused[figures.table_id(tab)] = n
         out.append(Decided(c, [(arc, _delays(fig, name, arc)) for arc in arcs], caps, cons, unused=unused,
-                           pulses=[(tab, _pulse_points(fig, tab)) for tab in figures.of(fig, "pulse_table", name)]))
+                           pulses=[(tab, *_pulse_points(fig, tab)) for tab in figures.of(fig, "pulse_table", name)]))
     return out
 
 
@@ -541,10 +659,10 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
             for t in ARC_TABLES[arc["timing_type"]]:
                 ch = delays[t]
                 added = _added(ch.added_1, ch.added_2)
-                worst = round(ch.worst.pct, 3) if ch.worst else None
+                worst = f"worst midpoint {round(ch.worst.pct, 3)}% from bilinear" if ch.worst else \
+                    "every measured point on the grid"
                 out.append(
-                    f"  {lead}{t}: shipped points{', added ' + '; '.join(added) if added else ''}; worst midpoint "
-                    f"{worst}% from bilinear"
+                    f"  {lead}{t}: shipped points{', added ' + '; '.join(added) if added else ''}; {worst}"
                     + (f"; {len(ch.misses)} midpoints still past {DELAY_LIMIT_PCT}% (axes full)" if ch.misses else "")
                 )
         paths = [states.path_name(*pt) for pt in states.data_paths(catalogue)] if catalogue.ff else []
@@ -591,7 +709,16 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
                 f"split where a measured point misses by more than {table.LIMIT_PS:g} ps, from "
                 f"{table.FULL_POINTS} points an axis by more than {table.LIMIT_PAST_PS:g} ps, at most "
                 f"{table.MAX_POINTS}.")
-        for tab, points in d.pulses:
+        for tab, refined, points in d.pulses:
+            why = catalogue.left_out(netlist_kind, tab["pin"], tab["related_pin"], tab["timing_type"])
+            worst = refined.worst
+            measured = (f"{len(refined.index)} slew points"
+                        + (f", added {[round(x, 6) for x in refined.added]}" if refined.added else "")
+                        + ("" if worst is None else f"; worst measured off-grid point {worst.error_ps:.2f} ps at "
+                           f"{worst.x:g} ns from the straight line (bound {pulse_grid.bound_ps(worst.measured):.2f} ps)"))
+            if why:
+                out.append(f"  {tab['pin']} min_pulse_width {tab['table']}: {measured}; left out of this library: {why}")
+                continue
             limited = [f"{r['related_ns']:g}" for r in points if r["ramp_limited"]]
             out.append(
                 f"  {tab['pin']} min_pulse_width {tab['table']}: each point the narrowest pulse that "
@@ -601,7 +728,7 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
                    "and a 0 with GCLK low from CLK's fall on, the wider of the two" if catalogue.statetable else
                    "still captures either D with at most 10% clk-Q pushout, the wider of the two"
                    if tab["kinds"] != ["clear_low"] else "clears Q within 10% of its rail")
-                + ", bisected to 0.1 ps"
+                + f", bisected to 0.1 ps; {measured}"
                 + (f"; at {', '.join(limited)} ns the two ramps back to back already pass" if limited else ""))
         missing = ("" if d.pulses else "min_pulse_width, ") + "leakage_power, internal_power."
         out.append(f"  Not in this file yet: {missing}")
@@ -623,8 +750,16 @@ def _cell_from_figures(d: Decided, netlist_kind: str) -> Cell:
             continue
         t = Table(index_1=k.index_1, index_2=k.index_2, values=[[v * PS / NS for v in row] for row in k.values])
         grouped.setdefault((tab["pin"], tab["related_pin"], tab["timing_type"]), {})[tab["table"]] = t
-    for tab, points in d.pulses:
-        t = Table(index_1=list(tab["index_1_ns"]), index_2=None, values=[r["value_ps"] * PS / NS for r in points])
+    for tab, refined, _ in d.pulses:
+        if c.left_out(netlist_kind, tab["pin"], tab["related_pin"], tab["timing_type"]):
+            continue
+        if refined.misses:
+            m = max(refined.misses, key=lambda k: k.error_ps)
+            raise BuildError(f"{c.name} {tab['pin']} min_pulse_width {tab['table']}: {m.error_ps:.2f} ps from a "
+                             f"measured point at {m.x:g} ns, past {pulse_grid.bound_ps(m.measured):.2f} ps with "
+                             f"{len(refined.index)} slew points; leave it out in cells.toml and list it in "
+                             "signoff/pending")
+        t = Table(index_1=refined.index, index_2=None, values=[v * PS / NS for v in refined.values])
         grouped.setdefault((tab["pin"], tab["related_pin"], tab["timing_type"]), {})[tab["table"]] = t
     level_cell = c.state_group in LEVEL_GROUPS
     for (pin, related, ttype), tabs in grouped.items():

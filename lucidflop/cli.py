@@ -294,15 +294,20 @@ def _print_decided(decided) -> None:
         name = d.cell["cell"]
         for arc, delays in d.arcs:
             for t, ch in delays.items():
-                worst = round(ch.worst.pct, 3) if ch.worst else None
+                worst = (f"worst midpoint {ch.worst.pct:.3f}% from bilinear" if ch.worst else
+                         "every measured point on the grid")
                 print(f"  {name} {arc['related_pin']}->{arc['pin']} {t}: {len(ch.table.index_1)}x"
-                      f"{len(ch.table.index_2)}, worst midpoint {worst}% from bilinear, {len(ch.misses)} past "
-                      f"{DELAY_LIMIT_PCT:g}%")
+                      f"{len(ch.table.index_2)}, {worst}, {len(ch.misses)} past {DELAY_LIMIT_PCT:g}%")
         for tab, k in d.constraints:
             w = k.worst_midpoint_ps
             print(f"  {name} {tab['pin']} {tab['timing_type']} {tab['table']}: {len(k.index_1)}x{len(k.index_2)}, "
                   f"worst midpoint {'none' if w is None else f'{w:.3f} ps'} from bilinear, {len(k.misses)} past "
                   f"{LIMIT_PS:g} ps, {k.measured} points in {k.rounds} rounds")
+        for tab, refined, _ in d.pulses:
+            w = refined.worst
+            print(f"  {name} {tab['pin']} min_pulse_width {tab['table']}: {len(refined.index)} slew points, worst "
+                  f"midpoint {'none' if w is None else f'{w.error_ps:.2f} ps'} from the line, {len(refined.misses)} "
+                  "past 5% or 2 ps")
         for tid, n in d.unused.items():
             print(f"  {' '.join(tid)}: {n} measured points that today's refinement rule did not ask for")
         for p, cap in d.capacitance.items():
@@ -331,10 +336,10 @@ def cmd_lib(a: argparse.Namespace) -> int:
     from .build import build_library, write_from_figures
     from .spice import worker_count
 
-    if (a.rerun or a.unseen_points) and not a.from_figures:
-        raise InputError("--rerun and --unseen-points work on committed figures: give --from-figures FILE")
-    if a.rerun and a.unseen_points:
-        raise InputError("--rerun and --unseen-points are two runs: give one")
+    if (a.rerun or a.unseen_points or a.remeasure) and not a.from_figures:
+        raise InputError("--rerun, --unseen-points and --remeasure work on committed figures: give --from-figures FILE")
+    if sum(map(bool, (a.rerun, a.unseen_points, a.remeasure))) > 1:
+        raise InputError("--rerun, --unseen-points and --remeasure are separate runs: give one")
     if a.from_figures and (a.netlist or a.corner or a.cells):
         raise InputError("--from-figures takes the netlist, corner and cells from the figures")
     if a.from_figures:
@@ -349,6 +354,15 @@ def cmd_lib(a: argparse.Namespace) -> int:
             note = figures.of(fig, "rerun")[-1]
             print(f"  {note['points']} points re-run, {len(rows)} figures, the largest move "
                   f"{note['worst_move_ps']:.4f} ps (at most {rerun.TOLERANCE_PS:g} ps)")
+        if a.remeasure:
+            from .build import BuildError, remeasure, remeasure_pins
+
+            try:
+                remeasure_pins(fig, a.remeasure)
+            except BuildError as exc:
+                raise InputError(str(exc)) from None
+            fig = remeasure(fig, a.remeasure, workers=a.workers)
+            print(f"  measured again: {', '.join(a.remeasure)}; run {fig['run_id']}")
         if a.unseen_points:
             from .checks import unseen
 
@@ -358,7 +372,7 @@ def cmd_lib(a: argparse.Namespace) -> int:
         path, decided = write_from_figures(fig, out)
         _print_decided(decided)
         how = ("with the sample's new values" if a.rerun else "with the gate's points solved" if a.unseen_points
-               else "no simulation")
+               else "with those tables measured again" if a.remeasure else "no simulation")
         print(f"wrote {path} from {a.from_figures} (run {fig['run_id']}), {how}")
         return 0
     names = a.cells or ["sky130_fd_sc_hd__dfxtp_1"]
@@ -648,6 +662,9 @@ def parser() -> argparse.ArgumentParser:
     lb.add_argument("--from-figures", help="write the Liberty from this figures JSON, no simulation")
     lb.add_argument("--rerun", help="with --from-figures: solve this sample's points again first "
                                     "(tests/cases/sample.toml)")
+    lb.add_argument("--remeasure", nargs="+", metavar="TABLES",
+                    help="with --from-figures: measure again with today's code min_pulse_width (every such table) "
+                         "or CELL:PIN (the pin's constraint tables and their unseen-gate points)")
     lb.add_argument("--unseen-points", action="store_true",
                     help="with --from-figures: solve the unseen-point gate's inside and last points of every "
                          "table, as a build does, and put them in the figures")

@@ -52,6 +52,9 @@ PAIRS = tuple(
     for cell, pin, kind, edge, stored in (("sky130_fd_sc_hd__dlxtp_1", "D", "setup", "fall", "Q"),
                                           ("sky130_fd_sc_hd__dlclkp_1", "GATE", "hold", "fall", "M0"))
     for n in ("plain", "extracted") for held, x in ((1, 0.01), (1, 1.5), (0, 0.01))
+) + (
+    # SCE's load through SCD: SCE high and SCD moved at the first capture
+    Pair("sky130_fd_sc_hd__sdfxtp_1", "plain", "SCE", "setup", "rise", "D=0 SCD=1 Q=0 via SCD", 0.01, 0.01),
 )
 
 

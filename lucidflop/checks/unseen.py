@@ -340,7 +340,8 @@ def point_record(tid: TableId, p: Point, warm_ps: float, result: dict) -> dict:
             "state": result["state"], "states": [{"state": name, **fig} for name, fig in sorted(result["states"].items())]}
 
 
-def build_point_jobs(fig: dict, netlist_kind: str, corner: str, root: Path, limits: Limits) -> list[tuple[dict, Job]]:
+def build_point_jobs(fig: dict, netlist_kind: str, corner: str, root: Path, limits: Limits,
+                     tables: set[tuple[str, str]] | None = None) -> list[tuple[dict, Job]]:
     """(constraint_table record, job) of the inside and last points of every table the figures decide,
     each search warm from the table's exact value there."""
     from ..build import decide
@@ -351,6 +352,8 @@ def build_point_jobs(fig: dict, netlist_kind: str, corner: str, root: Path, limi
     for d in decide(fig):
         for tab, k in d.constraints:
             tid = TableId(*figures.table_id(tab))
+            if tables is not None and (tid.cell, tid.pin) not in tables:
+                continue
             t = Table(k.index_1, k.index_2, k.values)  # ps
             for p in rule_points(tid, t, fractions, len(fractions)):
                 out.append((tab, Job(netlist_kind, corner, str(root), p, loads[tid],
@@ -359,12 +362,13 @@ def build_point_jobs(fig: dict, netlist_kind: str, corner: str, root: Path, limi
 
 
 def solve_build_points(fig: dict, root: Path | None = None, gates_path: Path = GATES,
-                       workers: int | None = None) -> list[dict]:
-    """The records of the inside and last points of every constraint table of the figures."""
+                       workers: int | None = None, tables: set[tuple[str, str]] | None = None) -> list[dict]:
+    """The records of the inside and last points of every constraint table of the figures, or of the
+    tables of the (cell, pin) pairs given."""
     root = (root or Path.cwd()).resolve()
     limits = read_limits(root / gates_path)
     netlist_kind, corner = fig["inputs"]["netlist"], fig["inputs"]["corner"]
-    jobs = build_point_jobs(fig, netlist_kind, corner, root, limits)
+    jobs = build_point_jobs(fig, netlist_kind, corner, root, limits, tables)
     results = run_jobs(run_job, [j for _, j in jobs], workers=workers, desc=f"unseen points {netlist_kind}")
     return [point_record(j.point.table, j.point, j.table_s / PS, r) for (_, j), r in zip(jobs, results)]
 

@@ -33,6 +33,8 @@ class State:
     held_high: bool | None = None
     group: str = "ff"
     stored: str = "Q"
+    # history: the data path that loaded Q at the first capture, where the tested pin selects it
+    via: str | None = None
 
     @property
     def q_moves(self) -> bool:
@@ -50,7 +52,8 @@ class State:
     def name(self) -> str:
         if self.held_high is not None:
             return f"{self.stored}={int(self.start_q_high)} held={int(self.held_high)}"
-        return _state_name(dict(self.side), self.start_q_high) + (" clock idle" if self.clock_idle else "")
+        return (_state_name(dict(self.side), self.start_q_high) + (" clock idle" if self.clock_idle else "")
+                + (f" via {self.via}" if self.via else ""))
 
 
 # Liberty boolean functions
@@ -239,17 +242,58 @@ def first_capture(cell, pin: str, edge: str, start_q_high: bool, side: dict[str,
     return level, moved
 
 
-def _state(cell, pin, kind, edge, start_q_high, side, held) -> State | None:
+def selecting_pins(cell) -> set[str]:
+    """Pins whose level picks the data path that loads Q (sdfxtp_1: SCE); none where no path passes."""
+    try:
+        paths = data_paths(cell)
+    except MeasureError:
+        return set()
+    levels: dict[str, set[tuple[str, bool]]] = {}
+    for path_pin, side in paths:
+        for p, v in side:
+            levels.setdefault(p, set()).add((path_pin, v))
+    return {p for p, seen in levels.items() if len({v for _, v in seen}) == 2 and len({q for q, _ in seen}) == 2}
+
+
+def loading_paths(cell, pin: str, edge: str, start_q_high: bool, side: dict[str, bool],
+                  held: dict[str, bool]) -> list[tuple[bool | None, tuple[tuple[str, bool], ...], str | None]]:
+    """(pin level, moved side pins, path) of each first capture a state's history is run after. A pin that
+    selects the data path gets one a level, fewest moves each, since the cell keeps a trace of the path
+    that loaded Q (plain sdfxtp_1 SCE setup rise, D=0 SCD=1 Q=0: 243.7 ps after a load through SCD,
+    239.1 ps through D); any other pin gets first_capture's one."""
+    if pin not in selecting_pins(cell):
+        return [(*first_capture(cell, pin, edge, start_q_high, side, held), None)]
+    names = sorted(side)
+    paths = data_paths(cell)
+    out = []
+    for level in EDGES[edge]:
+        found = []
+        for levels in itertools.product((False, True), repeat=len(names)):
+            trial = dict(zip(names, levels))
+            if _loads(cell, pin, level, trial, held, start_q_high):
+                moved = tuple((n, trial[n]) for n in names if trial[n] != side[n])
+                found.append((len(moved), moved))
+        if not found:
+            raise MeasureError(f"{cell.name} {pin}: no first capture with {pin}={int(level)} sets "
+                               f"Q={int(start_q_high)} with {_state_name(side, start_q_high)}")
+        moved = min(found)[1]
+        at = {**side, **dict(moved), pin: level}
+        via = [p for p, s in paths if all(at[n] == v for n, v in s)]
+        if len(set(via)) != 1:
+            raise MeasureError(f"{cell.name} {pin}: the first capture {at} passes {via or 'no data pin'}")
+        out.append((None if level == start_q_high and not moved else level, moved, via[0]))
+    return out
+
+
+def _states(cell, pin, kind, edge, start_q_high, side, held) -> list[State]:
     old, new = _captures(cell, pin, edge, start_q_high, side, held)
     if old == new:
-        return None
-    first_pin, first_side = first_capture(cell, pin, edge, start_q_high, side, held)
-    return State(
-        pin=pin, kind=kind, edge=edge, start_q_high=start_q_high,
-        side=tuple(sorted(side.items())), held=tuple(sorted(held.items())),
-        captured_high=new if kind == "setup" else old,
-        first_pin_high=first_pin, first_side=first_side,
-    )
+        return []
+    return [State(pin=pin, kind=kind, edge=edge, start_q_high=start_q_high,
+                  side=tuple(sorted(side.items())), held=tuple(sorted(held.items())),
+                  captured_high=new if kind == "setup" else old,
+                  first_pin_high=first_pin, first_side=first_side, via=via)
+            for first_pin, first_side, via in loading_paths(cell, pin, edge, start_q_high, side, held)]
 
 
 def data_paths(cell) -> list[tuple[str, tuple[tuple[str, bool], ...]]]:
@@ -279,19 +323,24 @@ def path_name(pin: str, side: tuple[tuple[str, bool], ...]) -> str:
     return " ".join([pin] + [f"{p}={int(v)}" for p, v in side])
 
 
-def make_state(cell, pin: str, kind: str, edge: str, start_q_high: bool, side: dict[str, bool]) -> State:
+def make_state(cell, pin: str, kind: str, edge: str, start_q_high: bool, side: dict[str, bool],
+               via: str | None = None) -> State:
     side_pins, held = _plan(cell, pin, kind, edge)
     if sorted(side) != side_pins:
         raise MeasureError(
             f"{cell.name} {pin}: side inputs are {side_pins or 'none'}, the state assigns {sorted(side)}"
         )
-    state = _state(cell, pin, kind, edge, bool(start_q_high), {p: bool(v) for p, v in side.items()}, held)
-    if state is None:
+    found = _states(cell, pin, kind, edge, bool(start_q_high), {p: bool(v) for p, v in side.items()}, held)
+    if not found:
         raise MeasureError(
             f"{cell.name} {kind} {pin} {edge}: state {_state_name(side, start_q_high)} captures the same "
             f"value at either level of {pin}, so it has no bracket"
         )
-    return state
+    picked = [st for st in found if via is None or st.via == via]
+    if len(picked) != 1:
+        raise MeasureError(f"{cell.name} {kind} {pin} {edge}: state {_state_name(side, start_q_high)} is loaded "
+                           f"via {', '.join(str(st.via) for st in found)}; name one (asked: {via})")
+    return picked[0]
 
 
 def clear_pin(cell) -> str:
@@ -382,9 +431,7 @@ def constraint_states(cell, pin: str, kind: str, edge: str) -> list[State]:
     states = []
     for levels in itertools.product((False, True), repeat=len(side_pins)):
         for start_q_high in (False, True):
-            state = _state(cell, pin, kind, edge, start_q_high, dict(zip(side_pins, levels)), held)
-            if state is not None:
-                states.append(state)
+            states += _states(cell, pin, kind, edge, start_q_high, dict(zip(side_pins, levels)), held)
     if not states:
         raise MeasureError(f"{cell.name} {kind} {pin} {edge}: no state in which {pin} changes the capture")
     return states

@@ -19,8 +19,8 @@ PORTS = ["CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"]  # the dec
 VDD = 1.8
 POINT_NS = 0.01  # both slews, first grid point
 
-# state name: (D, SCD); the first capture loads D, SCE high captures SCD
-STATES = {"D=0 SCD=1 Q=0": (0, 1), "D=1 SCD=0 Q=1": (1, 0)}
+# state name: (D, SCD); the first capture loads Q through D, SCE high captures SCD
+STATES = {"D=0 SCD=1 Q=0 via D": (0, 1), "D=1 SCD=0 Q=1 via D": (1, 0)}
 REFERENCE_PS = (1000.0, 1500.0)
 REFERENCE_AGREE_PS = 0.1
 STEP_PS = 0.1

@@ -8,6 +8,7 @@ import pytest
 from lucidflop import cli
 
 DFX = "sky130_fd_sc_hd__dfxtp_1"
+PLAIN = "lib/plain/lucidflop_plain_tt_025C_1v80.json"
 
 
 def _run(*args, env=None):
@@ -28,6 +29,10 @@ def _run(*args, env=None):
     (["lib", "--cells", "nokit_dff"], "unknown cell nokit_dff"),
     (["lib", "--cells", "nokit_inv"], "unknown cell nokit_inv"),
     (["setup", "sky130_fd_sc_hd__inv_1", "--arc", "A:Y", "--edge", "rise"], "no setup arc A:Y"),
+    (["lib", "--remeasure", "min_pulse_width"], "give --from-figures FILE"),
+    (["lib", "--from-figures", PLAIN, "--remeasure", "nokit_dff:D"], "give min_pulse_width or CELL:PIN"),
+    (["lib", "--from-figures", PLAIN, "--remeasure", "sky130_fd_sc_hd__sdfxtp_1:Q"], "has no constraint table of Q"),
+    (["lib", "--from-figures", PLAIN, "--remeasure", "min_pulse_width", "--unseen-points"], "separate runs"),
 ])
 def test_bad_input_is_one_line_and_exit_2(args, msg):
     r = _run(*args)

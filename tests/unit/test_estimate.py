@@ -13,13 +13,15 @@ ROOT = Path(__file__).resolve().parents[2]
 GATES = ROOT / "spec" / "gates.toml"
 
 
-def test_the_six_central_cells_give_38_tables_and_100_state_solves_a_point():
+def test_the_six_central_cells_give_38_tables_and_116_state_solves_a_point():
     counts = {n: estimate.tables_of(cells.get(n)) for n in estimate.CENTRAL}
     assert {n[len("sky130_fd_sc_hd__"):]: (len(t), sum(x.states for x in t)) for n, t in counts.items()} == {
-        "dfxtp_1": (4, 8), "dfrtp_4": (6, 12), "sdfxtp_1": (12, 48), "edfxtp_1": (8, 16),
+        "dfxtp_1": (4, 8), "dfrtp_4": (6, 12), "sdfxtp_1": (12, 64), "edfxtp_1": (8, 16),
         "dlxtp_1": (4, 8), "dlclkp_1": (4, 8)}
     rec = [t for t in counts["sky130_fd_sc_hd__dfrtp_4"] if t.timing_type.startswith(("recovery", "removal"))]
     assert [(t.pin, t.table, t.states) for t in rec] == [("RESET_B", "rise_constraint", 2)] * 2
+    sce = [t for t in counts["sky130_fd_sc_hd__sdfxtp_1"] if t.pin == "SCE"]
+    assert [t.states for t in sce] == [8] * 4  # each state after a load through D and through SCD
 
 
 def _record(tmp_path, name, netlist, solves, cpu_s, probes=200, run=200, by_point=None):
@@ -40,15 +42,15 @@ def test_the_estimate_takes_the_measured_cpu_of_a_state_solve(tmp_path, capsys):
     assert estimate.points_per_table(GATES) == 3 and estimate.rule_points(GATES) == ["first", "inside", "last"]
     plain, extracted = found
     assert plain.by_point and plain.per_solve_s == pytest.approx({"first": 5.0, "inside": 8.0, "last": 10.0})
-    # the first point on all 100 state solves; the build's two points again on one setup and one hold
+    # the first point on all 116 state solves; the build's two points again on one setup and one hold
     # table a cell: 28 state solves (2 + 2 a flop, 4 + 4 on sdfxtp_1, 2 + 2 on dlxtp_1 and dlclkp_1)
-    assert plain.cpu_min == pytest.approx((100 * 5.0 + 28 * (8.0 + 10.0)) / 60.0)
-    assert not extracted.by_point and extracted.cpu_min == pytest.approx((100 + 2 * 28) * 12.5 / 60.0)
+    assert plain.cpu_min == pytest.approx((116 * 5.0 + 28 * (8.0 + 10.0)) / 60.0)
+    assert not extracted.by_point and extracted.cpu_min == pytest.approx((116 + 2 * 28) * 12.5 / 60.0)
     assert main(["estimate", str(tmp_path / "a.json"), str(tmp_path / "b.json")]) == 0
     out = capsys.readouterr().out
     assert "plain: CPU-s a state solve first 5.0, inside 8.0, last 10.0 (measured by rule point" in out
-    assert "16.7 CPU-min at tt" in out and "32.5 CPU-min at tt" in out
-    assert "both netlists: 49.2 CPU-min at tt" in out
+    assert "18.1 CPU-min at tt" in out and "35.8 CPU-min at tt" in out
+    assert "both netlists: 53.9 CPU-min at tt" in out
     # the sample re-runs each gate group's first and last point on the extracted netlist only
     share = {s.netlist: s for s in estimate.step4_share(Path("tests/cases/sample.toml"), ROOT)}
     assert share["extracted"].sampled_points == 56 and share["extracted"].rest_points == 0

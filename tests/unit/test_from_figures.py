@@ -116,13 +116,36 @@ def test_a_pulse_table_missing_a_point_fails():
 
     tab = {"cell": "c", "pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
            "table": "rise_constraint", "index_1_ns": [0.01, 0.5, 1.5]}
+    # one straight line: the midpoints 0.255 and 1.0 ns pass and no point is added
     points = [{**{k: tab[k] for k in ("cell", "pin", "related_pin", "timing_type", "table")}, "record": "pulse",
-               "related_ns": x, "value_ps": 100.0 + x} for x in (1.5, 0.01, 0.5)]
-    fig = {"records": points}
-    assert [r["related_ns"] for r in _pulse_points(fig, tab)] == [0.01, 0.5, 1.5]
-    fig = {"records": points[:2]}
-    with pytest.raises(BuildError, match="pulse widths at"):
-        _pulse_points(fig, tab)
+               "related_ns": x, "value_ps": 100.0 + 50.0 * x} for x in (1.5, 0.255, 0.01, 1.0, 0.5)]
+    refined, written = _pulse_points({"records": points}, tab)
+    assert refined.index == [0.01, 0.5, 1.5] and [r["related_ns"] for r in written] == [0.01, 0.5, 1.5]
+    assert [c.x for c in refined.checks] == [0.255, 1.0]
+    with pytest.raises(BuildError, match="asks for the point 1.0 ns"):
+        _pulse_points({"records": points[:3] + points[4:]}, tab)
+
+
+def test_a_pulse_table_that_still_misses_with_full_points_is_not_written(tmp_path, monkeypatch):
+    from lucidflop.sweep import pulse_grid
+
+    _no_simulation(monkeypatch)
+    fig = copy.deepcopy(figures.read(LIBS[0].with_suffix(".json")))
+    tab = next(r for r in figures.of(fig, "pulse_table", CELL) if r["table"] == "rise_constraint")
+    tid = figures.table_id(tab)
+    kept = next(r for r in figures.of(fig, "pulse", CELL) if figures.table_id(r) == tid)
+    values = {}
+
+    def rough(xs):  # off any straight line at every scale
+        values.update({x: 200.0 + 300.0 * (hash(x) % 997) / 997 for x in xs})
+        return {x: values[x] for x in xs}
+
+    assert pulse_grid.refine(tab["index_1_ns"], rough).misses
+    fig["records"] = [r for r in fig["records"] if not (r["record"] == "pulse" and figures.table_id(r) == tid)]
+    fig["records"] += [{**kept, "related_ns": x, "value_ps": v} for x, v in values.items()]
+    with pytest.raises(build.BuildError, match="leave it out in cells.toml"):
+        build.write_from_figures(fig, tmp_path)
+    assert not list(tmp_path.iterdir())
 
 
 def test_a_table_left_out_of_a_netlist_is_measured_but_not_written_there():

@@ -12,6 +12,7 @@ from lucidflop.sweep import table
 from lucidflop.sweep.flop import ConstraintResult, Reference, worst_of
 from lucidflop.sweep.states import (
     State, _names, constraint_states, data_paths, evaluate, level_states, make_state, path_name,
+    selecting_pins,
 )
 
 CASES = Path(__file__).parents[1] / "cases" / "cells"
@@ -52,8 +53,11 @@ def test_enable_states_skip_d_equal_to_q():
 def test_scan_enable_states_cover_both_starting_q():
     sdff = cells.get("sky130_fd_sc_hd__sdfxtp_1")
     states = constraint_states(sdff, "SCE", "setup", "rise")
-    assert [s.name for s in states] == ["D=0 SCD=1 Q=0", "D=0 SCD=1 Q=1", "D=1 SCD=0 Q=0", "D=1 SCD=0 Q=1"]
-    assert [s.captured_high for s in states] == [True, True, False, False]
+    assert [s.name for s in states] == [f"{n} via {p}" for n in ("D=0 SCD=1 Q=0", "D=0 SCD=1 Q=1", "D=1 SCD=0 Q=0",
+                                                                 "D=1 SCD=0 Q=1") for p in ("D", "SCD")]
+    assert [s.captured_high for s in states] == [True] * 4 + [False] * 4
+    # SCE falling: the path of SCE's old level first
+    assert [s.via for s in constraint_states(sdff, "SCE", "hold", "fall")] == ["SCD", "D"] * 4
 
 
 def test_reset_pin_is_held_inactive_and_refused_as_data():
@@ -176,7 +180,9 @@ def test_every_arc_of_the_scan_and_enable_flops_has_the_states_of_its_function(n
         for kind in ("setup", "hold"):
             for edge in ("rise", "fall"):
                 got = [(s.side, s.start_q_high, s.captured_high) for s in constraint_states(cell, pin, kind, edge)]
-                assert got == _oracle(cell, pin, kind, edge), (pin, kind, edge)
+                assert list(dict.fromkeys(got)) == _oracle(cell, pin, kind, edge), (pin, kind, edge)
+                paths = 2 if pin in selecting_pins(cell) else 1
+                assert len(got) == paths * len(_oracle(cell, pin, kind, edge)), (pin, kind, edge)
 
 
 def test_the_named_side_states_of_the_scan_and_enable_flops():
@@ -213,11 +219,32 @@ def test_first_capture_moves_the_fewest_pins():
     assert (by["D=1 Q=0"].first_pin_high, by["D=1 Q=0"].first_side) == (True, (("D", False),))
     assert (by["D=0 Q=1"].first_pin_high, by["D=0 Q=1"].first_side) == (True, (("D", True),))
     by = {s.name: s for s in constraint_states(sdff, "SCE", "setup", "rise")}
-    assert (by["D=1 SCD=0 Q=0"].first_pin_high, by["D=1 SCD=0 Q=0"].first_side) == (True, ())
-    assert (by["D=1 SCD=0 Q=1"].first_pin_high, by["D=1 SCD=0 Q=1"].first_side) == (False, ())
-    assert (by["D=0 SCD=1 Q=0"].first_pin_high, by["D=0 SCD=1 Q=0"].first_side) == (None, ())
+    assert (by["D=1 SCD=0 Q=0 via SCD"].first_pin_high, by["D=1 SCD=0 Q=0 via SCD"].first_side) == (True, ())
+    assert (by["D=1 SCD=0 Q=1 via D"].first_pin_high, by["D=1 SCD=0 Q=1 via D"].first_side) == (False, ())
+    assert (by["D=0 SCD=1 Q=0 via D"].first_pin_high, by["D=0 SCD=1 Q=0 via D"].first_side) == (None, ())
+    # the other path of each: SCE at its other level, the path's pin moved to Q's level
+    assert (by["D=0 SCD=1 Q=0 via SCD"].first_pin_high, by["D=0 SCD=1 Q=0 via SCD"].first_side) == \
+        (True, (("SCD", False),))
+    assert (by["D=1 SCD=0 Q=1 via SCD"].first_pin_high, by["D=1 SCD=0 Q=1 via SCD"].first_side) == \
+        (True, (("SCD", True),))
+    assert (by["D=1 SCD=0 Q=0 via D"].first_pin_high, by["D=1 SCD=0 Q=0 via D"].first_side) == \
+        (False, (("D", False),))
     assert all(s.first_pin_high is None and s.first_side == ()
                for s in constraint_states(cells.get("sky130_fd_sc_hd__dfxtp_1"), "D", "setup", "rise"))
+
+
+def test_only_a_pin_that_picks_the_data_path_gets_two_loading_paths():
+    names = ("dfxtp_1", "dfrtp_4", "sdfxtp_1", "edfxtp_1")
+    assert {n: selecting_pins(cells.get(f"sky130_fd_sc_hd__{n}")) for n in names} == {
+        "dfxtp_1": set(), "dfrtp_4": set(), "sdfxtp_1": {"SCE"}, "edfxtp_1": set()}
+    sdff = cells.get("sky130_fd_sc_hd__sdfxtp_1")
+    assert all(s.via is None for s in constraint_states(sdff, "D", "setup", "rise"))
+    st = make_state(sdff, "SCE", "setup", "rise", False, {"D": False, "SCD": True}, via="SCD")
+    assert st.name == "D=0 SCD=1 Q=0 via SCD"
+    with pytest.raises(MeasureError, match="name one"):
+        make_state(sdff, "SCE", "setup", "rise", False, {"D": False, "SCD": True})
+    with pytest.raises(MeasureError, match="name one"):
+        make_state(sdff, "SCE", "setup", "rise", False, {"D": False, "SCD": True}, via="DE")
 
 
 def test_a_q_that_no_first_capture_can_load_fails():

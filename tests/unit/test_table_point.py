@@ -101,21 +101,22 @@ def test_the_ladders_changes_land_in_the_record_of_the_state_whose_steps_needed_
     assert _state(rec, "Q=1")["retries"] and all(c == change for c in _state(rec, "Q=1")["retries"])
 
 
-# -- the four SCE states of sdfxtp_1 ----------------------------------------------------------------------
+# -- the SCE states of sdfxtp_1, each after a load through D and through SCD ----------------------------
 SDF = cells.get("sky130_fd_sc_hd__sdfxtp_1")
-SCE_STATES = ("D=0 SCD=1 Q=0", "D=0 SCD=1 Q=1", "D=1 SCD=0 Q=0", "D=1 SCD=0 Q=1")
+SCE_STATES = tuple(f"{n} via {p}" for n in ("D=0 SCD=1 Q=0", "D=0 SCD=1 Q=1", "D=1 SCD=0 Q=0", "D=1 SCD=0 Q=1")
+                   for p in ("D", "SCD"))
 
 
 @pytest.mark.parametrize("full", [False, True])
 @pytest.mark.parametrize("largest", SCE_STATES)
-def test_the_largest_of_the_four_sce_states_is_written_wherever_it_stands(monkeypatch, largest, full):
+def test_the_largest_of_the_eight_sce_states_is_written_wherever_it_stands(monkeypatch, largest, full):
     edges = {name: 30.0 + 5.0 * k for k, name in enumerate(SCE_STATES)}
     edges[largest] = 90.0
     probe, _ = _stand_in(edges)
     monkeypatch.setattr(flop, "probe", probe)
     ctx = SimpleNamespace(cell=SDF, th=TH, retries=[])
-    refs = {n: flop.Reference(150 * PS, 40 * PS, (400 if n in ("D=0 SCD=1 Q=0", "D=1 SCD=0 Q=1") else -400) * PS)
-            for n in SCE_STATES}
+    refs = {n: flop.Reference(150 * PS, 40 * PS, (400 if n.startswith(("D=0 SCD=1 Q=0", "D=1 SCD=0 Q=1")) else -400)
+                              * PS) for n in SCE_STATES}
     rec = table.solve_point(ctx, None, None, table.TableKey("SCE", "setup", "rise"), 10e-12, 10e-12, 0.5e-15,
                             refs, {}, full=full)
     assert rec["state"] == largest and 90.0 <= rec["value_ps"] <= 90.1

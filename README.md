@@ -95,6 +95,7 @@ equal copies (`signoff lock` compares them).
     lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json [--out DIR]
     lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json --rerun tests/cases/sample.toml --out DIR
     lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json --unseen-points [--workers N]
+    lucidflop lib --from-figures lib/plain/lucidflop_plain_tt_025C_1v80.json --remeasure min_pulse_width CELL:PIN
     lucidflop check unseen --netlist plain|extracted [--workers N]
     lucidflop check start [--netlist plain|extracted] [--workers N]
     lucidflop check mapping --lib LIB [--design tests/cases/mapping/registers.v --top registers]
@@ -166,12 +167,17 @@ point, its worst figure point and PASS or FAIL; it exits 1 on a miss. Its record
 `estimate` prices apart. A table that cells.toml leaves out of a netlist's library (`left_out`, with the
 error that left it out) gets no point on that netlist. `lib --from-figures FILE --unseen-points` solves
 the inside and last points of committed figures as a build does (doc/method.rst gives the rules).
+`lib --from-figures FILE --remeasure` measures some tables again with today's code, as `make lib` would,
+and keeps every other record: `min_pulse_width` takes every such table, and `CELL:PIN` every constraint
+table of the pin with its unseen-gate points. The figures' inputs then list what was measured again
+and the code digest it was measured with, and the run id follows them.
 
 `check start` guards the probe start, which the unseen-point gate cannot see: its direct searches start
 from the same snapshots as the tables, so a wrong snapshot would cancel there (design review T7). It
 solves a fixed list of pairs (lucidflop/checks/start.py: setup rise of dfxtp_1 with Q starting high, at
 (0.01, 0.01) and (1.5, 1.5) ns, on each netlist, 0.5 fF, and both held levels of dlxtp_1's setup fall
-and dlclkp_1's hold fall, the held 1 at both points and the held 0 at the first) twice, cold: from the state's snapshot, and
+and dlclkp_1's hold fall, the held 1 at both points and the held 0 at the first, and sdfxtp_1's SCE setup
+rise D=0 SCD=1 Q=0 via SCD at the first point on the plain netlist) twice, cold: from the state's snapshot, and
 with the whole history run before the same probe. Each pair's two values must agree within 0.2 ps
 (Method, Probe start). It prints each pair with the transients and CPU seconds of both searches
 and writes build/records/start.json; a pair past the limit exits 1.
@@ -277,7 +283,13 @@ doc/method.rst gives the rules and their numbers.
 
 ## Built libraries
 
-The committed libraries are runs lib-032072a488b5 (plain) and lib-df529f62949f (extracted), written by
+The committed libraries are runs lib-e6d8e82fb705 (plain) and lib-839a94521add (extracted). They hold
+the figures of runs lib-032072a488b5 and lib-df529f62949f with every min_pulse_width table and the four
+SCE tables of sdfxtp_1 measured again (`lucidflop lib --from-figures FILE --remeasure min_pulse_width
+sky130_fd_sc_hd__sdfxtp_1:SCE`, 3 and then 4 workers a netlist, the two netlists side by side), and every
+grid decided again from them. A whole `make lib` from an empty cache was not run for them. The SCE tables
+now hold 979 (plain) and 867 (extracted) points, their states searched in 26016 and 22589 probes, and the
+min_pulse_width tables 153 and 139 points. Runs lib-032072a488b5 and lib-df529f62949f were written by
 `make lib` (2 workers a netlist, 31 and 35 min wall) from the cache of the earlier runs, every record of
 the flops, the latch and the clock gate equal to theirs, with the eight gates measured afresh. Their
 four flops were built from an empty cache in runs lib-05f776dc79e0 and lib-090d61d8c048, 4 workers a
@@ -307,48 +319,64 @@ record of the four flops came out equal to that of the earlier runs. dlxtp_1 hol
   | dlclkp_1 hold_rising fall_constraint | -102.70 | -104.67 | -102.70, M0=1 held=0 |
 
   min_pulse_width at 0.01 ns: GATE high 118.7 ps (plain) and 178.1 ps (extracted), CLK low 157.0 and
-  272.8 ps; at 0.5 and 1.5 ns the two ramps back to back already pass.
+  272.8 ps (the tables' slew points are given with the flops' below).
 - Path and mapping cells. 56 timing groups a netlist (xor2_1's A and B, fa_2's SUM from each input and
   mux2i_1's S as a `positive_unate` and a `negative_unate` group each), every arc of the eight gates
-  passing signoff's arc items. Their delays and slews lie 8.0% (nand2_1) to 17.1% (fa_2) from the kit's
-  tables at the median on the plain netlist and 2.8% (fa_2) to 10.4% (inv_1) on the extracted one, from
-  signoff's reference tables. The delay grids take points up to 9 an axis where a measured midpoint
-  misses by more than 2%; with the axes full, 34 (plain) and 30 (extracted) of their 112 tables still
-  hold such a midpoint, the worst 6.19% on plain inv_1's `cell_fall` and 4.81% on extracted inv_1's,
-  each named in the Liberty's comments.
+  passing signoff's arc items. Their delays and slews lie 6.6% (nand2_1) to 17.1% (fa_2) from the kit's
+  tables at the median on the plain netlist and 2.5% (nor2_1) to 9.7% (buf_1) on the extracted one, from
+  signoff's reference tables of the runs above. The delay grids take points up to 9 an axis where a measured midpoint
+  misses by more than 2%, and go on to every dense point (13) where one still does. 34 (plain) and 30
+  (extracted) of the 112 gate tables went past 9, most of them `cell_fall` under slow inputs (plain
+  inv_1's to 13x13), and no measured midpoint off a written grid is left past 2% (worst 1.997%).
+  Direct runs between grid points (`tests/ngspice/test_gate_between_plain.py`) give plain inv_1
+  `cell_fall` at (1.2452 ns, 4.905 fF) 89.48 ps against 86.35 ps from the table (3.5%, where the
+  9-point grid gave 83.39 ps), and six more points of inv_1 and nor2_1 B within 1.1% to 3.6%.
 - pipe3 on the extracted library alone (`lucidflop check sta`): no OpenSTA warning, every catalogue arc
   of its five cells present; worst setup path r1_a/CLK -> r1_a/Q (dfxtp_1, 0.320 ns) -> u_fa2/SUM
   (0.571) -> u_mux2i/Y (0.051) -> r2_picked/D, arrival 0.942 ns against a required 1.868 ns (setup
   0.132 ns, 2 ns clock), slack 0.926 ns; worst hold slack 0.248 ns. On the plain library the same path
   arrives at 0.584 ns.
 
-- Constraint grids. 54 of the 60 tables went past 9 points on an axis. The tables of SCE and DE, whose
-  largest value is set by different states in different parts of the grid, reached 13x13 on both
-  netlists (but the extracted SCE hold fall, 10x9). The worst measured off-grid point of each table lies
-  at 1.12 to 1.51 ps on every other table, and at 1.46 to 4.07 ps on those of SCE and DE.
-- `lucidflop check unseen` on every table, none left out (records unseen-bb1b4059b10c plain and
-  unseen-66292a5ec8a8 extracted, 8 workers): worst fixed point 0.20 to 3.81 ps (plain) and 0.19 to
-  2.85 ps (extracted), the first-interval point the worst on 31 of the 60 tables. Six arcs missed 3 ps and
-  are left out of their library, both tables of each, and stand in `signoff/pending` with their errors:
-  plain dfrtp_4 `recovery_rising` (3.81 ps at its last fixed point, in a last interval whose midpoint the
-  full axis left unmeasured), plain sdfxtp_1 SCE `hold_rising` (3.26 ps), plain edfxtp_1 DE `setup_rising`
-  (3.86 ps), extracted sdfxtp_1 SCE `setup_rising` (3.16 ps), extracted edfxtp_1 DE `setup_rising`
-  (3.91 ps) and `hold_rising` (4.07 ps), the last five at points their own build measured.
+- Constraint grids. 54 of the 60 tables of the four flops went past 9 points on an axis. The tables of
+  SCE and DE, whose largest value is set by different states in different parts of the grid, reached
+  13x13 on both netlists (but the extracted SCE hold fall, 10x9). The worst measured off-grid point of
+  each table lies at 1.12 to 1.51 ps on every other table, and at 1.45 to 4.07 ps on those of SCE and DE.
+- `lucidflop check unseen` on every written table (records unseen-7c3bee93aeb1 plain and
+  unseen-f473c90d94ea extracted, 4 workers): worst fixed point 0.20 to 2.39 ps (plain) and 0.19 to
+  2.85 ps (extracted), worst figure point 1.15 to 2.95 ps and 1.12 to 1.72 ps, 33 and 32 tables passing.
+  Six arcs missed 3 ps and are left out of their library, both tables of each, and stand in
+  `signoff/pending` with their errors: plain dfrtp_4 `recovery_rising` (3.81 ps at its last fixed point,
+  in a last interval whose midpoint the full axis left unmeasured), plain sdfxtp_1 SCE `hold_rising`
+  (3.26 ps), plain edfxtp_1 DE `setup_rising` (3.86 ps), extracted sdfxtp_1 SCE `setup_rising` (3.24 ps),
+  extracted edfxtp_1 DE `setup_rising` (3.91 ps) and `hold_rising` (4.07 ps), the last five at points
+  their own build measured. After the SCE tables were measured again the same two SCE arcs still miss,
+  and plain SCE `setup_rising` passes at 2.95 ps.
 - "Timestep too small" met 43 records of each netlist (40 references and 3 constraint points): 82 steps
   ran through with their tested edge 1 fs later, and 2 (plain) and 1 (extracted) with the largest step
   halved; none needed the quartered step. The first of them in grid order joins the CI sample.
 - Signoff 1.6c judged 363 arc items (plain) and 362 (extracted), all passing, and recorded the kit's
-  medians at 13.68% (plain) and 5.08% (extracted) for delays and slews, 24.55% and 12.71% for the
-  constraints (signoff runs of the libraries above, before their CI).
-- At the first grid point the plain SCE setup rise is 173.33 ps, set by D=1 SCD=0 Q=1 (the other states
-  131.52, 75.58 and 55.15 ps), and the plain DE setup rise 192.26 ps, set by D=0 Q=1 (73.92 ps with
-  D=1 Q=0); the figures name the state at every point. CLK->Q of the four data paths of sdfxtp_1 lies
+  medians at 12.51% (plain) and 5.07% (extracted) for delays and slews, 24.81% and 12.95% for the
+  constraints (signoff runs of the libraries above, before their CI; 13.68% and 5.08% for delays and
+  slews with the 9-point gate grids).
+- At the first grid point the plain SCE setup rise is 176.16 ps, set by D=1 SCD=0 Q=1 via SCD (173.33 ps
+  via D, the other six states 55.15 to 136.83 ps), and the plain DE setup rise 192.26 ps, set by D=0 Q=1
+  (73.92 ps with D=1 Q=0); the figures name the state at every point. Solving each SCE state after both
+  loading paths raised the SCE setup rise tables by up to 5.09 ps (plain) and 7.25 ps (extracted) at
+  the points both builds measured, every one of them then set by a load through SCD, and moved the
+  hold tables by 0.91 ps at most; the setup fall tables did not move. CLK->Q of the four data paths of sdfxtp_1 lies
   within 0.6 ps of each other at every point measured.
 - min_pulse_width at 0.01 ns: CLK high 96.4 ps (dfxtp_1), 119.3 ps (dfrtp_4), 96.3 ps (sdfxtp_1) and
   199.1 ps (edfxtp_1), CLK low 128.0, 125.1, 143.6 and 159.6 ps, RESET_B low 251.7 ps on the plain
   netlist; on the extracted one CLK high 161.6, 193.9, 160.0 and 302.6 ps, CLK low 234.4, 234.3, 262.0
-  and 332.2 ps, RESET_B low 345.5 ps. At 0.5 and 1.5 ns the two ramps back to back (833.3 and 2500 ps)
-  already pass every kind.
+  and 332.2 ps, RESET_B low 345.5 ps. The need grows little with slew while the two ramps back to back
+  grow as it does, and from 0.07 to 0.13 ns (plain) and 0.11 to 0.255 ns (extracted) on, the ramps
+  already pass every kind of the CLK and GATE tables (RESET_B from 0.32 and 0.5 ns). Each of the 22
+  tables kept the shipped 0.01, 0.5 and 1.5 ns and took 2 to 6 more slew points around that bend (5 to
+  9 a table). Their worst measured midpoint off the written points lies at 0.10 to 0.49 of 5% or 2 ps,
+  the largest 9.22 ps on extracted dfrtp_4's RESET_B at 0.1325 ns (bound 21.6 ps). Direct runs of the
+  build's pulse search at 0.1 ns on every table (21 December 2026, not kept) put each table within 0.49
+  of its bound, where the three shipped points alone had been 7% to 65% high (plain edfxtp_1 CLK high
+  191.4 ps direct, 191.4 ps from the table, 315.6 ps before).
 - dfrtp_4's removal: with only the history that clocks once while RESET_B holds, removal came out 427 ps
   at (0.255, 1.0) ns on the plain netlist, where signoff's run from RESET_B held at t = 0 still failed at
   449 ps; the clock-idle history fails up to about 500 ps there, so both histories are solved.
