@@ -92,9 +92,9 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
        27-42 ps in the last interval, against a 3 ps gate.
      - high: no constraint table could pass the unseen-point gate
      - Grids keep the shipped points and add one where a measured midpoint misses by more than 1 ps
-       (constraints) or 2% (delays), at most 9 an axis; constraint points are warm-started from solved
-       neighbours and each state's clk_q_ref is measured once a column. ``lucidflop check unseen``
-       holds every constraint table against direct searches at three off-grid points placed by a rule
+       (constraints) or 2% (delays), up to 9 an axis, and up to 13 where a miss past 1.5 ps or 2%
+       remains; constraint points are warm-started from solved neighbours and each state's clk_q_ref
+       is measured once a column. ``lucidflop check unseen`` holds every constraint table against direct searches at three off-grid points placed by a rule
        (U2, U10) and against every point its build measured off the grid (U1), within 3 ps.
      - ``tests/unit/test_grid.py::test_a_miss_just_past_the_limit_adds_a_point_and_one_just_inside_does_not``,
        ``tests/unit/test_table_refine.py::test_a_bent_table_gains_points_until_every_measured_midpoint_is_within_1_ps``,

@@ -94,8 +94,9 @@ fewest other pins, and every moved pin returns to the state's level after the cl
 eight states a point, named with their path (``D=0 SCD=1 Q=0 via SCD``). On the plain netlist, at CLK
 slew 0.0351 ns and SCE slew 1.185 ns, SCE setup rise of D=0 SCD=1 Q=0 is 243.5 ps via SCD and
 239.2 ps via D. D and SCD do not pick the path, and their states keep the one capture above. At
-that point a load through the other path moved no D setup state by more than 0.13 ps, and moved the
-SCD setup states from 3.5 ps lower to 0.07 ps higher, so it would not change their tables.
+that point a load through the other path moved no D setup or hold state by more than 0.23 ps, and the
+SCD states from 3.5 ps lower to 3.4 ps higher, but never the largest state of a point by more than
+0.08 ps, so it would not change their tables.
 
 Recovery and removal of dfrtp_4 (``recovery_rising`` and ``removal_rising``, ``rise_constraint``,
 index_1 the CLK slew and index_2 the RESET_B slew) hold RESET_B low from the history on, with D high so

@@ -58,15 +58,14 @@ into build/lib), both signoff runs, `lucidflop check unseen` on both netlists, `
 the Yosys mapping check of both designs on every Liberty file under lib/, `check sta` on the extracted
 library, `check complete`, `signoff/pending`, with each stage's CPU time
 and their total, and last the `lucidflop estimate` of the unseen-point gate for the six central cells.
-On a clean clone with 2 workers pinned to two cores by `taskset` (commit 13ceba5, all fourteen cells) it
-took 46.0 min and 77.8 CPU-min: tests 14.9, the sample re-run 19.5 (10.2 min wall), signoff 4.0, the
-unseen-point gate 11.8 (plain) and 15.5 CPU-min (extracted), the probe start pairs 11.5 CPU-min, the
-mapping, pipe3 and completeness checks under 0.1 each. The run before the gates were added (commit
-511a907) took 36.5 min and 59.8 CPU-min; the gate and the start pairs, unchanged between the two, took a
-third more CPU in the second run. CI solves that sample again instead of running `make lib`. The gate
-solves the first-interval point of every table and reads the inside and last points that the build
-solved, solving those of one setup and one hold table a cell again. Its estimate for every table of the
-six central cells is 9.1 CPU-min plain and 12.9 extracted.
+On a clean clone with 2 workers pinned to two cores by `taskset` (commit 6e7c67d, all fourteen cells) it
+took 43.4 min and 71.2 CPU-min: tests 16.5, the sample re-run 22.9 (11.9 min wall), signoff 2.9, the
+unseen-point gate 9.2 (plain) and 10.7 CPU-min (extracted), the probe start pairs 8.4 CPU-min, the
+mapping, pipe3 and completeness checks under 0.1 each. CI solves that sample again instead of running
+`make lib`. The gate solves the first-interval point of every table and reads the inside and last
+points that the build solved, solving those of one setup and one hold table a cell again. Its estimate
+for every table of the six central cells is 7.4 CPU-min plain and 9.2 extracted (116 state solves for
+one point of each table, sdfxtp_1's SCE taking eight states).
 
 ## Sign-off
 
@@ -264,9 +263,11 @@ ramp at the index slew. CLK->Q delays and transitions come from one transient a 
 pin capacitance from the charge its source delivers over a swing. Setup, hold, recovery and removal
 are the offset between the tested pin and the clock at which the flop stops capturing within 10% clk-Q
 pushout (or stops keeping Q at its rail), searched to 0.1 ps. Each constraint point is solved in every
-state of the cell's next_state function and the largest value is written. Each probe starts from a
-snapshot of its state's history rather than running the history again. min_pulse_width is the
-narrowest pulse after which the flop still captures, or the clear still clears. The latch (dlxtp_1) and
+state of the cell's next_state function and the largest value is written, and each state of
+sdfxtp_1's SCE after a load of Q through D and through SCD, since the cell keeps a trace of the path.
+Each probe starts from a snapshot of its state's history rather than running the history again.
+min_pulse_width is the narrowest pulse after which the flop still captures, or the clear still clears,
+and its table gains slew points where the cell's own need meets the two ramps back to back. The latch (dlxtp_1) and
 the clock gate (dlclkp_1) are solved after each level they held before their window opened, the larger
 written. The latch's setup holds D-Q within 10% of D-Q with GATE open, and the clock gate's GCLK must
 be a full-swing pulse whose rise is within 10% of its reference delay, or stay low. In a clock-gate
