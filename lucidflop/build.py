@@ -29,8 +29,8 @@ ARC_TABLES = {**flop.ARC_TABLES, **level.ARC_TABLES}
 DELAY_TABLES = flop.ARC_TABLES["rising_edge"]
 DELAY_LIMIT_PCT = 2.0
 # every dense point off a written delay or slew grid, against bilinear
-DELAY_BOUND_PCT = 5.0
-DELAY_BOUND_PS = 2.0
+DELAY_BOUND_PCT = pulse_grid.BOUND_PCT
+DELAY_BOUND_PS = pulse_grid.BOUND_PS
 # constraint timing types and the constrained pin's transitions they hold
 CONSTRAINT_TYPES = {"setup_rising": ("rise", "fall"), "hold_rising": ("rise", "fall"),
                     "setup_falling": ("rise", "fall"), "hold_falling": ("rise", "fall"),

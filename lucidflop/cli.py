@@ -288,6 +288,7 @@ def cmd_hold(a: argparse.Namespace) -> int:
 
 def _print_decided(decided) -> None:
     from .build import DELAY_LIMIT_PCT
+    from .sweep import pulse_grid
     from .sweep.table import LIMIT_PS
 
     for d in decided:
@@ -305,9 +306,10 @@ def _print_decided(decided) -> None:
                   f"{LIMIT_PS:g} ps, {k.measured} points in {k.rounds} rounds")
         for tab, refined, _ in d.pulses:
             w = refined.worst
+            bound = f"{pulse_grid.BOUND_PCT:g}% or {pulse_grid.BOUND_PS:g} ps"
             print(f"  {name} {tab['pin']} min_pulse_width {tab['table']}: {len(refined.index)} slew points, worst "
                   f"midpoint {'none' if w is None else f'{w.error_ps:.2f} ps'} from the line, {len(refined.misses)} "
-                  "past 5% or 2 ps")
+                  f"past {bound}")
         for tid, n in d.unused.items():
             print(f"  {' '.join(tid)}: {n} measured points that today's refinement rule did not ask for")
         for p, cap in d.capacitance.items():

@@ -227,19 +227,30 @@ def first_capture(cell, pin: str, edge: str, start_q_high: bool, side: dict[str,
     if _loads(cell, pin, start_q_high, side, held, start_q_high):
         return None, ()
     old = EDGES[edge][0]
-    names = sorted(side)
     found = []
     for level in (old, not old):
-        for levels in itertools.product((False, True), repeat=len(names)):
-            trial = dict(zip(names, levels))
-            if _loads(cell, pin, level, trial, held, start_q_high):
-                moved = tuple((n, trial[n]) for n in names if trial[n] != side[n])
-                found.append((len(moved) + (level != old), len(moved), moved, level))
+        moved = _fewest_moves(cell, pin, level, side, held, start_q_high)
+        if moved is not None:
+            found.append((len(moved) + (level != old), len(moved), moved, level))
     if not found:
         raise MeasureError(f"{cell.name} {pin}: no first capture sets Q={int(start_q_high)} with "
                            f"{_state_name(side, start_q_high)}")
     _, _, moved, level = min(found)
     return level, moved
+
+
+def _fewest_moves(cell, pin: str, level: bool, side: dict[str, bool], held: dict[str, bool],
+                  q_high: bool) -> tuple[tuple[str, bool], ...] | None:
+    """The side pins moved away from the state's levels, fewest first, for a first capture with PIN at
+    level to load q_high; None where no levels do."""
+    names = sorted(side)
+    found = []
+    for levels in itertools.product((False, True), repeat=len(names)):
+        trial = dict(zip(names, levels))
+        if _loads(cell, pin, level, trial, held, q_high):
+            moved = tuple((n, trial[n]) for n in names if trial[n] != side[n])
+            found.append((len(moved), moved))
+    return min(found)[1] if found else None
 
 
 def selecting_pins(cell) -> set[str]:
@@ -259,24 +270,17 @@ def loading_paths(cell, pin: str, edge: str, start_q_high: bool, side: dict[str,
                   held: dict[str, bool]) -> list[tuple[bool | None, tuple[tuple[str, bool], ...], str | None]]:
     """(pin level, moved side pins, path) of each first capture a state's history is run after. A pin that
     selects the data path gets one a level, fewest moves each, since the cell keeps a trace of the path
-    that loaded Q (plain sdfxtp_1 SCE setup rise, D=0 SCD=1 Q=0: 243.7 ps after a load through SCD,
-    239.1 ps through D); any other pin gets first_capture's one."""
+    that loaded Q (plain sdfxtp_1 SCE setup rise, D=0 SCD=1 Q=0 at (0.0351, 1.185) ns: 243.5 ps after a
+    load through SCD, 239.2 ps through D); any other pin gets first_capture's one."""
     if pin not in selecting_pins(cell):
         return [(*first_capture(cell, pin, edge, start_q_high, side, held), None)]
-    names = sorted(side)
     paths = data_paths(cell)
     out = []
     for level in EDGES[edge]:
-        found = []
-        for levels in itertools.product((False, True), repeat=len(names)):
-            trial = dict(zip(names, levels))
-            if _loads(cell, pin, level, trial, held, start_q_high):
-                moved = tuple((n, trial[n]) for n in names if trial[n] != side[n])
-                found.append((len(moved), moved))
-        if not found:
+        moved = _fewest_moves(cell, pin, level, side, held, start_q_high)
+        if moved is None:
             raise MeasureError(f"{cell.name} {pin}: no first capture with {pin}={int(level)} sets "
                                f"Q={int(start_q_high)} with {_state_name(side, start_q_high)}")
-        moved = min(found)[1]
         at = {**side, **dict(moved), pin: level}
         via = [p for p, s in paths if all(at[n] == v for n, v in s)]
         if len(set(via)) != 1:
