@@ -8,7 +8,7 @@ latch, the clock gate, the metastable tails and mismatch Monte Carlo (U1 to U22)
 Building the first cell found three more faults (F1 to F3), the run of case S2 found a fourth (F4), the
 benchmarks of issue 7 four more (F5 to F8), the first constraint tables one more (F9), the snapshot probe
 start one more (F10), the scan and enable flops four more (F11 to F14), and direct runs between
-the written points of the path cells, SCE and min_pulse_width tables three more (F15 to F17).
+the written points of the path cells, SCE and min_pulse_width tables four more (F15 to F18).
 Each row below gives the failing case, how much it matters, what was done, and the test or run that
 covers it. A row whose part is not built yet names the issue or build step that brings it, and the part
 stands in ``signoff/pending`` until then.
@@ -498,6 +498,12 @@ the date of an ngspice batch run. The decks of the S rows are in ``tests/cases/r
      - Slew points added where a midpoint misses.
      - ``tests/ngspice/test_pulse_between_plain.py``
      - built (issue 35)
+   * - F18
+     - Plain dfrtp_4 CLK high pulse at 0.0665 ns: direct 112.7 ps, table 118.8 ps.
+     - medium: pessimistic pulse check
+     - An interval where the need meets the ramps' floor is split until its span is within half the bound.
+     - ``tests/ngspice/test_pulse_between_plain.py``
+     - built (issue 38)
    * - U1
      - Three written tables missed 3 ps at midpoints that their own build had measured and left off the
        grid, because both axes were full at 9 points (plain sdfxtp_1 SCE hold rise 3.70 ps at (0.5,

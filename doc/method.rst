@@ -415,14 +415,21 @@ put.
 Each pulse probe runs its own history (a capture and 2 ns of quiet time) instead of starting from a
 snapshot. Its cache key also holds the digest of the pulse readout, ``lucidflop/measure/pulse.py``.
 
-The width is the larger of the cell's own need, which grows slowly with slew, and the two ramps back
-to back, which grow as the slew does, so the table bends where the two meet. The table starts from the
-shipped slew points and measures the midpoint of every interval. An interval whose midpoint misses the
-straight line between its ends by more than half of 5% or 2 ps (whichever is larger) is split there,
-the worst first, up to 13 points, and the midpoints of the new intervals are measured in the next
-round. Half the bound is used because, where a line bends once inside an interval, its midpoint misses
-by at least half the largest miss. The build holds every measured midpoint that is not a table point
-to 5% or 2 ps, and a table that still misses is left out of its library.
+The width is the larger of the cell's own need, which changes slowly with slew, and the two ramps back
+to back (the floor), which grow as the slew does, so the table bends where the two meet. The table
+starts from the shipped slew points and measures the midpoint of every interval. An interval is split
+at its midpoint, the largest share first, up to 13 points, where one of two spans passes half of 5% or
+2 ps (whichever is larger):
+
+- the midpoint's miss from the straight line between the interval's ends;
+- where one end is ramp-limited and the other is not, the bend lies inside. Where the need is monotone
+  there, the widths and the straight line both lie between the floor at the left end and the larger
+  end value, and that span is held to half the bound at that floor.
+
+The midpoints of the new intervals are measured in the next round. The second rule is needed because
+a need that curves into the floor can hide from the first: the midpoint then misses by far less than
+the worst point. The build holds every measured midpoint that is not a table point to 5% or 2 ps,
+and a table that still misses, or whose bend spans more than the bound, is left out of its library.
 
 
 Largest time step

@@ -346,6 +346,15 @@ def pulse_point(ctx: Context, session, cache, kinds: tuple[str, ...], slew_s: fl
             "probes": sum(e["probes"] for e in each.values()), "kinds": each}
 
 
+def pulse_width(r: dict) -> pulse_grid.Width:
+    """The table's width of a pulse point and its floor, the widest kind's two ramps back to back."""
+    try:
+        return pulse_grid.Width(float(r["value_ps"]), float(r["kinds"][r["kind"]]["w_min_ps"]),
+                                bool(r["ramp_limited"]))
+    except (KeyError, TypeError, ValueError) as exc:
+        raise BuildError(f"a pulse record at {r.get('related_ns')} ns lacks its width, kind or floor: {exc!r}") from exc
+
+
 def _measure_pulses(c: cells.Cell, netlist_kind: str, corner_name: str, root: Path, pool: Pool,
                     shipped: Path, load_pf: float) -> list[dict]:
     return measure_pulse_tables([(c, load_pf)], netlist_kind, corner_name, root, pool, shipped)
@@ -384,7 +393,7 @@ def measure_pulse_tables(cell_loads: list[tuple[cells.Cell, float]], netlist_kin
         got: dict[tuple, dict] = {key: {} for key in asked}
         for (key, x), r in zip(slots, results):
             measured[key][x] = r
-            got[key][x] = r["value_ps"]
+            got[key][x] = pulse_width(r)
         asked = _advance(runs, asked, got)
     out = list(tabs)
     for tab in tabs:
@@ -596,7 +605,7 @@ def _pulse_points(fig: dict, tab: dict) -> tuple[pulse_grid.Refined, list[dict]]
         if lacking:
             raise BuildError(f"{' '.join(tid)}: today's slew rule asks for the point {lacking[0]} ns, which the "
                              f"figures lack; the rule has changed: rebuild with make lib")
-        return {x: at[x]["value_ps"] for x in xs}
+        return {x: pulse_width(at[x]) for x in xs}
 
     try:
         refined = pulse_grid.refine(list(tab["index_1_ns"]), lookup)
@@ -715,7 +724,9 @@ def _comments(fig: dict, decided: list[Decided]) -> list[str]:
             measured = (f"{len(refined.index)} slew points"
                         + (f", added {[round(x, 6) for x in refined.added]}" if refined.added else "")
                         + ("" if worst is None else f"; worst measured off-grid point {worst.error_ps:.2f} ps at "
-                           f"{worst.x:g} ns from the straight line (bound {pulse_grid.bound_ps(worst.measured):.2f} ps)"))
+                           f"{worst.x:g} ns from the straight line (bound {pulse_grid.bound_ps(worst.measured):.2f} ps)")
+                + "".join(f"; need meets the ramps' floor between {a:g} and {b:g} ns (span {share:.2f} of the bound)"
+                          for a, b, share in refined.bends))
             if why:
                 out.append(f"  {tab['pin']} min_pulse_width {tab['table']}: {measured}; left out of this library: {why}")
                 continue
@@ -753,6 +764,12 @@ def _cell_from_figures(d: Decided, netlist_kind: str) -> Cell:
     for tab, refined, _ in d.pulses:
         if c.left_out(netlist_kind, tab["pin"], tab["related_pin"], tab["timing_type"]):
             continue
+        if refined.open_bends:
+            a, b, share = refined.open_bends[0]
+            raise BuildError(f"{c.name} {tab['pin']} min_pulse_width {tab['table']}: the need meets the ramps' floor "
+                             f"between {a:g} and {b:g} ns, a span of {share:.2f} of the bound, with "
+                             f"{len(refined.index)} slew points; leave it out in cells.toml and list it in "
+                             "signoff/pending")
         if refined.misses:
             m = max(refined.misses, key=lambda k: k.error_ps)
             raise BuildError(f"{c.name} {tab['pin']} min_pulse_width {tab['table']}: {m.error_ps:.2f} ps from a "

@@ -16,6 +16,7 @@ pytestmark = pytest.mark.ngspice
 ROOT = Path(__file__).resolve().parents[2]
 LIB = ROOT / "lib/plain/lucidflop_plain_tt_025C_1v80.lib"
 EDF = "sky130_fd_sc_hd__edfxtp_1"
+DFRTP4 = "sky130_fd_sc_hd__dfrtp_4"
 NS, PS, PF = 1e-9, 1e-12, 1e-12
 
 
@@ -31,13 +32,14 @@ def written(cell: str, pin: str, table: str) -> tuple[list[float], list[float]]:
     return floats(t.complex("index_1")[0], w, "index_1"), values
 
 
-def test_clk_high_width_at_0p1_ns_within_5_pct_or_2_ps_of_the_table(tmp_path):
-    slew_ns = 0.1
-    index, values = written(EDF, "CLK", "rise_constraint")
+# edfxtp_1 past its midpoints; dfrtp_4 where its need dips into the ramps' floor
+@pytest.mark.parametrize("cell, slew_ns", [(EDF, 0.1), (DFRTP4, 0.0665)], ids=["edfxtp_1-0.1ns", "dfrtp_4-0.0665ns"])
+def test_clk_high_width_between_points_within_5_pct_or_2_ps_of_the_table(tmp_path, cell, slew_ns):
+    index, values = written(cell, "CLK", "rise_constraint")
     assert slew_ns not in index  # a point between the written ones
     table_ps = interp1(index, values, slew_ns) * NS / PS
 
-    c = cells.get(EDF)
+    c = cells.get(cell)
     kinds = next(k for a, t, k in build.pulse_keys(c) if a.pin == "CLK" and t == "rise_constraint")
     ctx = Context(c, kit.corner("tt_025C_1v80"), "plain", ROOT)
     load_f = build.delay_grid(c, c.delay_arcs()[0], kit.shipped_liberty("tt_025C_1v80"))[1][0] * PF

@@ -118,32 +118,60 @@ def test_a_pulse_table_missing_a_point_fails():
            "table": "rise_constraint", "index_1_ns": [0.01, 0.5, 1.5]}
     # one straight line: the midpoints 0.255 and 1.0 ns pass and no point is added
     points = [{**{k: tab[k] for k in ("cell", "pin", "related_pin", "timing_type", "table")}, "record": "pulse",
-               "related_ns": x, "value_ps": 100.0 + 50.0 * x} for x in (1.5, 0.255, 0.01, 1.0, 0.5)]
+               "related_ns": x, "value_ps": 100.0 + 50.0 * x, "kind": "clk_high", "ramp_limited": False,
+               "kinds": {"clk_high": {"w_min_ps": 10.0}}} for x in (1.5, 0.255, 0.01, 1.0, 0.5)]
     refined, written = _pulse_points({"records": points}, tab)
     assert refined.index == [0.01, 0.5, 1.5] and [r["related_ns"] for r in written] == [0.01, 0.5, 1.5]
     assert [c.x for c in refined.checks] == [0.255, 1.0]
     with pytest.raises(BuildError, match="asks for the point 1.0 ns"):
         _pulse_points({"records": points[:3] + points[4:]}, tab)
+    # a record without its floor
+    garbled = [dict(r) for r in points]
+    garbled[2]["kinds"] = {}
+    with pytest.raises(BuildError, match="lacks its width, kind or floor"):
+        _pulse_points({"records": garbled}, tab)
 
 
-def test_a_pulse_table_that_still_misses_with_full_points_is_not_written(tmp_path, monkeypatch):
+def _rough_pulse_figures(ramp_from_ns: float | None):
+    """The committed figures with one pulse table's widths off any straight line at every scale, ramp-limited
+    from ramp_from_ns on, and the widths its rounds asked for."""
     from lucidflop.sweep import pulse_grid
 
-    _no_simulation(monkeypatch)
     fig = copy.deepcopy(figures.read(LIBS[0].with_suffix(".json")))
     tab = next(r for r in figures.of(fig, "pulse_table", CELL) if r["table"] == "rise_constraint")
     tid = figures.table_id(tab)
     kept = next(r for r in figures.of(fig, "pulse", CELL) if figures.table_id(r) == tid)
-    values = {}
+    widths = {}
 
-    def rough(xs):  # off any straight line at every scale
-        values.update({x: 200.0 + 300.0 * (hash(x) % 997) / 997 for x in xs})
-        return {x: values[x] for x in xs}
+    def rough(xs):
+        for x in xs:
+            v = 200.0 + 300.0 * (hash(x) % 997) / 997
+            ramp = ramp_from_ns is not None and x >= ramp_from_ns
+            widths[x] = pulse_grid.Width(v, v if ramp else 10.0, ramp)
+        return {x: widths[x] for x in xs}
 
-    assert pulse_grid.refine(tab["index_1_ns"], rough).misses
+    refined = pulse_grid.refine(tab["index_1_ns"], rough)
     fig["records"] = [r for r in fig["records"] if not (r["record"] == "pulse" and figures.table_id(r) == tid)]
-    fig["records"] += [{**kept, "related_ns": x, "value_ps": v} for x, v in values.items()]
+    fig["records"] += [{**kept, "related_ns": x, "value_ps": w.value_ps, "ramp_limited": w.ramp_limited,
+                        "kinds": {kept["kind"]: {**kept["kinds"][kept["kind"]], "w_min_ps": w.floor_ps}}}
+                       for x, w in widths.items()]
+    return fig, refined
+
+
+def test_a_pulse_table_that_still_misses_with_full_points_is_not_written(tmp_path, monkeypatch):
+    _no_simulation(monkeypatch)
+    fig, refined = _rough_pulse_figures(None)
+    assert refined.misses and not refined.bends
     with pytest.raises(build.BuildError, match="leave it out in cells.toml"):
+        build.write_from_figures(fig, tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def test_a_pulse_table_whose_bend_spans_past_the_bound_with_full_points_is_not_written(tmp_path, monkeypatch):
+    _no_simulation(monkeypatch)
+    fig, refined = _rough_pulse_figures(1.0)
+    assert refined.open_bends
+    with pytest.raises(build.BuildError, match="meets the ramps' floor between .* leave it out in cells.toml"):
         build.write_from_figures(fig, tmp_path)
     assert not list(tmp_path.iterdir())
 

@@ -284,13 +284,17 @@ doc/method.rst gives the rules and their numbers.
 
 ## Built libraries
 
-The committed libraries are runs lib-e6d8e82fb705 (plain) and lib-839a94521add (extracted). They hold
-the figures of runs lib-032072a488b5 and lib-df529f62949f with every min_pulse_width table and the four
-SCE tables of sdfxtp_1 measured again (`lucidflop lib --from-figures FILE --remeasure min_pulse_width
-sky130_fd_sc_hd__sdfxtp_1:SCE`, 3 and then 4 workers a netlist, the two netlists side by side), and every
-grid decided again from them. A whole `make lib` from an empty cache was not run for them. The SCE tables
-now hold 979 (plain) and 867 (extracted) points, their states searched in 26016 and 22589 probes, and the
-min_pulse_width tables 153 and 139 points. Runs lib-032072a488b5 and lib-df529f62949f were written by
+The committed libraries are runs lib-939ec432f99c (plain) and lib-f33cc891eabf (extracted): the figures
+of runs lib-e6d8e82fb705 and lib-839a94521add with every min_pulse_width table measured again
+(`lucidflop lib --from-figures FILE --remeasure min_pulse_width`, 4 workers a netlist, the two netlists
+side by side, about 10 min wall each, from an empty cache), and every grid decided again from them. The
+min_pulse_width tables now hold 241 (plain) and 219 (extracted) measured points from 3026 and 2957 probes;
+the 153 and 139 points the earlier runs had measured came out equal to theirs. Runs lib-e6d8e82fb705 and
+lib-839a94521add hold the figures of runs lib-032072a488b5 and lib-df529f62949f with every
+min_pulse_width table and the four SCE tables of sdfxtp_1 measured again (`--remeasure min_pulse_width
+sky130_fd_sc_hd__sdfxtp_1:SCE`, 3 and then 4 workers a netlist). A whole `make lib` from an empty cache
+was not run for any of them. The SCE tables hold 979 (plain) and 867 (extracted) points, their states
+searched in 26016 and 22589 probes. Runs lib-032072a488b5 and lib-df529f62949f were written by
 `make lib` (2 workers a netlist, 31 and 35 min wall) from the cache of the earlier runs, every record of
 the flops, the latch and the clock gate equal to theirs, with the eight gates measured afresh. Their
 four flops were built from an empty cache in runs lib-05f776dc79e0 and lib-090d61d8c048, 4 workers a
@@ -356,9 +360,8 @@ record of the four flops came out equal to that of the earlier runs. dlxtp_1 hol
   ran through with their tested edge 1 fs later, and 2 (plain) and 1 (extracted) with the largest step
   halved; none needed the quartered step. The first of them in grid order joins the CI sample.
 - Signoff 1.6c judged 363 arc items (plain) and 362 (extracted), all passing, and recorded the kit's
-  medians at 12.51% (plain) and 5.07% (extracted) for delays and slews, 24.81% and 12.95% for the
-  constraints (signoff runs of the libraries above, before their CI; 13.68% and 5.08% for delays and
-  slews with the 9-point gate grids).
+  medians at 12.51% (plain) and 5.07% (extracted) for delays and slews, 25.08% and 13.07% for the
+  constraints, min_pulse_width among them (signoff runs of the libraries above, before their CI).
 - At the first grid point the plain SCE setup rise is 176.16 ps, set by D=1 SCD=0 Q=1 via SCD (173.33 ps
   via D, the other six states 55.15 to 136.83 ps), and the plain DE setup rise 192.26 ps, set by D=0 Q=1
   (73.92 ps with D=1 Q=0); the figures name the state at every point. Solving each SCE state after both
@@ -369,15 +372,19 @@ record of the four flops came out equal to that of the earlier runs. dlxtp_1 hol
 - min_pulse_width at 0.01 ns: CLK high 96.4 ps (dfxtp_1), 119.3 ps (dfrtp_4), 96.3 ps (sdfxtp_1) and
   199.1 ps (edfxtp_1), CLK low 128.0, 125.1, 143.6 and 159.6 ps, RESET_B low 251.7 ps on the plain
   netlist; on the extracted one CLK high 161.6, 193.9, 160.0 and 302.6 ps, CLK low 234.4, 234.3, 262.0
-  and 332.2 ps, RESET_B low 345.5 ps. The need grows little with slew while the two ramps back to back
-  grow as it does, and from 0.07 to 0.13 ns (plain) and 0.11 to 0.255 ns (extracted) on, the ramps
-  already pass every kind of the CLK and GATE tables (RESET_B from 0.32 and 0.5 ns). Each of the 22
-  tables kept the shipped 0.01, 0.5 and 1.5 ns and took 2 to 6 more slew points around that bend (5 to
-  9 a table). Their worst measured midpoint off the written points lies at 0.10 to 0.49 of 5% or 2 ps,
-  the largest 9.22 ps on extracted dfrtp_4's RESET_B at 0.1325 ns (bound 21.6 ps). Direct runs of the
-  build's pulse search at 0.1 ns on every table (21 December 2026, not kept) put each table within 0.49
-  of its bound, where the three shipped points alone had been 7% to 65% high (plain edfxtp_1 CLK high
-  191.4 ps direct, 191.4 ps from the table, 315.6 ps before).
+  and 332.2 ps, RESET_B low 345.5 ps. The need changes little with slew while the two ramps back to back
+  grow as it does, and from 0.06 to 0.12 ns (plain) and 0.11 to 0.23 ns (extracted) on, the ramps
+  already pass every kind of the CLK and GATE tables (RESET_B from 0.305 and 0.408 ns). Each of the 22
+  tables (runs lib-939ec432f99c and lib-f33cc891eabf) kept the shipped 0.01, 0.5 and 1.5 ns and took 6 to
+  9 more slew points (9 to 12 a table), two of them bracketing the bend 0.96 to 3.83 ps (plain) and 1.91
+  to 7.66 ps (extracted) of slew apart, a span of 0.25 to 0.43 of 5% or 2 ps. Their worst measured
+  midpoint off the written points lies at 0.03 to 0.46 of that bound, the largest 9.22 ps on extracted
+  dfrtp_4's RESET_B at 0.1325 ns (bound 21.6 ps). Direct runs of the build's pulse search on these
+  tables (21 December 2026, script not kept) at the quarter points of the three intervals around each
+  bend, and at 0.0645, 0.0665 and 0.0675 ns on plain dfrtp_4's CLK high, 135 points, lie within 0.10 of
+  the bound, the largest 1.45 ps (extracted sdfxtp_1 CLK low at 0.1478 ns); plain dfrtp_4's CLK high at
+  0.0665 ns is 112.66 ps direct and 112.65 ps from the table. `tests/ngspice/test_pulse_between_plain.py`
+  runs that point and plain edfxtp_1's CLK high at 0.1 ns.
 - dfrtp_4's removal: with only the history that clocks once while RESET_B holds, removal came out 427 ps
   at (0.255, 1.0) ns on the plain netlist, where signoff's run from RESET_B held at t = 0 still failed at
   449 ps; the clock-idle history fails up to about 500 ps there, so both histories are solved.
