@@ -53,12 +53,17 @@ class Check:
         return abs(self.interpolated - self.measured)
 
     @property
+    def share(self) -> float:
+        """The miss as a share of the bound."""
+        return self.error_ps / bound_ps(self.measured)
+
+    @property
     def misses(self) -> bool:
-        return self.error_ps > bound_ps(self.measured)
+        return self.share > 1.0
 
     @property
     def splits(self) -> bool:
-        return self.error_ps > SPLIT_SHARE * bound_ps(self.measured)
+        return self.share > SPLIT_SHARE
 
 
 @dataclass
@@ -80,7 +85,7 @@ class Refined:
 
     @property
     def worst(self) -> Check | None:
-        return max(self.checks, key=lambda c: (c.error_ps / bound_ps(c.measured), c.x), default=None)
+        return max(self.checks, key=lambda c: (c.share, c.x), default=None)
 
 
 def _width(x: float, w) -> Width:
@@ -118,7 +123,7 @@ def rounds(shipped: list[float], max_points: int = MAX_POINTS) -> Generator[list
             if mid in values:
                 c = Check(mid, values[mid].value_ps, (values[a].value_ps + values[b].value_ps) / 2)
                 bend = bend_share(values[a], values[b])
-                share = max(c.error_ps / bound_ps(c.measured), 0.0 if bend is None else bend)
+                share = max(c.share, 0.0 if bend is None else bend)
                 found.append((share, c, a, b, bend))
         split = []
         for share, c, a, b, bend in sorted(found, key=lambda f: -f[0]):

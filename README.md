@@ -58,14 +58,15 @@ into build/lib), both signoff runs, `lucidflop check unseen` on both netlists, `
 the Yosys mapping check of both designs on every Liberty file under lib/, `check sta` on the extracted
 library, `check complete`, `signoff/pending`, with each stage's CPU time
 and their total, and last the `lucidflop estimate` of the unseen-point gate for the six central cells.
-On a clean clone with 2 workers pinned to two cores by `taskset` (commit 6e7c67d, all fourteen cells) it
-took 43.4 min and 71.2 CPU-min: tests 16.5, the sample re-run 22.9 (11.9 min wall), signoff 2.9, the
-unseen-point gate 9.2 (plain) and 10.7 CPU-min (extracted), the probe start pairs 8.4 CPU-min, the
-mapping, pipe3 and completeness checks under 0.1 each. CI solves that sample again instead of running
+On a clean clone with 2 workers pinned to two cores by `taskset` (commit 1ce51a3, all fourteen cells) it
+took 35.4 min and 58.0 CPU-min: tests 13.8, the sample re-run 16.5 (8.5 min wall), signoff 2.3, the
+unseen-point gate 7.8 (plain) and 9.8 CPU-min (extracted), the probe start pairs 7.4 CPU-min, the
+mapping, pipe3 and completeness checks under 0.1 each. The CI of commit 6e7c67d, with the same sample and 8
+fewer tests, took 43.4 min and 71.2 CPU-min. CI solves that sample again instead of running
 `make lib`. The gate solves the first-interval point of every table and reads the inside and last
 points that the build solved, solving those of one setup and one hold table a cell again. Its estimate
-for every table of the six central cells is 7.4 CPU-min plain and 9.2 extracted (116 state solves for
-one point of each table, sdfxtp_1's SCE taking eight states).
+for every table of the six central cells is 6.1 CPU-min plain and 8.3 extracted in the CI of 1ce51a3 (116 state
+solves for one point of each table, sdfxtp_1's SCE taking eight states).
 
 ## Sign-off
 
