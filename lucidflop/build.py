@@ -346,7 +346,7 @@ def pulse_point(ctx: Context, session, cache, kinds: tuple[str, ...], slew_s: fl
             "probes": sum(e["probes"] for e in each.values()), "kinds": each}
 
 
-def pulse_width(r: dict) -> pulse_grid.Width:
+def pulse_record_width(r: dict) -> pulse_grid.Width:
     """The table's width of a pulse point and its floor, the widest kind's two ramps back to back."""
     try:
         return pulse_grid.Width(float(r["value_ps"]), float(r["kinds"][r["kind"]]["w_min_ps"]),
@@ -393,7 +393,7 @@ def measure_pulse_tables(cell_loads: list[tuple[cells.Cell, float]], netlist_kin
         got: dict[tuple, dict] = {key: {} for key in asked}
         for (key, x), r in zip(slots, results):
             measured[key][x] = r
-            got[key][x] = pulse_width(r)
+            got[key][x] = pulse_record_width(r)
         asked = _advance(runs, asked, got)
     out = list(tabs)
     for tab in tabs:
@@ -605,7 +605,7 @@ def _pulse_points(fig: dict, tab: dict) -> tuple[pulse_grid.Refined, list[dict]]
         if lacking:
             raise BuildError(f"{' '.join(tid)}: today's slew rule asks for the point {lacking[0]} ns, which the "
                              f"figures lack; the rule has changed: rebuild with make lib")
-        return {x: pulse_width(at[x]) for x in xs}
+        return {x: pulse_record_width(at[x]) for x in xs}
 
     try:
         refined = pulse_grid.refine(list(tab["index_1_ns"]), lookup)
@@ -764,18 +764,16 @@ def _cell_from_figures(d: Decided, netlist_kind: str) -> Cell:
     for tab, refined, _ in d.pulses:
         if c.left_out(netlist_kind, tab["pin"], tab["related_pin"], tab["timing_type"]):
             continue
-        if refined.open_bends:
-            a, b, share = refined.open_bends[0]
-            raise BuildError(f"{c.name} {tab['pin']} min_pulse_width {tab['table']}: the need meets the ramps' floor "
-                             f"between {a:g} and {b:g} ns, a span of {share:.2f} of the bound, with "
-                             f"{len(refined.index)} slew points; leave it out in cells.toml and list it in "
-                             "signoff/pending")
-        if refined.misses:
-            m = max(refined.misses, key=lambda k: k.error_ps)
-            raise BuildError(f"{c.name} {tab['pin']} min_pulse_width {tab['table']}: {m.error_ps:.2f} ps from a "
-                             f"measured point at {m.x:g} ns, past {pulse_grid.bound_ps(m.measured):.2f} ps with "
-                             f"{len(refined.index)} slew points; leave it out in cells.toml and list it in "
-                             "signoff/pending")
+        if refined.open_bends or refined.misses:
+            if refined.open_bends:
+                a, b, share = refined.open_bends[0]
+                why = f"the need meets the ramps' floor between {a:g} and {b:g} ns, a span of {share:.2f} of the bound"
+            else:
+                m = max(refined.misses, key=lambda k: k.error_ps)
+                why = (f"{m.error_ps:.2f} ps from a measured point at {m.x:g} ns, past "
+                       f"{pulse_grid.bound_ps(m.measured):.2f} ps")
+            raise BuildError(f"{c.name} {tab['pin']} min_pulse_width {tab['table']}: {why}, with {len(refined.index)} "
+                             "slew points; leave it out in cells.toml and list it in signoff/pending")
         t = Table(index_1=refined.index, index_2=None, values=[v * PS / NS for v in refined.values])
         grouped.setdefault((tab["pin"], tab["related_pin"], tab["timing_type"]), {})[tab["table"]] = t
     level_cell = c.state_group in LEVEL_GROUPS
